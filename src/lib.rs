@@ -1,0 +1,9 @@
+pub mod bench;
+pub mod cache;
+pub mod corner;
+pub mod field;
+pub mod kit;
+pub mod magic;
+pub mod report;
+pub mod sample;
+pub mod stack;

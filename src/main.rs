@@ -1,0 +1,110 @@
+use anrc::corner::{Corner, CORNERS};
+use anrc::field::{self, fit, section::SectionInput, Options};
+use anrc::kit::{Kit, DEFAULT_KIT};
+use anrc::sample::{snap, Geometry};
+use anrc::{bench, report};
+use anyhow::{bail, Result};
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "anrc", version, about = "Coupling noise at macro pins: sky130 wire cross-sections and their capacitance")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Print the stack read from the kit, per corner
+    Stack {
+        #[arg(long)]
+        corner: Option<String>,
+    },
+    /// Capacitance matrix of a cross-section (the met1 minimum pair when none is given)
+    Cap {
+        section: Option<PathBuf>,
+        #[arg(long)]
+        corner: Option<String>,
+        /// split every mesh step in two this many times
+        #[arg(long, default_value_t = 0)]
+        halvings: u32,
+        /// solve a layer that is not supported, printing the reason above its matrix
+        #[arg(long)]
+        allow_unsupported: bool,
+    },
+    /// Run one signoff bench and print its figures
+    Bench {
+        name: String,
+        /// run by hand at this corner; signoff gives the corner through SIGNOFF_CORNER
+        #[arg(long)]
+        corner: Option<String>,
+    },
+}
+
+fn corners(name: &Option<String>) -> Result<Vec<Corner>> {
+    match name {
+        Some(name) => Ok(vec![Corner::named(name)?]),
+        None => Ok(CORNERS.to_vec()),
+    }
+}
+
+fn main() {
+    if let Err(error) = run(Cli::parse()) {
+        eprintln!("anrc: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Stack { corner } => {
+            let kit = Kit::from_env(DEFAULT_KIT)?;
+            for corner in corners(&corner)? {
+                let stack = fit::fitted(&kit, corner.variant)?;
+                print!("{}", report::stack_table(&corner, &stack));
+            }
+            Ok(())
+        }
+        Command::Cap { section, corner, halvings, allow_unsupported } => {
+            let kit = Kit::from_env(DEFAULT_KIT)?;
+            let (source, input) = match &section {
+                Some(path) => (path.display().to_string(), SectionInput::load(path)?),
+                None => {
+                    let stack = anrc::stack::Stack::read(&kit, CORNERS[0].variant)?;
+                    let met1 = stack.layer("met1")?;
+                    let pair = Geometry { layer: "met1".to_string(), width: snap(met1.min_width), spacing: Some(snap(met1.min_spacing)) };
+                    (format!("built-in {}", pair.label()), SectionInput::from_geometry(&pair))
+                }
+            };
+            if let Some(name) = &input.kit {
+                if name != &kit.name {
+                    bail!("{source}: kit {name} is not the kit read ({})", kit.name);
+                }
+            }
+            for corner in corners(&corner)? {
+                let stack = fit::fitted(&kit, corner.variant)?;
+                let built = input.build(&source, &stack)?;
+                let mut refusals = Vec::new();
+                for conductor in &built.conductors {
+                    if let Some(reason) = stack.refusal(&conductor.layer) {
+                        if !allow_unsupported {
+                            bail!("{source}: conductor {}: {reason}", conductor.name);
+                        }
+                        refusals.push(format!("unsupported at {}: {reason}\n", corner.name));
+                    }
+                }
+                refusals.dedup();
+                print!("{}", refusals.concat());
+                let matrix = field::capacitance(&built, &stack, &Options { halvings, iteration_limit: None })?;
+                matrix.check().map_err(|error| anyhow::anyhow!("{source} at {}: {error}", corner.name))?;
+                print!("{}", report::matrix_table(&source, &corner, &matrix));
+            }
+            Ok(())
+        }
+        Command::Bench { name, corner } => match name.as_str() {
+            "capacitance" => bench::capacitance(corner.as_deref()),
+            _ => bail!("bench {name} is not one of: capacitance"),
+        },
+    }
+}

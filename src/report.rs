@@ -1,0 +1,141 @@
+use crate::corner::Corner;
+use crate::field::matrix::CapMatrix;
+use crate::stack::Stack;
+use anyhow::{Context, Result};
+use std::fmt::Write;
+use std::path::Path;
+
+pub fn stack_table(corner: &Corner, stack: &Stack) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "corner {} variant {} kit {}", corner.name, stack.variant.label(), stack.kit);
+    let _ = writeln!(text, "{:<14} {:>9} {:>9} {:>10} {:>10}", "band", "bottom um", "top um", "eps vert", "eps lat");
+    for band in &stack.bands {
+        let top = if band.top < crate::stack::OPEN_TOP { format!("{:.4}", band.top) } else { "-".to_string() };
+        let _ = writeln!(text, "{:<14} {:>9.4} {:>9} {:>10.4} {:>10.4}", band.name, band.bottom, top, band.eps_vertical, band.eps_lateral);
+    }
+    for (layer, reason) in &stack.unfitted {
+        let _ = writeln!(text, "{layer} keeps its derived lateral permittivity: {reason}");
+    }
+    let _ = writeln!(text, "{:<6} {:>9} {:>9} {:>10} {:>13} {:>9}", "layer", "min w um", "min s um", "mohm/sq", "sidewall aF/um", "offset um");
+    for layer in &stack.layers {
+        let _ = writeln!(
+            text,
+            "{:<6} {:>9.3} {:>9.3} {:>10.1} {:>13.2} {:>9.3}",
+            layer.name, layer.min_width, layer.min_spacing, layer.sheet_resistance, layer.sidewall_cap, layer.sidewall_offset
+        );
+    }
+    let _ = writeln!(text, "{:<12} {:>16} {:>16} {:>9}", "overlap", "tech aF/um2", "predicted aF/um2", "error %");
+    for overlap in stack.overlap_predictions() {
+        let _ = writeln!(
+            text,
+            "{:<12} {:>16.3} {:>16.3} {:>9.2}",
+            format!("{}/{}", overlap.upper, overlap.lower),
+            overlap.tech_file,
+            overlap.predicted,
+            100.0 * (overlap.predicted - overlap.tech_file) / overlap.tech_file
+        );
+    }
+    text.push('\n');
+    text
+}
+
+pub fn matrix_table(source: &str, corner: &Corner, matrix: &CapMatrix) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "{source} at {} {}, aF/um", corner.name, corner.variant.label());
+    let _ = write!(text, "{:<10} {:>10} {:>10}", "conductor", "Ct", "Cg");
+    for name in &matrix.names {
+        let _ = write!(text, " {:>10}", format!("Cc {name}"));
+    }
+    text.push('\n');
+    for (i, name) in matrix.names.iter().enumerate() {
+        let _ = write!(text, "{:<10} {:>10.3} {:>10.3}", name, matrix.total[i], matrix.ground[i]);
+        for j in 0..matrix.names.len() {
+            if i == j {
+                let _ = write!(text, " {:>10}", "-");
+            } else {
+                let _ = write!(text, " {:>10.3}", matrix.coupling[i][j]);
+            }
+        }
+        text.push('\n');
+    }
+    let _ = writeln!(
+        text,
+        "balance {:.2e} ppm, asymmetry {:.2e} ppm, {} nodes, {} iterations\n",
+        matrix.worst_balance_ppm(),
+        matrix.asymmetry_ppm(),
+        matrix.nodes,
+        matrix.iterations
+    );
+    text
+}
+
+/// Bins of 2% from -20% to 20%, with everything beyond in the end bins.
+pub const BIN_PCT: f64 = 2.0;
+pub const BINS: usize = 20;
+
+pub fn bin_counts(errors_pct: &[f64]) -> Vec<usize> {
+    let mut counts = vec![0; BINS];
+    for error in errors_pct {
+        let position = ((error + BIN_PCT * BINS as f64 / 2.0) / BIN_PCT).floor();
+        let index = position.clamp(0.0, (BINS - 1) as f64) as usize;
+        counts[index] += 1;
+    }
+    counts
+}
+
+pub fn histogram_text(title: &str, errors_pct: &[f64]) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "# {title}: signed error (anrc - Magic)/Magic, {} values", errors_pct.len());
+    let half = BIN_PCT * BINS as f64 / 2.0;
+    for (index, count) in bin_counts(errors_pct).iter().enumerate() {
+        let low = -half + index as f64 * BIN_PCT;
+        let label = match index {
+            0 => format!("< {:+.0}%", low + BIN_PCT),
+            last if last == BINS - 1 => format!(">= {low:+.0}%"),
+            _ => format!("{low:+.0}% to {:+.0}%", low + BIN_PCT),
+        };
+        let _ = writeln!(text, "# {label:>14} | {}", "#".repeat(*count));
+    }
+    text
+}
+
+/// Bar charts of the histograms side by side, as a greyscale PNG.
+pub fn histogram_png(path: &Path, histograms: &[(String, Vec<f64>)]) -> Result<()> {
+    const BAR: u32 = 8;
+    const HEIGHT: u32 = 120;
+    const MARGIN: u32 = 10;
+    let panel = BAR * BINS as u32 + 2 * MARGIN;
+    let width = panel * histograms.len().max(1) as u32;
+    let height = HEIGHT + 2 * MARGIN;
+    let mut pixels = vec![255u8; (width * height) as usize];
+    for (number, (_, errors)) in histograms.iter().enumerate() {
+        let counts = bin_counts(errors);
+        let largest = counts.iter().copied().max().unwrap_or(0).max(1);
+        let origin = number as u32 * panel + MARGIN;
+        for x in 0..BAR * BINS as u32 {
+            pixels[((HEIGHT + MARGIN) * width + origin + x) as usize] = 0;
+        }
+        let zero = origin + BAR * BINS as u32 / 2;
+        for y in MARGIN..HEIGHT + MARGIN {
+            pixels[(y * width + zero) as usize] = 128;
+        }
+        for (index, count) in counts.iter().enumerate() {
+            let bar = (*count as u32 * HEIGHT) / largest as u32;
+            for y in HEIGHT + MARGIN - bar..HEIGHT + MARGIN {
+                for x in 1..BAR - 1 {
+                    pixels[(y * width + origin + index as u32 * BAR + x) as usize] = 60;
+                }
+            }
+        }
+    }
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    let file = std::fs::File::create(path).with_context(|| format!("cannot write {}", path.display()))?;
+    let mut encoder = png::Encoder::new(std::io::BufWriter::new(file), width, height);
+    encoder.set_color(png::ColorType::Grayscale);
+    encoder.set_depth(png::BitDepth::Eight);
+    let mut writer = encoder.write_header().with_context(|| format!("cannot write {}", path.display()))?;
+    writer.write_image_data(&pixels).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(())
+}

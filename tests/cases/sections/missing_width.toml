@@ -1,0 +1,4 @@
+[[conductor]]
+name = "a"
+layer = "met1"
+left = 0.0
