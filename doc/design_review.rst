@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, and the findings P1 to P7 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what the current change builds, which is the crate, the met1 field solver at the three wire corners, the Magic reference for met1, the capacitance bench under signoff and two planted faults. A part that is not built yet is named by its row in signoff/pending.
 
@@ -21,12 +21,12 @@ Findings of the design review
      - With the permittivities fitted only to area and overlap capacitance, Cc of a met1 pair at minimum spacing came out 21 to 34% above Magic (39% at hrhc, up to 44% on met3). The medians missed on met2 and met3 at tt and on li1, met3 and met4 at ff, and the sign of the error changed from one variant to another.
      - high
      - The lateral permittivity of every in-layer band is fitted to the variant's ``defaultsidewall`` at minimum width and 1.5 times minimum spacing, which is not a point of the capacitance sample.
-     - The capacitance bench at tt, ss and ff for met1 (spec rows ``cap_coupling_met1`` and ``cap_ground_met1``) and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. The other layers are not built yet and each stands in signoff/pending as its own row (``brief:li1``, ``brief:met2`` and so on).
+     - The capacitance bench at tt, ss and ff and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. With the fit, met1 passes at tt and ff but misses its Cc gate at ss (P1), so it stands as ``miss:met1`` and its spec rows are not written. The other layers are not built yet and each stands in signoff/pending as its own row (``brief:li1``, ``brief:met2`` and so on).
    * - R2
      - A single median over Cc and Cg together stayed at 5.5% for met1 at ss even with every Cc multiplied by 1000, and it passed while Cc at hrhc was 1.3 to 1.9 times the Magic value.
      - high
      - Every layer and corner has two gates, the median error of Cc and the median error of Cg, each at most 10%.
-     - One spec row each, ``cap_coupling_met1`` and ``cap_ground_met1``. The fault coupling_x1000 fails ``spec:cap_coupling_met1``.
+     - The bench prints both medians for every sample layer. The spec rows ``cap_coupling_met1`` and ``cap_ground_met1`` are written only when met1 is supported, and while it stands as ``miss:met1`` the fault coupling_x1000 is caught by ``spec:cap_balance`` instead (P1).
    * - R3
      - C11 stood for the Maxwell diagonal in one place and for the ground term in another. Read as the diagonal, the met1 pair's value was 284% above the VSUBS capacitance from Magic.
      - medium
@@ -46,7 +46,7 @@ Findings of the design review
      - Under coupling_x1000 and gauss_missing_sidewall the matrix broke its balance and symmetry checks, so the bench would have stopped before printing a figure. signoff counts such a crash as no catch.
      - high
      - The bench prints the worst balance and asymmetry as figures instead of refusing the matrix. gauss_missing_sidewall fails ``spec:cap_balance`` and coupling_x1000 fails ``spec:cap_coupling_met1``, each by value.
-     - The two ``[[fault]]`` entries in signoff/anrc.toml, gauss_missing_sidewall (fails ``spec:cap_balance``) and coupling_x1000 (fails ``spec:cap_coupling_met1``). The bench prints ``worst_balance_ppm`` and ``worst_asymmetry_ppm`` instead of refusing.
+     - The two ``[[fault]]`` entries in signoff/anrc.toml, both caught by value through ``spec:cap_balance`` in ``signoff run`` (coupling_x1000 returns to ``spec:cap_coupling_met1`` once met1 is supported). The bench prints ``worst_balance_ppm`` and ``worst_asymmetry_ppm`` instead of refusing.
    * - R7
      - The swapped-edge run drove the receiver input to -0.77 V at tt (-0.82 V at ff) and a victim held high to 2.55 V. Both lie outside tables spanning -0.3 to 1.3 VDD, so the fault would have ended in an error.
      - high
@@ -106,24 +106,74 @@ The five cases of issue 8 are listed as S1 to S5. These cases came from a readin
      - K is cached by net and corner, but the slew belongs to the case. A met1 victim with a strong driver, a wire RC of 180 ps, Cc = Cg and a low-resistance aggressor at 1.8 V gets K = 1 from a 1.8 ns aggressor edge. A later case on the same net with a 90 ps edge reuses K = 1 and gives a far-end peak of 0.57 V, while the distributed line gives 0.63 V, so the noise is 60 mV low against a 15 mV bound. ngspice runs the same reduced subcircuit, so ``worst_peak_error_mv`` stays near zero and the row passes.
      - high
      - K is chosen at the case's own slew, and the slew is part of the cache key. The ngspice side of the glitch bench runs on the 200-segment line.
-     - Not built yet. The rule is carried by ``brief:line``.
+     - Not built yet. The rule is carried by ``brief:line-slew-key``.
    * - S2
      - The reject bench prints only ``worst_threshold_error_mv``. If ngspice flips at h\* = 1.5 V at 50 ps while anrc finds no flip up to 1.8 V, that point has no threshold error, the worst value comes from the other widths (8 mV, for example) and the row passes. An error in propagated peak at points where neither side flips is held to no row either.
      - high
      - The reject bench prints two more figures with spec rows, the number of points where anrc and ngspice disagree on flipping (max 0) and the worst propagated-peak error at no-flip points (max 15 mV).
-     - Not built yet. The rule is carried by ``brief:reject``.
+     - Not built yet. The rule is carried by ``brief:reject-flip-agreement``.
    * - S3
      - The verdict assumes a triangular pulse. For a receiver that starts to switch at 0.7 V, a triangle of 0.9 V and 100 ps stays above 0.7 V for 44 ps, so h\*(100 ps) exceeds 0.9 V. Two aggressors with drv_x4 and drv_x1 drivers peak one after the other and give a nearly flat-topped glitch of the same 0.9 V and 100 ps. It stays above 0.7 V for almost 100 ps and can take the output across VDD/2, yet anrc reports it rejected.
      - high
      - A glitch is rejected only if the receiver's output in the case's own transient also stays short of VDD/2. The glitch bench compares that verdict with ngspice.
-     - Not built yet. The rule is carried by ``brief:noise``.
+     - Not built yet. The rule is carried by ``brief:verdict-transient``.
    * - S4
      - A receiver does not flip at 20 and 50 ps and flips at 100 ps with h\* = 1.2 V. A glitch of 70 ps and 0.1 V is reported as not rejected, because 70 ps is wider than the widest no-flip point. If 20 ps flips, every glitch narrower than 20 ps fails in the same way, and above 1000 ps the rule gives no threshold.
      - medium
      - Below the narrowest flipping width and outside the no-flip range, the h\* of that width is the threshold. Above 1000 ps, the receiver's static threshold is used.
-     - Not built yet. The rule is carried by ``brief:reject``.
+     - Not built yet. The rule is carried by ``brief:reject-width-range``.
    * - S5
      - The receiver inverts, but the propagated delay runs from the input's rising half-peak crossing to the output's crossing in the same sense. With the victim held low, the input rises through half peak at 100 ps and the output dips at 120 ps and recovers at 200 ps, so the delay reads 100 ps instead of 20 ps. With the victim held high it reads -60 ps.
      - medium
      - The propagated delay runs from the input's first half-peak crossing away from its quiet level to the output's first half-peak crossing away from its own quiet level, for both victim states.
-     - Not built yet. The rule is carried by ``brief:glitch``.
+     - Not built yet. The rule is carried by ``brief:propagated-delay-edges``.
+
+Findings of the work
+--------------------
+
+These were found while the field part was built and measured, or by a fresh review of the change. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With the lateral fit, met1's median Cc error against Magic is 15.0% at ss, above the 10% gate, while tt (8.4%) and ff (5.6%) pass and every Cg median is below 5%. Magic's sidewall rule does not depend on width, while the field solution's Cc grows with width, and at ss met1's fitted lateral permittivity (1.55) is far below that of the gaps above and below it (8.26 and 9.54), so the growth is strongest there. The signed Cc errors at ss run from +1.0% on the minimum pair to +37.4% on the four-times pair.
+     - high
+     - Reported as it is, with the stack's rules unchanged. met1 is left out of the supported layers at every corner and stands as ``miss:met1`` with its medians. ``anrc cap`` refuses it (``--allow-unsupported`` prints the matrix under the reason, on ``cap`` only), the bench prints no met1 median to signoff, and coupling_x1000 is judged by ``spec:cap_balance``. The fault's catch by the Cc gate itself is shown again only when met1 passes.
+     - The capacitance bench (doc/capacitance.rst) and the ``miss:met1`` row in signoff/pending.
+   * - P2
+     - No lateral permittivity between 1 and 10 reproduces the tech file's sidewall value at the fit point for met5 at (hrhc) and (lrlc) and for li1 at (lrlc). Under the rule that every permittivity must lie between 1 and 10 or the stack is refused, met1 would have been refused at ss and ff because of met5.
+     - high
+     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target, is recorded as unfitted and refused by ``anrc cap`` and the bench at that corner, and the rest of the stack is used. A band outside 1 to 10 still refuses the stack. Moving li1's lateral permittivity across 1 to 10 at ff moves met1's Cc median by at most 0.73 points (measured in the review). met5 at 1 lowers the met4 minimum pair's Cg by 19% at ss against the derived 6.56, which the met4 gate must measure when met4 is built.
+     - The test ``layers_without_a_root_take_the_nearer_bound_and_are_refused`` in tests/stack.rs. The met4 effect is carried by ``brief:met4``.
+   * - P3
+     - At ss, halving every mesh step moved Cc of the met1 pair at four times minimum width and spacing by -1.19%, beyond the 1% bound. The fine step of 0.035 um left only ten cells across met1's 0.36 um thickness, next to the high permittivity contrast of P1.
+     - medium
+     - The fine step is min(W, S, T)/16, where T is the smallest conductor thickness, which is within the Mesh section's limit of min(W,S)/16. The same pair now moves by -0.73% and the minimum pair by -0.79%.
+     - The tests ``halving_steps_moves_met1_pair_less_than_one_percent`` and ``doubling_region_moves_met1_pair_less_than_half_percent`` in tests/field.rs, on the met1 minimum and four-times pairs at tt, ss and ff.
+   * - P4
+     - The cached lateral fit was keyed by the tech file, the LEF, the variant and a revision string, so a change of the mesh or solver reused a fit made by other code.
+     - medium
+     - The key also holds the text of the sources that decide the fit (src/field/fit.rs, mesh.rs, solve.rs, section.rs and src/stack/mod.rs).
+     - A fault that patches the solver refits in its own copy, as the gauss_missing_sidewall run of ``signoff run`` does.
+   * - P5
+     - Touching conductors whose edges differed by rounding (a line from 0.7 um with width 0.1 um beside one from 0.8 um) passed as a gap of 1e-16 um, and the mesh then ran without end.
+     - medium
+     - Conductors closer than 1 nm are refused as touching, and an axis that would need more than 20000 lines is refused.
+     - The tests ``touching_conductors_with_rounded_edges_are_refused``, ``gap_just_below_a_nanometre_is_touching`` and ``mesh_past_its_line_limit_is_refused`` in tests/field.rs.
+   * - P6
+     - A free node with no coupling to any neighbour gave an infinite pivot in the incomplete Cholesky preconditioner, and the conjugate gradient ran to its count limit on NaN before it reported an error.
+     - low
+     - A pivot that is not positive and finite, or a breakdown of the iteration, stops the solve with an error that names the node or the iteration. The preconditioner is the modified incomplete Cholesky factor of the five-point stencil, which the review compared with a dense LU solve to 2.8e-10 in potential.
+     - The test ``isolated_free_node_is_an_error`` in tests/field.rs.
+   * - P7
+     - ``anrc cap --allow-unsupported`` wrote the refusal only to standard output, where a script could miss it, and printed it once per conductor.
+     - low
+     - The refusal is printed once per layer and corner, on standard error as well, and the flag exists on ``cap`` only.
+     - Read in src/main.rs. No test covers the output streams.

@@ -152,7 +152,9 @@ pub fn capacitance(corner: Option<&str>) -> Result<()> {
     let stack = fit::fitted(&kit, corner.variant)?;
     let comparisons = compare(&kit, &stack, &sample)?;
     let medians = medians(&sample.layers, &comparisons)?;
-    let figures = figures(&medians, SUPPORTED_LAYERS, &comparisons)?;
+    // a layer without a lateral fit at this corner is left out like one that missed
+    let supported: Vec<&str> = SUPPORTED_LAYERS.iter().copied().filter(|layer| stack.refusal(layer).is_none()).collect();
+    let figures = figures(&medians, &supported, &comparisons)?;
 
     // reports under build/
     let folder = cache::build_dir().join("report");
@@ -172,7 +174,7 @@ pub fn capacitance(corner: Option<&str>) -> Result<()> {
         eprint!("{}", report::histogram_text(title, errors));
     }
     for (layer, coupling, ground) in &medians {
-        let judged = if SUPPORTED_LAYERS.contains(&layer.as_str()) { "judged" } else { "reported, not judged, because the layer is not supported" };
+        let judged = if supported.contains(&layer.as_str()) { "judged" } else { "reported, not judged, because the layer is not supported" };
         eprintln!("# {layer} at {}: median |error| of Cc {coupling:.2}%, of Cg {ground:.2}% ({judged})", corner.name);
     }
     eprintln!("# sections in {}, histograms in {}", csv_path.display(), png_path.display());

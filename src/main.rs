@@ -91,10 +91,13 @@ fn run(cli: Cli) -> Result<()> {
                         if !allow_unsupported {
                             bail!("{source}: conductor {}: {reason}", conductor.name);
                         }
-                        refusals.push(format!("unsupported at {}: {reason}\n", corner.name));
+                        let line = format!("unsupported at {}: {reason}\n", corner.name);
+                        if !refusals.contains(&line) {
+                            eprint!("anrc: {line}");
+                            refusals.push(line);
+                        }
                     }
                 }
-                refusals.dedup();
                 print!("{}", refusals.concat());
                 let matrix = field::capacitance(&built, &stack, &Options { halvings, iteration_limit: None })?;
                 matrix.check().map_err(|error| anyhow::anyhow!("{source} at {}: {error}", corner.name))?;

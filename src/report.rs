@@ -14,7 +14,7 @@ pub fn stack_table(corner: &Corner, stack: &Stack) -> String {
         let _ = writeln!(text, "{:<14} {:>9.4} {:>9} {:>10.4} {:>10.4}", band.name, band.bottom, top, band.eps_vertical, band.eps_lateral);
     }
     for (layer, reason) in &stack.unfitted {
-        let _ = writeln!(text, "{layer} keeps its derived lateral permittivity: {reason}");
+        let _ = writeln!(text, "{layer} is not fitted and takes the nearer bound: {reason}");
     }
     let _ = writeln!(text, "{:<6} {:>9} {:>9} {:>10} {:>13} {:>9}", "layer", "min w um", "min s um", "mohm/sq", "sidewall aF/um", "offset um");
     for layer in &stack.layers {

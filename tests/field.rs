@@ -1,8 +1,8 @@
-use anrc::corner::Variant;
+use anrc::corner::{Variant, CORNERS};
 use anrc::field::matrix::CapMatrix;
 use anrc::field::mesh::Mesh;
 use anrc::field::section::{Section, SectionInput};
-use anrc::field::{self, Options};
+use anrc::field::{self, fit, Options};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::{Geometry, Sample, SAMPLE_PATH};
 use anrc::stack::{unsupported_reason, Stack};
@@ -112,26 +112,49 @@ fn pair_ground_equals_total_less_coupling() {
     assert!(relative(matrix.ground[0], matrix.ground[1]) <= 1e-6);
 }
 
+/// The minimum and the four-times pair of met1 on the fitted stack of every corner.
+fn extreme_pairs() -> Vec<(String, Stack, Section)> {
+    let kit = Kit::from_env(DEFAULT_KIT).expect("this test needs PDK_ROOT");
+    let mut cases = Vec::new();
+    for corner in CORNERS {
+        let stack = fit::fitted(&kit, corner.variant).unwrap();
+        for multiple in [1.0, 4.0] {
+            let geometry = Geometry { layer: "met1".to_string(), width: 0.14 * multiple, spacing: Some(0.14 * multiple) };
+            let section = SectionInput::from_geometry(&geometry).build(&geometry.label(), &stack).unwrap();
+            cases.push((format!("{} at {}", geometry.label(), corner.name), stack.clone(), section));
+        }
+    }
+    cases
+}
+
 #[test]
 fn halving_steps_moves_met1_pair_less_than_one_percent() {
-    let stack = stack();
-    let section = met1_pair(&stack);
-    let default = field::capacitance(&section, &stack, &Options::default()).unwrap();
-    let halved = field::capacitance(&section, &stack, &Options { halvings: 1, ..Options::default() }).unwrap();
-    let (name, moved) = worst_move(&halved, &default);
-    assert!(moved < 0.01, "{name} moves by {:.3}%", 100.0 * moved);
+    let failures: Vec<String> = extreme_pairs()
+        .par_iter()
+        .filter_map(|(label, stack, section)| {
+            let default = field::capacitance(section, stack, &Options::default()).unwrap();
+            let halved = field::capacitance(section, stack, &Options { halvings: 1, ..Options::default() }).unwrap();
+            let (name, moved) = worst_move(&halved, &default);
+            (moved >= 0.01).then(|| format!("{label}: {name} moves by {:.3}%", 100.0 * moved))
+        })
+        .collect();
+    assert!(failures.is_empty(), "{failures:?}");
 }
 
 #[test]
 fn doubling_region_moves_met1_pair_less_than_half_percent() {
-    let stack = stack();
-    let section = met1_pair(&stack);
-    let mut doubled = section.clone();
-    doubled.region.multiple = 32.0;
-    let default = field::capacitance(&section, &stack, &Options::default()).unwrap();
-    let wide = field::capacitance(&doubled, &stack, &Options::default()).unwrap();
-    let (name, moved) = worst_move(&wide, &default);
-    assert!(moved < 0.005, "{name} moves by {:.3}%", 100.0 * moved);
+    let failures: Vec<String> = extreme_pairs()
+        .par_iter()
+        .filter_map(|(label, stack, section)| {
+            let mut doubled = section.clone();
+            doubled.region.multiple = 32.0;
+            let default = field::capacitance(section, stack, &Options::default()).unwrap();
+            let wide = field::capacitance(&doubled, stack, &Options::default()).unwrap();
+            let (name, moved) = worst_move(&wide, &default);
+            (moved >= 0.005).then(|| format!("{label}: {name} moves by {:.3}%", 100.0 * moved))
+        })
+        .collect();
+    assert!(failures.is_empty(), "{failures:?}");
 }
 
 #[test]
@@ -292,4 +315,18 @@ fn unsupported_layers_are_refused_with_the_reason() {
     assert!(met2.contains("not supported") && met2.contains("brief:met2"), "{met2}");
     let poly = stack.refusal("poly").expect("poly is refused");
     assert!(poly.contains("not a routing layer"), "{poly}");
+}
+
+#[test]
+fn isolated_free_node_is_an_error() {
+    use anrc::field::solve::{Node, Stencil};
+
+    // a 3 by 2 grid: ground below, a conductor and two free nodes above, the last with no coupling
+    let nodes = vec![Node::Ground, Node::Ground, Node::Ground, Node::Conductor(0), Node::Free, Node::Free];
+    let east = vec![0.0, 0.0, 0.0, 1.0, 0.0, 0.0];
+    let north = vec![0.0, 1.0, 0.0, 0.0, 0.0, 0.0];
+    let diagonal = vec![0.0, 1.0, 0.0, 1.0, 2.0, 0.0];
+    let stencil = Stencil { nx: 2, ny: 1, east, north, nodes, diagonal };
+    let error = format!("{:#}", stencil.solve(0, 100).unwrap_err());
+    assert!(error.contains("free node 5") && error.contains("singular"), "{error}");
 }

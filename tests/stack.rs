@@ -160,3 +160,18 @@ fn overlap_predictions_lie_near_the_tech_file() {
         assert!(error.abs() <= 0.075, "{} over {}: predicted {}, tech file {}", overlap.upper, overlap.lower, overlap.predicted, overlap.tech_file);
     }
 }
+
+#[test]
+fn layers_without_a_root_take_the_nearer_bound_and_are_refused() {
+    let stack = fit::fitted(&kit(), Variant::Lrlc).unwrap();
+    let unfitted: Vec<&str> = stack.unfitted.iter().map(|(layer, _)| layer.as_str()).collect();
+    assert_eq!(unfitted, ["li1", "met5"]);
+
+    // li1 stays below its target even at 10, met5 above its target even at 1
+    assert_eq!(stack.lateral("li1"), 10.0);
+    assert_eq!(stack.lateral("met5"), 1.0);
+    for layer in ["li1", "met5"] {
+        let reason = stack.refusal(layer).expect("an unfitted layer is refused");
+        assert!(reason.contains(layer) && reason.contains("no lateral permittivity") && reason.contains("(lrlc)"), "{reason}");
+    }
+}

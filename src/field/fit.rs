@@ -9,8 +9,14 @@ use crate::stack::{Stack, LAYER_NAMES};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 
-/// Raised whenever the field method changes what the fit returns, so old cache entries are not used.
-pub const FIT_REVISION: &str = "field-2";
+/// The sources that decide a fit, so that an entry made by other code is not used.
+const FIT_SOURCES: [&str; 5] = [
+    include_str!("fit.rs"),
+    include_str!("mesh.rs"),
+    include_str!("solve.rs"),
+    include_str!("section.rs"),
+    include_str!("../stack/mod.rs"),
+];
 
 const SECANT_LIMIT: usize = 20;
 const SECANT_TOLERANCE: f64 = 1e-6;
@@ -27,7 +33,9 @@ pub fn fit_geometry(stack: &Stack, layer: &str) -> Result<Geometry> {
 pub fn fitted(kit: &Kit, variant: Variant) -> Result<Stack> {
     let tech = std::fs::read(kit.tech_file()).with_context(|| format!("cannot read {}", kit.tech_file().display()))?;
     let lef = std::fs::read(kit.tech_lef()).with_context(|| format!("cannot read {}", kit.tech_lef().display()))?;
-    let key = cache::sha256_hex(&[&tech, &lef, variant.label().as_bytes(), FIT_REVISION.as_bytes()]);
+    let mut parts: Vec<&[u8]> = vec![&tech, &lef, variant.label().as_bytes()];
+    parts.extend(FIT_SOURCES.iter().map(|source| source.as_bytes()));
+    let key = cache::sha256_hex(&parts);
     if let Some(stack) = cache::load::<Stack>("stack", &key) {
         if stack.lateral_fitted && stack.variant == variant {
             return Ok(stack);
@@ -39,7 +47,7 @@ pub fn fitted(kit: &Kit, variant: Variant) -> Result<Stack> {
 }
 
 /// Fits every layer's lateral permittivity, all layers of a sweep side by side, until no value moves.
-/// A layer with no root between 1 and 10 keeps its derived value and is recorded as unfitted.
+/// A layer with no root between 1 and 10 takes the bound nearest to its target and is recorded as unfitted.
 pub fn fit(mut stack: Stack) -> Result<Stack> {
     for _ in 0..SWEEP_LIMIT {
         let outcomes: Vec<(String, Fit)> = LAYER_NAMES
@@ -54,7 +62,11 @@ pub fn fit(mut stack: Stack) -> Result<Stack> {
                     change = change.max(((eps - stack.lateral(&layer)) / eps).abs());
                     stack.set_lateral(&layer, eps);
                 }
-                Fit::NoRoot(reason) => stack.unfitted.push((layer, reason)),
+                Fit::NoRoot(bound, reason) => {
+                    change = change.max(((bound - stack.lateral(&layer)) / bound).abs());
+                    stack.set_lateral(&layer, bound);
+                    stack.unfitted.push((layer, reason));
+                }
             }
         }
         stack.check_range()?;
@@ -69,7 +81,8 @@ pub fn fit(mut stack: Stack) -> Result<Stack> {
 #[derive(Clone, Debug, PartialEq)]
 pub enum Fit {
     Root(f64),
-    NoRoot(String),
+    /// the bound that comes nearest to the target, and why there is no root
+    NoRoot(f64, String),
 }
 
 /// The lateral permittivity of one layer for which the fit pair's Cc equals the tech file's sidewall value,
@@ -90,13 +103,17 @@ pub fn fit_layer(stack: &Stack, layer: &str) -> Result<Fit> {
     let (mut low, mut high) = (1.0, 10.0);
     let (mut low_error, mut high_error) = (error_at(low)?, error_at(high)?);
     if low_error * high_error > 0.0 {
-        return Ok(Fit::NoRoot(format!(
-            "no lateral permittivity between 1 and 10 gives the tech file's {target:.2} aF/um at w={:.3} s={spacing:.3} um in variant {} (Cc is {:.2} at 1 and {:.2} at 10)",
-            geometry.width,
-            stack.variant.label(),
-            low_error + target,
-            high_error + target
-        )));
+        let nearest = if low_error.abs() <= high_error.abs() { low } else { high };
+        return Ok(Fit::NoRoot(
+            nearest,
+            format!(
+                "no lateral permittivity between 1 and 10 gives the tech file's {target:.2} aF/um at w={:.3} s={spacing:.3} um in variant {} (Cc is {:.2} at 1 and {:.2} at 10)",
+                geometry.width,
+                stack.variant.label(),
+                low_error + target,
+                high_error + target
+            ),
+        ));
     }
     let mut side = 0;
     for _ in 0..SECANT_LIMIT {

@@ -152,7 +152,8 @@ impl Mesh {
     pub fn build(section: &Section, stack: &Stack, halvings: u32) -> Result<Mesh> {
         let height = section.height();
         let gap = section.smallest_gap();
-        let fine_step = section.smallest_width().min(gap) / 16.0;
+        let thickness = section.conductors.iter().map(|conductor| conductor.top - conductor.bottom).fold(f64::INFINITY, f64::min);
+        let fine_step = section.smallest_width().min(gap).min(thickness) / 16.0;
         let below_step = height / 10.0;
         let cap = height / 2.0;
         if !(height > 0.0) {

@@ -210,6 +210,9 @@ impl Stencil {
             if value < SAFETY * diagonal[row] {
                 value = diagonal[row];
             }
+            if !(value > 0.0 && value.is_finite()) {
+                bail!("free node {} has no coupling to any neighbour, so the stencil is singular", free[row]);
+            }
             pivot[row] = 1.0 / value.sqrt();
         }
         let precondition = |residual: &[f64], out: &mut [f64]| {
@@ -236,7 +239,11 @@ impl Stencil {
         let tolerance = 1e-10 * norm_rhs;
         for iteration in 1..=limit {
             apply(&direction, &mut product);
-            let alpha = rho / dot(&direction, &product);
+            let curvature = dot(&direction, &product);
+            if !(curvature > 0.0 && rho.is_finite()) {
+                bail!("the conjugate gradient broke down at iteration {iteration} (p.Ap = {curvature:e}, rho = {rho:e})");
+            }
+            let alpha = rho / curvature;
             for row in 0..count {
                 solution[row] += alpha * direction[row];
                 residual[row] -= alpha * product[row];

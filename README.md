@@ -15,18 +15,26 @@ anrc tells the designer of a memory or I/O macro how much coupling noise a wire 
 
 On a fresh machine, these two commands run the main job on its built-in example and pass the tests:
 
-    cargo run --release -- cap
+    cargo run --release -- cap --allow-unsupported
     cargo test --release
 
-The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff.
+The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff. met1 missed its Cc gate against Magic at ss (`miss:met1` in signoff/pending, figures in doc/capacitance.rst), so it is not a supported layer. Without `--allow-unsupported` the command refuses the pair with that reason, and with it the reason is printed above each matrix.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `anrc stack [--corner C]` | prints the stack read from the kit per corner, with its permittivity bands and the non-adjacent overlap predictions against the tech file |
-| `anrc cap [SECTION] [--corner C]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given |
-| `anrc bench capacitance` | the signoff bench that compares met1 lines with Magic and prints its figures as `name = number` |
+| `anrc cap [SECTION] [--corner C] [--halvings N] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, and refuses a matrix whose balance or symmetry is off by more than 1 ppm |
+| `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
+
+A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example).
+
+| Key | Meaning |
+|---|---|
+| `kit` | optional, must name the kit read (sky130A) |
+| `region_um` | optional, the region beyond the outermost edges and above the highest top, 16 times the lowest conductor's height when absent |
+| `[[conductor]]` `name`, `layer`, `left`, `width` | one rectangular line, its layer (li1, met1 to met5), left edge and width |
 
 Wire corners follow the Magic extraction variants: the nominal variant at tt, (hrhc) at ss and (lrlc) at ff. Lateral permittivity fits and Magic results are cached under build/ by the hash of what made them.
 
