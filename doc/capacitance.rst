@@ -6,7 +6,7 @@ The capacitance bench solves every section of the fixed sample (tests/cases/capa
 met1 medians
 ------------
 
-The figures below were made by ``target/release/anrc bench capacitance --corner C`` for C in tt, ss and ff at commit a2d3aef. The worst balance over the sample was 1.2e-3 ppm and the worst asymmetry 1.2e-3 ppm.
+The figures below were made by ``target/release/anrc bench capacitance --corner C`` for C in tt, ss and ff at commit a5d1071. The worst balance over the sample was 1.0e-3 ppm and the worst asymmetry 7.9e-4 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -18,18 +18,18 @@ The figures below were made by ``target/release/anrc bench capacitance --corner 
      - Gates
    * - tt
      - ()
-     - 8.41%
-     - 4.65%
+     - 8.40%
+     - 4.72%
      - pass
    * - ss
      - (hrhc)
-     - 15.02%
-     - 3.26%
+     - 15.21%
+     - 2.87%
      - Cc misses
    * - ff
      - (lrlc)
-     - 5.59%
-     - 3.35%
+     - 5.62%
+     - 3.15%
      - pass
 
 met1 misses its Cc gate at ss, so it is left out of the supported layers at every corner and stands in signoff/pending as ``miss:met1``. ``anrc cap`` refuses met1 sections with that reason unless it is given ``--allow-unsupported``, and the bench prints no median figure for met1 to signoff.
@@ -37,14 +37,14 @@ met1 misses its Cc gate at ss, so it is left out of the supported layers at ever
 Where the error comes from
 --------------------------
 
-Magic's coupling is the sidewall rule, ``defaultsidewall`` over the spacing plus its offset, and it does not depend on the line width. The field solution's Cc grows with width, because part of the coupling runs through the dielectric above and below the two lines. The lateral permittivity of met1 is fitted at the minimum width, so the errors are smallest on the narrow pairs and largest on the wide ones. At ss the fitted lateral permittivity of met1 is 1.55, against 8.26 and 9.54 in the gaps below and above met1, so most of the coupling at the fit point runs through those gaps and the width dependence is strongest. The signed Cc errors at ss run from +1.0% (0.14 um at 0.14 um) to +37.4% (0.56 um at 0.56 um).
+Magic's coupling is the sidewall rule, ``defaultsidewall`` over the spacing plus its offset, and it does not depend on the line width. The field solution's Cc grows with width, because part of the coupling runs through the dielectric above and below the two lines. The lateral permittivity of met1 is fitted at the minimum width, so the errors are smallest on the narrow pairs and largest on the wide ones. At ss the fitted lateral permittivity of met1 is 1.53, against 8.26 and 9.54 in the gaps below and above met1, so most of the coupling at the fit point runs through those gaps and the width dependence is strongest. The signed Cc errors at ss run from +0.9% (0.14 um at 0.14 um) to +37.0% (0.56 um at 0.56 um).
 
-The Cg of a single line is 10 to 16% low at the minimum width at every corner and within 6% at four times the minimum width. Magic adds a fixed perimeter term (``defaultperimeter``) per edge, which the field solution does not reproduce on narrow lines.
+The Cg of a single line is 11 to 16% low at the minimum width at every corner and within 6% at four times the minimum width. Magic adds a fixed perimeter term (``defaultperimeter``) per edge, which the field solution does not reproduce on narrow lines.
 
 Lateral fits without a root
 ---------------------------
 
-For three layer and variant pairs, no lateral permittivity between 1 and 10 reproduces the tech file's sidewall capacitance at the fit point. Each such layer keeps the permittivity derived before the fit and is refused by ``anrc cap``, while the rest of the stack is used. ``anrc stack`` prints them.
+For three layer and variant pairs, no lateral permittivity between 1 and 10 reproduces the tech file's sidewall capacitance at the fit point. Each such layer takes the bound nearer to its target (met5 in both directions, as the Stack section closes it) and is refused by ``anrc cap`` and the bench at that corner, while the rest of the stack is used. ``anrc stack`` prints them.
 
 .. list-table::
    :header-rows: 1
@@ -56,14 +56,14 @@ For three layer and variant pairs, no lateral permittivity between 1 and 10 repr
    * - met5
      - (hrhc)
      - 29.68
-     - 45.53 and 90.56
+     - 45.42 and 90.56
    * - met5
      - (lrlc)
      - 20.38
-     - 23.59 and 67.90
+     - 23.55 and 67.92
    * - li1
      - (lrlc)
      - 62.82
-     - 26.96 and 61.52
+     - 26.84 and 61.49
 
-These were printed by ``target/release/anrc stack`` at commit a2d3aef.
+These were printed by ``target/release/anrc stack`` at commit a5d1071.

@@ -143,7 +143,7 @@ These were found while the field part was built and measured, or by a fresh revi
      - Fix
      - Test or run
    * - P1
-     - With the lateral fit, met1's median Cc error against Magic is 15.0% at ss, above the 10% gate, while tt (8.4%) and ff (5.6%) pass and every Cg median is below 5%. Magic's sidewall rule does not depend on width, while the field solution's Cc grows with width, and at ss met1's fitted lateral permittivity (1.55) is far below that of the gaps above and below it (8.26 and 9.54), so the growth is strongest there. The signed Cc errors at ss run from +1.0% on the minimum pair to +37.4% on the four-times pair.
+     - With the lateral fit, met1's median Cc error against Magic is 15.2% at ss, above the 10% gate, while tt (8.4%) and ff (5.6%) pass and every Cg median is below 5% (doc/capacitance.rst, commit a5d1071). Magic's sidewall rule does not depend on width, while the field solution's Cc grows with width, and at ss met1's fitted lateral permittivity (1.53) is far below that of the gaps above and below it (8.26 and 9.54), so the growth is strongest there. The signed Cc errors at ss run from +0.9% on the minimum pair to +37.0% on the four-times pair.
      - high
      - Reported as it is, with the stack's rules unchanged. met1 is left out of the supported layers at every corner and stands as ``miss:met1`` with its medians. ``anrc cap`` refuses it (``--allow-unsupported`` prints the matrix under the reason, on ``cap`` only), the bench prints no met1 median to signoff, and coupling_x1000 is judged by ``spec:cap_balance``. The fault's catch by the Cc gate itself is shown again only when met1 passes.
      - The capacitance bench (doc/capacitance.rst) and the ``miss:met1`` row in signoff/pending.
@@ -155,7 +155,7 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P3
      - At ss, halving every mesh step moved Cc of the met1 pair at four times minimum width and spacing by -1.19%, beyond the 1% bound. The fine step of 0.035 um left only ten cells across met1's 0.36 um thickness, next to the high permittivity contrast of P1.
      - medium
-     - The fine step is min(W, S, T)/16, where T is the smallest conductor thickness, which is within the Mesh section's limit of min(W,S)/16. The same pair now moves by -0.73% and the minimum pair by -0.79%.
+     - The fine step is min(W, S, T)/16, where T is the smallest conductor thickness, which is within the Mesh section's limit of min(W,S)/16. At commit a5d1071 the largest moves at ss are -0.73% on that pair and -0.79% on the minimum pair, and doubling D moves no entry of either pair by more than 0.32% at any corner.
      - The tests ``halving_steps_moves_met1_pair_less_than_one_percent`` and ``doubling_region_moves_met1_pair_less_than_half_percent`` in tests/field.rs, on the met1 minimum and four-times pairs at tt, ss and ff.
    * - P4
      - The cached lateral fit was keyed by the tech file, the LEF, the variant and a revision string, so a change of the mesh or solver reused a fit made by other code.

@@ -21,7 +21,7 @@ pub const SUPPORTED_LAYERS: &[&str] = &[];
 /// Layers that were measured and missed a gate, with the measurement.
 pub const MISSED_LAYERS: &[(&str, &str)] = &[(
     "met1",
-    "its median Cc error against Magic is 15.0% at ss, above the 10% gate (miss:met1 in signoff/pending)",
+    "its median Cc error against Magic is 15.2% at ss, above the 10% gate (miss:met1 in signoff/pending)",
 )];
 
 pub fn unsupported_reason(layer: &str) -> Option<String> {
