@@ -146,7 +146,7 @@ These were found while the field part was built and measured, or by a fresh revi
      - With the lateral fit, met1's median Cc error against Magic is 15.2% at ss, above the 10% gate, while tt (8.4%) and ff (5.6%) pass and every Cg median is below 5% (doc/capacitance.rst, commit a5d1071). Magic's sidewall rule does not depend on width, while the field solution's Cc grows with width, and at ss met1's fitted lateral permittivity (1.53) is far below that of the gaps above and below it (8.26 and 9.54), so the growth is strongest there. The signed Cc errors at ss run from +0.9% on the minimum pair to +37.0% on the four-times pair.
      - high
      - Reported as it is, with the stack's rules unchanged. met1 is left out of the supported layers at every corner and stands as ``miss:met1`` with its medians. ``anrc cap`` refuses it (``--allow-unsupported`` prints the matrix under the reason, on ``cap`` only), the bench prints no met1 median to signoff, and coupling_x1000 is judged by ``spec:cap_balance``. The fault's catch by the Cc gate itself is shown again only when met1 passes.
-     - The capacitance bench (doc/capacitance.rst) and the ``miss:met1`` row in signoff/pending.
+     - The capacitance bench (doc/capacitance.rst), the ``miss:met1`` row in signoff/pending and the listed miss ``met1_medians_within_ten_percent_at_every_corner`` in tests/bench.rs, which is ignored in CI and fails at ss.
    * - P2
      - No lateral permittivity between 1 and 10 reproduces the tech file's sidewall value at the fit point for met5 at (hrhc) and (lrlc) and for li1 at (lrlc). Under the rule that every permittivity must lie between 1 and 10 or the stack is refused, met1 would have been refused at ss and ff because of met5.
      - high

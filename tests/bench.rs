@@ -97,3 +97,23 @@ fn error_figures_match_a_hand_calculation() {
     assert_eq!(pair.coupling_error_pct(), Some(12.0));
     assert_eq!(comparison(90.0, 100.0, None, None).coupling_error_pct(), None);
 }
+
+#[test]
+#[ignore = "listed miss: miss:met1, the median Cc error at ss is 15.2% against the 10% gate"]
+fn met1_medians_within_ten_percent_at_every_corner() {
+    use anrc::bench::{compare, medians};
+    use anrc::corner::CORNERS;
+    use anrc::field::fit;
+    use anrc::kit::{Kit, DEFAULT_KIT};
+    use anrc::sample::{Sample, SAMPLE_PATH};
+
+    let kit = Kit::from_env(DEFAULT_KIT).expect("this test needs PDK_ROOT");
+    let sample = Sample::load(std::path::Path::new(SAMPLE_PATH)).unwrap();
+    for corner in CORNERS {
+        let stack = fit::fitted(&kit, corner.variant).unwrap();
+        let comparisons = compare(&kit, &stack, &sample).unwrap();
+        for (layer, coupling, ground) in medians(&sample.layers, &comparisons).unwrap() {
+            assert!(coupling <= 10.0 && ground <= 10.0, "{layer} at {}: Cc {coupling:.2}%, Cg {ground:.2}%", corner.name);
+        }
+    }
+}
