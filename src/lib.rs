@@ -7,3 +7,4 @@ pub mod magic;
 pub mod report;
 pub mod sample;
 pub mod stack;
+pub mod support;

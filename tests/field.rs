@@ -5,7 +5,8 @@ use anrc::field::section::{Section, SectionInput};
 use anrc::field::{self, fit, Options};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::{Geometry, Sample, SAMPLE_PATH};
-use anrc::stack::{unsupported_reason, Stack};
+use anrc::stack::Stack;
+use anrc::support::unsupported_reason;
 use rayon::prelude::*;
 use std::path::Path;
 

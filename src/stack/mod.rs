@@ -15,28 +15,6 @@ pub const OPEN_TOP: f64 = 1e6;
 
 pub const LAYER_NAMES: [&str; 6] = ["li1", "met1", "met2", "met3", "met4", "met5"];
 
-/// Layers whose capacitance passes both gates at every corner.
-pub const SUPPORTED_LAYERS: &[&str] = &[];
-
-/// Layers that were measured and missed a gate, with the measurement.
-pub const MISSED_LAYERS: &[(&str, &str)] = &[(
-    "met1",
-    "its median Cc error against Magic is 15.2% at ss, above the 10% gate (miss:met1 in signoff/pending)",
-)];
-
-pub fn unsupported_reason(layer: &str) -> Option<String> {
-    if SUPPORTED_LAYERS.contains(&layer) {
-        return None;
-    }
-    if let Some((_, reason)) = MISSED_LAYERS.iter().find(|(name, _)| *name == layer) {
-        return Some(format!("{layer} is not supported: {reason}"));
-    }
-    if LAYER_NAMES.contains(&layer) {
-        return Some(format!("{layer} is not supported yet: its capacitance has not been measured against Magic (brief:{layer} in signoff/pending)"));
-    }
-    Some(format!("{layer} is not a routing layer of the stack (li1, met1 to met5)"))
-}
-
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Layer {
     pub name: String,
@@ -207,7 +185,7 @@ impl Stack {
         if let Some((_, reason)) = self.unfitted.iter().find(|(name, _)| name == layer) {
             return Some(format!("{layer} is not supported: {reason}"));
         }
-        unsupported_reason(layer)
+        crate::support::unsupported_reason(layer)
     }
 
     pub fn layer(&self, name: &str) -> Result<&Layer> {
