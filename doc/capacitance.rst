@@ -37,9 +37,9 @@ met1 misses its Cc gate at ss, so it is left out of the supported layers at ever
 Where the error comes from
 --------------------------
 
-Magic's coupling is the sidewall rule, ``defaultsidewall`` over the spacing plus its offset, and it does not depend on the line width. The field solution's Cc grows with width, because part of the coupling runs through the dielectric above and below the two lines. The lateral permittivity of met1 is fitted at the minimum width, so the errors are smallest on the narrow pairs and largest on the wide ones. At ss the fitted lateral permittivity of met1 is 1.53, against 8.26 and 9.54 in the gaps below and above met1, so most of the coupling at the fit point runs through those gaps and the width dependence is strongest. The signed Cc errors at ss run from +0.9% (0.14 um at 0.14 um) to +37.0% (0.56 um at 0.56 um).
+Magic's coupling is the sidewall rule, ``defaultsidewall`` over the spacing plus its offset, and it does not depend on the line width. The field solution's Cc grows with width, because part of the coupling runs through the dielectric above and below the two lines. The lateral permittivity of met1 is fitted at the minimum width, so the errors are smallest on the narrow pairs and largest on the wide ones. At ss the fitted lateral permittivity of met1 is 1.53, against 8.26 and 9.54 in the gaps below and above met1 (``target/release/anrc stack --corner ss``), so most of the coupling at the fit point runs through those gaps and the width dependence is strongest. The signed Cc errors at ss, in build/report/capacitance_ss.csv of the same run, run from +0.9% (0.14 um at 0.14 um) to +37.0% (0.56 um at 0.56 um).
 
-The Cg of a single line is 11 to 16% low at the minimum width at every corner and within 6% at four times the minimum width. Magic adds a fixed perimeter term (``defaultperimeter``) per edge, which the field solution does not reproduce on narrow lines.
+In the CSV files of the same runs, the Cg of a single line is 11 to 16% low at the minimum width at every corner and within 6% at four times the minimum width. Magic adds a fixed perimeter term (``defaultperimeter``) per edge, which the field solution does not reproduce on narrow lines.
 
 Lateral fits without a root
 ---------------------------

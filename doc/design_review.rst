@@ -150,12 +150,12 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P2
      - No lateral permittivity between 1 and 10 reproduces the tech file's sidewall value at the fit point for met5 at (hrhc) and (lrlc) and for li1 at (lrlc). Under the rule that every permittivity must lie between 1 and 10 or the stack is refused, met1 would have been refused at ss and ff because of met5.
      - high
-     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target, is recorded as unfitted and refused by ``anrc cap`` and the bench at that corner, and the rest of the stack is used. A band outside 1 to 10 still refuses the stack. Moving li1's lateral permittivity across 1 to 10 at ff moves met1's Cc median by at most 0.73 points (measured in the review). met5 at 1 lowers the met4 minimum pair's Cg by 19% at ss against the derived 6.56, which the met4 gate must measure when met4 is built.
+     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target, is recorded as unfitted and refused by ``anrc cap`` and the bench at that corner, and the rest of the stack is used. A band outside 1 to 10 still refuses the stack. In the review, a scratch program that is not kept in the repository found that moving li1's lateral permittivity across 1 to 10 at ff moves met1's Cc median by at most 0.73 points, and that met5 at 1 lowers the met4 minimum pair's Cg by 19% at ss against the derived 6.56. These figures cannot be rerun from the repository, and the met4 gate must measure the second when met4 is built.
      - The test ``layers_without_a_root_take_the_nearer_bound_and_are_refused`` in tests/stack.rs. The met4 effect is carried by ``brief:met4``.
    * - P3
-     - At ss, halving every mesh step moved Cc of the met1 pair at four times minimum width and spacing by -1.19%, beyond the 1% bound. The fine step of 0.035 um left only ten cells across met1's 0.36 um thickness, next to the high permittivity contrast of P1.
+     - At ss, halving every mesh step moved Cc of the met1 pair at four times minimum width and spacing from 73.81 to 72.93 aF/um (-1.19%), beyond the 1% bound. This is what ``anrc cap tests/cases/sections/met1_pair_4x.toml --corner ss --allow-unsupported`` printed at commit a2d3aef, without and with ``--halvings 1``. The fine step of 0.035 um left only ten cells across met1's 0.36 um thickness, next to the high permittivity contrast of P1.
      - medium
-     - The fine step is min(W, S, T)/16, where T is the smallest conductor thickness, which is within the Mesh section's limit of min(W,S)/16. At commit a5d1071 the largest moves at ss are -0.73% on that pair and -0.79% on the minimum pair, and doubling D moves no entry of either pair by more than 0.32% at any corner.
+     - The fine step is min(W, S, T)/16, where T is the smallest conductor thickness, which is within the Mesh section's limit of min(W,S)/16. At commit 75c644e the same commands move Cc by -0.73% on that pair and by -0.79% on tests/cases/sections/met1_pair.toml, and met1_pair_4x_region32.toml (D doubled) moves no entry by more than 0.29% at ss.
      - The tests ``halving_steps_moves_met1_pair_less_than_one_percent`` and ``doubling_region_moves_met1_pair_less_than_half_percent`` in tests/field.rs, on the met1 minimum and four-times pairs at tt, ss and ff.
    * - P4
      - The cached lateral fit was keyed by the tech file, the LEF, the variant and a revision string, so a change of the mesh or solver reused a fit made by other code.
@@ -170,7 +170,7 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P6
      - A free node with no coupling to any neighbour gave an infinite pivot in the incomplete Cholesky preconditioner, and the conjugate gradient ran to its count limit on NaN before it reported an error.
      - low
-     - A pivot that is not positive and finite, or a breakdown of the iteration, stops the solve with an error that names the node or the iteration. The preconditioner is the modified incomplete Cholesky factor of the five-point stencil, which the review compared with a dense LU solve to 2.8e-10 in potential.
+     - A pivot that is not positive and finite, or a breakdown of the iteration, stops the solve with an error that names the node or the iteration. The preconditioner is the modified incomplete Cholesky factor of the five-point stencil, which the review's scratch program (not kept) compared with a dense LU solve to 2.8e-10 in potential.
      - The test ``isolated_free_node_is_an_error`` in tests/field.rs.
    * - P7
      - ``anrc cap --allow-unsupported`` wrote the refusal only to standard output, where a script could miss it, and printed it once per conductor.
