@@ -176,4 +176,4 @@ These were found while the field part was built and measured, or by a fresh revi
      - ``anrc cap --allow-unsupported`` wrote the refusal only to standard output, where a script could miss it, and printed it once per conductor.
      - low
      - The refusal is printed once per layer and corner, on standard error as well, and the flag exists on ``cap`` only.
-     - Read in src/main.rs. No test covers the output streams.
+     - The test ``unsupported_layer_is_refused_unless_allowed`` in tests/cli.rs.
