@@ -1,19 +1,16 @@
-# the driver sets layer, width, spacing (empty for a single line), lengths and variant, all in um
+# the driver sets layer, width, spacing (empty for a single line), count, lengths and variant, all in um
 
 proc draw_lines {cell length} {
-    global layer width spacing
+    global layer width spacing count
 
     load $cell
-    box values 0um 0um ${length}um ${width}um
-    paint $layer
-    label a c $layer
-
-    if {$spacing ne ""} {
-        set bottom [expr {$width + $spacing}]
+    set pitch [expr {$spacing eq "" ? 0 : $width + $spacing}]
+    foreach name [lrange {a b c} 0 [expr {$count - 1}]] {
+        set bottom [expr {[lsearch {a b c} $name] * $pitch}]
         set top [expr {$bottom + $width}]
         box values 0um ${bottom}um ${length}um ${top}um
         paint $layer
-        label b c $layer
+        label $name c $layer
     }
 
     extract all
@@ -29,6 +26,9 @@ proc draw_lines {cell length} {
 if {[catch {
     if {[tech layers $layer] eq ""} {
         error "$layer is not a layer of [tech name]"
+    }
+    if {$count < 1 || $count > 3 || ($count > 1 && $spacing eq "")} {
+        error "$count lines at spacing {$spacing} cannot be drawn"
     }
     units internal
     snap internal

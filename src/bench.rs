@@ -1,12 +1,15 @@
 use crate::cache;
 use crate::corner::Corner;
-use crate::field::{self, fit, section::SectionInput, Options};
+use crate::field::matrix::CapMatrix;
+use crate::field::section::{Section, SectionInput};
+use crate::field::{self, fit, Options};
 use crate::kit::{Kit, DEFAULT_KIT};
 use crate::magic;
 use crate::report;
 use crate::sample::{Geometry, Sample, SAMPLE_PATH};
+use crate::stack::ratio::Ratios;
 use crate::stack::Stack;
-use crate::support::SUPPORTED_LAYERS;
+use crate::support::{self, Support};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::fmt::Write;
@@ -59,31 +62,58 @@ pub fn worst(what: &str, values: &[f64]) -> Result<f64> {
     Ok(values.iter().copied().fold(f64::NEG_INFINITY, f64::max))
 }
 
-pub fn compare(kit: &Kit, stack: &Stack, sample: &Sample) -> Result<Vec<Comparison>> {
+/// A section of the sample solved on the nominal stack.
+pub struct Solved {
+    pub geometry: Geometry,
+    pub section: Section,
+    pub matrix: CapMatrix,
+}
+
+/// Every section of the sample, in the sample's order.
+pub fn sections(stack: &Stack, sample: &Sample) -> Result<Vec<Geometry>> {
     let mut sections = Vec::new();
     for layer in &sample.layers {
         let rules = stack.layer(layer).with_context(|| format!("{SAMPLE_PATH}: layer {layer}"))?;
         sections.extend(sample.sections(layer, rules.min_width, rules.min_spacing));
     }
+    Ok(sections)
+}
+
+/// The nominal matrix of every section, once for all corners.
+pub fn solve(stack: &Stack, sections: &[Geometry]) -> Result<Vec<Solved>> {
     sections
         .par_iter()
-        .map(|geometry| -> Result<Comparison> {
+        .map(|geometry| -> Result<Solved> {
             let label = geometry.label();
-            let reference = magic::extract(kit, stack.variant, geometry, sample.lengths_um).with_context(|| format!("magic on {label}"))?;
             let section = SectionInput::from_geometry(geometry).build(&label, stack)?;
             let matrix = field::capacitance(&section, stack, &Options::default()).with_context(|| format!("field on {label}"))?;
-            let cc = geometry.spacing.map(|_| matrix.coupling[0][1]);
+            Ok(Solved { geometry: geometry.clone(), section, matrix })
+        })
+        .collect()
+}
+
+/// The solved sections at one corner against Magic in the corner's variant.
+pub fn compare(kit: &Kit, ratios: &Ratios, solved: &[Solved], lengths_um: [f64; 2]) -> Result<Vec<Comparison>> {
+    solved
+        .par_iter()
+        .map(|solved| -> Result<Comparison> {
+            let geometry = &solved.geometry;
+            let label = geometry.label();
+            let reference = magic::extract(kit, ratios.variant, geometry, lengths_um).with_context(|| format!("magic on {label}"))?;
+            let scaled = ratios.scale(&solved.section, &solved.matrix).with_context(|| format!("{label} in variant {}", ratios.variant.label()))?;
+            let victim = geometry.victim();
+            let cc = geometry.neighbour().map(|neighbour| scaled.coupling[victim][neighbour]);
             if cc.is_some() != reference.cc.is_some() {
-                bail!("{label}: anrc and Magic disagree on whether the section is a pair");
+                bail!("{label}: anrc and Magic disagree on whether the section has a neighbour");
             }
             Ok(Comparison {
                 geometry: geometry.clone(),
-                cg: matrix.ground[0],
+                cg: scaled.ground[victim],
                 cc,
                 magic_cg: reference.cg,
                 magic_cc: reference.cc,
-                balance_ppm: matrix.worst_balance_ppm(),
-                asymmetry_ppm: matrix.asymmetry_ppm(),
+                balance_ppm: solved.matrix.worst_balance_ppm(),
+                asymmetry_ppm: solved.matrix.asymmetry_ppm(),
             })
         })
         .collect()
@@ -118,15 +148,16 @@ pub fn figures(medians: &[(String, f64, f64)], supported: &[&str], comparisons: 
 }
 
 pub fn csv(corner: &Corner, comparisons: &[Comparison]) -> String {
-    let mut text = String::from("corner,layer,width_um,spacing_um,cg_anrc,cg_magic,cg_error_pct,cc_anrc,cc_magic,cc_error_pct,balance_ppm,asymmetry_ppm\n");
+    let mut text = String::from("corner,layer,lines,width_um,spacing_um,cg_anrc,cg_magic,cg_error_pct,cc_anrc,cc_magic,cc_error_pct,balance_ppm,asymmetry_ppm\n");
     let blank = |value: Option<f64>| value.map(|value| format!("{value:.4}")).unwrap_or_default();
     for comparison in comparisons {
         let geometry = &comparison.geometry;
         let _ = writeln!(
             text,
-            "{},{},{:.3},{},{:.4},{:.4},{:.3},{},{},{},{:.3e},{:.3e}",
+            "{},{},{},{:.3},{},{:.4},{:.4},{:.3},{},{},{},{:.3e},{:.3e}",
             corner.name,
             geometry.layer,
+            geometry.lines,
             geometry.width,
             geometry.spacing.map(|spacing| format!("{spacing:.3}")).unwrap_or_default(),
             comparison.cg,
@@ -142,6 +173,56 @@ pub fn csv(corner: &Corner, comparisons: &[Comparison]) -> String {
     text
 }
 
+/// One corner of the sample: its comparisons and the medians of every layer.
+pub struct CornerRun {
+    pub corner: Corner,
+    pub comparisons: Vec<Comparison>,
+    pub medians: Vec<(String, f64, f64)>,
+}
+
+/// Solves the sample once on the nominal stack and compares it with Magic at each corner.
+pub fn run_sample(kit: &Kit, sample: &Sample, corners: &[Corner]) -> Result<Vec<CornerRun>> {
+    let stack = fit::fitted(kit)?;
+    let solved = solve(&stack, &sections(&stack, sample)?)?;
+    let mut runs = Vec::new();
+    for corner in corners {
+        let ratios = Ratios::read(kit, corner.variant)?;
+        let comparisons = compare(kit, &ratios, &solved, sample.lengths_um)?;
+        let medians = medians(&sample.layers, &comparisons)?;
+        runs.push(CornerRun { corner: *corner, comparisons, medians });
+    }
+    Ok(runs)
+}
+
+/// The CSV and the histograms of one corner under build/report, with the histograms also on stderr.
+pub fn write_reports(run: &CornerRun, layers: &[String]) -> Result<()> {
+    let folder = cache::build_dir().join("report");
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let name = run.corner.name;
+    let csv_path = folder.join(format!("capacitance_{name}.csv"));
+    std::fs::write(&csv_path, csv(&run.corner, &run.comparisons)).with_context(|| format!("cannot write {}", csv_path.display()))?;
+    let mut histograms = Vec::new();
+    for layer in layers {
+        let on_layer = run.comparisons.iter().filter(|comparison| &comparison.geometry.layer == layer);
+        histograms.push((format!("Cc {layer} at {name}"), on_layer.clone().filter_map(Comparison::coupling_error_pct).collect::<Vec<_>>()));
+        histograms.push((format!("Cg {layer} at {name}"), on_layer.map(Comparison::ground_error_pct).collect::<Vec<_>>()));
+    }
+    let png_path = folder.join(format!("capacitance_{name}.png"));
+    report::histogram_png(&png_path, &histograms)?;
+    for (title, errors) in &histograms {
+        eprint!("{}", report::histogram_text(title, errors));
+    }
+    eprintln!("# sections in {}, histograms in {}", csv_path.display(), png_path.display());
+    Ok(())
+}
+
+pub fn write_table(folder: &Path, run: &CornerRun) -> Result<std::path::PathBuf> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let path = support::table_path(folder, run.corner.name);
+    std::fs::write(&path, support::table_text(run.corner.name, &run.medians)?).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(path)
+}
+
 /// The capacitance bench at the corner signoff gives, or at a named corner when run by hand.
 pub fn capacitance(corner: Option<&str>) -> Result<()> {
     let corner = match corner {
@@ -150,35 +231,18 @@ pub fn capacitance(corner: Option<&str>) -> Result<()> {
     };
     let kit = Kit::from_env(DEFAULT_KIT)?;
     let sample = Sample::load(Path::new(SAMPLE_PATH))?;
-    let stack = fit::fitted(&kit, corner.variant)?;
-    let comparisons = compare(&kit, &stack, &sample)?;
-    let medians = medians(&sample.layers, &comparisons)?;
-    // a layer without a lateral fit at this corner is left out like one that missed
-    let supported: Vec<&str> = SUPPORTED_LAYERS.iter().copied().filter(|layer| stack.refusal(layer).is_none()).collect();
-    let figures = figures(&medians, &supported, &comparisons)?;
+    let support = Support::committed()?;
+    let run = run_sample(&kit, &sample, &[corner])?.pop().context("the sample ran at no corner")?;
+    let supported = support.supported_layers();
+    let figures = figures(&run.medians, &supported, &run.comparisons)?;
 
-    // reports under build/
-    let folder = cache::build_dir().join("report");
-    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let csv_path = folder.join(format!("capacitance_{}.csv", corner.name));
-    std::fs::write(&csv_path, csv(&corner, &comparisons)).with_context(|| format!("cannot write {}", csv_path.display()))?;
-    let mut histograms = Vec::new();
-    for layer in &sample.layers {
-        let on_layer = comparisons.iter().filter(|comparison| &comparison.geometry.layer == layer);
-        histograms.push((format!("Cc {layer} at {}", corner.name), on_layer.clone().filter_map(Comparison::coupling_error_pct).collect::<Vec<_>>()));
-        histograms.push((format!("Cg {layer} at {}", corner.name), on_layer.map(Comparison::ground_error_pct).collect::<Vec<_>>()));
-    }
-    let png_path = folder.join(format!("capacitance_{}.png", corner.name));
-    report::histogram_png(&png_path, &histograms)?;
-
-    for (title, errors) in &histograms {
-        eprint!("{}", report::histogram_text(title, errors));
-    }
-    for (layer, coupling, ground) in &medians {
+    write_reports(&run, &sample.layers)?;
+    let table = write_table(Path::new(support::BUILT_DIR), &run)?;
+    for (layer, coupling, ground) in &run.medians {
         let judged = if supported.contains(&layer.as_str()) { "judged" } else { "reported, not judged, because the layer is not supported" };
         eprintln!("# {layer} at {}: median |error| of Cc {coupling:.2}%, of Cg {ground:.2}% ({judged})", corner.name);
     }
-    eprintln!("# sections in {}, histograms in {}", csv_path.display(), png_path.display());
+    eprintln!("# support table in {}", table.display());
     for (name, value) in figures {
         println!("{name} = {value:.6e}");
     }

@@ -7,4 +7,5 @@ pub mod magic;
 pub mod report;
 pub mod sample;
 pub mod stack;
+pub mod study;
 pub mod support;

@@ -1,7 +1,7 @@
 use crate::cache;
 use crate::corner::Variant;
 use crate::kit::Kit;
-use crate::sample::Geometry;
+use crate::sample::{Geometry, LINE_NAMES};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fs;
@@ -9,7 +9,7 @@ use std::process::{Command, Stdio};
 
 pub const SCRIPT_PATH: &str = "magic/draw_lines.tcl";
 
-/// Per-unit-length capacitances in aF/um.
+/// Per-unit-length capacitances of the section's victim line in aF/um.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct MagicCaps {
     pub cg: f64,
@@ -37,6 +37,9 @@ pub fn extract(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f6
     if !(geometry.width > 0.0) || geometry.spacing.is_some_and(|spacing| !(spacing > 0.0)) {
         bail!("{}: width and spacing must be positive", geometry.label());
     }
+    if !(1..=LINE_NAMES.len()).contains(&geometry.lines) || (geometry.lines > 1) != geometry.spacing.is_some() {
+        bail!("{}: {} lines cannot be drawn with spacing {:?}", geometry.label(), geometry.lines, geometry.spacing);
+    }
 
     // key
     let script = fs::canonicalize(SCRIPT_PATH).with_context(|| format!("cannot find {SCRIPT_PATH} below the working folder"))?;
@@ -63,8 +66,9 @@ pub fn extract(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f6
     fs::create_dir_all(&run).with_context(|| format!("cannot create {}", run.display()))?;
     let spacing = geometry.spacing.map(|spacing| spacing.to_string()).unwrap_or_default();
     let driver = format!(
-        "set layer {paint}\nset width {}\nset spacing {{{spacing}}}\nset lengths {{{short} {long}}}\nset variant {{{}}}\nsource {{{}}}\n",
+        "set layer {paint}\nset width {}\nset spacing {{{spacing}}}\nset count {}\nset lengths {{{short} {long}}}\nset variant {{{}}}\nsource {{{}}}\n",
         geometry.width,
+        geometry.lines,
         variant.magic_name(),
         script.display(),
     );
@@ -112,12 +116,14 @@ pub fn extract(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f6
 /// Per-length values from the netlists of the short and the long line, each given as (path, text).
 pub fn from_spice(geometry: &Geometry, lengths_um: [f64; 2], short: (&str, &str), long: (&str, &str)) -> Result<MagicCaps> {
     let [short_length, long_length] = lengths_um;
+    let victim = LINE_NAMES[geometry.victim()];
+    let neighbour = geometry.neighbour().map(|index| LINE_NAMES[index]);
     let mut totals = Vec::new();
     for (path, text) in [short, long] {
         let capacitors = parse_spice(path, text)?;
-        let ground = between(&capacitors, "a", "VSUBS").with_context(|| format!("{path}: no capacitor between a and VSUBS"))?;
-        let coupling = match geometry.spacing {
-            Some(_) => Some(between(&capacitors, "a", "b").with_context(|| format!("{path}: no capacitor between a and b"))?),
+        let ground = between(&capacitors, victim, "VSUBS").with_context(|| format!("{path}: no capacitor between {victim} and VSUBS"))?;
+        let coupling = match neighbour {
+            Some(other) => Some(between(&capacitors, victim, other).with_context(|| format!("{path}: no capacitor between {victim} and {other}"))?),
             None => None,
         };
         totals.push((ground, coupling));

@@ -2,8 +2,11 @@ use anrc::corner::{Corner, CORNERS};
 use anrc::field::{self, fit, section::SectionInput, Options};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::{snap, Geometry};
-use anrc::{bench, report};
-use anyhow::{bail, Result};
+use anrc::stack::ratio::Ratios;
+use anrc::support::Support;
+use anrc::{bench, report, study};
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -16,7 +19,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Print the stack read from the kit, per corner
+    /// Print the nominal stack read from the kit and each corner's ratios
     Stack {
         #[arg(long)]
         corner: Option<String>,
@@ -32,6 +35,10 @@ enum Command {
         /// solve a layer that is not supported, printing the reason above its matrix
         #[arg(long)]
         allow_unsupported: bool,
+    },
+    /// Run a study: capacitance runs the sample at every corner and writes the committed support tables
+    Study {
+        name: String,
     },
     /// Run one signoff bench and print its figures
     Bench {
@@ -60,20 +67,33 @@ fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Stack { corner } => {
             let kit = Kit::from_env(DEFAULT_KIT)?;
+            let stack = fit::fitted(&kit)?;
+            print!("{}", report::stack_table(&stack));
+            let singles = stack
+                .layers
+                .par_iter()
+                .map(|layer| -> Result<(String, f64, f64)> {
+                    let geometry = Geometry::single(&layer.name, snap(layer.min_width));
+                    let section = SectionInput::from_geometry(&geometry).build(&geometry.label(), &stack)?;
+                    let matrix = field::capacitance(&section, &stack, &Options::default())?;
+                    Ok((layer.name.clone(), geometry.width, matrix.ground[0]))
+                })
+                .collect::<Result<Vec<_>>>()?;
             for corner in corners(&corner)? {
-                let stack = fit::fitted(&kit, corner.variant)?;
-                print!("{}", report::stack_table(&corner, &stack));
+                let ratios = Ratios::read(&kit, corner.variant)?;
+                print!("{}", report::ratio_table(&corner, &ratios, &singles)?);
             }
             Ok(())
         }
         Command::Cap { section, corner, halvings, allow_unsupported } => {
             let kit = Kit::from_env(DEFAULT_KIT)?;
+            let support = Support::committed()?;
+            let stack = fit::fitted(&kit)?;
             let (source, input) = match &section {
                 Some(path) => (path.display().to_string(), SectionInput::load(path)?),
                 None => {
-                    let stack = anrc::stack::Stack::read(&kit, CORNERS[0].variant)?;
                     let met1 = stack.layer("met1")?;
-                    let pair = Geometry { layer: "met1".to_string(), width: snap(met1.min_width), spacing: Some(snap(met1.min_spacing)) };
+                    let pair = Geometry::pair("met1", snap(met1.min_width), snap(met1.min_spacing));
                     (format!("built-in {}", pair.label()), SectionInput::from_geometry(&pair))
                 }
             };
@@ -82,25 +102,26 @@ fn run(cli: Cli) -> Result<()> {
                     bail!("{source}: kit {name} is not the kit read ({})", kit.name);
                 }
             }
-            for corner in corners(&corner)? {
-                let stack = fit::fitted(&kit, corner.variant)?;
-                let built = input.build(&source, &stack)?;
-                let mut refusals = Vec::new();
-                for conductor in &built.conductors {
-                    if let Some(reason) = stack.refusal(&conductor.layer) {
-                        if !allow_unsupported {
-                            bail!("{source}: conductor {}: {reason}", conductor.name);
-                        }
-                        let line = format!("unsupported at {}: {reason}\n", corner.name);
-                        if !refusals.contains(&line) {
-                            eprint!("anrc: {line}");
-                            refusals.push(line);
-                        }
+            let built = input.build(&source, &stack)?;
+            let mut refusals = Vec::new();
+            for conductor in &built.conductors {
+                if let Some(reason) = support.refusal(&conductor.layer) {
+                    if !allow_unsupported {
+                        bail!("{source}: conductor {}: {reason}", conductor.name);
+                    }
+                    let line = format!("unsupported: {reason}\n");
+                    if !refusals.contains(&line) {
+                        eprint!("anrc: {line}");
+                        refusals.push(line);
                     }
                 }
-                print!("{}", refusals.concat());
-                let matrix = field::capacitance(&built, &stack, &Options { halvings, iteration_limit: None })?;
-                matrix.check().map_err(|error| anyhow::anyhow!("{source} at {}: {error}", corner.name))?;
+            }
+            print!("{}", refusals.concat());
+            let nominal = field::capacitance(&built, &stack, &Options { halvings, iteration_limit: None })?;
+            nominal.check().map_err(|error| anyhow::anyhow!("{source}: {error}"))?;
+            for corner in corners(&corner)? {
+                let ratios = Ratios::read(&kit, corner.variant)?;
+                let matrix = ratios.scale(&built, &nominal).with_context(|| format!("{source} at {}", corner.name))?;
                 print!("{}", report::matrix_table(&source, &corner, &matrix));
             }
             Ok(())
@@ -108,6 +129,10 @@ fn run(cli: Cli) -> Result<()> {
         Command::Bench { name, corner } => match name.as_str() {
             "capacitance" => bench::capacitance(corner.as_deref()),
             _ => bail!("bench {name} is not one of: capacitance"),
+        },
+        Command::Study { name } => match name.as_str() {
+            "capacitance" => study::capacitance(),
+            _ => bail!("study {name} is not one of: capacitance"),
         },
     }
 }

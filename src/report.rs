@@ -1,27 +1,29 @@
 use crate::corner::Corner;
 use crate::field::matrix::CapMatrix;
+use crate::sample::snap;
+use crate::stack::ratio::Ratios;
 use crate::stack::Stack;
 use anyhow::{Context, Result};
 use std::fmt::Write;
 use std::path::Path;
 
-pub fn stack_table(corner: &Corner, stack: &Stack) -> String {
+pub fn stack_table(stack: &Stack) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "corner {} variant {} kit {}", corner.name, stack.variant.label(), stack.kit);
+    let _ = writeln!(text, "nominal stack, variant {} of kit {}, on which every corner is solved", stack.variant.label(), stack.kit);
     let _ = writeln!(text, "{:<14} {:>9} {:>9} {:>10} {:>10}", "band", "bottom um", "top um", "eps vert", "eps lat");
     for band in &stack.bands {
         let top = if band.top < crate::stack::OPEN_TOP { format!("{:.4}", band.top) } else { "-".to_string() };
         let _ = writeln!(text, "{:<14} {:>9.4} {:>9} {:>10.4} {:>10.4}", band.name, band.bottom, top, band.eps_vertical, band.eps_lateral);
     }
     for (layer, reason) in &stack.unfitted {
-        let _ = writeln!(text, "{layer} is not fitted and takes the nearer bound: {reason}");
+        let _ = writeln!(text, "{layer} has no lateral root: {reason}");
     }
-    let _ = writeln!(text, "{:<6} {:>9} {:>9} {:>10} {:>13} {:>9}", "layer", "min w um", "min s um", "mohm/sq", "sidewall aF/um", "offset um");
+    let _ = writeln!(text, "{:<6} {:>9} {:>9} {:>10} {:>14} {:>9} {:>15}", "layer", "min w um", "min s um", "mohm/sq", "sidewall aF/um", "offset um", "perimeter aF/um");
     for layer in &stack.layers {
         let _ = writeln!(
             text,
-            "{:<6} {:>9.3} {:>9.3} {:>10.1} {:>13.2} {:>9.3}",
-            layer.name, layer.min_width, layer.min_spacing, layer.sheet_resistance, layer.sidewall_cap, layer.sidewall_offset
+            "{:<6} {:>9.3} {:>9.3} {:>10.1} {:>14.2} {:>9.3} {:>15.2}",
+            layer.name, layer.min_width, layer.min_spacing, layer.sheet_resistance, layer.sidewall_cap, layer.sidewall_offset, layer.perimeter_cap
         );
     }
     let _ = writeln!(text, "{:<12} {:>16} {:>16} {:>9}", "overlap", "tech aF/um2", "predicted aF/um2", "error %");
@@ -37,6 +39,32 @@ pub fn stack_table(corner: &Corner, stack: &Stack) -> String {
     }
     text.push('\n');
     text
+}
+
+/// Each layer's ratios at a corner: Cc at minimum and four times minimum spacing, and a single line's Cg at minimum width,
+/// from `singles` as (layer, width, nominal Cg).
+pub fn ratio_table(corner: &Corner, ratios: &Ratios, singles: &[(String, f64, f64)]) -> Result<String> {
+    let mut text = String::new();
+    let _ = writeln!(text, "corner {} variant {}, ratios to the nominal variant", corner.name, ratios.variant.label());
+    let _ = writeln!(text, "{:<6} {:>12} {:>12} {:>14} {:>10}", "layer", "Cc at 1x s", "Cc at 4x s", "Cg single 1x w", "mohm/sq");
+    for layer in &ratios.nominal {
+        let (_, width, cg) = singles
+            .iter()
+            .find(|(name, _, _)| name == &layer.name)
+            .with_context(|| format!("no single line of {} was solved", layer.name))?;
+        let spacing = snap(layer.min_spacing);
+        let _ = writeln!(
+            text,
+            "{:<6} {:>12.4} {:>12.4} {:>14.4} {:>10.1}",
+            layer.name,
+            ratios.coupling(&layer.name, spacing)?,
+            ratios.coupling(&layer.name, snap(4.0 * layer.min_spacing))?,
+            ratios.ground(&layer.name, *width, *cg)? / cg,
+            ratios.sheet_resistance(&layer.name)?
+        );
+    }
+    text.push('\n');
+    Ok(text)
 }
 
 pub fn matrix_table(source: &str, corner: &Corner, matrix: &CapMatrix) -> String {

@@ -1,4 +1,4 @@
-use anrc::corner::{Variant, CORNERS};
+use anrc::corner::Variant;
 use anrc::field::matrix::CapMatrix;
 use anrc::field::mesh::Mesh;
 use anrc::field::section::{Section, SectionInput};
@@ -6,7 +6,6 @@ use anrc::field::{self, fit, Options};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::{Geometry, Sample, SAMPLE_PATH};
 use anrc::stack::Stack;
-use anrc::support::unsupported_reason;
 use rayon::prelude::*;
 use std::path::Path;
 
@@ -23,7 +22,7 @@ fn build(stack: &Stack, entries: Entries) -> anyhow::Result<Section> {
 }
 
 fn met1_pair(stack: &Stack) -> Section {
-    let geometry = Geometry { layer: "met1".to_string(), width: 0.14, spacing: Some(0.14) };
+    let geometry = Geometry::pair("met1", 0.14, 0.14);
     SectionInput::from_geometry(&geometry).build(&geometry.label(), stack).unwrap()
 }
 
@@ -83,7 +82,7 @@ fn balance_within_one_ppm_on_the_sample() {
     let sample = Sample::load(Path::new(SAMPLE_PATH)).unwrap();
     let layer = stack.layer("met1").unwrap();
     let sections = sample.sections("met1", layer.min_width, layer.min_spacing);
-    assert_eq!(sections.len(), 12);
+    assert_eq!(sections.len(), 18);
 
     let results: Vec<(String, f64, f64, anyhow::Result<()>)> = sections
         .par_iter()
@@ -113,17 +112,15 @@ fn pair_ground_equals_total_less_coupling() {
     assert!(relative(matrix.ground[0], matrix.ground[1]) <= 1e-6);
 }
 
-/// The minimum and the four-times pair of met1 on the fitted stack of every corner.
+/// The minimum and the four-times pair of met1 on the fitted nominal stack, on which every corner is solved.
 fn extreme_pairs() -> Vec<(String, Stack, Section)> {
     let kit = Kit::from_env(DEFAULT_KIT).expect("this test needs PDK_ROOT");
+    let stack = fit::fitted(&kit).unwrap();
     let mut cases = Vec::new();
-    for corner in CORNERS {
-        let stack = fit::fitted(&kit, corner.variant).unwrap();
-        for multiple in [1.0, 4.0] {
-            let geometry = Geometry { layer: "met1".to_string(), width: 0.14 * multiple, spacing: Some(0.14 * multiple) };
-            let section = SectionInput::from_geometry(&geometry).build(&geometry.label(), &stack).unwrap();
-            cases.push((format!("{} at {}", geometry.label(), corner.name), stack.clone(), section));
-        }
+    for multiple in [1.0, 4.0] {
+        let geometry = Geometry::pair("met1", 0.14 * multiple, 0.14 * multiple);
+        let section = SectionInput::from_geometry(&geometry).build(&geometry.label(), &stack).unwrap();
+        cases.push((geometry.label(), stack.clone(), section));
     }
     cases
 }
@@ -283,7 +280,7 @@ fn gap_just_below_a_nanometre_is_touching() {
 #[test]
 fn mesh_past_its_line_limit_is_refused() {
     let stack = stack();
-    let geometry = Geometry { layer: "met1".to_string(), width: 0.14, spacing: None };
+    let geometry = Geometry::single("met1", 0.14);
     let mut input = SectionInput::from_geometry(&geometry);
     input.region_um = Some(20_000.0);
     let section = input.build("wide region", &stack).unwrap();
@@ -305,17 +302,6 @@ fn section_files_name_the_file() {
         let error = format!("{:#}", SectionInput::load(Path::new(&path)).err().expect("a bad section file loads"));
         assert!(error.contains(file) && error.contains(field), "{error}");
     }
-}
-
-#[test]
-fn unsupported_layers_are_refused_with_the_reason() {
-    let stack = stack();
-    let met1 = stack.refusal("met1").expect("met1 is refused");
-    assert!(met1.contains("met1 is not supported") && met1.contains("miss:met1"), "{met1}");
-    let met2 = unsupported_reason("met2").expect("met2 is refused");
-    assert!(met2.contains("not supported") && met2.contains("brief:met2"), "{met2}");
-    let poly = stack.refusal("poly").expect("poly is refused");
-    assert!(poly.contains("not a routing layer"), "{poly}");
 }
 
 #[test]

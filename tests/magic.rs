@@ -7,7 +7,7 @@ use std::process::{Command, Stdio};
 const PAIR100: &str = "tests/cases/magic/pair100.spice";
 
 fn met1_pair() -> Geometry {
-    Geometry { layer: "met1".to_string(), width: 0.14, spacing: Some(0.14) }
+    Geometry::pair("met1", 0.14, 0.14)
 }
 
 fn close(value: f64, expected: f64, tolerance: f64) -> bool {
@@ -112,5 +112,41 @@ fn met1_pair_matches_the_tech_sidewall() {
         // serde_json reads floats back to within one unit in the last place
         let cached = extract(&kit, variant, &met1_pair(), [100.0, 200.0]).unwrap();
         assert!(close(cached.cg, caps.cg, 1e-12) && close(cached.cc.unwrap(), cc, 1e-12), "{cached:?} against {caps:?}");
+    }
+}
+
+#[test]
+fn three_lines_report_the_centre_line() {
+    let three = Geometry::three("met1", 0.14, 0.14);
+    let short = "C0 a b 11.2821f\nC1 b c 11.2821f\nC2 a VSUBS 4.6f\nC3 b VSUBS 1.5f\nC4 c VSUBS 4.6f\n";
+    let long = "C0 a b 22.5641f\nC1 b c 22.5641f\nC2 a VSUBS 9.2f\nC3 b VSUBS 2.5f\nC4 c VSUBS 9.2f\n";
+    let caps = from_spice(&three, [100.0, 200.0], ("short.spice", short), ("long.spice", long)).unwrap();
+    assert!(close(caps.cg, 10.0, 1e-9), "{caps:?}");
+    assert!(close(caps.cc.unwrap(), 112.82, 1e-9), "{caps:?}");
+
+    let error = from_spice(&three, [100.0, 200.0], ("short.spice", &short.replace("C1 b c", "C1 a c")), ("long.spice", long)).unwrap_err().to_string();
+    assert!(error.contains("short.spice") && error.contains("between b and c"), "{error}");
+}
+
+#[test]
+fn three_lines_in_magic_shield_the_centre() {
+    let kit = Kit::from_env(DEFAULT_KIT).expect("this test needs PDK_ROOT");
+    let pair = extract(&kit, Variant::Nominal, &met1_pair(), [100.0, 200.0]).unwrap();
+    let three = extract(&kit, Variant::Nominal, &Geometry::three("met1", 0.14, 0.14), [100.0, 200.0]).unwrap();
+    let sidewall = 44.0 / (0.14 + 0.25);
+    assert!(close(three.cc.unwrap(), sidewall, 1e-3), "{three:?}");
+    assert!(three.cg < pair.cg, "centre {three:?}, pair {pair:?}");
+}
+
+#[test]
+fn a_line_count_that_cannot_be_drawn_fails() {
+    let kit = Kit::from_env(DEFAULT_KIT).expect("this test needs PDK_ROOT");
+    for geometry in [
+        Geometry { lines: 4, ..Geometry::three("met1", 0.14, 0.14) },
+        Geometry { lines: 2, ..Geometry::single("met1", 0.14) },
+        Geometry { lines: 0, ..Geometry::single("met1", 0.14) },
+    ] {
+        let error = extract(&kit, Variant::Nominal, &geometry, [100.0, 200.0]).unwrap_err().to_string();
+        assert!(error.contains("cannot be drawn"), "{error}");
     }
 }

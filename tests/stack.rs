@@ -126,7 +126,7 @@ fn lef_missing_a_layer_is_named() {
 
 #[test]
 fn fitted_stack_reproduces_the_sidewall() {
-    let stack = fit::fitted(&kit(), Variant::Nominal).unwrap();
+    let stack = fit::fitted(&kit()).unwrap();
     assert!(stack.lateral_fitted);
     for band in &stack.bands {
         for eps in [band.eps_vertical, band.eps_lateral] {
@@ -162,16 +162,42 @@ fn overlap_predictions_lie_near_the_tech_file() {
 }
 
 #[test]
-fn layers_without_a_root_take_the_nearer_bound_and_are_refused() {
-    let stack = fit::fitted(&kit(), Variant::Lrlc).unwrap();
-    let unfitted: Vec<&str> = stack.unfitted.iter().map(|(layer, _)| layer.as_str()).collect();
-    assert_eq!(unfitted, ["li1", "met5"]);
+fn layers_without_a_root_take_the_nearer_bound_and_are_not_refused() {
+    let stack = Stack::read(&kit(), Variant::Nominal).unwrap();
 
-    // li1 stays below its target even at 10, met5 above its target even at 1
-    assert_eq!(stack.lateral("li1"), 10.0);
-    assert_eq!(stack.lateral("met5"), 1.0);
-    for layer in ["li1", "met5"] {
-        let reason = stack.refusal(layer).expect("an unfitted layer is refused");
-        assert!(reason.contains(layer) && reason.contains("no lateral permittivity") && reason.contains("(lrlc)"), "{reason}");
+    // a sidewall rule far above and far below what any permittivity from 1 to 10 gives
+    for (scale, bound) in [(20.0, 10.0), (0.05, 1.0)] {
+        let mut changed = stack.clone();
+        let layer = changed.layers.iter_mut().find(|layer| layer.name == "met1").unwrap();
+        layer.sidewall_cap *= scale;
+        match fit::fit_layer(&changed, "met1").unwrap() {
+            fit::Fit::NoRoot(value, reason) => {
+                assert_eq!(value, bound);
+                assert!(reason.contains("no lateral permittivity") && reason.contains(&format!("takes {bound}")) && reason.contains("residual"), "{reason}");
+            }
+            fit::Fit::Root(eps) => panic!("met1 with {scale} times its sidewall rule fits at {eps}"),
+        }
     }
+}
+
+#[test]
+fn perimeter_rule_is_read_for_every_variant() {
+    let kit = kit();
+    for (variant, expected) in [(Variant::Nominal, 40.57), (Variant::Hrhc, 49.59), (Variant::Lrlc, 34.41)] {
+        let layers = Stack::read_layers(&kit, variant).unwrap();
+        let met1 = layers.iter().find(|layer| layer.name == "met1").unwrap();
+        assert_eq!(met1.perimeter_cap, expected, "{variant:?}");
+    }
+}
+
+#[test]
+fn missing_perimeter_names_the_layer() {
+    let text = std::fs::read_to_string(SMALL_TECH).unwrap().replace(" defaultperimeter allm4 metal4 36.68\n", "");
+    let folder = std::env::temp_dir().join(format!("anrc-perimeter-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("no_met4_perimeter.tech");
+    std::fs::write(&path, text).unwrap();
+    let error = read_error(path.to_str().unwrap(), SMALL_LEF, Variant::Nominal);
+    assert!(error.contains("met4") && error.contains("defaultperimeter") && error.contains("no_met4_perimeter.tech"), "{error}");
+    let _ = std::fs::remove_dir_all(&folder);
 }

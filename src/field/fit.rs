@@ -26,11 +26,13 @@ const SWEEP_TOLERANCE: f64 = 1e-5;
 /// The pair that fixes a layer's lateral permittivity: minimum width at 1.5 times minimum spacing.
 pub fn fit_geometry(stack: &Stack, layer: &str) -> Result<Geometry> {
     let layer = stack.layer(layer)?;
-    Ok(Geometry { layer: layer.name.clone(), width: snap(layer.min_width), spacing: Some(snap(1.5 * layer.min_spacing)) })
+    Ok(Geometry::pair(&layer.name, snap(layer.min_width), snap(1.5 * layer.min_spacing)))
 }
 
-/// The stack of a variant with every lateral permittivity fitted, from the cache when it holds it.
-pub fn fitted(kit: &Kit, variant: Variant) -> Result<Stack> {
+/// The nominal stack with every lateral permittivity fitted, from the cache when it holds it.
+/// Every corner is solved on it and scaled by the tech file's ratios.
+pub fn fitted(kit: &Kit) -> Result<Stack> {
+    let variant = Variant::Nominal;
     let tech = std::fs::read(kit.tech_file()).with_context(|| format!("cannot read {}", kit.tech_file().display()))?;
     let lef = std::fs::read(kit.tech_lef()).with_context(|| format!("cannot read {}", kit.tech_lef().display()))?;
     let mut parts: Vec<&[u8]> = vec![&tech, &lef, variant.label().as_bytes()];
@@ -47,7 +49,7 @@ pub fn fitted(kit: &Kit, variant: Variant) -> Result<Stack> {
 }
 
 /// Fits every layer's lateral permittivity, all layers of a sweep side by side, until no value moves.
-/// A layer with no root between 1 and 10 takes the bound nearest to its target and is recorded as unfitted.
+/// A layer with no root between 1 and 10 takes the bound nearest to its target and is recorded with its residual.
 pub fn fit(mut stack: Stack) -> Result<Stack> {
     for _ in 0..SWEEP_LIMIT {
         let outcomes: Vec<(String, Fit)> = LAYER_NAMES
@@ -103,15 +105,16 @@ pub fn fit_layer(stack: &Stack, layer: &str) -> Result<Fit> {
     let (mut low, mut high) = (1.0, 10.0);
     let (mut low_error, mut high_error) = (error_at(low)?, error_at(high)?);
     if low_error * high_error > 0.0 {
-        let nearest = if low_error.abs() <= high_error.abs() { low } else { high };
+        let (nearest, residual) = if low_error.abs() <= high_error.abs() { (low, low_error) } else { (high, high_error) };
         return Ok(Fit::NoRoot(
             nearest,
             format!(
-                "no lateral permittivity between 1 and 10 gives the tech file's {target:.2} aF/um at w={:.3} s={spacing:.3} um in variant {} (Cc is {:.2} at 1 and {:.2} at 10)",
+                "no lateral permittivity between 1 and 10 gives the tech file's {target:.2} aF/um at w={:.3} s={spacing:.3} um in variant {} (Cc is {:.2} at 1 and {:.2} at 10), so it takes {nearest} with a residual of {:+.2} aF/um",
                 geometry.width,
                 stack.variant.label(),
                 low_error + target,
-                high_error + target
+                high_error + target,
+                residual
             ),
         ));
     }

@@ -1,4 +1,4 @@
-use crate::sample::Geometry;
+use crate::sample::{Geometry, LINE_NAMES};
 use crate::stack::Stack;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
@@ -78,10 +78,11 @@ impl SectionInput {
     }
 
     pub fn from_geometry(geometry: &Geometry) -> SectionInput {
-        let mut entries = vec![("a".to_string(), geometry.layer.clone(), 0.0, geometry.width)];
-        if let Some(spacing) = geometry.spacing {
-            entries.push(("b".to_string(), geometry.layer.clone(), geometry.width + spacing, geometry.width));
-        }
+        let entries = LINE_NAMES
+            .iter()
+            .zip(geometry.lefts())
+            .map(|(name, left)| (name.to_string(), geometry.layer.clone(), left, geometry.width))
+            .collect();
         SectionInput { kit: None, entries, region_um: None }
     }
 

@@ -1,4 +1,5 @@
 pub mod lef;
+pub mod ratio;
 pub mod tech;
 
 use crate::corner::Variant;
@@ -23,6 +24,7 @@ pub struct Layer {
     pub area_cap: f64,
     pub sidewall_cap: f64,
     pub sidewall_offset: f64,
+    pub perimeter_cap: f64,
     pub sheet_resistance: f64,
     pub min_width: f64,
     pub min_spacing: f64,
@@ -64,7 +66,7 @@ pub struct Stack {
     pub bands: Vec<Band>,
     pub overlaps: Vec<(String, String, f64)>,
     pub lateral_fitted: bool,
-    /// Layers whose lateral fit has no root, with the reason; they keep the derived value.
+    /// Layers whose lateral fit has no root, with the reason; they take the nearer bound and are not refused for it.
     pub unfitted: Vec<(String, String)>,
 }
 
@@ -79,50 +81,70 @@ fn tech_types(layer: &str) -> &'static str {
     }
 }
 
+fn layers_from(
+    tech_path: &Path,
+    lef_path: &Path,
+    statements: &tech::ExtractStatements,
+    rules: &std::collections::BTreeMap<String, (f64, f64)>,
+    variant: Variant,
+) -> Result<Vec<Layer>> {
+    let tech_name = tech_path.display();
+    let mut layers = Vec::new();
+    for name in LAYER_NAMES {
+        let types = tech_types(name);
+        let missing = |what: &str| format!("{tech_name}: layer {name} ({types}) has no {what} statement for variant {}", variant.label());
+        let (bottom, thickness) = *statements.heights.get(types).with_context(|| missing("height"))?;
+        let area_cap = *statements.area_caps.get(types).with_context(|| missing("defaultareacap"))?;
+        let (sidewall_cap, sidewall_offset) = *statements.sidewalls.get(types).with_context(|| missing("defaultsidewall"))?;
+        let perimeter_cap = *statements.perimeters.get(types).with_context(|| missing("defaultperimeter"))?;
+        let sheet_resistance = *statements.resists.get(types).with_context(|| missing("resist"))?;
+        let (min_width, min_spacing) = *rules
+            .get(name)
+            .with_context(|| format!("{}: layer {name} has no WIDTH and SPACING", lef_path.display()))?;
+        for (what, value) in [("thickness", thickness), ("defaultareacap", area_cap), ("defaultsidewall", sidewall_cap), ("defaultperimeter", perimeter_cap), ("minimum width", min_width), ("minimum spacing", min_spacing)] {
+            if !(value > 0.0) {
+                bail!("layer {name}: {what} {value} is not positive");
+            }
+        }
+        layers.push(Layer {
+            name: name.to_string(),
+            bottom,
+            thickness,
+            area_cap,
+            sidewall_cap,
+            sidewall_offset,
+            perimeter_cap,
+            sheet_resistance,
+            min_width,
+            min_spacing,
+        });
+    }
+    for pair in layers.windows(2) {
+        if pair[1].bottom <= pair[0].top() {
+            bail!("{tech_name}: {} starts at {} um, below the top of {} at {} um", pair[1].name, pair[1].bottom, pair[0].name, pair[0].top());
+        }
+    }
+    Ok(layers)
+}
+
 impl Stack {
     /// The stack of one variant with its vertical permittivities; the lateral ones equal them until fitted.
     pub fn read(kit: &Kit, variant: Variant) -> Result<Stack> {
         Stack::from_files(&kit.name, &kit.tech_file(), &kit.tech_lef(), variant)
     }
 
+    /// The layers of one variant without bands, for the corner ratios.
+    pub fn read_layers(kit: &Kit, variant: Variant) -> Result<Vec<Layer>> {
+        let statements = tech::read_extract(&kit.tech_file(), "ngspice", variant)?;
+        let rules = lef::read_rules(&kit.tech_lef())?;
+        layers_from(&kit.tech_file(), &kit.tech_lef(), &statements, &rules, variant)
+    }
+
     pub fn from_files(kit: &str, tech_path: &Path, lef_path: &Path, variant: Variant) -> Result<Stack> {
         let statements = tech::read_extract(tech_path, "ngspice", variant)?;
         let rules = lef::read_rules(lef_path)?;
         let tech_name = tech_path.display();
-
-        let mut layers = Vec::new();
-        for name in LAYER_NAMES {
-            let types = tech_types(name);
-            let missing = |what: &str| format!("{tech_name}: layer {name} ({types}) has no {what} statement for variant {}", variant.label());
-            let (bottom, thickness) = *statements.heights.get(types).with_context(|| missing("height"))?;
-            let area_cap = *statements.area_caps.get(types).with_context(|| missing("defaultareacap"))?;
-            let (sidewall_cap, sidewall_offset) = *statements.sidewalls.get(types).with_context(|| missing("defaultsidewall"))?;
-            let sheet_resistance = *statements.resists.get(types).with_context(|| missing("resist"))?;
-            let (min_width, min_spacing) = *rules
-                .get(name)
-                .with_context(|| format!("{}: layer {name} has no WIDTH and SPACING", lef_path.display()))?;
-            for (what, value) in [("thickness", thickness), ("defaultareacap", area_cap), ("defaultsidewall", sidewall_cap), ("minimum width", min_width), ("minimum spacing", min_spacing)] {
-                if !(value > 0.0) {
-                    bail!("layer {name}: {what} {value} is not positive");
-                }
-            }
-            layers.push(Layer {
-                name: name.to_string(),
-                bottom,
-                thickness,
-                area_cap,
-                sidewall_cap,
-                sidewall_offset,
-                sheet_resistance,
-                min_width,
-                min_spacing,
-            });
-        }
-        for pair in layers.windows(2) {
-            if pair[1].bottom <= pair[0].top() {
-                bail!("{tech_name}: {} starts at {} um, below the top of {} at {} um", pair[1].name, pair[1].bottom, pair[0].name, pair[0].top());
-            }
-        }
+        let layers = layers_from(tech_path, lef_path, &statements, &rules, variant)?;
 
         let mut overlaps = Vec::new();
         for (upper_index, upper) in layers.iter().enumerate() {
@@ -178,14 +200,6 @@ impl Stack {
             }
         }
         Ok(())
-    }
-
-    /// Why cross-sections on a layer are refused, if they are.
-    pub fn refusal(&self, layer: &str) -> Option<String> {
-        if let Some((_, reason)) = self.unfitted.iter().find(|(name, _)| name == layer) {
-            return Some(format!("{layer} is not supported: {reason}"));
-        }
-        crate::support::unsupported_reason(layer)
     }
 
     pub fn layer(&self, name: &str) -> Result<&Layer> {

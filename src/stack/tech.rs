@@ -9,6 +9,7 @@ pub struct ExtractStatements {
     pub heights: BTreeMap<String, (f64, f64)>,
     pub area_caps: BTreeMap<String, f64>,
     pub sidewalls: BTreeMap<String, (f64, f64)>,
+    pub perimeters: BTreeMap<String, f64>,
     pub overlaps: BTreeMap<(String, String), f64>,
     pub resists: BTreeMap<String, f64>,
 }
@@ -79,6 +80,13 @@ pub fn parse_extract(file: &str, text: &str, style: &str, variant: Variant) -> R
                 }
                 let value = number(words.len() - 1)?;
                 insert(file, line_number, &mut statements.area_caps, words[1].to_string(), value)?;
+            }
+            "defaultperimeter" => {
+                if words.len() != 4 && words.len() != 6 {
+                    bail!("{file}:{line_number}: defaultperimeter needs types, plane, an optional shield and a value");
+                }
+                let value = number(words.len() - 1)?;
+                insert(file, line_number, &mut statements.perimeters, words[1].to_string(), value)?;
             }
             "defaultsidewall" => {
                 let offset = if words.len() > 4 { number(4)? } else { 0.0 };
