@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, and the findings P1 to P7 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P8 of the work itself, which depart from the architecture where their rows say so.
 
-The last column states what the current change builds, which is the crate, the met1 field solver at the three wire corners, the Magic reference for met1, the capacitance bench under signoff and two planted faults. A part that is not built yet is named by its row in signoff/pending.
+The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults. A part that is not built yet is named by its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -21,12 +21,12 @@ Findings of the design review
      - With the permittivities fitted only to area and overlap capacitance, Cc of a met1 pair at minimum spacing came out 21 to 34% above Magic (39% at hrhc, up to 44% on met3). The medians missed on met2 and met3 at tt and on li1, met3 and met4 at ff, and the sign of the error changed from one variant to another.
      - high
      - The lateral permittivity of every in-layer band is fitted to the variant's ``defaultsidewall`` at minimum width and 1.5 times minimum spacing, which is not a point of the capacitance sample.
-     - The capacitance bench at tt, ss and ff and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. With the fit, met1 passes at tt and ff but misses its Cc gate at ss (P1), so it stands as ``miss:met1`` and its spec rows are not written. The other layers are not built yet and each stands in signoff/pending as its own row (``brief:li1``, ``brief:met2`` and so on).
+     - The capacitance bench at tt, ss and ff and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. The fit is now made on the nominal variant only and the corners scale its matrix (W1 to W5). li1, met1 and met4 pass both gates at every corner, and met2, met3 and met5 stand as ``miss:`` rows (doc/capacitance.rst, study at commit 049adfb).
    * - R2
      - A single median over Cc and Cg together stayed at 5.5% for met1 at ss even with every Cc multiplied by 1000, and it passed while Cc at hrhc was 1.3 to 1.9 times the Magic value.
      - high
      - Every layer and corner has two gates, the median error of Cc and the median error of Cg, each at most 10%.
-     - The bench prints both medians for every sample layer. The spec rows ``cap_coupling_met1`` and ``cap_ground_met1`` are written only when met1 is supported, and while it stands as ``miss:met1`` the fault coupling_x1000 is caught by ``spec:cap_balance`` instead (P1).
+     - The bench prints both medians for every sample layer on standard error, and those of each supported layer as figures. The spec rows ``cap_coupling_LAYER`` and ``cap_ground_LAYER`` judge li1, met1 and met4 at tt, ss and ff. coupling_x1000 is caught by ``spec:cap_coupling_met1``.
    * - R3
      - C11 stood for the Maxwell diagonal in one place and for the ground term in another. Read as the diagonal, the met1 pair's value was 284% above the VSUBS capacitance from Magic.
      - medium
@@ -41,12 +41,12 @@ Findings of the design review
      - With steps of H/10 below the conductors and W/8 and S/8 across them, Cc of the met1 minimum pair was 10.6% above the extrapolated value, at an observed order of 1.4.
      - high
      - Within one spacing of any conductor, steps are at most min(W,S)/16 in both axes, and halving every step must move every matrix entry by less than 1%.
-     - The test ``halving_steps_moves_met1_pair_less_than_one_percent`` in tests/field.rs on the met1 minimum pair. The li1 and met5 extremes wait for those layers.
+     - The test ``halving_steps_moves_met1_pair_less_than_one_percent`` in tests/field.rs on the met1 minimum and four-times pairs of the nominal stack, on which every corner is solved. The li1 and met5 extremes are not tested yet (``brief:convergence``).
    * - R6
      - Under coupling_x1000 and gauss_missing_sidewall the matrix broke its balance and symmetry checks, so the bench would have stopped before printing a figure. signoff counts such a crash as no catch.
      - high
      - The bench prints the worst balance and asymmetry as figures instead of refusing the matrix. gauss_missing_sidewall fails ``spec:cap_balance`` and coupling_x1000 fails ``spec:cap_coupling_met1``, each by value.
-     - The two ``[[fault]]`` entries in signoff/anrc.toml, both caught by value through ``spec:cap_balance`` in ``signoff run`` (coupling_x1000 returns to ``spec:cap_coupling_met1`` once met1 is supported). The bench prints ``worst_balance_ppm`` and ``worst_asymmetry_ppm`` instead of refusing.
+     - The two ``[[fault]]`` entries in signoff/anrc.toml, caught by value in ``signoff run``: gauss_missing_sidewall by ``spec:cap_balance`` and coupling_x1000 by ``spec:cap_coupling_met1``. The bench prints ``worst_balance_ppm`` and ``worst_asymmetry_ppm`` instead of refusing.
    * - R7
      - The swapped-edge run drove the receiver input to -0.77 V at tt (-0.82 V at ff) and a victim held high to 2.55 V. Both lie outside tables spanning -0.3 to 1.3 VDD, so the fault would have ended in an error.
      - high
@@ -86,7 +86,7 @@ Findings of the design review
      - met5 has no layer above it, so neither its band nor the region above it had an equation.
      - medium
      - The band of met5 takes its lateral sidewall fit in both directions, and the region above takes the permittivity of the met4 to met5 gap. The met5 gates measure the effect.
-     - Not built yet (``brief:met5``).
+     - The band is closed as the fix says (src/stack/mod.rs). The met5 gates measure the effect: met5's Cg median is 10.17% at ff, so met5 stands as ``miss:met5`` (study at commit 049adfb).
 
 Second reading
 --------------
@@ -145,18 +145,18 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P1
      - With the lateral fit, met1's median Cc error against Magic is 15.2% at ss, above the 10% gate, while tt (8.4%) and ff (5.6%) pass and every Cg median is below 5% (doc/capacitance.rst, commit a5d1071). Magic's sidewall rule does not depend on width, while the field solution's Cc grows with width, and at ss met1's fitted lateral permittivity (1.53) is far below that of the gaps above and below it (8.26 and 9.54), so the growth is strongest there. The signed Cc errors at ss run from +0.9% on the minimum pair to +37.0% on the four-times pair.
      - high
-     - Reported as it is, with the stack's rules unchanged. met1 is left out of the supported layers at every corner and stands as ``miss:met1`` with its medians. ``anrc cap`` refuses it (``--allow-unsupported`` prints the matrix under the reason, on ``cap`` only), the bench prints no met1 median to signoff, and coupling_x1000 is judged by ``spec:cap_balance``. The fault's catch by the Cc gate itself is shown again only when met1 passes.
-     - The capacitance bench (doc/capacitance.rst), the ``miss:met1`` row in signoff/pending and the listed miss ``met1_medians_within_ten_percent_at_every_corner`` in tests/bench.rs, which is ignored in CI and fails at ss.
+     - Reported as it was measured, then resolved by the change of the Stack section (W1 to W6): the field is solved on the nominal stack and a corner scales each term by the tech file's ratio. met1's Cc median is now 8.40% at every corner and its Cg median 7.59% tt, 9.76% ss and 6.55% ff, so met1 is supported and ``miss:met1`` is gone. The per-variant medians of all six layers are kept in doc/capacitance.rst as the reason for the change.
+     - The spec rows ``cap_coupling_met1`` and ``cap_ground_met1`` at tt, ss and ff.
    * - P2
      - No lateral permittivity between 1 and 10 reproduces the tech file's sidewall value at the fit point for met5 at (hrhc) and (lrlc) and for li1 at (lrlc). Under the rule that every permittivity must lie between 1 and 10 or the stack is refused, met1 would have been refused at ss and ff because of met5.
      - high
-     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target, is recorded as unfitted and refused by ``anrc cap`` and the bench at that corner, and the rest of the stack is used. A band outside 1 to 10 still refuses the stack. In the review, a scratch program that is not kept in the repository found that moving li1's lateral permittivity across 1 to 10 at ff moves met1's Cc median by at most 0.73 points, and that met5 at 1 lowers the met4 minimum pair's Cg by 19% at ss against the derived 6.56. These figures cannot be rerun from the repository, and the met4 gate must measure the second when met4 is built.
-     - The test ``layers_without_a_root_take_the_nearer_bound_and_are_refused`` in tests/stack.rs. The met4 effect is carried by ``brief:met4``.
+     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target and records its residual. Since W1 it refuses nothing, and since the fit is made on the nominal variant only, every layer has a root (``anrc stack`` at commit 049adfb). A band outside 1 to 10 still refuses the stack. The review's figures on li1 at ff and met5 at ss came from a scratch program that is not kept, and they concern the per-variant bands, which are gone.
+     - The test ``layers_without_a_root_take_the_nearer_bound_and_are_not_refused`` in tests/stack.rs, on met1 with its sidewall rule scaled far above and far below what 1 to 10 can give.
    * - P3
      - At ss, halving every mesh step moved Cc of the met1 pair at four times minimum width and spacing from 73.81 to 72.93 aF/um (-1.19%), beyond the 1% bound. This is what ``anrc cap tests/cases/sections/met1_pair_4x.toml --corner ss --allow-unsupported`` printed at commit a2d3aef, without and with ``--halvings 1``. The fine step of 0.035 um left only ten cells across met1's 0.36 um thickness, next to the high permittivity contrast of P1.
      - medium
      - The fine step is min(W, S, T)/16, where T is the smallest conductor thickness, which is within the Mesh section's limit of min(W,S)/16. At commit 75c644e the same commands move Cc by -0.73% on that pair and by -0.79% on tests/cases/sections/met1_pair.toml, and met1_pair_4x_region32.toml (D doubled) moves no entry by more than 0.29% at ss.
-     - The tests ``halving_steps_moves_met1_pair_less_than_one_percent`` and ``doubling_region_moves_met1_pair_less_than_half_percent`` in tests/field.rs, on the met1 minimum and four-times pairs at tt, ss and ff.
+     - The tests ``halving_steps_moves_met1_pair_less_than_one_percent`` and ``doubling_region_moves_met1_pair_less_than_half_percent`` in tests/field.rs, on the met1 minimum and four-times pairs of the nominal stack. The ss figures of this row belong to the per-variant bands, which are gone.
    * - P4
      - The cached lateral fit was keyed by the tech file, the LEF, the variant and a revision string, so a change of the mesh or solver reused a fit made by other code.
      - medium
@@ -176,4 +176,94 @@ These were found while the field part was built and measured, or by a fresh revi
      - ``anrc cap --allow-unsupported`` wrote the refusal only to standard output, where a script could miss it, and printed it once per conductor.
      - low
      - The refusal is printed once per layer and corner, on standard error as well, and the flag exists on ``cap`` only.
-     - The test ``unsupported_layer_is_refused_unless_allowed`` in tests/cli.rs.
+     - The test ``unsupported_layer_is_refused_unless_allowed`` in tests/cli.rs, on a met2 pair while met2 stands as a miss.
+   * - P8
+     - signoff runs its ``rebuilt`` check before the benches. In a scratch configuration whose only writer of build/support was a bench, the rebuilt check failed with "there is no file build/support/capacitance_*.csv" while the bench then wrote all three tables. On a clean clone the support tables would never have been compared.
+     - medium
+     - .ci/run runs ``target/release/anrc bench capacitance --corner C`` at tt, ss and ff before ``signoff run``, each writing its corner's table under build/support, and stops with the log's tail when one fails. signoff's own bench runs then repeat the sample with Magic cached.
+     - .ci/run and the ``rebuilt`` check of ``signoff run``, 3 of 3 items.
+
+Wire corners
+------------
+
+The findings of the review of the wire-corner change, given in *Design review of the architecture*, section Wire corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A fault that patches a fit source refits in signoff's copy. With the Gauss contour missing the side that faces the other line, the fit's Cc has no root between 1 and 10, the layer would be refused and the bench would drop its figures, which signoff counts as a crash.
+     - high
+     - The lateral fit never refuses. It takes the nearer bound and records its residual. Support comes from the committed tables alone, and the bench prints balance and asymmetry over every section of every layer.
+     - The gauss_missing_sidewall ``[[fault]]``, caught by ``spec:cap_balance`` in ``signoff run``, and the test ``layers_without_a_root_take_the_nearer_bound_and_are_not_refused`` in tests/stack.rs. The bench's balance and asymmetry run over all 108 sections.
+   * - W2
+     - A ``[[fault]]`` names one failing item, so the rule "cap_coupling_met1 while met1 is supported, cap_balance otherwise" cannot be configured, and an entry could name a row that has no figure.
+     - high
+     - The entry names ``spec:cap_coupling_met1`` while met1 is supported. A change that moves met1's support edits the entry in the same commit.
+     - met1 is supported (support/capacitance_*.csv), and the coupling_x1000 entry names ``spec:cap_coupling_met1``, which ``signoff run`` counts as caught.
+   * - W3
+     - A count of support mismatches would repeat signoff's ``rebuilt`` check and miss a stale table: a change that moves met2's Cc median from 10.97% to 10.5% leaves every outcome unchanged while the table keeps 10.97%.
+     - medium
+     - The bench writes its corner's table with the medians rounded to 0.01% under build/support, the study writes the committed copies, and a ``[[rebuilt]]`` entry compares them.
+     - The ``rebuilt`` check of ``signoff run`` on the three tables (P8), and the tests of tests/support.rs on a missing, garbled or truncated table and one that lacks a layer or a corner.
+   * - W4
+     - A Cc ratio taken from (lrlc) at ss moves every met1 Cc by 0.947 (li1 0.930, met3 0.858). With positive tt errors the ss medians fall to 2.6%, 0.2% and 6.1% and pass, so the corner gates do not catch a wrong variant.
+     - medium
+     - The claim that the gates catch it is dropped. Each layer's Cc ratio at minimum spacing and Cg ratio at minimum width is a hand calculation at ss and ff.
+     - The tests ``coupling_ratios_match_the_tech_file_by_hand`` and ``single_line_ground_matches_the_tech_file_by_hand`` in tests/ratio.rs, with the tech file's numbers written into the test for every layer. Each also requires the numbers of the other variant to miss by more than 1e-6.
+   * - W5
+     - A victim between two aggressors has both fringes shielded, so its Cg scales between the single-line ratio and the area ratio (met1 at ss 1.229 to 1.385), and the sample had no such section.
+     - medium
+     - The plate part areacap·W scales by the area rule and the rest of the field's Cg by the perimeter rule. The sample holds three-line sections, whose Cc and Cg join the Magic gates.
+     - The test ``shielded_line_scales_between_the_single_line_and_the_area_ratio`` in tests/ratio.rs at ss and ff, and the capacitance bench on the 36 three-line sections.
+   * - W6
+     - The built-in noise example followed whichever layer was supported, so its answer could change silently, and dropping the met2 example swapped a failing case for a passing one.
+     - medium
+     - The example is fixed on met1 and refused with the reason while met1 is not supported. When the noise job is built, the met2 500 um case stays in tests/cases as a listed miss while met2 is unsupported.
+     - Not built yet (``brief:noise``). The stand-in main command, ``anrc cap`` on the built-in met1 minimum pair, follows met1's support, which the test ``built_in_pair_follows_the_support_of_met1`` in tests/cli.rs checks.
+
+Shielded lines and the glitch deck
+----------------------------------
+
+The findings of the review given in *Design review of the architecture*, section Shielded lines and the glitch deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - Keeping the shielded centre line's Cg out of the Magic median after it failed there swaps a failing case for a passing one.
+     - high
+     - The shielded Cg stays in the median. A layer that misses because of it is a ``miss:`` row with its medians, and its comparison with the Calibre-derived rules is the reason once it is measured.
+     - The capacitance bench and the ``miss:met2``, ``miss:met3`` and ``miss:met5`` rows. As the review computed, li1, met1 and met4 pass and met2, met3 and met5 miss (study at commit 049adfb). The listed misses ``met2_medians_within_ten_percent_at_every_corner`` and its met3 and met5 siblings in tests/capacitance.rs are ignored in CI and fail.
+   * - X2
+     - The Calibre-derived rules do not back anrc in general, hold one width per layer, and their max and min files do not follow Magic's corners.
+     - high
+     - The rules are a reported second reference, never a reason to drop a value. Only the nominal file at each layer's rules width is like for like.
+     - Not built yet (``brief:calibre-reference``).
+   * - X3
+     - Nothing bounded the Cg that a victim between two aggressors depends on, and halving anrc's value would pass every row.
+     - high
+     - The shielded centre line's Cg at minimum spacing is tested against a committed OpenROAD SPEF at each layer's rules width, within 15%.
+     - Not built yet (``brief:calibre-reference``).
+   * - X4
+     - Running ngspice on the 200-segment line and anrc on the reduced one broke "same decks", and K's 1% tolerance is 18 mV on a 1.8 V glitch.
+     - high
+     - Both sides run the same reduced deck for the gated figures. K keeps the far-end peak within 2 mV and width and delay within 1%, and the glitch bench holds the reduction's worst peak difference in ngspice to 5 mV.
+     - Not built yet (``brief:line``, ``brief:glitch`` and ``brief:line-slew-key``).
+   * - X5
+     - The reject bench listed only the threshold error, so a point that only ngspice flips passed, and the glitch verdicts of anrc and ngspice could differ by construction.
+     - medium
+     - Spec rows for flip_disagreements (max 0), worst_noflip_peak_error_mv (max 15) and verdict_mismatches (max 0), with ngspice's verdict formed by the same rule.
+     - Not built yet (``brief:reject-flip-agreement`` and ``brief:verdict-transient``).

@@ -55,7 +55,7 @@ pub fn replace_generated(file: &str, text: &str, generated: &str) -> Result<Stri
     }
     let after_begin = begin + BEGIN.len();
     let line_end = text[after_begin..].find('\n').map_or(text.len(), |offset| after_begin + offset + 1);
-    Ok(format!("{}{}\n{generated}\n{}", &text[..begin], text[begin..line_end].trim_end(), &text[end..]))
+    Ok(format!("{}{}\n\n{generated}\n{}", &text[..begin], text[begin..line_end].trim_end(), &text[end..]))
 }
 
 /// Median of signed values, or None for an empty set.

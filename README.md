@@ -1,6 +1,6 @@
 # anrc
 
-anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences, giving the capacitance matrix per unit length at each wire corner. The line, device and transient parts are not built yet.
+anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences on the nominal stack, and scales the capacitance matrix to each wire corner by the tech file's own ratios. The line, device and transient parts are not built yet.
 
 ## Requirements
 
@@ -15,18 +15,21 @@ anrc tells the designer of a memory or I/O macro how much coupling noise a wire 
 
 On a fresh machine, these two commands run the main job on its built-in example and pass the tests:
 
-    cargo run --release -- cap --allow-unsupported
+    cargo run --release -- cap
     cargo test --release
 
-The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff. met1 missed its Cc gate against Magic at ss (`miss:met1` in signoff/pending, figures in doc/capacitance.rst), so it is not a supported layer. Without `--allow-unsupported` the command refuses the pair with that reason, and with it the reason is printed above each matrix.
+The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff. It refuses the pair with the reason whenever met1 is not a supported layer. Both run from the repository's root, where the support tables, the sample and the Magic script are read.
+
+Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `anrc stack [--corner C]` | prints the stack read from the kit per corner, with its permittivity bands and the non-adjacent overlap predictions against the tech file |
-| `anrc cap [SECTION] [--corner C] [--halvings N] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, and refuses a matrix whose balance or symmetry is off by more than 1 ppm |
-| `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
+| `anrc stack [--corner C]` | prints the nominal stack read from the kit, with its permittivity bands and the non-adjacent overlap predictions against the tech file, and each corner's Cc and Cg ratios per layer |
+| `anrc cap [SECTION] [--corner C] [--halvings N] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, at each corner; refuses a layer that is not supported, a nominal matrix whose balance or symmetry is off by more than 1 ppm, and a section on more than one layer at ss and ff |
+| `anrc study capacitance` | runs the sample at tt, ss and ff and writes the committed support tables (support/capacitance_CORNER.csv) and the generated tables of doc/capacitance.rst |
+| `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
 A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example).
 
@@ -36,11 +39,11 @@ A cross-section file is TOML. Dimensions are in um, and every conductor of a lay
 | `region_um` | optional, the region beyond the outermost edges and above the highest top, 16 times the lowest conductor's height when absent |
 | `[[conductor]]` `name`, `layer`, `left`, `width` | one rectangular line, its layer (li1, met1 to met5), left edge and width |
 
-Wire corners follow the Magic extraction variants: the nominal variant at tt, (hrhc) at ss and (lrlc) at ff. Lateral permittivity fits and Magic results are cached under build/ by the hash of what made them.
+Wire corners follow the Magic extraction variants: the nominal variant at tt, (hrhc) at ss and (lrlc) at ff. The field is solved on the nominal stack, and a corner scales Cc by the variant's sidewall rule over the nominal one at the lines' spacing, and Cg by the area rule for its plate part and the perimeter rule for the rest. The lateral permittivity fit and Magic results are cached under build/ by the hash of what made them.
 
 ## Sign-off
 
-CI runs .ci/run, which builds with `cargo build --release`, runs the tests and then `signoff run signoff/anrc.toml`. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, and then `signoff run signoff/anrc.toml`. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
 
 signoff/pending holds what is not built or not met yet, one row each:
 
