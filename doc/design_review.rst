@@ -21,7 +21,7 @@ Findings of the design review
      - With the permittivities fitted only to area and overlap capacitance, Cc of a met1 pair at minimum spacing came out 21 to 34% above Magic (39% at hrhc, up to 44% on met3). The medians missed on met2 and met3 at tt and on li1, met3 and met4 at ff, and the sign of the error changed from one variant to another.
      - high
      - The lateral permittivity of every in-layer band is fitted to the variant's ``defaultsidewall`` at minimum width and 1.5 times minimum spacing, which is not a point of the capacitance sample.
-     - The capacitance bench at tt, ss and ff and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. The fit is now made on the nominal variant only and the corners scale its matrix (W1 to W5). li1, met1 and met4 pass both gates at every corner, and met2, met3 and met5 stand as ``miss:`` rows (doc/capacitance.rst, study at commit 049adfb).
+     - The capacitance bench at tt, ss and ff and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. The fit is now made on the nominal variant only and the corners scale its matrix (W1 to W5). li1, met1 and met4 pass both gates at every corner, and met2, met3 and met5 stand as ``miss:`` rows (doc/capacitance.rst, study at commit ecde036).
    * - R2
      - A single median over Cc and Cg together stayed at 5.5% for met1 at ss even with every Cc multiplied by 1000, and it passed while Cc at hrhc was 1.3 to 1.9 times the Magic value.
      - high
@@ -86,7 +86,7 @@ Findings of the design review
      - met5 has no layer above it, so neither its band nor the region above it had an equation.
      - medium
      - The band of met5 takes its lateral sidewall fit in both directions, and the region above takes the permittivity of the met4 to met5 gap. The met5 gates measure the effect.
-     - The band is closed as the fix says (src/stack/mod.rs). The met5 gates measure the effect: met5's Cg median is 10.17% at ff, so met5 stands as ``miss:met5`` (study at commit 049adfb).
+     - The band is closed as the fix says (src/stack/mod.rs). The met5 gates measure the effect: met5's Cg median is 10.17% at ff, so met5 stands as ``miss:met5`` (study at commit ecde036).
 
 Second reading
 --------------
@@ -150,7 +150,7 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P2
      - No lateral permittivity between 1 and 10 reproduces the tech file's sidewall value at the fit point for met5 at (hrhc) and (lrlc) and for li1 at (lrlc). Under the rule that every permittivity must lie between 1 and 10 or the stack is refused, met1 would have been refused at ss and ff because of met5.
      - high
-     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target and records its residual. Since W1 it refuses nothing, and since the fit is made on the nominal variant only, every layer has a root (``anrc stack`` at commit 049adfb). A band outside 1 to 10 still refuses the stack. The review's figures on li1 at ff and met5 at ss came from a scratch program that is not kept, and they concern the per-variant bands, which are gone.
+     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target and records its residual. Since W1 it refuses nothing, and since the fit is made on the nominal variant only, every layer has a root (``anrc stack`` at commit ecde036). A band outside 1 to 10 still refuses the stack. The review's figures on li1 at ff and met5 at ss came from a scratch program that is not kept, and they concern the per-variant bands, which are gone.
      - The test ``layers_without_a_root_take_the_nearer_bound_and_are_not_refused`` in tests/stack.rs, on met1 with its sidewall rule scaled far above and far below what 1 to 10 can give.
    * - P3
      - At ss, halving every mesh step moved Cc of the met1 pair at four times minimum width and spacing from 73.81 to 72.93 aF/um (-1.19%), beyond the 1% bound. This is what ``anrc cap tests/cases/sections/met1_pair_4x.toml --corner ss --allow-unsupported`` printed at commit a2d3aef, without and with ``--halvings 1``. The fine step of 0.035 um left only ten cells across met1's 0.36 um thickness, next to the high permittivity contrast of P1.
@@ -246,7 +246,7 @@ The findings of the review given in *Design review of the architecture*, section
      - Keeping the shielded centre line's Cg out of the Magic median after it failed there swaps a failing case for a passing one.
      - high
      - The shielded Cg stays in the median. A layer that misses because of it is a ``miss:`` row with its medians, and its comparison with the Calibre-derived rules is the reason once it is measured.
-     - The capacitance bench and the ``miss:met2``, ``miss:met3`` and ``miss:met5`` rows. As the review computed, li1, met1 and met4 pass and met2, met3 and met5 miss (study at commit 049adfb). The listed misses ``met2_medians_within_ten_percent_at_every_corner`` and its met3 and met5 siblings in tests/capacitance.rs are ignored in CI and fail.
+     - The capacitance bench and the ``miss:met2``, ``miss:met3`` and ``miss:met5`` rows. As the review computed, li1, met1 and met4 pass and met2, met3 and met5 miss (study at commit ecde036). The listed misses ``met2_medians_within_ten_percent_at_every_corner`` and its met3 and met5 siblings in tests/capacitance.rs are ignored in CI and fail.
    * - X2
      - The Calibre-derived rules do not back anrc in general, hold one width per layer, and their max and min files do not follow Magic's corners.
      - high
