@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P8 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P9 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults. A part that is not built yet is named by its row in signoff/pending.
 
@@ -182,6 +182,11 @@ These were found while the field part was built and measured, or by a fresh revi
      - medium
      - .ci/run runs ``target/release/anrc bench capacitance --corner C`` at tt, ss and ff before ``signoff run``, each writing its corner's table under build/support, and stops with the log's tail when one fails. signoff's own bench runs then repeat the sample with Magic cached.
      - .ci/run and the ``rebuilt`` check of ``signoff run``, 3 of 3 items.
+   * - P9
+     - Two workers that missed the same Magic cache entry at once shared the run folder build/runs/magic/KEY, and the second cleared it while the first was running, so the first found no netlist. It was seen on a clean clone in CI, where two tests extracted the met1 minimum pair side by side.
+     - medium
+     - Each Magic run takes a folder of its own (the key, the process and a counter), and the result is stored by rename as before.
+     - The test ``workers_that_miss_the_same_entry_both_extract`` in tests/magic.rs, which removes the entry and extracts one section from four threads. It failed three times in three with the shared folder.
 
 Wire corners
 ------------

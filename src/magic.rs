@@ -6,8 +6,11 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fs;
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub const SCRIPT_PATH: &str = "magic/draw_lines.tcl";
+
+static RUNS: AtomicUsize = AtomicUsize::new(0);
 
 /// Per-unit-length capacitances of the section's victim line in aF/um.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -41,25 +44,15 @@ pub fn extract(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f6
         bail!("{}: {} lines cannot be drawn with spacing {:?}", geometry.label(), geometry.lines, geometry.spacing);
     }
 
-    // key
     let script = fs::canonicalize(SCRIPT_PATH).with_context(|| format!("cannot find {SCRIPT_PATH} below the working folder"))?;
-    let script_text = fs::read(&script).with_context(|| format!("cannot read {}", script.display()))?;
-    let tech_hash = cache::file_sha256(&kit.tech_file())?;
-    let geometry_text = serde_json::to_string(geometry)?;
-    let lengths_text = format!("{short} {long}");
-    let key = cache::sha256_hex(&[
-        &script_text,
-        geometry_text.as_bytes(),
-        lengths_text.as_bytes(),
-        variant.label().as_bytes(),
-        tech_hash.as_bytes(),
-    ]);
+    let key = cache_key(kit, variant, geometry, lengths_um)?;
     if let Some(caps) = cache::load::<MagicCaps>("magic", &key) {
         return Ok(caps);
     }
 
     // run folder
-    let run = cache::build_dir().join("runs").join("magic").join(&key);
+    // two workers can miss the same entry at once, so each run takes a folder of its own
+    let run = cache::build_dir().join("runs").join("magic").join(format!("{key}.{}.{}", std::process::id(), RUNS.fetch_add(1, Ordering::Relaxed)));
     if run.exists() {
         fs::remove_dir_all(&run).with_context(|| format!("cannot clear {}", run.display()))?;
     }
@@ -111,6 +104,15 @@ pub fn extract(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f6
     let caps = from_spice(geometry, lengths_um, (&netlists[0].0, &netlists[0].1), (&netlists[1].0, &netlists[1].1))?;
     cache::store("magic", &key, &caps)?;
     Ok(caps)
+}
+
+/// The cache key of one extraction: the script, the geometry, the lengths, the variant and the tech file.
+pub fn cache_key(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f64; 2]) -> Result<String> {
+    let script_text = fs::read(SCRIPT_PATH).with_context(|| format!("cannot read {SCRIPT_PATH} below the working folder"))?;
+    let tech_hash = cache::file_sha256(&kit.tech_file())?;
+    let geometry_text = serde_json::to_string(geometry)?;
+    let lengths_text = format!("{} {}", lengths_um[0], lengths_um[1]);
+    Ok(cache::sha256_hex(&[&script_text, geometry_text.as_bytes(), lengths_text.as_bytes(), variant.label().as_bytes(), tech_hash.as_bytes()]))
 }
 
 /// Per-length values from the netlists of the short and the long line, each given as (path, text).

@@ -1,6 +1,6 @@
 use anrc::corner::Variant;
 use anrc::kit::{Kit, DEFAULT_KIT};
-use anrc::magic::{extract, from_spice, magic_layer, parse_spice};
+use anrc::magic::{cache_key, extract, from_spice, magic_layer, parse_spice};
 use anrc::sample::Geometry;
 use std::process::{Command, Stdio};
 
@@ -148,5 +148,21 @@ fn a_line_count_that_cannot_be_drawn_fails() {
     ] {
         let error = extract(&kit, Variant::Nominal, &geometry, [100.0, 200.0]).unwrap_err().to_string();
         assert!(error.contains("cannot be drawn"), "{error}");
+    }
+}
+
+#[test]
+fn workers_that_miss_the_same_entry_both_extract() {
+    let kit = Kit::from_env(DEFAULT_KIT).expect("this test needs PDK_ROOT");
+    let geometry = Geometry::pair("met2", 0.14, 0.42);
+    let lengths = [101.0, 203.0];
+    let _ = std::fs::remove_file(anrc::cache::entry_path("magic", &cache_key(&kit, Variant::Nominal, &geometry, lengths).unwrap()));
+    let results: Vec<_> = std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..4).map(|_| scope.spawn(|| extract(&kit, Variant::Nominal, &geometry, lengths))).collect();
+        workers.into_iter().map(|worker| worker.join().unwrap()).collect()
+    });
+    for result in &results {
+        let caps = result.as_ref().unwrap();
+        assert_eq!(caps, results[0].as_ref().unwrap());
     }
 }
