@@ -251,17 +251,17 @@ The findings of the review given in *Design review of the architecture*, section
      - Keeping the shielded centre line's Cg out of the Magic median after it failed there swaps a failing case for a passing one.
      - high
      - The shielded Cg stays in the median. A layer that misses because of it is a ``miss:`` row with its medians, and its comparison with the Calibre-derived rules is the reason once it is measured.
-     - The capacitance bench and the ``miss:met2``, ``miss:met3`` and ``miss:met5`` rows. As the review computed, li1, met1 and met4 pass and met2, met3 and met5 miss (study at commit ecde036). The listed misses ``met2_medians_within_ten_percent_at_every_corner`` and its met3 and met5 siblings in tests/capacitance.rs are ignored in CI and fail.
+     - The capacitance bench and the ``miss:met2``, ``miss:met3`` and ``miss:met5`` rows. As the review computed, li1, met1 and met4 pass and met2, met3 and met5 miss (study at commit ecde036). The listed misses ``met2_medians_within_ten_percent_at_every_corner`` and its met3 and met5 siblings in tests/capacitance.rs are ignored in CI and fail. Each miss row carries its shielded centre line's Cg in anrc, Magic and the kit's Calibre-derived nominal rules.
    * - X2
      - The Calibre-derived rules do not back anrc in general, hold one width per layer, and their max and min files do not follow Magic's corners.
      - high
      - The rules are a reported second reference, never a reason to drop a value. Only the nominal file at each layer's rules width is like for like.
-     - Not built yet (``brief:calibre-reference``).
+     - The study's comparison in doc/capacitance.rst (section Second reference and its generated tables), which marks every point other than the nominal file at the rules width as outside the rules, with one DEF a corner and length. The tests of tests/rcx.rs on the DEF writer and the rules' widths, and of tests/spef.rs on the SPEF reader.
    * - X3
      - Nothing bounded the Cg that a victim between two aggressors depends on, and halving anrc's value would pass every row.
      - high
      - The shielded centre line's Cg at minimum spacing is tested against a committed OpenROAD SPEF at each layer's rules width, within 15%.
-     - Not built yet (``brief:calibre-reference``).
+     - The test ``shielded_centre_line_lies_within_fifteen_percent_of_the_rules`` in tests/rcx.rs against tests/fixtures/rcx/shielded_tt.spef. Every layer passes, the largest error being met2's -11.4%.
    * - X4
      - Running ngspice on the 200-segment line and anrc on the reduced one broke "same decks", and K's 1% tolerance is 18 mV on a 1.8 V glitch.
      - high

@@ -4,6 +4,7 @@ pub mod corner;
 pub mod field;
 pub mod kit;
 pub mod magic;
+pub mod rcx;
 pub mod report;
 pub mod sample;
 pub mod stack;

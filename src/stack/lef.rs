@@ -55,3 +55,51 @@ pub fn parse_rules(file: &str, text: &str) -> Result<BTreeMap<String, (f64, f64)
     }
     Ok(rules)
 }
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Horizontal,
+    Vertical,
+}
+
+/// Database units per micron and each routing layer's preferred direction.
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub database_units: u32,
+    pub directions: BTreeMap<String, Direction>,
+}
+
+pub fn read_grid(path: &Path) -> Result<Grid> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read technology LEF {}", path.display()))?;
+    parse_grid(&path.display().to_string(), &text)
+}
+
+pub fn parse_grid(file: &str, text: &str) -> Result<Grid> {
+    let mut database_units = None;
+    let mut directions = BTreeMap::new();
+    let mut layer: Option<String> = None;
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.split('#').next().unwrap_or("").trim();
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["DATABASE", "MICRONS", value, ..] => {
+                let units = value.trim_end_matches(';').parse::<u32>().ok().filter(|units| *units > 0);
+                database_units = Some(units.with_context(|| format!("{file}:{}: DATABASE MICRONS {value} is no positive whole number", index + 1))?);
+            }
+            ["LAYER", name] => layer = Some(name.to_string()),
+            ["END", name] if layer.as_deref() == Some(*name) => layer = None,
+            ["DIRECTION", value, ..] => {
+                let Some(name) = &layer else { continue };
+                let direction = match value.trim_end_matches(';') {
+                    "HORIZONTAL" => Direction::Horizontal,
+                    "VERTICAL" => Direction::Vertical,
+                    other => bail!("{file}:{}: layer {name} has the direction {other}", index + 1),
+                };
+                directions.entry(name.clone()).or_insert(direction);
+            }
+            _ => {}
+        }
+    }
+    let database_units = database_units.with_context(|| format!("{file}: no DATABASE MICRONS"))?;
+    Ok(Grid { database_units, directions })
+}

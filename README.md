@@ -9,6 +9,7 @@ anrc tells the designer of a memory or I/O macro how much coupling noise a wire 
 | Rust (stable) and cargo | builds the crate |
 | `PDK_ROOT` | must name a folder that holds sky130A, whose Magic tech file and technology LEF give the stack |
 | Magic on PATH | extracts the reference lines for the capacitance bench |
+| OpenROAD on PATH | applies the kit's Calibre-derived extraction rules to the same lines, for the capacitance study's second reference and its tests |
 | `signoff` | the project's sign-off |
 
 ## Quick start
@@ -28,7 +29,7 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 |---|---|
 | `anrc stack [--corner C]` | prints the nominal stack read from the kit, with its permittivity bands and the non-adjacent overlap predictions against the tech file, and each corner's Cc and Cg ratios per layer |
 | `anrc cap [SECTION] [--corner C] [--halvings N] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, at each corner; refuses a layer that is not supported, a nominal matrix whose balance or symmetry is off by more than 1 ppm, and a section on more than one layer at ss and ff |
-| `anrc study capacitance` | runs the sample at tt, ss and ff and writes the committed support tables (support/capacitance_CORNER.csv) and the generated tables of doc/capacitance.rst |
+| `anrc study capacitance` | runs the sample at tt, ss and ff, extracts the same lines with OpenROAD and the kit's Calibre-derived rules, and writes the committed support tables (support/capacitance_CORNER.csv), the shielded-line fixture (tests/fixtures/rcx/shielded_tt.def and .spef) and the generated tables of doc/capacitance.rst |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
 A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example).
