@@ -3,6 +3,9 @@ use serde::{de::DeserializeOwned, Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+static WRITES: AtomicUsize = AtomicUsize::new(0);
 
 pub fn build_dir() -> PathBuf {
     PathBuf::from("build")
@@ -47,7 +50,8 @@ pub fn store<T: Serialize>(kind: &str, key: &str, value: &T) -> Result<()> {
     let path = entry_path(kind, key);
     let folder = path.parent().expect("cache entries live in a folder");
     fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let temporary = folder.join(format!(".{key}.{}.tmp", std::process::id()));
+    // threads of one process can store the same key at once, so each write has a name of its own
+    let temporary = folder.join(format!(".{key}.{}.{}.tmp", std::process::id(), WRITES.fetch_add(1, Ordering::Relaxed)));
     let text = serde_json::to_string_pretty(&Entry { key: key.to_string(), value })?;
     fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
     fs::rename(&temporary, &path).with_context(|| format!("cannot rename {}", temporary.display()))?;

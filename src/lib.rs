@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod cache;
+pub mod convergence;
 pub mod corner;
 pub mod field;
 pub mod kit;

@@ -1,5 +1,5 @@
 use anrc::corner::{Corner, CORNERS};
-use anrc::field::{self, fit, section::SectionInput, Options};
+use anrc::field::{self, fit, section::SectionInput, Options, Solver};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::{snap, Geometry};
 use anrc::stack::ratio::Ratios;
@@ -35,8 +35,11 @@ enum Command {
         /// solve a layer that is not supported, printing the reason above its matrix
         #[arg(long)]
         allow_unsupported: bool,
+        /// cg (the conjugate gradient) or relax (the letter's relaxation)
+        #[arg(long, default_value = "cg")]
+        solver: String,
     },
-    /// Run a study: capacitance runs the sample at every corner and writes the committed support tables
+    /// Run a study: capacitance (the sample at every corner and the support tables) or convergence
     Study {
         name: String,
     },
@@ -85,7 +88,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Cap { section, corner, halvings, allow_unsupported } => {
+        Command::Cap { section, corner, halvings, allow_unsupported, solver } => {
             let kit = Kit::from_env(DEFAULT_KIT)?;
             let support = Support::committed()?;
             let stack = fit::fitted(&kit)?;
@@ -117,12 +120,20 @@ fn run(cli: Cli) -> Result<()> {
                 }
             }
             print!("{}", refusals.concat());
-            let nominal = field::capacitance(&built, &stack, &Options { halvings, iteration_limit: None })?;
+            let solver = match solver.as_str() {
+                "cg" => Solver::ConjugateGradient,
+                "relax" => Solver::Relaxation,
+                other => bail!("solver {other} is not one of cg, relax"),
+            };
+            let nominal = field::capacitance(&built, &stack, &Options { halvings, iteration_limit: None, solver })?;
             nominal.check().map_err(|error| anyhow::anyhow!("{source}: {error}"))?;
             for corner in corners(&corner)? {
                 let ratios = Ratios::read(&kit, corner.variant)?;
                 let matrix = ratios.scale(&built, &nominal).with_context(|| format!("{source} at {}", corner.name))?;
                 print!("{}", report::matrix_table(&source, &corner, &matrix));
+                if let Some(centre) = built.centre {
+                    println!("{}", report::centre_line(&matrix, centre));
+                }
             }
             Ok(())
         }
@@ -132,7 +143,8 @@ fn run(cli: Cli) -> Result<()> {
         },
         Command::Study { name } => match name.as_str() {
             "capacitance" => study::capacitance(),
-            _ => bail!("study {name} is not one of: capacitance"),
+            "convergence" => anrc::convergence::study(&study::source_commit()?),
+            _ => bail!("study {name} is not one of: capacitance, convergence"),
         },
     }
 }

@@ -67,6 +67,17 @@ pub fn ratio_table(corner: &Corner, ratios: &Ratios, singles: &[(String, f64, f6
     Ok(text)
 }
 
+/// An array's centre line: Cg, Cc to each neighbour and Ct (aF/um).
+pub fn centre_line(matrix: &CapMatrix, centre: usize) -> String {
+    let name = &matrix.names[centre];
+    let mut text = format!("centre line {name}: Cg {:.3}", matrix.ground[centre]);
+    for neighbour in [centre.checked_sub(1), Some(centre + 1).filter(|index| *index < matrix.names.len())].into_iter().flatten() {
+        let _ = write!(text, ", Cc to {} {:.3}", matrix.names[neighbour], matrix.coupling[centre][neighbour]);
+    }
+    let _ = writeln!(text, ", Ct {:.3} aF/um", matrix.total[centre]);
+    text
+}
+
 pub fn matrix_table(source: &str, corner: &Corner, matrix: &CapMatrix) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "{source} at {} {}, aF/um", corner.name, corner.variant.label());

@@ -1,7 +1,8 @@
 use anrc::corner::Variant;
+use anrc::convergence::entries;
 use anrc::field::matrix::CapMatrix;
 use anrc::field::mesh::Mesh;
-use anrc::field::section::{Section, SectionInput};
+use anrc::field::section::{Entry, Section, SectionInput, REGION_MULTIPLE};
 use anrc::field::{self, fit, Options};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::{Geometry, Sample, SAMPLE_PATH};
@@ -17,8 +18,8 @@ fn stack() -> Stack {
 type Entries<'a> = &'a [(&'a str, &'a str, f64, f64)];
 
 fn build(stack: &Stack, entries: Entries) -> anyhow::Result<Section> {
-    let entries = entries.iter().map(|(name, layer, left, width)| (name.to_string(), layer.to_string(), *left, *width)).collect();
-    SectionInput { kit: None, entries, region_um: None }.build("hand section", stack)
+    let entries = entries.iter().map(|(name, layer, left, width)| Entry::rectangle(name, layer, *left, *width)).collect();
+    SectionInput::lines(entries).build("hand section", stack)
 }
 
 fn met1_pair(stack: &Stack) -> Section {
@@ -28,20 +29,6 @@ fn met1_pair(stack: &Stack) -> Section {
 
 fn relative(value: f64, reference: f64) -> f64 {
     ((value - reference) / reference).abs()
-}
-
-fn entries(matrix: &CapMatrix) -> Vec<(String, f64)> {
-    let mut entries = Vec::new();
-    for (i, name) in matrix.names.iter().enumerate() {
-        entries.push((format!("Ct {name}"), matrix.total[i]));
-        entries.push((format!("Cg {name}"), matrix.ground[i]));
-        for (j, other) in matrix.names.iter().enumerate() {
-            if i != j {
-                entries.push((format!("Cc {name} {other}"), matrix.coupling[i][j]));
-            }
-        }
-    }
-    entries
 }
 
 fn worst_move(first: &CapMatrix, second: &CapMatrix) -> (String, f64) {
@@ -112,21 +99,23 @@ fn pair_ground_equals_total_less_coupling() {
     assert!(relative(matrix.ground[0], matrix.ground[1]) <= 1e-6);
 }
 
-/// The minimum and the four-times pair of met1 on the fitted nominal stack, on which every corner is solved.
+/// The minimum and the four-times pairs of li1, met1 and met5 on the fitted nominal stack, on which every corner is solved.
 fn extreme_pairs() -> Vec<(String, Stack, Section)> {
     let kit = Kit::from_env(DEFAULT_KIT).expect("this test needs PDK_ROOT");
     let stack = fit::fitted(&kit).unwrap();
     let mut cases = Vec::new();
-    for multiple in [1.0, 4.0] {
-        let geometry = Geometry::pair("met1", 0.14 * multiple, 0.14 * multiple);
-        let section = SectionInput::from_geometry(&geometry).build(&geometry.label(), &stack).unwrap();
-        cases.push((geometry.label(), stack.clone(), section));
+    for (layer, minimum) in [("li1", 0.17), ("met1", 0.14), ("met5", 1.6)] {
+        for multiple in [1.0, 4.0] {
+            let geometry = Geometry::pair(layer, minimum * multiple, minimum * multiple);
+            let section = SectionInput::from_geometry(&geometry).build(&geometry.label(), &stack).unwrap();
+            cases.push((geometry.label(), stack.clone(), section));
+        }
     }
     cases
 }
 
 #[test]
-fn halving_steps_moves_met1_pair_less_than_one_percent() {
+fn halving_steps_moves_extreme_pairs_less_than_one_percent() {
     let failures: Vec<String> = extreme_pairs()
         .par_iter()
         .filter_map(|(label, stack, section)| {
@@ -140,12 +129,12 @@ fn halving_steps_moves_met1_pair_less_than_one_percent() {
 }
 
 #[test]
-fn doubling_region_moves_met1_pair_less_than_half_percent() {
+fn doubling_region_moves_extreme_pairs_less_than_half_percent() {
     let failures: Vec<String> = extreme_pairs()
         .par_iter()
         .filter_map(|(label, stack, section)| {
             let mut doubled = section.clone();
-            doubled.region.multiple = 32.0;
+            doubled.region.multiple = 2.0 * REGION_MULTIPLE;
             let default = field::capacitance(section, stack, &Options::default()).unwrap();
             let wide = field::capacitance(&doubled, stack, &Options::default()).unwrap();
             let (name, moved) = worst_move(&wide, &default);

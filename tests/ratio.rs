@@ -1,5 +1,5 @@
 use anrc::corner::Variant;
-use anrc::field::section::{Section, SectionInput};
+use anrc::field::section::{Entry, Section, SectionInput};
 use anrc::field::{self, fit, Options};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::Geometry;
@@ -129,8 +129,8 @@ fn shielded_line_scales_between_the_single_line_and_the_area_ratio() {
 fn two_layer_section_is_solved_at_tt_only() {
     let kit = kit();
     let stack = fit::fitted(&kit).unwrap();
-    let entries = vec![("a".to_string(), "met1".to_string(), 0.0, 0.14), ("b".to_string(), "met2".to_string(), 0.5, 0.14)];
-    let crossing = SectionInput { kit: None, entries, region_um: None }.build("two layers", &stack).unwrap();
+    let entries = vec![Entry::rectangle("a", "met1", 0.0, 0.14), Entry::rectangle("b", "met2", 0.5, 0.14)];
+    let crossing = SectionInput::lines(entries).build("two layers", &stack).unwrap();
     let nominal = field::capacitance(&crossing, &stack, &Options::default()).unwrap();
 
     let tt = Ratios::read(&kit, Variant::Nominal).unwrap().scale(&crossing, &nominal).unwrap();

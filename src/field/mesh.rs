@@ -10,6 +10,9 @@ const GRADE: f64 = 0.15;
 
 const FIX_UP_LIMIT: usize = 100_000;
 
+/// Steps across a sloped side's thickness, at the least.
+pub const STAIR_STEPS: f64 = 20.0;
+
 /// Most lines an axis may hold before the section is refused.
 pub const LINE_LIMIT: usize = 20_000;
 
@@ -153,15 +156,19 @@ impl Mesh {
         let height = section.height();
         let gap = section.smallest_gap();
         let thickness = section.conductors.iter().map(|conductor| conductor.top - conductor.bottom).fold(f64::INFINITY, f64::min);
-        let fine_step = section.smallest_width().min(gap).min(thickness) / 16.0;
+        // a sloped side is staircased, so its zone also takes steps of at most T/20
+        let mut fine_step = section.smallest_width().min(gap).min(thickness) / 16.0;
+        for conductor in section.conductors.iter().filter(|conductor| !conductor.is_rectangle()) {
+            fine_step = fine_step.min(conductor.thickness() / STAIR_STEPS);
+        }
         let below_step = height / 10.0;
         let cap = height / 2.0;
         if !(height > 0.0) {
             bail!("the lowest conductor is at {height} um, not above the substrate");
         }
 
-        let left = section.conductors.iter().map(|conductor| conductor.left).fold(f64::INFINITY, f64::min);
-        let right = section.conductors.iter().map(|conductor| conductor.right).fold(f64::NEG_INFINITY, f64::max);
+        let left = section.conductors.iter().map(|conductor| conductor.extent().0).fold(f64::INFINITY, f64::min);
+        let right = section.conductors.iter().map(|conductor| conductor.extent().1).fold(f64::NEG_INFINITY, f64::max);
         let top = section.conductors.iter().map(|conductor| conductor.top).fold(f64::NEG_INFINITY, f64::max);
         let lateral = section.region.lateral.unwrap_or(section.region.multiple * height);
         let above = section.region.above.unwrap_or(section.region.multiple * height);
@@ -171,7 +178,8 @@ impl Mesh {
         let mut fixed_x = vec![x_low, x_high];
         let mut fixed_y = vec![0.0, y_high];
         for conductor in &section.conductors {
-            fixed_x.extend([conductor.left, conductor.right]);
+            let (top_left, top_right) = conductor.edges_at(conductor.top);
+            fixed_x.extend([conductor.left, conductor.right, top_left, top_right]);
             fixed_y.extend([conductor.bottom, conductor.top]);
         }
         fixed_y.extend(stack.bands.iter().map(|band| band.bottom).filter(|y| *y > 0.0 && *y < y_high));
@@ -181,7 +189,7 @@ impl Mesh {
         // fine zones
         let clip = |low: f64, high: f64, from: f64, to: f64| (low.max(from), high.min(to));
         let fine_x: Vec<(f64, f64)> =
-            section.conductors.iter().map(|conductor| clip(conductor.left - gap, conductor.right + gap, x_low, x_high)).collect();
+            section.conductors.iter().map(|conductor| clip(conductor.extent().0 - gap, conductor.extent().1 + gap, x_low, x_high)).collect();
         let fine_y: Vec<(f64, f64)> =
             section.conductors.iter().map(|conductor| clip(conductor.bottom - gap, conductor.top + gap, 0.0, y_high)).collect();
 

@@ -3,6 +3,9 @@ use super::section::Section;
 use crate::stack::{Stack, EPSILON_0};
 use anyhow::{bail, Result};
 
+/// Sweeps between residual checks of the relaxation.
+const RESIDUAL_INTERVAL: usize = 10;
+
 /// What a node is held at: free, the ground plane, or a conductor by index.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Node {
@@ -83,13 +86,27 @@ impl Stencil {
             (first, last)
         };
         for (number, conductor) in section.conductors.iter().enumerate() {
-            let (i_first, i_last) = within(&mesh.x, conductor.left, conductor.right);
+            let (extent_left, extent_right) = conductor.extent();
+            let (i_first, i_last) = within(&mesh.x, extent_left, extent_right);
             let (j_first, j_last) = within(&mesh.y, conductor.bottom, conductor.top);
             if i_first > i_last || j_first > j_last {
                 bail!("mesh: conductor {} holds no grid node", conductor.name);
             }
+            // a sloped side is staircased through the nodes whose control volume reaches inside the outline,
+            // so that the staircase straddles the side instead of lying within it
             for j in j_first..=j_last {
                 for i in i_first..=i_last {
+                    let inside = if conductor.is_rectangle() {
+                        conductor.contains(mesh.x[i], mesh.y[j])
+                    } else {
+                        let (left, right) = conductor.edges_at(mesh.y[j]);
+                        let west_face = if i > 0 { 0.5 * (mesh.x[i - 1] + mesh.x[i]) } else { mesh.x[i] };
+                        let east_face = if i < nx { 0.5 * (mesh.x[i] + mesh.x[i + 1]) } else { mesh.x[i] };
+                        west_face <= right + 1e-9 && east_face >= left - 1e-9
+                    };
+                    if !inside {
+                        continue;
+                    }
                     let node = &mut nodes[j * columns + i];
                     if *node != Node::Free {
                         bail!("mesh: conductor {} shares a node with another conductor or the ground plane", conductor.name);
@@ -138,9 +155,20 @@ impl Stencil {
         4 * (self.nx + self.ny) * 10
     }
 
-    /// Potentials with one conductor at 1 V and every other conductor and the ground plane at 0 V.
-    pub fn solve(&self, driven: usize, limit: usize) -> Result<(Vec<f64>, usize)> {
-        let mut potential: Vec<f64> = self.nodes.iter().map(|node| if *node == Node::Conductor(driven) { 1.0 } else { 0.0 }).collect();
+    /// 400 sweeps per grid line, six times what the minimum pairs of li1, met1 and met5 need.
+    pub fn relaxation_limit(&self) -> usize {
+        400 * (self.nx + self.ny)
+    }
+
+    /// The usual estimate for the five-point stencil, 2 / (1 + sin(pi/n)), n the larger of nx and ny.
+    pub fn relaxation_omega(&self) -> f64 {
+        let largest = self.nx.max(self.ny).max(1) as f64;
+        2.0 / (1.0 + (std::f64::consts::PI / largest).sin())
+    }
+
+    /// Free-node equations with one conductor at 1 V and every other conductor and the ground plane at 0 V.
+    fn system(&self, driven: usize) -> Result<System> {
+        let potential: Vec<f64> = self.nodes.iter().map(|node| if *node == Node::Conductor(driven) { 1.0 } else { 0.0 }).collect();
 
         // free nodes renumbered in natural order, with one spare slot that always holds zero
         let mut number = vec![u32::MAX; self.nodes.len()];
@@ -171,6 +199,9 @@ impl Stencil {
                     weight[slot] = g;
                 }
             }
+            if !(self.diagonal[*k] > 0.0) {
+                bail!("free node {k} has no coupling to any neighbour, so the stencil is singular");
+            }
             links.push(link);
             weights.push(weight);
             diagonal.push(self.diagonal[*k]);
@@ -179,18 +210,15 @@ impl Stencil {
         if norm_rhs == 0.0 {
             bail!("the driven conductor touches no free node");
         }
+        Ok(System { potential, free, links, weights, diagonal, rhs, norm_rhs })
+    }
 
-        let apply = |vector: &[f64], out: &mut [f64]| {
-            for row in 0..count {
-                let link = &links[row];
-                let weight = &weights[row];
-                out[row] = diagonal[row] * vector[row]
-                    - weight[0] * vector[link[0] as usize]
-                    - weight[1] * vector[link[1] as usize]
-                    - weight[2] * vector[link[2] as usize]
-                    - weight[3] * vector[link[3] as usize];
-            }
-        };
+    /// Potentials by the preconditioned conjugate gradient.
+    pub fn solve(&self, driven: usize, limit: usize) -> Result<(Vec<f64>, usize)> {
+        let system = self.system(driven)?;
+        let System { free, links, weights, diagonal, norm_rhs, .. } = &system;
+        let (count, norm_rhs) = (free.len(), *norm_rhs);
+        let apply = |vector: &[f64], out: &mut [f64]| system.apply(vector, out);
 
         // modified incomplete cholesky of the five-point stencil, with the usual damping and safety factors
         const DAMPING: f64 = 0.97;
@@ -230,7 +258,7 @@ impl Stencil {
         };
 
         let mut solution = vec![0.0; count + 1];
-        let mut residual = rhs;
+        let mut residual = system.rhs.clone();
         let mut preconditioned = vec![0.0; count + 1];
         precondition(&residual, &mut preconditioned);
         let mut direction = preconditioned.clone();
@@ -249,10 +277,7 @@ impl Stencil {
                 residual[row] -= alpha * product[row];
             }
             if norm(&residual) <= tolerance {
-                for (row, k) in free.iter().enumerate() {
-                    potential[*k] = solution[row];
-                }
-                return Ok((potential, iteration));
+                return Ok((system.potential(&solution), iteration));
             }
             precondition(&residual, &mut preconditioned);
             let next = dot(&residual, &preconditioned);
@@ -267,6 +292,47 @@ impl Stencil {
             self.nx,
             self.ny,
             norm(&residual) / norm_rhs
+        )
+    }
+
+    /// Potentials by successive over-relaxation of the same equations, free nodes updated in place in natural order.
+    /// Omega 1 is the plain weighted average of the neighbours.
+    pub fn relax(&self, driven: usize, limit: usize, omega: f64) -> Result<(Vec<f64>, usize)> {
+        if !(omega > 0.0 && omega < 2.0) {
+            bail!("the relaxation factor {omega} is outside (0, 2), where over-relaxation converges");
+        }
+        let system = self.system(driven)?;
+        let count = system.free.len();
+        let tolerance = 1e-10 * system.norm_rhs;
+        let scale: Vec<f64> = system.diagonal.iter().map(|diagonal| omega / diagonal).collect();
+        let mut solution = vec![0.0; count + 1];
+        let mut residual = system.norm_rhs;
+        for sweep in 1..=limit {
+            for row in 0..count {
+                let link = &system.links[row];
+                let weight = &system.weights[row];
+
+                // west node last, so only one multiply-add waits on the value set just before
+                let rest = (1.0 - omega) * solution[row]
+                    + scale[row]
+                        * (system.rhs[row]
+                            + weight[1] * solution[link[1] as usize]
+                            + weight[2] * solution[link[2] as usize]
+                            + weight[3] * solution[link[3] as usize]);
+                solution[row] = rest + scale[row] * weight[0] * solution[link[0] as usize];
+            }
+            if sweep % RESIDUAL_INTERVAL == 0 || sweep == limit {
+                residual = system.residual_norm(&solution);
+                if residual <= tolerance {
+                    return Ok((system.potential(&solution), sweep));
+                }
+            }
+        }
+        bail!(
+            "the relaxation reached its limit of {limit} sweeps on a {}x{} mesh with the residual at {:.3e} of the right-hand side",
+            self.nx,
+            self.ny,
+            residual / system.norm_rhs
         )
     }
 
@@ -294,6 +360,46 @@ impl Stencil {
             }
         }
         (charges, ground)
+    }
+}
+
+/// The equations of the free nodes, numbered in natural order, with one spare slot past them that always holds zero.
+struct System {
+    potential: Vec<f64>,
+    free: Vec<usize>,
+    links: Vec<[u32; 4]>,
+    weights: Vec<[f64; 4]>,
+    diagonal: Vec<f64>,
+    rhs: Vec<f64>,
+    norm_rhs: f64,
+}
+
+impl System {
+    fn apply(&self, vector: &[f64], out: &mut [f64]) {
+        for row in 0..self.free.len() {
+            let link = &self.links[row];
+            let weight = &self.weights[row];
+            out[row] = self.diagonal[row] * vector[row]
+                - weight[0] * vector[link[0] as usize]
+                - weight[1] * vector[link[1] as usize]
+                - weight[2] * vector[link[2] as usize]
+                - weight[3] * vector[link[3] as usize];
+        }
+    }
+
+    fn residual_norm(&self, solution: &[f64]) -> f64 {
+        let mut product = vec![0.0; solution.len()];
+        self.apply(solution, &mut product);
+        self.rhs.iter().zip(&product).map(|(rhs, value)| (rhs - value).powi(2)).sum::<f64>().sqrt()
+    }
+
+    /// Potential over every node, fixed nodes at their own values.
+    fn potential(&self, solution: &[f64]) -> Vec<f64> {
+        let mut potential = self.potential.clone();
+        for (row, k) in self.free.iter().enumerate() {
+            potential[*k] = solution[row];
+        }
+        potential
     }
 }
 

@@ -1,0 +1,14 @@
+kit = "sky130A"
+region_um = 687.5008
+
+[[conductor]]
+name = "a"
+layer = "met5"
+left = 0.0
+width = 6.4
+
+[[conductor]]
+name = "b"
+layer = "met5"
+left = 12.8
+width = 6.4

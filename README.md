@@ -28,16 +28,17 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 | Command | Does |
 |---|---|
 | `anrc stack [--corner C]` | prints the nominal stack read from the kit, with its permittivity bands and the non-adjacent overlap predictions against the tech file, and each corner's Cc and Cg ratios per layer |
-| `anrc cap [SECTION] [--corner C] [--halvings N] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, at each corner; refuses a layer that is not supported, a nominal matrix whose balance or symmetry is off by more than 1 ppm, and a section on more than one layer at ss and ff |
+| `anrc cap [SECTION] [--corner C] [--halvings N] [--solver cg\|relax] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, at each corner, solved by the conjugate gradient or by the letter's relaxation, and for an array the centre line's Cg, Cc to each neighbour and Ct; refuses a layer that is not supported, a nominal matrix whose balance or symmetry is off by more than 1 ppm, and a section on more than one layer at ss and ff |
 | `anrc study capacitance` | runs the sample at tt, ss and ff, extracts the same lines with OpenROAD and the kit's Calibre-derived rules, and writes the committed support tables (support/capacitance_CORNER.csv), the shielded-line fixture (tests/fixtures/rcx/shielded_tt.def and .spef) and the generated tables of doc/capacitance.rst |
+| `anrc study convergence` | writes doc/convergence.md: mesh halving, region doubling, array size and the two solvers' time on one thread |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
-A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example).
+A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example). A conductor may also give `angle_deg`, the base angle of a symmetric trapezoid (90 for a rectangle, between 0 and 180), and a file may give an `[array]` of `count` equal lines (odd, 7 when absent) with `layer`, `width`, `pitch` and `angle_deg` in place of its conductors.
 
 | Key | Meaning |
 |---|---|
 | `kit` | optional, must name the kit read (sky130A) |
-| `region_um` | optional, the region beyond the outermost edges and above the highest top, 16 times the lowest conductor's height when absent |
+| `region_um` | optional, the region beyond the outermost edges and above the highest top, 32 times the lowest conductor's height when absent |
 | `[[conductor]]` `name`, `layer`, `left`, `width` | one rectangular line, its layer (li1, met1 to met5), left edge and width |
 
 Wire corners follow the Magic extraction variants: the nominal variant at tt, (hrhc) at ss and (lrlc) at ff. The field is solved on the nominal stack, and a corner scales Cc by the variant's sidewall rule over the nominal one at the lines' spacing, and Cg by the area rule for its plate part and the perimeter rule for the rest. The lateral permittivity fit and Magic results are cached under build/ by the hash of what made them.
