@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P9 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P12 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults. A part that is not built yet is named by its row in signoff/pending.
 
@@ -21,7 +21,7 @@ Findings of the design review
      - With the permittivities fitted only to area and overlap capacitance, Cc of a met1 pair at minimum spacing came out 21 to 34% above Magic (39% at hrhc, up to 44% on met3). The medians missed on met2 and met3 at tt and on li1, met3 and met4 at ff, and the sign of the error changed from one variant to another.
      - high
      - The lateral permittivity of every in-layer band is fitted to the variant's ``defaultsidewall`` at minimum width and 1.5 times minimum spacing, which is not a point of the capacitance sample.
-     - The capacitance bench at tt, ss and ff and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. The fit is now made on the nominal variant only and the corners scale its matrix (W1 to W5). li1, met1 and met4 pass both gates at every corner, and met2, met3 and met5 stand as ``miss:`` rows (doc/capacitance.rst, study at commit ecde036).
+     - The capacitance bench at tt, ss and ff and the test ``lateral_fit_point_is_not_in_the_sample`` in tests/stack.rs. The fit is now made on the nominal variant only and the corners scale its matrix (W1 to W5). li1, met1 and met4 pass both gates at every corner, and met2, met3 and met5 stand as ``miss:`` rows (doc/capacitance.rst, study at commit 731c2d4).
    * - R2
      - A single median over Cc and Cg together stayed at 5.5% for met1 at ss even with every Cc multiplied by 1000, and it passed while Cc at hrhc was 1.3 to 1.9 times the Magic value.
      - high
@@ -36,12 +36,12 @@ Findings of the design review
      - With the region reaching D = 4H, the Cg of a single met1 line was 3.7% below its value at D = 32H, which was enough to decide whether met2 passed at tt.
      - medium
      - D defaults to 16H, and doubling D must move every matrix entry by less than 0.5% on the extreme sections of the sample.
-     - The test ``doubling_region_moves_met1_pair_less_than_half_percent`` in tests/field.rs on the met1 minimum pair. The convergence study and the li1 and met5 extremes are not built yet (``brief:convergence``).
+     - The test ``doubling_region_moves_extreme_pairs_less_than_half_percent`` in tests/field.rs on the li1, met1 and met5 pairs at minimum and four times minimum width and spacing, and the convergence study (doc/convergence.md). The default is now 32H (P10).
    * - R5
      - With steps of H/10 below the conductors and W/8 and S/8 across them, Cc of the met1 minimum pair was 10.6% above the extrapolated value, at an observed order of 1.4.
      - high
      - Within one spacing of any conductor, steps are at most min(W,S)/16 in both axes, and halving every step must move every matrix entry by less than 1%.
-     - The test ``halving_steps_moves_met1_pair_less_than_one_percent`` in tests/field.rs on the met1 minimum and four-times pairs of the nominal stack, on which every corner is solved. The li1 and met5 extremes are not tested yet (``brief:convergence``).
+     - The test ``halving_steps_moves_extreme_pairs_less_than_one_percent`` in tests/field.rs on the li1, met1 and met5 pairs at minimum and four times minimum width and spacing, on the nominal stack, on which every corner is solved, and the convergence study (doc/convergence.md), which gives the observed order and the default mesh against the extrapolated value.
    * - R6
      - Under coupling_x1000 and gauss_missing_sidewall the matrix broke its balance and symmetry checks, so the bench would have stopped before printing a figure. signoff counts such a crash as no catch.
      - high
@@ -86,7 +86,7 @@ Findings of the design review
      - met5 has no layer above it, so neither its band nor the region above it had an equation.
      - medium
      - The band of met5 takes its lateral sidewall fit in both directions, and the region above takes the permittivity of the met4 to met5 gap. The met5 gates measure the effect.
-     - The band is closed as the fix says (src/stack/mod.rs). The met5 gates measure the effect: met5's Cg median is 10.17% at ff, so met5 stands as ``miss:met5`` (study at commit ecde036).
+     - The band is closed as the fix says (src/stack/mod.rs). The met5 gates measure the effect: met5's Cg median is 10.64% at ff, so met5 stands as ``miss:met5`` (study at commit 731c2d4).
 
 Second reading
 --------------
@@ -145,18 +145,18 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P1
      - With the lateral fit, met1's median Cc error against Magic is 15.2% at ss, above the 10% gate, while tt (8.4%) and ff (5.6%) pass and every Cg median is below 5% (doc/capacitance.rst, commit a5d1071). Magic's sidewall rule does not depend on width, while the field solution's Cc grows with width, and at ss met1's fitted lateral permittivity (1.53) is far below that of the gaps above and below it (8.26 and 9.54), so the growth is strongest there. The signed Cc errors at ss run from +0.9% on the minimum pair to +37.0% on the four-times pair.
      - high
-     - Reported as it was measured, then resolved by the change of the Stack section (W1 to W6): the field is solved on the nominal stack and a corner scales each term by the tech file's ratio. met1's Cc median is now 8.40% at every corner and its Cg median 7.59% tt, 9.76% ss and 6.55% ff, so met1 is supported and ``miss:met1`` is gone. The per-variant medians of all six layers are kept in doc/capacitance.rst as the reason for the change.
+     - Reported as it was measured, then resolved by the change of the Stack section (W1 to W6): the field is solved on the nominal stack and a corner scales each term by the tech file's ratio. met1's Cc median is now 8.50% at every corner and its Cg median 7.35% tt, 9.52% ss and 6.31% ff (study at commit 731c2d4), so met1 is supported and ``miss:met1`` is gone. The per-variant medians of all six layers are kept in doc/capacitance.rst as the reason for the change.
      - The spec rows ``cap_coupling_met1`` and ``cap_ground_met1`` at tt, ss and ff.
    * - P2
      - No lateral permittivity between 1 and 10 reproduces the tech file's sidewall value at the fit point for met5 at (hrhc) and (lrlc) and for li1 at (lrlc). Under the rule that every permittivity must lie between 1 and 10 or the stack is refused, met1 would have been refused at ss and ff because of met5.
      - high
-     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target and records its residual. Since W1 it refuses nothing, and since the fit is made on the nominal variant only, every layer has a root (``anrc stack`` at commit ecde036). A band outside 1 to 10 still refuses the stack. The review's figures on li1 at ff and met5 at ss came from a scratch program that is not kept, and they concern the per-variant bands, which are gone.
+     - The fit brackets its root in 1 to 10 (regula falsi). A layer with no root takes the bound nearer to its target and records its residual. Since W1 it refuses nothing, and since the fit is made on the nominal variant only, every layer has a root (``anrc stack`` at commit 731c2d4). A band outside 1 to 10 still refuses the stack. The review's figures on li1 at ff and met5 at ss came from a scratch program that is not kept, and they concern the per-variant bands, which are gone.
      - The test ``layers_without_a_root_take_the_nearer_bound_and_are_not_refused`` in tests/stack.rs, on met1 with its sidewall rule scaled far above and far below what 1 to 10 can give.
    * - P3
      - At ss, halving every mesh step moved Cc of the met1 pair at four times minimum width and spacing from 73.81 to 72.93 aF/um (-1.19%), beyond the 1% bound. This is what ``anrc cap tests/cases/sections/met1_pair_4x.toml --corner ss --allow-unsupported`` printed at commit a2d3aef, without and with ``--halvings 1``. The fine step of 0.035 um left only ten cells across met1's 0.36 um thickness, next to the high permittivity contrast of P1.
      - medium
      - The fine step is min(W, S, T)/16, where T is the smallest conductor thickness, which is within the Mesh section's limit of min(W,S)/16. At commit 75c644e the same commands move Cc by -0.73% on that pair and by -0.79% on tests/cases/sections/met1_pair.toml, and met1_pair_4x_region32.toml (D doubled) moves no entry by more than 0.29% at ss.
-     - The tests ``halving_steps_moves_met1_pair_less_than_one_percent`` and ``doubling_region_moves_met1_pair_less_than_half_percent`` in tests/field.rs, on the met1 minimum and four-times pairs of the nominal stack. The ss figures of this row belong to the per-variant bands, which are gone.
+     - The tests ``halving_steps_moves_extreme_pairs_less_than_one_percent`` and ``doubling_region_moves_extreme_pairs_less_than_half_percent`` in tests/field.rs, on the li1, met1 and met5 minimum and four-times pairs of the nominal stack. The ss figures of this row belong to the per-variant bands, which are gone.
    * - P4
      - The cached lateral fit was keyed by the tech file, the LEF, the variant and a revision string, so a change of the mesh or solver reused a fit made by other code.
      - medium
@@ -187,6 +187,21 @@ These were found while the field part was built and measured, or by a fresh revi
      - medium
      - Each Magic run takes a folder of its own (the key, the process and a counter), and the result is stored by rename as before.
      - The test ``workers_that_miss_the_same_entry_both_extract`` in tests/magic.rs, which removes the entry and extracts one section from four threads. It failed three times in three with the shared folder.
+   * - P10
+     - With the region at D = 16H, doubling it moved Cc of the met5 pair at four times minimum width and spacing (6.4 um lines 6.4 um apart) from 28.442 to 28.213 aF/um, by 0.81%, past the 0.5% bound. At 64H and 128H it was 28.147 and 28.129 aF/um, so the step from 32H to 64H is 0.23%. These are the Cc printed by ``target/release/anrc cap tests/cases/sections/met5_pair_4x_dNh.toml --corner tt --allow-unsupported`` for N = 16, 32, 64 and 128 at commit 731c2d4.
+     - medium
+     - D defaults to 32H, as the Convergence section allows when the measurement says so. Every figure of the capacitance study was made again with it.
+     - The test ``doubling_region_moves_extreme_pairs_less_than_half_percent`` in tests/field.rs and the region tables of doc/convergence.md.
+   * - P11
+     - Threads of one process that stored the same cache key at once wrote one temporary file, and all but the first failed to rename it. It was seen when tests that fit the stack ran side by side.
+     - medium
+     - Each write takes a temporary name of its own (the process and a counter) before the rename.
+     - The test ``threads_storing_one_key_all_succeed`` in tests/cache.rs.
+   * - P12
+     - A sloped side staircased through the nodes on or inside the outline lies wholly inside it. At 60 degrees the cells inside the staircase held 3.5% less area than the drawn trapezoid, and the staircase dropped the column of nodes on the bottom corner's grid line above the first row.
+     - medium
+     - A node belongs to a sloped conductor when its control volume reaches inside the outline at the node's height, so the staircase straddles the side. Rectangles keep the rule of nodes on or inside.
+     - The tests ``staircased_area_lies_within_two_percent_of_the_drawn_area`` (60, 80, 95 and 100 degrees) and ``trapezoid_at_ninety_degrees_is_the_rectangle`` (89.99 degrees within 1% of the rectangle) in tests/shapes.rs.
 
 Wire corners
 ------------
@@ -251,7 +266,7 @@ The findings of the review given in *Design review of the architecture*, section
      - Keeping the shielded centre line's Cg out of the Magic median after it failed there swaps a failing case for a passing one.
      - high
      - The shielded Cg stays in the median. A layer that misses because of it is a ``miss:`` row with its medians, and its comparison with the Calibre-derived rules is the reason once it is measured.
-     - The capacitance bench and the ``miss:met2``, ``miss:met3`` and ``miss:met5`` rows. As the review computed, li1, met1 and met4 pass and met2, met3 and met5 miss (study at commit ecde036). The listed misses ``met2_medians_within_ten_percent_at_every_corner`` and its met3 and met5 siblings in tests/capacitance.rs are ignored in CI and fail. Each miss row carries its shielded centre line's Cg in anrc, Magic and the kit's Calibre-derived nominal rules.
+     - The capacitance bench and the ``miss:met2``, ``miss:met3`` and ``miss:met5`` rows. As the review computed, li1, met1 and met4 pass and met2, met3 and met5 miss (study at commit 731c2d4). The listed misses ``met2_medians_within_ten_percent_at_every_corner`` and its met3 and met5 siblings in tests/capacitance.rs are ignored in CI and fail. Each miss row carries its shielded centre line's Cg in anrc, Magic and the kit's Calibre-derived nominal rules.
    * - X2
      - The Calibre-derived rules do not back anrc in general, hold one width per layer, and their max and min files do not follow Magic's corners.
      - high
@@ -261,7 +276,7 @@ The findings of the review given in *Design review of the architecture*, section
      - Nothing bounded the Cg that a victim between two aggressors depends on, and halving anrc's value would pass every row.
      - high
      - The shielded centre line's Cg at minimum spacing is tested against a committed OpenROAD SPEF at each layer's rules width, within 15%.
-     - The test ``shielded_centre_line_lies_within_fifteen_percent_of_the_rules`` in tests/rcx.rs against tests/fixtures/rcx/shielded_tt.spef. Every layer passes, the largest error being met2's -11.4%.
+     - The test ``shielded_centre_line_lies_within_fifteen_percent_of_the_rules`` in tests/rcx.rs against tests/fixtures/rcx/shielded_tt.spef. Every layer passes, the largest error being met2's -11.2% at commit 731c2d4.
    * - X4
      - Running ngspice on the 200-segment line and anrc on the reduced one broke "same decks", and K's 1% tolerance is 18 mV on a 1.8 V glitch.
      - high
