@@ -71,7 +71,7 @@ fn study_sections(stack: &Stack) -> Result<Vec<(String, Section)>> {
     let met1 = stack.layer("met1")?;
     let (width, spacing) = (met1.min_width, met1.min_spacing);
     let pair = SectionInput::lines(vec![Entry::rectangle("a", "met1", 0.0, width), Entry::rectangle("b", "met1", width + spacing, width)]);
-    let array = SectionInput::array(Array { layer: "met1".to_string(), width, pitch: width + spacing, count: 7, angle_deg: 90.0 });
+    let array = SectionInput::array(Array::on_layer("met1", width, width + spacing, 7));
     let trapezoid_width = 2.0 * width;
     let trapezoid = SectionInput::lines(vec![
         Entry { angle_deg: TRAPEZOID_ANGLE, ..Entry::rectangle("a", "met1", 0.0, trapezoid_width) },
@@ -163,7 +163,7 @@ pub fn study(commit: &str) -> Result<()> {
     let arrays: Vec<(usize, CapMatrix, usize)> = ARRAY_COUNTS
         .iter()
         .map(|count| -> Result<(usize, CapMatrix, usize)> {
-            let array = Array { layer: "met1".to_string(), width: met1.min_width, pitch: met1.min_width + met1.min_spacing, count: *count, angle_deg: 90.0 };
+            let array = Array::on_layer("met1", met1.min_width, met1.min_width + met1.min_spacing, *count);
             let section = SectionInput::array(array).build("met1 array", &stack)?;
             let centre = section.centre.context("an array has a centre line")?;
             Ok((*count, field::capacitance(&section, &stack, &Options::default())?, centre))

@@ -1,8 +1,9 @@
-use anrc::corner::{Corner, CORNERS};
+use anrc::corner::{Corner, Variant, CORNERS};
 use anrc::field::{self, fit, section::SectionInput, Options, Solver};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::sample::{snap, Geometry};
 use anrc::stack::ratio::Ratios;
+use anrc::stack::Stack;
 use anrc::support::Support;
 use anrc::{bench, report, study};
 use anyhow::{bail, Context, Result};
@@ -35,6 +36,9 @@ enum Command {
         /// solve a layer that is not supported, printing the reason above its matrix
         #[arg(long)]
         allow_unsupported: bool,
+        /// print each corner's matrix as one line of JSON
+        #[arg(long)]
+        json: bool,
         /// cg (the conjugate gradient) or relax (the letter's relaxation)
         #[arg(long, default_value = "cg")]
         solver: String,
@@ -88,14 +92,14 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Cap { section, corner, halvings, allow_unsupported, solver } => {
+        Command::Cap { section, corner, halvings, allow_unsupported, json, solver } => {
             let kit = Kit::from_env(DEFAULT_KIT)?;
             let support = Support::committed()?;
-            let stack = fit::fitted(&kit)?;
             let (source, input) = match &section {
                 Some(path) => (path.display().to_string(), SectionInput::load(path)?),
                 None => {
-                    let met1 = stack.layer("met1")?;
+                    let met1 = Stack::read(&kit, Variant::Nominal)?;
+                    let met1 = met1.layer("met1")?;
                     let pair = Geometry::pair("met1", snap(met1.min_width), snap(met1.min_spacing));
                     (format!("built-in {}", pair.label()), SectionInput::from_geometry(&pair))
                 }
@@ -105,9 +109,13 @@ fn run(cli: Cli) -> Result<()> {
                     bail!("{source}: kit {name} is not the kit read ({})", kit.name);
                 }
             }
+            let stack = match input.dielectric {
+                Some(eps) => Stack::uniform(eps).with_context(|| source.clone())?,
+                None => fit::fitted(&kit)?,
+            };
             let built = input.build(&source, &stack)?;
             let mut refusals = Vec::new();
-            for conductor in &built.conductors {
+            for conductor in built.conductors.iter().filter(|_| !stack.is_uniform()) {
                 if let Some(reason) = support.refusal(&conductor.layer) {
                     if !allow_unsupported {
                         bail!("{source}: conductor {}: {reason}", conductor.name);
@@ -128,8 +136,15 @@ fn run(cli: Cli) -> Result<()> {
             let nominal = field::capacitance(&built, &stack, &Options { halvings, iteration_limit: None, solver })?;
             nominal.check().map_err(|error| anyhow::anyhow!("{source}: {error}"))?;
             for corner in corners(&corner)? {
+                if stack.is_uniform() && corner.variant != Variant::Nominal {
+                    bail!("{source}: a homogeneous dielectric has no wire corner, so it is solved at tt only, not at {}", corner.name);
+                }
                 let ratios = Ratios::read(&kit, corner.variant)?;
                 let matrix = ratios.scale(&built, &nominal).with_context(|| format!("{source} at {}", corner.name))?;
+                if json {
+                    println!("{}", serde_json::json!({ "corner": corner.name, "names": matrix.names, "total": matrix.total, "ground": matrix.ground, "coupling": matrix.coupling }));
+                    continue;
+                }
                 print!("{}", report::matrix_table(&source, &corner, &matrix));
                 if let Some(centre) = built.centre {
                     println!("{}", report::centre_line(&matrix, centre));

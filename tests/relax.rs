@@ -113,7 +113,7 @@ fn relaxation_matches_conjugate_gradient_on_arrays_and_trapezoids() {
     let stack = fit::fitted(&kit()).unwrap();
     let mut sections = Vec::new();
     for (layer, minimum) in MINIMUM_PAIRS {
-        let mut array = SectionInput::array(Array { layer: layer.to_string(), width: minimum, pitch: 2.0 * minimum, count: 3, angle_deg: 90.0 });
+        let mut array = SectionInput::array(Array::on_layer(layer, minimum, 2.0 * minimum, 3));
         let width = 4.0 * minimum;
         let mut trapezoid = SectionInput::lines(vec![
             Entry { angle_deg: 80.0, ..Entry::rectangle("a", layer, 0.0, width) },

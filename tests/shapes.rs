@@ -19,7 +19,7 @@ fn trapezoid(angle_deg: f64, width: f64) -> SectionInput {
 }
 
 fn array(count: usize, pitch: f64) -> SectionInput {
-    SectionInput::array(Array { layer: "met1".to_string(), width: 0.14, pitch, count, angle_deg: 90.0 })
+    SectionInput::array(Array::on_layer("met1", 0.14, pitch, count))
 }
 
 fn solve(section: &Section, stack: &Stack) -> CapMatrix {

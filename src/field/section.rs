@@ -100,6 +100,7 @@ pub struct Section {
 #[serde(deny_unknown_fields)]
 struct SectionFile {
     kit: Option<String>,
+    dielectric: Option<f64>,
     #[serde(default)]
     conductor: Vec<Entry>,
     array: Option<Array>,
@@ -111,11 +112,15 @@ struct SectionFile {
 #[serde(deny_unknown_fields)]
 pub struct Entry {
     pub name: String,
+    #[serde(default)]
     pub layer: String,
     pub left: f64,
     pub width: f64,
     #[serde(default = "right_angle")]
     pub angle_deg: f64,
+    /// height and thickness, in a homogeneous dielectric only
+    pub bottom: Option<f64>,
+    pub thickness: Option<f64>,
 }
 
 fn right_angle() -> f64 {
@@ -124,7 +129,12 @@ fn right_angle() -> f64 {
 
 impl Entry {
     pub fn rectangle(name: &str, layer: &str, left: f64, width: f64) -> Entry {
-        Entry { name: name.to_string(), layer: layer.to_string(), left, width, angle_deg: 90.0 }
+        Entry { name: name.to_string(), layer: layer.to_string(), left, width, angle_deg: 90.0, bottom: None, thickness: None }
+    }
+
+    /// A rectangle in a homogeneous dielectric.
+    pub fn placed(name: &str, left: f64, width: f64, bottom: f64, thickness: f64) -> Entry {
+        Entry { name: name.to_string(), layer: String::new(), left, width, angle_deg: 90.0, bottom: Some(bottom), thickness: Some(thickness) }
     }
 }
 
@@ -139,6 +149,15 @@ pub struct Array {
     pub count: usize,
     #[serde(default = "right_angle")]
     pub angle_deg: f64,
+    /// height and thickness, in a homogeneous dielectric only
+    pub bottom: Option<f64>,
+    pub thickness: Option<f64>,
+}
+
+impl Array {
+    pub fn on_layer(layer: &str, width: f64, pitch: f64, count: usize) -> Array {
+        Array { layer: layer.to_string(), width, pitch, count, angle_deg: 90.0, bottom: None, thickness: None }
+    }
 }
 
 fn array_lines() -> usize {
@@ -147,6 +166,8 @@ fn array_lines() -> usize {
 
 pub struct SectionInput {
     pub kit: Option<String>,
+    /// relative permittivity of a homogeneous dielectric in place of the kit's stack
+    pub dielectric: Option<f64>,
     pub entries: Vec<Entry>,
     pub array: Option<Array>,
     pub region_um: Option<f64>,
@@ -159,15 +180,15 @@ impl SectionInput {
         if file.array.is_some() && !file.conductor.is_empty() {
             bail!("{}: a section holds either [array] or [[conductor]] entries, not both", path.display());
         }
-        Ok(SectionInput { kit: file.kit, entries: file.conductor, array: file.array, region_um: file.region_um })
+        Ok(SectionInput { kit: file.kit, dielectric: file.dielectric, entries: file.conductor, array: file.array, region_um: file.region_um })
     }
 
     pub fn lines(entries: Vec<Entry>) -> SectionInput {
-        SectionInput { kit: None, entries, array: None, region_um: None }
+        SectionInput { kit: None, dielectric: None, entries, array: None, region_um: None }
     }
 
     pub fn array(array: Array) -> SectionInput {
-        SectionInput { kit: None, entries: Vec::new(), array: Some(array), region_um: None }
+        SectionInput { kit: None, dielectric: None, entries: Vec::new(), array: Some(array), region_um: None }
     }
 
     pub fn from_geometry(geometry: &Geometry) -> SectionInput {
@@ -197,6 +218,8 @@ impl SectionInput {
                 left: index as f64 * array.pitch,
                 width: array.width,
                 angle_deg: array.angle_deg,
+                bottom: array.bottom,
+                thickness: array.thickness,
             })
             .collect())
     }
@@ -210,7 +233,7 @@ impl SectionInput {
             bail!("{source}: the section has no conductor");
         }
         let mut conductors = Vec::new();
-        for Entry { name, layer: layer_name, left, width, angle_deg } in &entries {
+        for Entry { name, layer: layer_name, left, width, angle_deg, bottom, thickness } in &entries {
             if !(*width > 0.0) || !width.is_finite() {
                 bail!("{source}: conductor {name}: width {width} um is not positive");
             }
@@ -223,16 +246,21 @@ impl SectionInput {
             if conductors.iter().any(|conductor: &Conductor| &conductor.name == name) {
                 bail!("{source}: conductor {name} is named twice");
             }
-            let layer = stack.layer(layer_name).with_context(|| format!("{source}: conductor {name}"))?;
-            let conductor = Conductor {
-                name: name.clone(),
-                layer: layer_name.clone(),
-                left: *left,
-                right: left + width,
-                bottom: layer.bottom,
-                top: layer.top(),
-                angle_deg: *angle_deg,
+            let (layer_name, bottom, top) = match (stack.is_uniform(), bottom, thickness) {
+                (true, Some(bottom), Some(thickness)) if layer_name.is_empty() => {
+                    if !(*bottom > 0.0 && *thickness > 0.0 && (bottom + thickness).is_finite()) {
+                        bail!("{source}: conductor {name}: bottom {bottom} um and thickness {thickness} um must be positive");
+                    }
+                    (crate::stack::DIELECTRIC.to_string(), *bottom, bottom + thickness)
+                }
+                (true, _, _) => bail!("{source}: conductor {name}: in a homogeneous dielectric a conductor gives bottom and thickness and no layer"),
+                (false, None, None) => {
+                    let layer = stack.layer(layer_name).with_context(|| format!("{source}: conductor {name}"))?;
+                    (layer_name.clone(), layer.bottom, layer.top())
+                }
+                (false, _, _) => bail!("{source}: conductor {name}: bottom and thickness belong to a homogeneous dielectric; on the kit's stack the layer gives them"),
             };
+            let conductor = Conductor { name: name.clone(), layer: layer_name, left: *left, right: left + width, bottom, top, angle_deg: *angle_deg };
             if conductor.top_width() < -1e-9 {
                 bail!(
                     "{source}: conductor {name}: a bottom width of {width} um at {angle_deg} degrees over {} um of thickness gives a top width of {:.4} um, which is negative",

@@ -127,7 +127,32 @@ fn layers_from(
     Ok(layers)
 }
 
+/// Name of the one band of a homogeneous dielectric and of the conductors placed in it.
+pub const DIELECTRIC: &str = "dielectric";
+
 impl Stack {
+    /// One band of one relative permittivity from the ground plane up, as the letter draws it. It has no layers,
+    /// so its conductors give their own height and thickness.
+    pub fn uniform(eps: f64) -> Result<Stack> {
+        if !(1.0..=100.0).contains(&eps) {
+            bail!("a homogeneous dielectric needs a relative permittivity from 1 to 100, not {eps}");
+        }
+        let band = Band { name: DIELECTRIC.to_string(), bottom: 0.0, top: OPEN_TOP, eps_vertical: eps, eps_lateral: eps };
+        Ok(Stack {
+            kit: DIELECTRIC.to_string(),
+            variant: Variant::Nominal,
+            layers: Vec::new(),
+            bands: vec![band],
+            overlaps: Vec::new(),
+            lateral_fitted: true,
+            unfitted: Vec::new(),
+        })
+    }
+
+    pub fn is_uniform(&self) -> bool {
+        self.layers.is_empty()
+    }
+
     /// The stack of one variant with its vertical permittivities; the lateral ones equal them until fitted.
     pub fn read(kit: &Kit, variant: Variant) -> Result<Stack> {
         Stack::from_files(&kit.name, &kit.tech_file(), &kit.tech_lef(), variant)

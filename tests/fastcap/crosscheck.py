@@ -289,6 +289,10 @@ def one_core():
         os.sched_setaffinity(0, cores)
 
 
+def describe(error):
+    return str(error) if isinstance(error, CheckError) else f"{type(error).__name__}: {error}"
+
+
 def figure(name, value):
     if not isinstance(value, float) or not finite(value):
         text = str(value)
@@ -317,18 +321,18 @@ def main():
                 figure(f"{case}_fastcap_coarse_panels", coarse_panels)
                 figure(f"{case}_fastcap_fine_panels", fine_panels)
                 fastcap[case] = (ground_and_coupling(coarse), ground_and_coupling(fine))
-            except CheckError as error:
-                faults[("fastcap", case)] = str(error)
-                print(f"fastcap2 {case}: {error}", flush=True)
+            except Exception as error:
+                faults[("fastcap", case)] = describe(error)
+                print(f"fastcap2 {case}: {describe(error)}", flush=True)
 
             try:
                 with one_core():
                     begin = time.perf_counter()
                     anrc[case] = anrc_case(names, folder, case)
                     seconds[("anrc", case)] = time.perf_counter() - begin
-            except CheckError as error:
-                faults[("anrc", case)] = str(error)
-                print(f"anrc {case}: {error}", flush=True)
+            except Exception as error:
+                faults[("anrc", case)] = describe(error)
+                print(f"anrc {case}: {describe(error)}", flush=True)
 
     passed = 0
     misses = []

@@ -28,12 +28,12 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 | Command | Does |
 |---|---|
 | `anrc stack [--corner C]` | prints the nominal stack read from the kit, with its permittivity bands and the non-adjacent overlap predictions against the tech file, and each corner's Cc and Cg ratios per layer |
-| `anrc cap [SECTION] [--corner C] [--halvings N] [--solver cg\|relax] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, at each corner, solved by the conjugate gradient or by the letter's relaxation, and for an array the centre line's Cg, Cc to each neighbour and Ct; refuses a layer that is not supported, a nominal matrix whose balance or symmetry is off by more than 1 ppm, and a section on more than one layer at ss and ff |
+| `anrc cap [SECTION] [--corner C] [--halvings N] [--solver cg\|relax] [--json] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, at each corner, solved by the conjugate gradient or by the letter's relaxation, as a table or with `--json` as one line of JSON a corner, and for an array the centre line's Cg, Cc to each neighbour and Ct; refuses a layer that is not supported, a nominal matrix whose balance or symmetry is off by more than 1 ppm, and a section on more than one layer at ss and ff |
 | `anrc study capacitance` | runs the sample at tt, ss and ff, extracts the same lines with OpenROAD and the kit's Calibre-derived rules, and writes the committed support tables (support/capacitance_CORNER.csv), the shielded-line fixture (tests/fixtures/rcx/shielded_tt.def and .spef) and the generated tables of doc/capacitance.rst |
 | `anrc study convergence` | writes doc/convergence.md: mesh halving, region doubling, array size and the two solvers' time on one thread |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
-A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example). A conductor may also give `angle_deg`, the base angle of a symmetric trapezoid (90 for a rectangle, between 0 and 180), and a file may give an `[array]` of `count` equal lines (odd, 7 when absent) with `layer`, `width`, `pitch` and `angle_deg` in place of its conductors.
+A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example). A conductor may also give `angle_deg`, the base angle of a symmetric trapezoid (90 for a rectangle, between 0 and 180), and a file may give an `[array]` of `count` equal lines (odd, 7 when absent) with `layer`, `width`, `pitch` and `angle_deg` in place of its conductors. A file that gives `dielectric` (a relative permittivity) is solved in that homogeneous dielectric over the ground plane instead of the kit's stack, at tt only, and its conductors give `bottom` and `thickness` in place of `layer` (tests/cases/sections/dielectric_pair.toml).
 
 | Key | Meaning |
 |---|---|
