@@ -1,8 +1,9 @@
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 use serde::{de::DeserializeOwned, Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 static WRITES: AtomicUsize = AtomicUsize::new(0);
@@ -60,4 +61,36 @@ pub fn store<T: Serialize>(kind: &str, key: &str, value: &T) -> Result<()> {
 
 pub fn entry_path(kind: &str, key: &str) -> PathBuf {
     build_dir().join("cache").join(kind).join(format!("{key}.json"))
+}
+
+static RUNS: AtomicUsize = AtomicUsize::new(0);
+
+/// A fresh run folder build/runs/KIND/KEY.PROCESS.N. Two workers can miss the same entry at once,
+/// so each run takes a folder of its own.
+pub fn run_folder(kind: &str, key: &str) -> Result<PathBuf> {
+    let run = build_dir().join("runs").join(kind).join(format!("{key}.{}.{}", std::process::id(), RUNS.fetch_add(1, Ordering::Relaxed)));
+    if run.exists() {
+        fs::remove_dir_all(&run).with_context(|| format!("cannot clear {}", run.display()))?;
+    }
+    fs::create_dir_all(&run).with_context(|| format!("cannot create {}", run.display()))?;
+    Ok(run)
+}
+
+/// Runs a tool in its run folder with no input and writes what it printed to TOOL.log there.
+/// Returns the exit status, the printed text and the log's path.
+pub fn run_logged(tool: &str, command: &mut Command, run: &Path) -> Result<(ExitStatus, String, PathBuf)> {
+    let output = match command.current_dir(run).stdin(Stdio::null()).output() {
+        Ok(output) => output,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => bail!("{tool} is not on PATH"),
+        Err(error) => return Err(error).with_context(|| format!("cannot start {tool}")),
+    };
+    let log = run.join(format!("{tool}.log"));
+    let printed = [output.stdout.as_slice(), output.stderr.as_slice()].concat();
+    fs::write(&log, &printed).with_context(|| format!("cannot write {}", log.display()))?;
+    Ok((output.status, String::from_utf8_lossy(&printed).into_owned(), log))
+}
+
+/// The last line of a tool's output that is not blank.
+pub fn last_line(text: &str) -> &str {
+    text.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("")
 }

@@ -47,6 +47,15 @@ pub fn entries(matrix: &CapMatrix) -> Vec<(String, f64)> {
     entries
 }
 
+/// The entry that differs most between two matrices of one section, with its relative difference against the second.
+pub fn worst_change(first: &CapMatrix, second: &CapMatrix) -> (String, f64) {
+    entries(first)
+        .into_iter()
+        .zip(entries(second))
+        .map(|((name, value), (_, reference))| (name, ((value - reference) / reference).abs()))
+        .fold((String::new(), 0.0), |worst, entry| if entry.1 > worst.1 { entry } else { worst })
+}
+
 /// The smallest region, in multiples of H, beyond which every doubling moves each Cg and Cc by less than the tolerance.
 pub fn settled_region(regions: &[f64], matrices: &[CapMatrix], tolerance: f64) -> Option<f64> {
     let moves: Vec<f64> = matrices
@@ -202,7 +211,7 @@ pub fn study(commit: &str) -> Result<()> {
     };
     let (cg_time, cg) = timed(Solver::ConjugateGradient)?;
     let (relax_time, relax) = timed(Solver::Relaxation)?;
-    let worst = entries(&cg).iter().zip(entries(&relax)).map(|((_, first), (_, second))| pct(second, *first).abs()).fold(0.0, f64::max);
+    let worst = 100.0 * worst_change(&relax, &cg).1;
     let _ = writeln!(
         text,
         "## Solvers\n\nOn the {pair_title}, on one thread and to the same residual of 1e-10 of the right-hand side, the conjugate gradient took {:.1} ms ({} iterations) and the relaxation {:.1} ms ({} sweeps), a ratio of {:.1} from one run. This is a reported figure, not a timed test. The two matrices differ by at most {worst:.4}%.",

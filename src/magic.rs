@@ -5,12 +5,10 @@ use crate::sample::{Geometry, LINE_NAMES};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fs;
-use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::process::Command;
 
 pub const SCRIPT_PATH: &str = "magic/draw_lines.tcl";
 
-static RUNS: AtomicUsize = AtomicUsize::new(0);
 
 /// Per-unit-length capacitances of the section's victim line in aF/um.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -51,12 +49,7 @@ pub fn extract(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f6
     }
 
     // run folder
-    // two workers can miss the same entry at once, so each run takes a folder of its own
-    let run = cache::build_dir().join("runs").join("magic").join(format!("{key}.{}.{}", std::process::id(), RUNS.fetch_add(1, Ordering::Relaxed)));
-    if run.exists() {
-        fs::remove_dir_all(&run).with_context(|| format!("cannot clear {}", run.display()))?;
-    }
-    fs::create_dir_all(&run).with_context(|| format!("cannot create {}", run.display()))?;
+    let run = cache::run_folder("magic", &key)?;
     let spacing = geometry.spacing.map(|spacing| spacing.to_string()).unwrap_or_default();
     let driver = format!(
         "set layer {paint}\nset width {}\nset spacing {{{spacing}}}\nset count {}\nset lengths {{{short} {long}}}\nset variant {{{}}}\nsource {{{}}}\n",
@@ -72,26 +65,13 @@ pub fn extract(kit: &Kit, variant: Variant, geometry: &Geometry, lengths_um: [f6
     let kit_root = fs::canonicalize(&kit.root).with_context(|| format!("cannot find {}", kit.root.display()))?;
     let pdk_root = kit_root.parent().context("the kit folder has no parent")?;
     let magicrc = fs::canonicalize(kit.magicrc()).with_context(|| format!("cannot find {}", kit.magicrc().display()))?;
-    let output = Command::new("magic")
-        .args(["-dnull", "-noconsole", "-rcfile"])
-        .arg(&magicrc)
-        .arg("driver.tcl")
-        .current_dir(&run)
-        .env("PDK_ROOT", pdk_root)
-        .stdin(Stdio::null())
-        .output();
-    let output = match output {
-        Ok(output) => output,
-        Err(error) if error.kind() == std::io::ErrorKind::NotFound => bail!("magic is not on PATH"),
-        Err(error) => return Err(error).context("cannot start magic"),
-    };
-    let log = run.join("magic.log");
-    fs::write(&log, [output.stdout.as_slice(), output.stderr.as_slice()].concat())
-        .with_context(|| format!("cannot write {}", log.display()))?;
-    if !output.status.success() {
-        let stderr = String::from_utf8_lossy(&output.stderr);
-        let last = stderr.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("");
-        bail!("magic exited with {} for {} (see {}): {last}", output.status, geometry.label(), log.display());
+    let (status, printed, log) = cache::run_logged(
+        "magic",
+        Command::new("magic").args(["-dnull", "-noconsole", "-rcfile"]).arg(&magicrc).arg("driver.tcl").env("PDK_ROOT", pdk_root),
+        &run,
+    )?;
+    if !status.success() {
+        bail!("magic exited with {status} for {} (see {}): {}", geometry.label(), log.display(), cache::last_line(&printed));
     }
 
     // netlists

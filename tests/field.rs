@@ -1,5 +1,5 @@
 use anrc::corner::Variant;
-use anrc::convergence::entries;
+use anrc::convergence::worst_change;
 use anrc::field::matrix::CapMatrix;
 use anrc::field::mesh::Mesh;
 use anrc::field::section::{Entry, Section, SectionInput, REGION_MULTIPLE};
@@ -29,14 +29,6 @@ fn met1_pair(stack: &Stack) -> Section {
 
 fn relative(value: f64, reference: f64) -> f64 {
     ((value - reference) / reference).abs()
-}
-
-fn worst_move(first: &CapMatrix, second: &CapMatrix) -> (String, f64) {
-    entries(first)
-        .into_iter()
-        .zip(entries(second))
-        .map(|((name, value), (_, reference))| (name, relative(value, reference)))
-        .fold((String::new(), 0.0), |worst, entry| if entry.1 > worst.1 { entry } else { worst })
 }
 
 fn hand_matrix(ground: [f64; 2], coupling_ab: f64, coupling_ba: f64) -> CapMatrix {
@@ -121,7 +113,7 @@ fn halving_steps_moves_extreme_pairs_less_than_one_percent() {
         .filter_map(|(label, stack, section)| {
             let default = field::capacitance(section, stack, &Options::default()).unwrap();
             let halved = field::capacitance(section, stack, &Options { halvings: 1, ..Options::default() }).unwrap();
-            let (name, moved) = worst_move(&halved, &default);
+            let (name, moved) = worst_change(&halved, &default);
             (moved >= 0.01).then(|| format!("{label}: {name} moves by {:.3}%", 100.0 * moved))
         })
         .collect();
@@ -137,7 +129,7 @@ fn doubling_region_moves_extreme_pairs_less_than_half_percent() {
             doubled.region.multiple = 2.0 * REGION_MULTIPLE;
             let default = field::capacitance(section, stack, &Options::default()).unwrap();
             let wide = field::capacitance(&doubled, stack, &Options::default()).unwrap();
-            let (name, moved) = worst_move(&wide, &default);
+            let (name, moved) = worst_change(&wide, &default);
             (moved >= 0.005).then(|| format!("{label}: {name} moves by {:.3}%", 100.0 * moved))
         })
         .collect();

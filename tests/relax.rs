@@ -1,6 +1,5 @@
 use anrc::corner::Variant;
-use anrc::convergence::entries;
-use anrc::field::matrix::CapMatrix;
+use anrc::convergence::worst_change;
 use anrc::field::mesh::Mesh;
 use anrc::field::section::{Section, SectionInput};
 use anrc::field::solve::Stencil;
@@ -36,14 +35,6 @@ fn relative(value: f64, reference: f64) -> f64 {
     ((value - reference) / reference).abs()
 }
 
-fn worst_difference(first: &CapMatrix, second: &CapMatrix) -> (String, f64) {
-    entries(first)
-        .into_iter()
-        .zip(entries(second))
-        .map(|((name, value), (_, reference))| (name, relative(value, reference)))
-        .fold((String::new(), 0.0), |worst, entry| if entry.1 > worst.1 { entry } else { worst })
-}
-
 #[test]
 fn relaxation_matches_conjugate_gradient_on_minimum_pairs() {
     let stack = fit::fitted(&kit()).unwrap();
@@ -53,7 +44,7 @@ fn relaxation_matches_conjugate_gradient_on_minimum_pairs() {
             let section = pair(&stack, layer, *width, None);
             let gradient = field::capacitance(&section, &stack, &Options::default()).unwrap();
             let relaxed = field::capacitance(&section, &stack, &relaxation()).unwrap();
-            let (name, difference) = worst_difference(&relaxed, &gradient);
+            let (name, difference) = worst_change(&relaxed, &gradient);
             (difference > 1e-3).then(|| format!("{layer}: {name} differs by {:.4}%", 100.0 * difference))
         })
         .collect();
@@ -130,7 +121,7 @@ fn relaxation_matches_conjugate_gradient_on_arrays_and_trapezoids() {
         .filter_map(|(label, section)| {
             let cg = field::capacitance(section, &stack, &Options::default()).unwrap();
             let relaxed = field::capacitance(section, &stack, &relaxation()).unwrap();
-            let (name, difference) = worst_difference(&relaxed, &cg);
+            let (name, difference) = worst_change(&relaxed, &cg);
             (difference > 1e-3).then(|| format!("{label}: {name} differs by {:.4}%", 100.0 * difference))
         })
         .collect();

@@ -8,12 +8,10 @@ use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
 use std::fs;
 use std::path::PathBuf;
-use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::process::Command;
 
 pub const SCRIPT_PATH: &str = "rcx/extract.tcl";
 
-static RUNS: AtomicUsize = AtomicUsize::new(0);
 
 /// The file names' corner word: the nominal rules at tt, max at ss and min at ff.
 pub fn rules_corner(corner: &Corner) -> &'static str {
@@ -56,33 +54,23 @@ pub fn extract_text(kit: &Kit, corner: &Corner, def_text: &str) -> Result<(Strin
     }
 
     // run folder
-    let run = cache::build_dir().join("runs").join("rcx").join(format!("{key}.{}.{}", std::process::id(), RUNS.fetch_add(1, Ordering::Relaxed)));
-    fs::create_dir_all(&run).with_context(|| format!("cannot create {}", run.display()))?;
+    let run = cache::run_folder("rcx", &key)?;
     fs::write(run.join("lines.def"), def_text).with_context(|| format!("cannot write {}", run.join("lines.def").display()))?;
 
     // openroad
-    let output = Command::new("openroad")
-        .args(["-no_init", "-no_splash", "-threads", "1", "-exit"])
-        .arg(&script)
-        .current_dir(&run)
-        .env("LEF", &lef)
-        .env("RULES", &rules)
-        .env("DEF", "lines.def")
-        .env("SPEF", "lines.spef")
-        .stdin(Stdio::null())
-        .output();
-    let output = match output {
-        Ok(output) => output,
-        Err(error) if error.kind() == std::io::ErrorKind::NotFound => bail!("openroad is not on PATH"),
-        Err(error) => return Err(error).context("cannot start openroad"),
-    };
-    let log = run.join("openroad.log");
-    let combined = [output.stdout.as_slice(), output.stderr.as_slice()].concat();
-    fs::write(&log, &combined).with_context(|| format!("cannot write {}", log.display()))?;
-    let logged = String::from_utf8_lossy(&combined);
-    if !output.status.success() || logged.lines().any(|line| line.starts_with("[ERROR")) {
-        let last = logged.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("");
-        bail!("openroad exited with {} on {} (see {}): {last}", output.status, run.join("lines.def").display(), log.display());
+    let (status, printed, log) = cache::run_logged(
+        "openroad",
+        Command::new("openroad")
+            .args(["-no_init", "-no_splash", "-threads", "1", "-exit"])
+            .arg(&script)
+            .env("LEF", &lef)
+            .env("RULES", &rules)
+            .env("DEF", "lines.def")
+            .env("SPEF", "lines.spef"),
+        &run,
+    )?;
+    if !status.success() || printed.lines().any(|line| line.starts_with("[ERROR")) {
+        bail!("openroad exited with {status} on {} (see {}): {}", run.join("lines.def").display(), log.display(), cache::last_line(&printed));
     }
     let path = run.join("lines.spef");
     let text = fs::read_to_string(&path).with_context(|| format!("openroad wrote no {} (see {})", path.display(), log.display()))?;
