@@ -1,10 +1,12 @@
 pub mod bench;
 pub mod cache;
+pub mod claims;
 pub mod convergence;
 pub mod corner;
 pub mod field;
 pub mod kit;
 pub mod magic;
+pub mod plot;
 pub mod rcx;
 pub mod report;
 pub mod sample;

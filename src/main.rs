@@ -159,7 +159,8 @@ fn run(cli: Cli) -> Result<()> {
         Command::Study { name } => match name.as_str() {
             "capacitance" => study::capacitance(),
             "convergence" => anrc::convergence::study(&study::source_commit()?),
-            _ => bail!("study {name} is not one of: capacitance, convergence"),
+            "claims" => anrc::claims::study(&study::source_commit()?),
+            _ => bail!("study {name} is not one of: capacitance, convergence, claims"),
         },
     }
 }

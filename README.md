@@ -10,6 +10,7 @@ anrc tells the designer of a memory or I/O macro how much coupling noise a wire 
 | `PDK_ROOT` | must name a folder that holds sky130A, whose Magic tech file and technology LEF give the stack |
 | Magic on PATH | extracts the reference lines for the capacitance bench |
 | OpenROAD on PATH | applies the kit's Calibre-derived extraction rules to the same lines, for the capacitance study's second reference and its tests |
+| Python 3 with venv and pip | runs the FastCap2 cross-check (tests/fastcap), for which .ci/run installs the `fastcap2` package and pytest in build/venv |
 | `signoff` | the project's sign-off |
 
 ## Quick start
@@ -30,6 +31,7 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 | `anrc stack [--corner C]` | prints the nominal stack read from the kit, with its permittivity bands and the non-adjacent overlap predictions against the tech file, and each corner's Cc and Cg ratios per layer |
 | `anrc cap [SECTION] [--corner C] [--halvings N] [--solver cg\|relax] [--json] [--allow-unsupported]` | prints the capacitance matrix of the cross-section in the TOML file SECTION, or of the met1 minimum pair when none is given, at each corner, solved by the conjugate gradient or by the letter's relaxation, as a table or with `--json` as one line of JSON a corner, and for an array the centre line's Cg, Cc to each neighbour and Ct; refuses a layer that is not supported, a nominal matrix whose balance or symmetry is off by more than 1 ppm, and a section on more than one layer at ss and ff |
 | `anrc study capacitance` | runs the sample at tt, ss and ff, extracts the same lines with OpenROAD and the kit's Calibre-derived rules, and writes the committed support tables (support/capacitance_CORNER.csv), the shielded-line fixture (tests/fixtures/rcx/shielded_tt.def and .spef) and the generated tables of doc/capacitance.rst |
+| `anrc study claims` | writes doc/claims.md and plots under build/claims: the letter's Figs. 1, 3 and 4 recomputed on a homogeneous dielectric of 3.9, with the FastCap2 cross-check's figures from build/fastcap/figures.txt |
 | `anrc study convergence` | writes doc/convergence.md: mesh halving, region doubling, array size and the two solvers' time on one thread |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
@@ -45,7 +47,7 @@ Wire corners follow the Magic extraction variants: the nominal variant at tt, (h
 
 ## Sign-off
 
-CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, and then `signoff run signoff/anrc.toml`. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the FastCap2 cross-check (`python3 tests/fastcap/crosscheck.py` in build/venv, which compares anrc's Cg and Cc of a single line, a pair and a three-line array in a homogeneous dielectric with FastCap2's within 2%, and its pytest tests), runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, and then `signoff run signoff/anrc.toml`. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
 
 signoff/pending holds what is not built or not met yet, one row each:
 
