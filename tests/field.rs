@@ -278,11 +278,16 @@ fn section_files_name_the_file() {
     matrix.check().unwrap();
     assert!(matrix.coupling[0][1] > 0.0 && matrix.ground[0] > 0.0);
 
-    for (file, field) in [("missing_width.toml", "width"), ("unknown_field.toml", "thickness")] {
+    for (file, field) in [("missing_width.toml", "width"), ("unknown_key.toml", "height_um")] {
         let path = format!("tests/cases/sections/{file}");
         let error = format!("{:#}", SectionInput::load(Path::new(&path)).err().expect("a bad section file loads"));
         assert!(error.contains(file) && error.contains(field), "{error}");
     }
+
+    // a thickness belongs to a homogeneous dielectric, so on the kit's stack it is refused when the section is built
+    let input = SectionInput::load(Path::new("tests/cases/sections/unknown_field.toml")).unwrap();
+    let error = format!("{:#}", input.build("unknown_field.toml", &stack).unwrap_err());
+    assert!(error.contains("unknown_field.toml") && error.contains("conductor a") && error.contains("thickness"), "{error}");
 }
 
 #[test]
