@@ -43,7 +43,7 @@ enum Command {
         #[arg(long, default_value = "cg")]
         solver: String,
     },
-    /// Run a study: capacitance (the sample at every corner and the support tables) or convergence
+    /// Run a study: capacitance (the sample at every corner and the support tables), convergence or claims
     Study {
         name: String,
     },
