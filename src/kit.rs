@@ -36,6 +36,11 @@ impl Kit {
         self.root.join(format!("libs.tech/magic/{}.magicrc", self.name))
     }
 
+    /// the kit's standard cells as plain SPICE, without layout parasitics
+    pub fn cell_netlist(&self) -> PathBuf {
+        self.root.join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    }
+
     pub fn tech_lef(&self) -> PathBuf {
         self.root.join("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     }

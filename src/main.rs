@@ -1,6 +1,7 @@
 use anrc::corner::{Corner, Variant, CORNERS};
 use anrc::field::{self, fit, section::SectionInput, Options, Solver};
 use anrc::kit::{Kit, DEFAULT_KIT};
+use anrc::line::{self, net::Net};
 use anrc::sample::{snap, Geometry};
 use anrc::stack::ratio::Ratios;
 use anrc::stack::Stack;
@@ -46,6 +47,18 @@ enum Command {
     /// Run a study: capacitance (the sample at every corner and the support tables), convergence or claims
     Study {
         name: String,
+    },
+    /// Write the SPEF and the SPICE subcircuit of a net at each corner, with K chosen at the slew
+    Line {
+        net: PathBuf,
+        #[arg(long)]
+        corner: Option<String>,
+        /// 20 to 80% aggressor edge that K is chosen at; the net's slew_ps when not given
+        #[arg(long)]
+        slew_ps: Option<f64>,
+        /// folder for NET.CORNER.spef and NET.CORNER.sp
+        #[arg(long, default_value = "build/line")]
+        out: PathBuf,
     },
     /// Run one signoff bench and print its figures
     Bench {
@@ -152,9 +165,24 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
+        Command::Line { net, corner, slew_ps, out } => {
+            let kit = Kit::from_env(DEFAULT_KIT)?;
+            let support = Support::committed()?;
+            let net = Net::load(&net, &kit, &support)?;
+            let corners = match corner {
+                Some(name) => vec![Corner::named(&name)?],
+                None => net.corners.iter().map(|name| Corner::named(name)).collect::<Result<Vec<_>>>()?,
+            };
+            let slew = line::slew_ps(&net, slew_ps)?;
+            let stack = fit::fitted(&kit)?;
+            let reduced = line::reduce(&kit, &stack, &net, &corners, slew, &out)?;
+            print!("{}", report::line_table(&net, slew, &corners, &reduced));
+            Ok(())
+        }
         Command::Bench { name, corner } => match name.as_str() {
             "capacitance" => bench::capacitance(corner.as_deref()),
-            _ => bail!("bench {name} is not one of: capacitance"),
+            "paths" => anrc::paths::bench(corner.as_deref()),
+            _ => bail!("bench {name} is not one of: capacitance, paths"),
         },
         Command::Study { name } => match name.as_str() {
             "capacitance" => study::capacitance(),

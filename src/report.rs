@@ -178,3 +178,35 @@ pub fn histogram_png(path: &Path, histograms: &[(String, Vec<f64>)]) -> Result<(
     writer.write_image_data(&pixels).with_context(|| format!("cannot write {}", path.display()))?;
     Ok(())
 }
+
+/// Per corner: K, the line's totals and the far-end figures of the distributed and the reduced line.
+pub fn line_table(net: &crate::line::net::Net, slew_ps: f64, corners: &[Corner], reduced: &[crate::line::Reduced]) -> String {
+    let mut text = format!("net {} on {}, {} um, K chosen at a {slew_ps} ps edge against {} segments\n", net.name, net.layer, net.length_um, net.segments);
+    let _ = writeln!(
+        text,
+        "corner   K  capped   victim R ohm  Cg fF  Cc fF  peak mV (M, K)     width ps (M, K)      delay ps (M, K)      files"
+    );
+    for (corner, line) in corners.iter().zip(reduced) {
+        let network = &line.network;
+        let coupling: f64 = (1..network.wires.len()).map(|other| network.coupling_total(0, other)).sum();
+        let (distributed, chosen) = (&line.choice.distributed, &line.choice.reduced);
+        let _ = writeln!(
+            text,
+            "{:<6} {:>3}  {:<6} {:>13.1} {:>6.2} {:>6.2}  {:>7.2} {:>7.2}  {:>9.2} {:>9.2}  {:>9.2} {:>9.2}  {}",
+            corner.name,
+            line.choice.sections,
+            if line.choice.capped { "yes" } else { "no" },
+            network.resistance_total(0),
+            network.ground_total(0) * 1e15,
+            coupling * 1e15,
+            distributed.peak_v * 1e3,
+            chosen.peak_v * 1e3,
+            distributed.width_s * 1e12,
+            chosen.width_s * 1e12,
+            distributed.delay_s * 1e12,
+            chosen.delay_s * 1e12,
+            line.spef.display()
+        );
+    }
+    text
+}

@@ -1,0 +1,21 @@
+# the caller also sets INPUT_SLEW (20 to 80 percent, ns) and LOAD (pF)
+
+source [file join [file dirname [info script]] read_spef.tcl]
+
+set_cmd_units -time ns -capacitance pF
+set_delay_calculator arnoldi
+set_input_transition $::env(INPUT_SLEW) [get_ports victim_in]
+set_load $::env(LOAD) [get_ports victim_out]
+
+# victim path per input edge
+set from [get_ports victim_in]
+set to [get_ports victim_out]
+foreach edge {rise fall} {
+    report_checks -unconstrained -${edge}_from $from -${edge}_to $to -fields {slew cap input_pins} -digits 3
+    set path_ends [find_timing_paths -unconstrained -${edge}_from $from -${edge}_to $to]
+    if {[llength $path_ends] > 0} {
+        set points [get_property [lindex $path_ends 0] points]
+        set arrival [get_property [lindex $points end] arrival]
+        puts [format "delay_%s_ps = %.3f" $edge [expr {$arrival * 1e3}]]
+    }
+}

@@ -1,0 +1,16 @@
+layer = "met1"
+length_um = 1000
+slew_ps = 100
+
+[victim]
+driver = "sky130_fd_sc_hd__buf_4"
+driver_ohm = 2180
+receiver = "sky130_fd_sc_hd__buf_4"
+receiver_ff = 2.06
+
+[[aggressor]]
+spacing_um = 0.14
+driver = "sky130_fd_sc_hd__buf_4"
+driver_ohm = 2180
+receiver = "sky130_fd_sc_hd__buf_1"
+receiver_ff = 1.64

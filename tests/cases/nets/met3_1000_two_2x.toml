@@ -1,0 +1,25 @@
+layer = "met3"
+length_um = 1000
+slew_ps = 100
+
+[victim]
+driver = "sky130_fd_sc_hd__buf_4"
+driver_ohm = 2180
+receiver = "sky130_fd_sc_hd__buf_4"
+receiver_ff = 2.06
+
+[[aggressor]]
+spacing_um = 0.6
+side = "right"
+driver = "sky130_fd_sc_hd__buf_4"
+driver_ohm = 2180
+receiver = "sky130_fd_sc_hd__buf_1"
+receiver_ff = 1.64
+
+[[aggressor]]
+spacing_um = 0.6
+side = "left"
+driver = "sky130_fd_sc_hd__buf_4"
+driver_ohm = 2180
+receiver = "sky130_fd_sc_hd__buf_1"
+receiver_ff = 1.64

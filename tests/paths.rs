@@ -1,0 +1,63 @@
+use anrc::paths::{refusal, spice, sta, worst_error, Sample, Timed};
+use anrc::support::Support;
+use std::path::Path;
+
+fn timed(net: &str, sta_rise: f64, spice_rise: f64, sta_fall: f64, spice_fall: f64) -> Timed {
+    Timed {
+        net: net.to_string(),
+        sections: 2,
+        capped: false,
+        sta: sta::Delays { rise_ps: sta_rise, fall_ps: sta_fall },
+        spice: spice::Delays { rise_ps: spice_rise, fall_ps: spice_fall },
+    }
+}
+
+#[test]
+fn worst_error_takes_the_largest_magnitude_in_either_order() {
+    let slow = timed("slow", 100.0, 100.0, 110.0, 100.0);
+    let fast = timed("fast", 88.0, 100.0, 100.0, 100.0);
+    for order in [vec![slow.clone(), fast.clone()], vec![fast.clone(), slow.clone()]] {
+        let (which, worst) = worst_error(&order).unwrap();
+        assert_eq!(which, "fast rise");
+        assert!((worst - 12.0).abs() < 1e-9, "{worst}");
+    }
+    let (which, _) = worst_error(&[timed("a", 100.0, 100.0, 100.0, 100.0), timed("b", 100.0, 100.0, 100.0, 95.0)]).unwrap();
+    assert_eq!(which, "b fall");
+}
+
+#[test]
+fn no_timed_net_or_an_undecided_error_fails() {
+    assert!(worst_error(&[]).unwrap_err().to_string().contains("no net"));
+    let broken = timed("broken", 100.0, 0.0, 100.0, 100.0);
+    assert!(worst_error(&[broken]).unwrap_err().to_string().contains("broken rise"));
+}
+
+#[test]
+fn the_sample_holds_every_layer_asked_for() {
+    let sample = Sample::load(Path::new(anrc::paths::SAMPLE_PATH)).unwrap();
+    let support = Support::committed().unwrap();
+    let mut layers = Vec::new();
+    for path in &sample.nets {
+        let text = std::fs::read_to_string(path).unwrap();
+        let table: toml::Table = toml::from_str(&text).unwrap();
+        layers.push(table["layer"].as_str().unwrap().to_string());
+        if refusal(path, &support).unwrap().is_some() {
+            assert!(["met2", "met3"].contains(&layers.last().unwrap().as_str()), "{}", path.display());
+        }
+    }
+    for layer in ["li1", "met1", "met2", "met3"] {
+        assert!(layers.iter().any(|candidate| candidate == layer), "no {layer} net");
+    }
+}
+
+#[test]
+fn a_garbled_sample_fails() {
+    let folder = std::env::temp_dir().join(format!("anrc-paths-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    for (name, text) in [("empty", "input_slew_ps = 100\nload_ff = 10\nnets = []\n"), ("zero", "input_slew_ps = 0\nload_ff = 10\nnets = [\"a.toml\"]\n"), ("garbled", "input_slew_ps = \"fast\"\n")] {
+        let path = folder.join(format!("{name}.toml"));
+        std::fs::write(&path, text).unwrap();
+        assert!(Sample::load(&path).is_err(), "{name}");
+    }
+    assert!(Sample::load(&folder.join("missing.toml")).is_err());
+}
