@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P12 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P16 of the work itself, which depart from the architecture where their rows say so.
 
-The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults. A part that is not built yet is named by its row in signoff/pending.
+The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core and the paths bench. A part that is not built yet is named by its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -61,7 +61,7 @@ Findings of the design review
      - OpenSTA treats every coupling capacitor as grounded, while an aggressor held by a buf_1 bounced and moved the victim's fall delay by 16% (held low) and 50% (held high) on a 500 um met2 wire.
      - high
      - The ngspice deck of a timed path holds every aggressor node at an ideal DC rail, as STA assumes. Aggressor bounce is left to the glitch part.
-     - Not built yet (``brief:paths``).
+     - The paths bench (``spec:path_delay`` at tt in CI, all three corners by ``anrc study paths``). Its deck holds every aggressor node at 0 V, internal nodes by their flattened names, and the test ``held_path_matches_a_hand_written_deck`` in tests/path_spice.rs agrees with a deck whose coupling capacitors go to ground within 1 ps, where dropping the holds on the internal nodes moves the delay by 3 ps.
    * - R10
      - A time step of one twentieth of the PWL edge put a propagated peak 18.6 mV off, and 9 mV off in other cases.
      - high
@@ -71,7 +71,7 @@ Findings of the design review
      - Choosing K on the 200-segment line with a dense LU took 8 to 29 s a run (6.7 ms per LU at 400 nodes, 23.9 ms at 610).
      - medium
      - The linear network is factorised with a banded or sparse LU, Newton works on the cell nodes through the Schur complement, and K is cached by net and corner. The CI budget gives every step its own line and a total.
-     - Not built yet (``brief:glitch``).
+     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in about 50 ms) and checks the band. K is cached by net, corner, supply and slew. Newton on the Schur complement waits for the cells (``brief:transient``), and the glitch bench that is to print the timing figure is not built yet (``brief:glitch``).
    * - R12
      - At w = 20 ps the receiver's output does not flip even at h = VDD (output minimum 1.15 V at tt, 1.27 V at ss). The bisection then returns VDD(1 - 2^-14), and both solvers agree on a value that is not a threshold.
      - medium
@@ -106,7 +106,7 @@ The five cases of issue 8 are listed as S1 to S5. These cases came from a readin
      - K is cached by net and corner, but the slew belongs to the case. A met1 victim with a strong driver, a wire RC of 180 ps, Cc = Cg and a low-resistance aggressor at 1.8 V gets K = 1 from a 1.8 ns aggressor edge. A later case on the same net with a 90 ps edge reuses K = 1 and gives a far-end peak of 0.57 V, while the distributed line gives 0.63 V, so the noise is 60 mV low against a 15 mV bound. ngspice runs the same reduced subcircuit, so ``worst_peak_error_mv`` stays near zero and the row passes.
      - high
      - K is chosen at the case's own slew, and the slew is part of the cache key. The ngspice side of the glitch bench runs on the 200-segment line.
-     - Not built yet. The rule is carried by ``brief:line-slew-key``.
+     - The tests ``k_grows_when_the_slew_falls`` (a 1.8 ns and a 90 ps edge on one net) and ``two_slews_of_one_net_never_share_a_cache_entry`` in tests/line.rs. The glitch bench's run of the 200-segment line is not built yet (``brief:glitch``).
    * - S2
      - The reject bench prints only ``worst_threshold_error_mv``. If ngspice flips at h\* = 1.5 V at 50 ps while anrc finds no flip up to 1.8 V, that point has no threshold error, the worst value comes from the other widths (8 mV, for example) and the row passes. An error in propagated peak at points where neither side flips is held to no row either.
      - high
@@ -202,6 +202,26 @@ These were found while the field part was built and measured, or by a fresh revi
      - medium
      - A node belongs to a sloped conductor when its control volume reaches inside the outline at the node's height, so the staircase straddles the side. Rectangles keep the rule of nodes on or inside.
      - The tests ``staircased_area_lies_within_two_percent_of_the_drawn_area`` (60, 80, 95 and 100 degrees) and ``trapezoid_at_ninety_degrees_is_the_rectangle`` (89.99 degrees within 1% of the rectangle) in tests/shapes.rs.
+   * - P13
+     - The kit's Liberty misses transistor-level ngspice with signoff's extracted buffers by more than 10% at ss and ff on the buffers alone. On met1_2_one, a 2 um wire, OpenSTA is +12.6% (rising) and +10.2% (falling) at ss and -17.5% and -20.5% at ff, and every net's error moves by about the same amount from tt. No wire model can meet the 10% path bound there.
+     - high
+     - Departs from the architecture, which asks for the bound at every corner. ``spec:path_delay`` is judged at tt, and ss and ff are left out of what the paths bench supports and stand as ``miss:paths-ss`` and ``miss:paths-ff`` with their measured errors. The short net stays in the sample to show the buffers' share.
+     - ``target/release/anrc study paths`` and its table in doc/line.rst. A fresh reviewer checked the corner conditions of both sides (see the closing section of doc/line.rst).
+   * - P14
+     - The step rule counted a flat PWL hold as an edge, so a 20 ps hold before a 167 ps ramp forced 0.2 ps steps, and choosing K for a 2 mm met4 net took 20 s.
+     - medium
+     - An edge is a PWL interval over which the value changes.
+     - The test ``a_flat_hold_is_no_edge`` in tests/transient.rs.
+   * - P15
+     - A buf_1 driving a 1 mm met1 wire (175 fF against a ``max_capacitance`` of 130 fF at tt and 81 fF at ss) put OpenSTA outside its tables, and the path missed by 15% to 23%.
+     - medium
+     - A net's driver is chosen within its ``max_capacitance`` at every corner, and the paths bench fails a path on which OpenSTA reports a ``max_capacitance`` or ``max_slew`` violation.
+     - The tests ``a_driver_past_its_max_capacitance_fails_the_path`` and ``parser_refuses_a_path_outside_the_liberty_limits`` in tests/sta.rs.
+   * - P16
+     - OpenSTA refuses a SPEF whose header lacks any of its lines (``*DATE`` to ``*L_UNIT``) with a syntax error, and it keeps silent on an RC tree with a resistor missing, whose far part is then cut off from the driver.
+     - medium
+     - The writer writes every header line, and the ladder is built by one routine that joins every node of a wire in series.
+     - The paths bench reads every SPEF in OpenSTA and fails on any Warning or Error line. ``spef_and_subcircuit_hold_cc_and_cg_times_length`` in tests/line.rs checks each wire's R·L, Cg·L and Cc·L.
 
 Wire corners
 ------------
@@ -281,7 +301,7 @@ The findings of the review given in *Design review of the architecture*, section
      - Running ngspice on the 200-segment line and anrc on the reduced one broke "same decks", and K's 1% tolerance is 18 mV on a 1.8 V glitch.
      - high
      - Both sides run the same reduced deck for the gated figures. K keeps the far-end peak within 2 mV and width and delay within 1%, and the glitch bench holds the reduction's worst peak difference in ngspice to 5 mV.
-     - Not built yet (``brief:line``, ``brief:glitch`` and ``brief:line-slew-key``).
+     - K's rule is built, with the tests ``a_peak_just_past_two_millivolts_takes_the_next_count``, ``width_and_delay_just_past_one_percent_take_the_next_count`` and ``the_cap_is_reported_when_no_count_meets_the_bounds`` in tests/line.rs. The glitch bench and its 5 mV row are not built yet (``brief:glitch``).
    * - X5
      - The reject bench listed only the threshold error, so a point that only ngspice flips passed, and the glitch verdicts of anrc and ngspice could differ by construction.
      - medium

@@ -44,7 +44,7 @@ enum Command {
         #[arg(long, default_value = "cg")]
         solver: String,
     },
-    /// Run a study: capacitance (the sample at every corner and the support tables), convergence or claims
+    /// Run a study: capacitance (the sample at every corner and the support tables), convergence, claims or paths
     Study {
         name: String,
     },
@@ -188,7 +188,8 @@ fn run(cli: Cli) -> Result<()> {
             "capacitance" => study::capacitance(),
             "convergence" => anrc::convergence::study(&study::source_commit()?),
             "claims" => anrc::claims::study(&study::source_commit()?),
-            _ => bail!("study {name} is not one of: capacitance, convergence, claims"),
+            "paths" => anrc::paths::study::study(),
+            _ => bail!("study {name} is not one of: capacitance, convergence, claims, paths"),
         },
     }
 }

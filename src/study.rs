@@ -62,13 +62,17 @@ pub fn source_commit() -> Result<String> {
 
 /// The text between the markers replaced; both markers must be there once, in order.
 pub fn replace_generated(file: &str, text: &str, generated: &str) -> Result<String> {
-    let (Some(begin), Some(end)) = (text.find(BEGIN), text.find(END)) else {
-        bail!("{file}: the markers {BEGIN:?} and {END:?} are not both there");
+    replace_between(file, text, BEGIN, END, generated)
+}
+
+pub fn replace_between(file: &str, text: &str, begin_marker: &str, end_marker: &str, generated: &str) -> Result<String> {
+    let (Some(begin), Some(end)) = (text.find(begin_marker), text.find(end_marker)) else {
+        bail!("{file}: the markers {begin_marker:?} and {end_marker:?} are not both there");
     };
-    if end < begin || text.matches(BEGIN).count() != 1 || text.matches(END).count() != 1 {
-        bail!("{file}: the markers {BEGIN:?} and {END:?} must stand once each, in that order");
+    if end < begin || text.matches(begin_marker).count() != 1 || text.matches(end_marker).count() != 1 {
+        bail!("{file}: the markers {begin_marker:?} and {end_marker:?} must stand once each, in that order");
     }
-    let after_begin = begin + BEGIN.len();
+    let after_begin = begin + begin_marker.len();
     let line_end = text[after_begin..].find('\n').map_or(text.len(), |offset| after_begin + offset + 1);
     Ok(format!("{}{}\n\n{generated}\n{}", &text[..begin], text[begin..line_end].trim_end(), &text[end..]))
 }
@@ -88,7 +92,7 @@ fn cell(value: Option<f64>) -> String {
     value.map(|value| format!("{value:+.2}")).unwrap_or_else(|| "-".to_string())
 }
 
-fn list_table(text: &mut String, title: &str, header: &[&str], rows: &[Vec<String>]) {
+pub fn list_table(text: &mut String, title: &str, header: &[&str], rows: &[Vec<String>]) {
     let _ = writeln!(text, ".. list-table:: {title}\n   :header-rows: 1\n");
     for row in std::iter::once(header.iter().map(|name| name.to_string()).collect::<Vec<_>>()).chain(rows.iter().cloned()) {
         for (index, value) in row.iter().enumerate() {

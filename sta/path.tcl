@@ -19,3 +19,7 @@ foreach edge {rise fall} {
         puts [format "delay_%s_ps = %.3f" $edge [expr {$arrival * 1e3}]]
     }
 }
+
+# a delay beyond the driver's max_capacitance or max_transition comes from outside the Liberty's tables
+report_check_types -max_capacitance -max_slew -violators
+puts [format "limit_violations = %d" [expr {[sta::max_capacitance_violation_count] + [sta::max_slew_violation_count]}]]

@@ -130,8 +130,26 @@ fn doubled_wire_slows_the_victim() {
 
 #[test]
 fn parser_reads_both_figures() {
-    let delays = parse_delays("sta.log", "Startpoint: victim_in (input port)\ndelay_rise_ps = 512.25\n\ndelay_fall_ps = 498.000\n").unwrap();
+    let delays = parse_delays("sta.log", "Startpoint: victim_in (input port)\ndelay_rise_ps = 512.25\n\ndelay_fall_ps = 498.000\nlimit_violations = 0\n").unwrap();
     assert_eq!(delays, Delays { rise_ps: 512.25, fall_ps: 498.0 });
+}
+
+#[test]
+fn parser_refuses_a_path_outside_the_liberty_limits() {
+    let figures = "delay_rise_ps = 512.25\ndelay_fall_ps = 498.0\n";
+    let message = parse_delays("sta.log", &format!("{figures}limit_violations = 1\n")).unwrap_err().to_string();
+    assert!(message.contains("1 max_capacitance or max_slew"), "{message}");
+    let message = parse_delays("sta.log", figures).unwrap_err().to_string();
+    assert!(message.contains("no limit_violations line"), "{message}");
+}
+
+#[test]
+fn a_driver_past_its_max_capacitance_fails_the_path() {
+    let run = cache::run_folder("sta", "overload").unwrap();
+    // ten picofarads on the receiver's output is far past buf_4's max_capacitance
+    let input = StaInput { load_ff: 10_000.0, ..pair_input(case("pair.spef")) };
+    let message = format!("{:#}", path_delays(&input, &run).unwrap_err());
+    assert!(message.contains("max_capacitance or max_slew"), "{message}");
 }
 
 #[test]
@@ -148,6 +166,6 @@ fn parser_refuses_a_missing_figure() {
 
 #[test]
 fn parser_refuses_a_bad_number() {
-    let message = parse_delays("build/runs/sta/x/sta.log", "delay_rise_ps = 5.1.2\ndelay_fall_ps = 498.0\n").unwrap_err().to_string();
+    let message = parse_delays("build/runs/sta/x/sta.log", "delay_rise_ps = 5.1.2\ndelay_fall_ps = 498.0\nlimit_violations = 0\n").unwrap_err().to_string();
     assert!(message.contains("build/runs/sta/x/sta.log") && message.contains("5.1.2"), "{message}");
 }

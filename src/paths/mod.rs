@@ -1,5 +1,6 @@
 pub mod spice;
 pub mod sta;
+pub mod study;
 pub mod verilog;
 
 use crate::cache;

@@ -55,7 +55,14 @@ pub fn path_delays(input: &StaInput, run: &Path) -> Result<Delays> {
 
 /// The delays that path.tcl printed, with the name of its log for messages.
 pub fn parse_delays(log: &str, text: &str) -> Result<Delays> {
-    Ok(Delays { rise_ps: figure(log, text, "rise")?, fall_ps: figure(log, text, "fall")? })
+    let delays = Delays { rise_ps: figure(log, text, "rise")?, fall_ps: figure(log, text, "fall")? };
+    let violations = text.lines().filter_map(|line| line.split_once('=')).find(|(name, _)| name.trim() == "limit_violations");
+    match violations.map(|(_, value)| value.trim().parse::<u32>()) {
+        Some(Ok(0)) => Ok(delays),
+        Some(Ok(count)) => bail!("{log}: OpenSTA reports {count} max_capacitance or max_slew violations on the path, so its delay lies outside the Liberty's tables"),
+        Some(Err(_)) => bail!("{log}: limit_violations is no count"),
+        None => bail!("{log}: no limit_violations line"),
+    }
 }
 
 fn figure(log: &str, text: &str, edge: &str) -> Result<f64> {

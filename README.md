@@ -1,6 +1,6 @@
 # anrc
 
-anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences on the nominal stack, and scales the capacitance matrix to each wire corner by the tech file's own ratios. The line, device and transient parts are not built yet.
+anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences on the nominal stack, and scales the capacitance matrix to each wire corner by the tech file's own ratios. Its line part reduces a coupled RC line to pi sections with its own linear transient solver and writes it as SPEF and as a SPICE subcircuit, which OpenSTA and ngspice time on the same paths. The device part and the nonlinear transient solver are not built yet.
 
 ## Requirements
 
@@ -11,6 +11,8 @@ anrc tells the designer of a memory or I/O macro how much coupling noise a wire 
 | Magic on PATH | extracts the reference lines for the capacitance bench |
 | OpenROAD on PATH | applies the kit's Calibre-derived extraction rules to the same lines, for the capacitance study's second reference and its tests |
 | Python 3 with venv and pip | runs the FastCap2 cross-check (tests/fastcap), for which .ci/run installs the `fastcap2` package and pytest in build/venv |
+| ngspice on PATH | runs the timed paths at transistor level |
+| OpenSTA (`sta`) on PATH | reads every SPEF written and times the same paths with the kit's Liberty |
 | `signoff` | the project's sign-off |
 
 ## Quick start
@@ -22,7 +24,7 @@ On a fresh machine, these two commands run the main job on its built-in example 
 
 The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff. It refuses the pair with the reason whenever met1 is not a supported layer. Both run from the repository's root, where the support tables, the sample and the Magic script are read.
 
-Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst.
+Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst. Timed paths agree with ngspice within 10% at tt. At ss and ff the kit's Liberty misses ngspice on the buffers alone, so those corners stand as `miss:paths-ss` and `miss:paths-ff` (doc/line.rst).
 
 ## Commands
 
@@ -33,6 +35,9 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 | `anrc study capacitance` | runs the sample at tt, ss and ff, extracts the same lines with OpenROAD and the kit's Calibre-derived rules, and writes the committed support tables (support/capacitance_CORNER.csv), the shielded-line fixture (tests/fixtures/rcx/shielded_tt.def and .spef) and the generated tables of doc/capacitance.rst |
 | `anrc study claims` | writes doc/claims.md and plots under build/claims: the letter's Figs. 1, 3 and 4 recomputed on a homogeneous dielectric of 3.9, with the FastCap2 cross-check's figures from build/fastcap/figures.txt |
 | `anrc study convergence` | writes doc/convergence.md: mesh halving, region doubling, array size and the two solvers' time on one thread |
+| `anrc line NET [--corner C] [--slew-ps S] [--out DIR]` | chooses K for the net in the TOML file NET at each corner and writes NET.CORNER.spef and NET.CORNER.sp (build/line by default), printing K with the far-end glitch peak, width and delay of the distributed and the reduced line |
+| `anrc study paths` | runs the paths bench at tt, ss and ff through `signoff sim`, which supplies the extracted buffers, and writes the generated table of doc/line.rst |
+| `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in OpenSTA and in ngspice and prints `worst_delay_error_pct`; outside signoff it uses the kit's plain buffer netlists and says so |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
 A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example). A conductor may also give `angle_deg`, the base angle of a symmetric trapezoid (90 for a rectangle, between 0 and 180), and a file may give an `[array]` of `count` equal lines (odd, 7 when absent) with `layer`, `width`, `pitch` and `angle_deg` in place of its conductors. A file that gives `dielectric` (a relative permittivity) is solved in that homogeneous dielectric over the ground plane instead of the kit's stack, at tt only, and its conductors give `bottom` and `thickness` in place of `layer` (tests/cases/sections/dielectric_pair.toml).
@@ -47,7 +52,7 @@ Wire corners follow the Magic extraction variants: the nominal variant at tt, (h
 
 ## Sign-off
 
-CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the FastCap2 cross-check (`python3 tests/fastcap/crosscheck.py` in build/venv, which compares anrc's Cg and Cc of a single line, a pair and a three-line array in a homogeneous dielectric with FastCap2's within 2%, and its pytest tests), runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, and then `signoff run signoff/anrc.toml`. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the FastCap2 cross-check (`python3 tests/fastcap/crosscheck.py` in build/venv, which compares anrc's Cg and Cc of a single line, a pair and a three-line array in a homogeneous dielectric with FastCap2's within 2%, and its pytest tests), runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, and then `signoff run signoff/anrc.toml`, whose paths bench reads every SPEF written in OpenSTA and fails on any warning. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
 
 signoff/pending holds what is not built or not met yet, one row each:
 
