@@ -221,6 +221,7 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
     let text = table(&corner, &timed, &refused);
     eprint!("{text}");
     let csv = folder.join(format!("paths_{}.csv", corner.name));
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     std::fs::write(&csv, &text).with_context(|| format!("cannot write {}", csv.display()))?;
     for path in timed.iter().filter(|path| path.capped) {
         eprintln!("anrc: net {}: no K up to {} met the tolerances, so the cap was taken", path.net, line::reduce::MAX_SECTIONS);
