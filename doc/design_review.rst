@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P16 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P17 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core and the paths bench. A part that is not built yet is named by its row in signoff/pending.
 
@@ -61,7 +61,7 @@ Findings of the design review
      - OpenSTA treats every coupling capacitor as grounded, while an aggressor held by a buf_1 bounced and moved the victim's fall delay by 16% (held low) and 50% (held high) on a 500 um met2 wire.
      - high
      - The ngspice deck of a timed path holds every aggressor node at an ideal DC rail, as STA assumes. Aggressor bounce is left to the glitch part.
-     - The paths bench (``spec:path_delay`` at tt in CI, all three corners by ``anrc study paths``). Its deck holds every aggressor node at 0 V, internal nodes by their flattened names, and the test ``held_path_matches_a_hand_written_deck`` in tests/path_spice.rs agrees with a deck whose coupling capacitors go to ground within 1 ps, where dropping the holds on the internal nodes moves the delay by 3 ps.
+     - The paths bench, run at tt, ss and ff by .ci/run and by ``anrc study paths`` (no spec row judges it while every corner misses, P13). Its deck holds every aggressor node at 0 V, internal nodes by their flattened names, and the test ``held_path_matches_a_hand_written_deck`` in tests/path_spice.rs agrees with a deck whose coupling capacitors go to ground within 1 ps, where dropping the holds on the internal nodes moves the delay by 3 ps.
    * - R10
      - A time step of one twentieth of the PWL edge put a propagated peak 18.6 mV off, and 9 mV off in other cases.
      - high
@@ -203,10 +203,10 @@ These were found while the field part was built and measured, or by a fresh revi
      - A node belongs to a sloped conductor when its control volume reaches inside the outline at the node's height, so the staircase straddles the side. Rectangles keep the rule of nodes on or inside.
      - The tests ``staircased_area_lies_within_two_percent_of_the_drawn_area`` (60, 80, 95 and 100 degrees) and ``trapezoid_at_ninety_degrees_is_the_rectangle`` (89.99 degrees within 1% of the rectangle) in tests/shapes.rs.
    * - P13
-     - The kit's Liberty misses transistor-level ngspice with signoff's extracted buffers by more than 10% at ss and ff on the buffers alone. On met1_2_one, a 2 um wire, OpenSTA is +12.6% (rising) and +10.2% (falling) at ss and -17.5% and -20.5% at ff, and every net's error moves by about the same amount from tt. No wire model can meet the 10% path bound there.
+     - The kit's Liberty misses transistor-level ngspice, with signoff's extracted buffers and models (libs.tech/combined), by more than 10% on the buffers alone. On met1_2_one, a 2 um wire, OpenSTA is -6.4% and -8.5% at tt, +12.6% and +10.2% at ss and -17.5% and -20.5% at ff (rising and falling), and every net's error moves by about as much from corner to corner. A fresh review found, with decks outside the repository, that the Liberty follows libs.tech/ngspice's models more closely (buf_1 and buf_4 alone within about 9% at every corner, met1_2_one within 6%), but that buf_8's tables miss its own netlist by 8% to 32% under both model sets.
      - high
-     - Departs from the architecture, which asks for the bound at every corner. ``spec:path_delay`` is judged at tt, and ss and ff are left out of what the paths bench supports and stand as ``miss:paths-ss`` and ``miss:paths-ff`` with their measured errors. The short net stays in the sample to show the buffers' share.
-     - ``target/release/anrc study paths`` and its table in doc/line.rst. A fresh reviewer checked the corner conditions of both sides (see the closing section of doc/line.rst).
+     - Departs from the architecture, which asks for the 10% bound at every corner. The whole-path delay misses at tt, ss and ff, so every corner is left out of what the paths bench supports and stands as a ``miss:paths-CORNER`` row, and no spec row judges it. .ci/run runs the bench at every corner through ``signoff sim``, so every SPEF is still read by OpenSTA and every path timed in both tools. The short net stays in the sample to show the buffers' share, and each path is also timed with its wire lumped to show the wire's.
+     - ``target/release/anrc study paths`` and its two tables in doc/line.rst, and .ci/run's paths step.
    * - P14
      - The step rule counted a flat PWL hold as an edge, so a 20 ps hold before a 167 ps ramp forced 0.2 ps steps, and choosing K for a 2 mm met4 net took 20 s.
      - medium
@@ -222,6 +222,11 @@ These were found while the field part was built and measured, or by a fresh revi
      - medium
      - The writer writes every header line, and the ladder is built by one routine that joins every node of a wire in series.
      - The paths bench reads every SPEF in OpenSTA and fails on any Warning or Error line. ``spef_and_subcircuit_hold_cc_and_cg_times_length`` in tests/line.rs checks each wire's R·L, Cg·L and Cc·L.
+   * - P17
+     - With the arnoldi delay calculator the worst whole-path error at tt was 9.96%, under the bound, while OpenSTA's wire share missed ngspice's by 37 ps on met1_1000_one falling and 20 ps on li1_200_two. The pass rested on errors of opposite sign in buf_1's tables and in buf_4's and buf_8's, so it said nothing of the SPEF. A fresh review found it.
+     - high
+     - The default calculator (dmp_ceff_elmore) is kept, whose wire share lies within 15 ps of ngspice's on every net at tt, and each path's wire share is reported beside its whole-path error.
+     - The wire-share table of doc/line.rst and ``the_lumped_wire_keeps_every_capacitor_to_ground`` in tests/line.rs.
 
 Wire corners
 ------------

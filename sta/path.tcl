@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] read_spef.tcl]
 
 set_cmd_units -time ns -capacitance pF
-set_delay_calculator arnoldi
 set_input_transition $::env(INPUT_SLEW) [get_ports victim_in]
 set_load $::env(LOAD) [get_ports victim_out]
 

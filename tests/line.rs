@@ -221,3 +221,15 @@ fn the_sample_nets_parse_or_are_refused_for_their_layer() {
     }
     assert!(supported >= 6, "{supported} nets on supported layers");
 }
+
+#[test]
+fn the_lumped_wire_keeps_every_capacitor_to_ground() {
+    let net = net(500.0);
+    let network = Network::ladder(&net, &per_length(3.0), 9).unwrap();
+    let lumped = network.lumped();
+    assert_eq!((lumped.sections, lumped.resistance_total(0)), (1, 1e-3));
+    assert_eq!(lumped.coupling_total(0, 1), 0.0);
+    let expected = network.ground_total(0) + network.coupling_total(0, 1);
+    assert!(relative(lumped.ground_total(0), expected) < 1e-12);
+    assert!(relative(expected * 1e18, (20.0 + 45.0) * 500.0) < 1e-12);
+}

@@ -9,6 +9,8 @@ fn timed(net: &str, sta_rise: f64, spice_rise: f64, sta_fall: f64, spice_fall: f
         capped: false,
         sta: sta::Delays { rise_ps: sta_rise, fall_ps: sta_fall },
         spice: spice::Delays { rise_ps: spice_rise, fall_ps: spice_fall },
+        lumped_sta: sta::Delays { rise_ps: 50.0, fall_ps: 50.0 },
+        lumped_spice: spice::Delays { rise_ps: 50.0, fall_ps: 50.0 },
     }
 }
 
@@ -62,16 +64,17 @@ fn a_garbled_sample_fails() {
     assert!(Sample::load(&folder.join("missing.toml")).is_err());
 }
 
-const HEADER: &str = "net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct\n";
+const HEADER: &str = "net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct,sta_wire_rise_ps,spice_wire_rise_ps,sta_wire_fall_ps,spice_wire_fall_ps\n";
 
 #[test]
 fn the_study_reads_the_bench_table_and_refuses_a_garbled_one() {
     use anrc::paths::study::parse_table;
-    let text = format!("{HEADER}a,tt,2,false,100,110,-9.09,100,100,0.00\nb,tt,refused,,,,,,,\n");
+    let text = format!("{HEADER}a,tt,2,false,100,110,-9.09,100,100,0.00,10,12,8,9\nb,tt,refused,,,,,,,,,,,\n");
     let rows = parse_table("t.csv", &text).unwrap();
     assert_eq!((rows[0].sections, rows[0].rise_error_pct, rows[1].sections), (Some(2), Some(-9.09), None));
     for bad in [
-        format!("{HEADER}a,tt,2,false,100,110,x,100,100,0.00\n"),
+        format!("{HEADER}a,tt,2,false,100,110,x,100,100,0.00,10,12,8,9\n"),
+        format!("{HEADER}a,tt,2,false,100,110,-9.09,100,100,0.00,10,12,8,y\n"),
         format!("{HEADER}a,tt,2,false,100,110\n"),
         "net,corner\na,tt\n".to_string(),
         HEADER.to_string(),
@@ -84,13 +87,13 @@ fn the_study_reads_the_bench_table_and_refuses_a_garbled_one() {
 #[test]
 fn the_study_reports_the_larger_error_in_either_order() {
     use anrc::paths::study::{doc_table, parse_table};
-    let small = "a,tt,2,false,100,102,-1.96,100,100,0.00\n";
-    let large = "b,tt,2,false,100,100,0.00,112,100,12.00\n";
+    let small = "a,tt,2,false,100,102,-1.96,100,100,0.00,10,12,8,9\n";
+    let large = "b,tt,2,false,100,100,0.00,112,100,12.00,10,12,8,9\n";
     for text in [format!("{HEADER}{small}{large}"), format!("{HEADER}{large}{small}")] {
         let rows = parse_table("t.csv", &text).unwrap();
         let doc = doc_table(&[rows], "abc1234").unwrap();
         assert!(doc.contains("Worst |error| at tt: 12.00%") && doc.contains("abc1234"), "{doc}");
     }
-    let refused = parse_table("t.csv", &format!("{HEADER}b,tt,refused,,,,,,,\n")).unwrap();
+    let refused = parse_table("t.csv", &format!("{HEADER}b,tt,refused,,,,,,,,,,,\n")).unwrap();
     assert!(doc_table(&[refused], "abc1234").is_err());
 }

@@ -143,3 +143,19 @@ impl Network {
         }
     }
 }
+
+impl Network {
+    /// Each wire as one node: a milliohm in series and all of its capacitance, coupling included,
+    /// to ground, as a path without the wire's own delay.
+    pub fn lumped(&self) -> Network {
+        let count = self.wires.len();
+        let mut resistors = Vec::new();
+        let mut capacitors = Vec::new();
+        for wire in 0..count {
+            resistors.push(Resistor { from: Node { wire, node: 0 }, to: Node { wire, node: 1 }, ohms: 1e-3 });
+            let coupling: f64 = (0..count).filter(|other| *other != wire).map(|other| self.coupling_total(wire, other)).sum();
+            capacitors.push(Capacitor { node: Node { wire, node: 0 }, other: None, farads: self.ground_total(wire) + coupling });
+        }
+        Network { sections: 1, resistors, capacitors, ..self.clone() }
+    }
+}

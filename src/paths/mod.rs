@@ -7,7 +7,7 @@ use crate::cache;
 use crate::corner::Corner;
 use crate::field::fit;
 use crate::kit::{Kit, DEFAULT_KIT};
-use crate::line::{self, net::Net, network::Node, Reduced};
+use crate::line::{self, net::Net, network::{Network, Node}, Reduced};
 use crate::stack::Stack;
 use crate::support::Support;
 use anyhow::{bail, Context, Result};
@@ -51,6 +51,9 @@ pub struct Timed {
     pub capped: bool,
     pub sta: sta::Delays,
     pub spice: spice::Delays,
+    /// the same path with the wire lumped
+    pub lumped_sta: sta::Delays,
+    pub lumped_spice: spice::Delays,
 }
 
 impl Timed {
@@ -60,6 +63,14 @@ impl Timed {
 
     pub fn fall_error_pct(&self) -> f64 {
         100.0 * (self.sta.fall_ps - self.spice.fall_ps) / self.spice.fall_ps
+    }
+
+    /// The wire's own delay in OpenSTA and in ngspice (ps): the path less the path with the wire lumped.
+    pub fn wire_shares(&self) -> [(f64, f64); 2] {
+        [
+            (self.sta.rise_ps - self.lumped_sta.rise_ps, self.spice.rise_ps - self.lumped_spice.rise_ps),
+            (self.sta.fall_ps - self.lumped_sta.fall_ps, self.spice.fall_ps - self.lumped_spice.fall_ps),
+        ]
     }
 }
 
@@ -100,12 +111,13 @@ fn models(kit: &Kit, corner: &Corner, folder: &Path) -> Result<(PathBuf, PathBuf
     Ok((header, kit.cell_netlist()))
 }
 
-/// Times one net at one corner in OpenSTA and in ngspice, in a run folder of its own.
+/// Times one net at one corner in OpenSTA and in ngspice, in a run folder of its own, on the
+/// reduced line and again with the wire lumped, so that the wire's own share can be told apart
+/// from the buffers' tables.
 pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sample, header: &Path, cells: &Path) -> Result<Timed> {
     let run = absolute(&cache::run_folder("paths", &format!("{}.{}", net.name, corner.name))?)?;
     let reduced = line::reduce(kit, stack, net, std::slice::from_ref(corner), sample.input_slew_ps, &run)?;
     let Reduced { choice, network, spef, spice: subcircuit_file, subcircuit, .. } = reduced.into_iter().next().context("no corner was reduced")?;
-
     let top = format!("path_{}", net.name);
     let wires: Vec<verilog::Wire> = network
         .wires
@@ -114,44 +126,76 @@ pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sampl
         .collect();
     let verilog_path = run.join(format!("{top}.v"));
     std::fs::write(&verilog_path, verilog::verilog(&top, &wires)).with_context(|| format!("cannot write {}", verilog_path.display()))?;
-    let input = sta::StaInput {
-        liberty: sta::liberty(kit, corner)?,
-        verilog: verilog_path,
-        top,
-        spef,
-        input_slew_ps: sample.input_slew_ps,
-        load_ff: sample.load_ff,
-    };
-    sta::read_spef(&input, &run).with_context(|| format!("net {} at {}", net.name, corner.name))?;
-    let sta_delays = sta::path_delays(&input, &run).with_context(|| format!("net {} at {}", net.name, corner.name))?;
+    let context = || format!("net {} at {}", net.name, corner.name);
+    let setup = Setup { kit, corner, sample, header, cells, verilog: &verilog_path, top: &top, receiver: &net.victim.receiver, driver: &net.victim.driver };
+    let line_folder = run.join("line");
+    std::fs::create_dir_all(&line_folder).with_context(|| format!("cannot create {}", line_folder.display()))?;
+    let (sta, spice) = setup.time(&network, &spef, &subcircuit_file, &subcircuit, &line_folder).with_context(context)?;
 
-    // every aggressor node sits on an ideal rail, because OpenSTA grounds the coupling capacitors
-    let last = network.sections;
-    let mut held = Vec::new();
-    for wire in 1..network.wires.len() {
-        for node in 0..=last {
-            let name = network.spice_node(Node { wire, node });
-            held.push(if node == 0 || node == last { name } else { format!("xline.{name}") });
+    let lumped = network.lumped();
+    let lumped_folder = run.join("lumped");
+    std::fs::create_dir_all(&lumped_folder).with_context(|| format!("cannot create {}", lumped_folder.display()))?;
+    let lumped_spef = lumped_folder.join(format!("{}.{}.spef", net.name, corner.name));
+    let lumped_spice = lumped_folder.join(format!("{}.{}.sp", net.name, corner.name));
+    std::fs::write(&lumped_spef, line::write::spef(&lumped, &top)).with_context(|| format!("cannot write {}", lumped_spef.display()))?;
+    std::fs::write(&lumped_spice, line::write::spice(&lumped, &subcircuit)).with_context(|| format!("cannot write {}", lumped_spice.display()))?;
+    let (lumped_sta, lumped_spice) = setup.time(&lumped, &lumped_spef, &lumped_spice, &subcircuit, &lumped_folder).with_context(|| format!("{} with the wire lumped", context()))?;
+    Ok(Timed { net: net.name.clone(), sections: choice.sections, capped: choice.capped, sta, spice, lumped_sta, lumped_spice })
+}
+
+struct Setup<'a> {
+    kit: &'a Kit,
+    corner: &'a Corner,
+    sample: &'a Sample,
+    header: &'a Path,
+    cells: &'a Path,
+    verilog: &'a Path,
+    top: &'a str,
+    driver: &'a str,
+    receiver: &'a str,
+}
+
+impl Setup<'_> {
+    fn time(&self, network: &Network, spef: &Path, subcircuit_file: &Path, subcircuit: &str, run: &Path) -> Result<(sta::Delays, spice::Delays)> {
+        let input = sta::StaInput {
+            liberty: sta::liberty(self.kit, self.corner)?,
+            verilog: self.verilog.to_path_buf(),
+            top: self.top.to_string(),
+            spef: spef.to_path_buf(),
+            input_slew_ps: self.sample.input_slew_ps,
+            load_ff: self.sample.load_ff,
+        };
+        sta::read_spef(&input, run)?;
+        let sta_delays = sta::path_delays(&input, run)?;
+
+        // every aggressor node sits on an ideal rail, because OpenSTA grounds the coupling capacitors
+        let last = network.sections;
+        let mut held = Vec::new();
+        for wire in 1..network.wires.len() {
+            for node in 0..=last {
+                let name = network.spice_node(Node { wire, node });
+                held.push(if node == 0 || node == last { name } else { format!("xline.{name}") });
+            }
         }
+        let deck = spice::PathDeck {
+            title: format!("{} at {}, {} sections", network.name, self.corner.name, network.sections),
+            header: self.header.to_path_buf(),
+            cells: self.cells.to_path_buf(),
+            line: subcircuit_file.to_path_buf(),
+            line_instance: format!("xline {} {subcircuit}", network.ports().join(" ")),
+            driver: self.driver.to_string(),
+            receiver: self.receiver.to_string(),
+            driver_out: network.spice_node(Node { wire: 0, node: 0 }),
+            receiver_in: network.spice_node(Node { wire: 0, node: last }),
+            held,
+            vdd: self.corner.vdd,
+            slew_ps: self.sample.input_slew_ps,
+            load_ff: self.sample.load_ff,
+            stop_ps: stop_ps(&sta_delays, self.sample.input_slew_ps),
+        };
+        let spice_delays = spice::run(&deck, run)?;
+        Ok((sta_delays, spice_delays))
     }
-    let deck = spice::PathDeck {
-        title: format!("timed path {} at {}", net.name, corner.name),
-        header: header.to_path_buf(),
-        cells: cells.to_path_buf(),
-        line: subcircuit_file,
-        line_instance: format!("xline {} {subcircuit}", network.ports().join(" ")),
-        driver: net.victim.driver.clone(),
-        receiver: net.victim.receiver.clone(),
-        driver_out: network.spice_node(Node { wire: 0, node: 0 }),
-        receiver_in: network.spice_node(Node { wire: 0, node: last }),
-        held,
-        vdd: corner.vdd,
-        slew_ps: sample.input_slew_ps,
-        load_ff: sample.load_ff,
-        stop_ps: stop_ps(&sta_delays, sample.input_slew_ps),
-    };
-    let spice_delays = spice::run(&deck, &run).with_context(|| format!("net {} at {}", net.name, corner.name))?;
-    Ok(Timed { net: net.name.clone(), sections: choice.sections, capped: choice.capped, sta: sta_delays, spice: spice_delays })
 }
 
 /// Room for both edges: OpenSTA's slower delay four times over and ten input ramps.
@@ -165,11 +209,12 @@ fn absolute(path: &Path) -> Result<PathBuf> {
 
 /// The table of one corner, as the doc shows it.
 pub fn table(corner: &Corner, timed: &[Timed], refused: &[(String, String)]) -> String {
-    let mut text = String::from("net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct\n");
+    let mut text = String::from("net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct,sta_wire_rise_ps,spice_wire_rise_ps,sta_wire_fall_ps,spice_wire_fall_ps\n");
     for path in timed {
+        let [(sta_rise, spice_rise), (sta_fall, spice_fall)] = path.wire_shares();
         let _ = writeln!(
             text,
-            "{},{},{},{},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2}",
+            "{},{},{},{},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2},{sta_rise:.2},{spice_rise:.2},{sta_fall:.2},{spice_fall:.2}",
             path.net,
             corner.name,
             path.sections,
@@ -183,7 +228,7 @@ pub fn table(corner: &Corner, timed: &[Timed], refused: &[(String, String)]) -> 
         );
     }
     for (net, _) in refused {
-        let _ = writeln!(text, "{net},{},refused,,,,,,,", corner.name);
+        let _ = writeln!(text, "{net},{},refused,,,,,,,,,,,", corner.name);
     }
     text
 }
@@ -207,7 +252,6 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
         match refusal(path, &support)? {
             Some(reason) => {
                 let name = path.file_stem().and_then(|stem| stem.to_str()).unwrap_or("net").to_string();
-                eprintln!("anrc: refused net {name}: {reason} (miss:path-{name} in signoff/pending)");
                 refused.push((name, reason));
             }
             None => nets.push(Net::load(path, &kit, &support)?),
@@ -220,6 +264,9 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
 
     let text = table(&corner, &timed, &refused);
     eprint!("{text}");
+    for (name, reason) in &refused {
+        eprintln!("anrc: refused net {name}: {reason} (miss:path-{name} in signoff/pending)");
+    }
     let csv = folder.join(format!("paths_{}.csv", corner.name));
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     std::fs::write(&csv, &text).with_context(|| format!("cannot write {}", csv.display()))?;

@@ -17,6 +17,8 @@ pub struct Row {
     pub sections: Option<usize>,
     pub rise_error_pct: Option<f64>,
     pub fall_error_pct: Option<f64>,
+    /// the wire's own delay, rise then fall, in OpenSTA and in ngspice (ps)
+    pub wire_ps: Option<[(f64, f64); 2]>,
 }
 
 pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
@@ -29,14 +31,14 @@ pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
     for (index, line) in lines.enumerate() {
         let number = index + 2;
         let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 10 {
-            bail!("{file}: line {number} has {} fields, not 10", fields.len());
+        if fields.len() != 14 {
+            bail!("{file}: line {number} has {} fields, not 14", fields.len());
         }
         let number_at = |column: usize| -> Result<f64> {
             fields[column].parse::<f64>().with_context(|| format!("{file}: line {number}: {:?} is not a number", fields[column]))
         };
         let row = if fields[2] == "refused" {
-            Row { net: fields[0].into(), corner: fields[1].into(), sections: None, rise_error_pct: None, fall_error_pct: None }
+            Row { net: fields[0].into(), corner: fields[1].into(), sections: None, rise_error_pct: None, fall_error_pct: None, wire_ps: None }
         } else {
             Row {
                 net: fields[0].into(),
@@ -44,6 +46,7 @@ pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
                 sections: Some(fields[2].parse().with_context(|| format!("{file}: line {number}: sections {:?}", fields[2]))?),
                 rise_error_pct: Some(number_at(6)?),
                 fall_error_pct: Some(number_at(9)?),
+                wire_ps: Some([(number_at(10)?, number_at(11)?), (number_at(12)?, number_at(13)?)]),
             }
         };
         rows.push(row);
@@ -108,6 +111,26 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
     }
     let header: Vec<&str> = header.iter().map(String::as_str).collect();
     list_table(&mut text, "Delay error of OpenSTA against ngspice (%), and K", &header, &table);
+
+    // the wire's own share
+    let mut header = vec!["Net".to_string()];
+    for rows in corners {
+        header.push(format!("rise {}", rows[0].corner));
+        header.push(format!("fall {}", rows[0].corner));
+    }
+    let mut table = Vec::new();
+    for (index, row) in first.iter().enumerate() {
+        let mut cells = vec![row.net.clone()];
+        for rows in corners {
+            match rows[index].wire_ps {
+                Some(shares) => cells.extend(shares.iter().map(|(sta, spice)| format!("{sta:.1} / {spice:.1}"))),
+                None => cells.extend(["refused".to_string(), "-".to_string()]),
+            }
+        }
+        table.push(cells);
+    }
+    let header: Vec<&str> = header.iter().map(String::as_str).collect();
+    list_table(&mut text, "The wire's own delay, OpenSTA / ngspice (ps): the path less the same path with the wire lumped", &header, &table);
     for rows in corners {
         let worst = rows
             .iter()

@@ -24,7 +24,7 @@ On a fresh machine, these two commands run the main job on its built-in example 
 
 The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff. It refuses the pair with the reason whenever met1 is not a supported layer. Both run from the repository's root, where the support tables, the sample and the Magic script are read.
 
-Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst. Timed paths agree with ngspice within 10% at tt. At ss and ff the kit's Liberty misses ngspice on the buffers alone, so those corners stand as `miss:paths-ss` and `miss:paths-ff` (doc/line.rst).
+Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst. Timed paths miss the 10% bound at every corner, because the kit's Liberty misses ngspice on the buffers alone, and stand as `miss:paths-tt`, `miss:paths-ss` and `miss:paths-ff` (doc/line.rst).
 
 ## Commands
 
@@ -52,7 +52,7 @@ Wire corners follow the Magic extraction variants: the nominal variant at tt, (h
 
 ## Sign-off
 
-CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the FastCap2 cross-check (`python3 tests/fastcap/crosscheck.py` in build/venv, which compares anrc's Cg and Cc of a single line, a pair and a three-line array in a homogeneous dielectric with FastCap2's within 2%, and its pytest tests), runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, and then `signoff run signoff/anrc.toml`, whose paths bench reads every SPEF written in OpenSTA and fails on any warning. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the FastCap2 cross-check (`python3 tests/fastcap/crosscheck.py` in build/venv, which compares anrc's Cg and Cc of a single line, a pair and a three-line array in a homogeneous dielectric with FastCap2's within 2%, and its pytest tests), runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, runs the paths bench at each corner through `signoff sim`, which reads every SPEF written in OpenSTA and fails on any warning, and then `signoff run signoff/anrc.toml`. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
 
 signoff/pending holds what is not built or not met yet, one row each:
 
