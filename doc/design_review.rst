@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P17 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P20 of the work itself, which depart from the architecture where their rows say so.
 
-The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core and the paths bench. A part that is not built yet is named by its row in signoff/pending.
+The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench. A part that is not built yet is named by its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -51,7 +51,7 @@ Findings of the design review
      - The swapped-edge run drove the receiver input to -0.77 V at tt (-0.82 V at ff) and a victim held high to 2.55 V. Both lie outside tables spanning -0.3 to 1.3 VDD, so the fault would have ended in an error.
      - high
      - The tables span -VDD to 2 VDD, which no coupled node can leave. The peak is read upward for a victim held low and downward for a victim held high.
-     - Not built yet. The device tables wait in ``brief:devices`` and the fault in ``brief:fault-aggressor_edge_swapped``.
+     - The device tables span -VDD to 2·VDD in 109 points (doc/devices.rst), which ``deck_has_a_title_one_thread_and_the_grid`` in tests/devices.rs checks, and a query outside the span is an error (``queries_past_the_span_fail`` in tests/interp.rs). The fault and the test of the swapped case wait for the glitch bench (``brief:fault-aggressor_edge_swapped``).
    * - R8
      - A bench found as ``anrc`` on PATH ran the unpatched program in a fault's copy, so three of the faults could not fail.
      - high
@@ -227,6 +227,21 @@ These were found while the field part was built and measured, or by a fresh revi
      - high
      - The default calculator (dmp_ceff_elmore) is kept, whose wire share lies within 15 ps of ngspice's on every net at tt, and each path's wire share is reported beside its whole-path error.
      - The wire-share table of doc/line.rst and ``the_lumped_wire_keeps_every_capacitor_to_ground`` in tests/line.rs.
+   * - P18
+     - ngspice's ``table2D`` code model crashed on a table with fewer than 4 points along its second axis, and it holds its last output without a word when a query leaves the span.
+     - medium
+     - The model writer refuses a table that small, and the model files set ``verbose=1`` so that the bench fails on any "exceeds table limits" message, naming the cell, the table and the voltage.
+     - The tests ``a_table_too_small_for_table2d_is_refused`` and ``a_query_outside_the_table_fails`` in tests/playback.rs.
+   * - P19
+     - Anchoring each charge row at the grid's first point (V_out = -VDD) made dQ_out/dV_in 50% low inside the rails, because the output charge far outside the rails depends on the path taken where the drain junctions conduct (two paths differed by 1.4 fC in 5 fC).
+     - high
+     - The rows are tied together at mid-rail, where the charge is path-independent, and Q = 0 at (VDD/2, VDD/2).
+     - ``capacitances_match_small_signal`` in tests/devices.rs (within 2% of ngspice's small-signal capacitances).
+   * - P20
+     - The device cache key left out the .spiceinit that ngspice reads, while signoff's sets ``ngbehavior=hsa`` and moves a delay by up to 2%, so tables made under one setting could serve the other. Only a trailing space in signoff's header kept them apart.
+     - medium
+     - The key also holds the .spiceinit in SPICE_USERINIT_DIR, or else in HOME.
+     - ``cache_key_follows_deck_files_and_version`` in tests/devices.rs.
 
 Wire corners
 ------------

@@ -1,4 +1,5 @@
 use anrc::corner::{Corner, Variant, CORNERS};
+use anrc::devices::{cell, characterise};
 use anrc::field::{self, fit, section::SectionInput, Options, Solver};
 use anrc::kit::{Kit, DEFAULT_KIT};
 use anrc::line::{self, net::Net};
@@ -44,7 +45,7 @@ enum Command {
         #[arg(long, default_value = "cg")]
         solver: String,
     },
-    /// Run a study: capacitance (the sample at every corner and the support tables), convergence, claims or paths
+    /// Run a study: capacitance (the sample at every corner and the support tables), convergence, claims, paths or playback
     Study {
         name: String,
     },
@@ -60,6 +61,11 @@ enum Command {
         #[arg(long, default_value = "build/line")]
         out: PathBuf,
     },
+    /// Characterise the cells' device tables with ngspice, one session per corner (all three when none is given)
+    Devices {
+        #[arg(long, value_delimiter = ',')]
+        corner: Vec<String>,
+    },
     /// Run one signoff bench and print its figures
     Bench {
         name: String,
@@ -74,6 +80,31 @@ fn corners(name: &Option<String>) -> Result<Vec<Corner>> {
         Some(name) => Ok(vec![Corner::named(name)?]),
         None => Ok(CORNERS.to_vec()),
     }
+}
+
+fn devices(names: &[String]) -> Result<()> {
+    let kit = Kit::from_env(DEFAULT_KIT)?;
+    let corners = match names {
+        [] => CORNERS.to_vec(),
+        names => names.iter().map(|name| Corner::named(name)).collect::<Result<Vec<_>>>()?,
+    };
+    for corner in &corners {
+        characterise::check_corner(&kit, corner)?;
+    }
+    let results = corners
+        .par_iter()
+        .map(|corner| characterise::characterise(&cell::catalogue(), corner, &characterise::kit_header(&kit, corner)))
+        .collect::<Result<Vec<_>>>()?;
+    for result in &results {
+        let hits = usize::from(result.cache_hit);
+        println!("corner {}: ngspice {:.1} s, cache hits {hits} of 1", result.corner, result.ngspice_seconds);
+    }
+    println!();
+    for result in &results {
+        print!("{}", characterise::report(result));
+        println!();
+    }
+    Ok(())
 }
 
 fn main() {
@@ -179,17 +210,20 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", report::line_table(&net, slew, &corners, &reduced));
             Ok(())
         }
+        Command::Devices { corner } => devices(&corner),
         Command::Bench { name, corner } => match name.as_str() {
             "capacitance" => bench::capacitance(corner.as_deref()),
             "paths" => anrc::paths::bench(corner.as_deref()),
-            _ => bail!("bench {name} is not one of: capacitance, paths"),
+            "playback" => anrc::devices::playback::bench(corner.as_deref()),
+            _ => bail!("bench {name} is not one of: capacitance, paths, playback"),
         },
         Command::Study { name } => match name.as_str() {
             "capacitance" => study::capacitance(),
             "convergence" => anrc::convergence::study(&study::source_commit()?),
             "claims" => anrc::claims::study(&study::source_commit()?),
             "paths" => anrc::paths::study::study(),
-            _ => bail!("study {name} is not one of: capacitance, convergence, claims, paths"),
+            "playback" => anrc::devices::study::study(),
+            _ => bail!("study {name} is not one of: capacitance, convergence, claims, paths, playback"),
         },
     }
 }

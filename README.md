@@ -1,6 +1,6 @@
 # anrc
 
-anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences on the nominal stack, and scales the capacitance matrix to each wire corner by the tech file's own ratios. Its line part reduces a coupled RC line to pi sections with its own linear transient solver and writes it as SPEF and as a SPICE subcircuit, which OpenSTA and ngspice time on the same paths. The device part and the nonlinear transient solver are not built yet.
+anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences on the nominal stack, and scales the capacitance matrix to each wire corner by the tech file's own ratios. Its line part reduces a coupled RC line to pi sections with its own linear transient solver and writes it as SPEF and as a SPICE subcircuit, which OpenSTA and ngspice time on the same paths. Its device part characterises the project's driver and receiver cells in ngspice as tables of current and charge, and plays them back against the transistors. The nonlinear transient solver, the glitch and the rejection curve are not built yet.
 
 ## Requirements
 
@@ -38,6 +38,9 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 | `anrc line NET [--corner C] [--slew-ps S] [--out DIR]` | chooses K for the net in the TOML file NET at each corner and writes NET.CORNER.spef and NET.CORNER.sp (build/line by default), printing K with the far-end glitch peak, width and delay of the distributed and the reduced line |
 | `anrc study paths` | runs the paths bench at tt, ss and ff through `signoff sim`, which supplies the extracted buffers, and writes the generated table of doc/line.rst |
 | `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in OpenSTA and in ngspice and prints `worst_delay_error_pct`; outside signoff it uses the kit's plain buffer netlists and says so |
+| `anrc devices [--corner tt,ss,ff]` | characterises the five cells of cells/ at each corner asked, one ngspice session a corner, caches the tables under build/cache/devices and prints each corner's ngspice time, the cache's hit count and a short table a cell |
+| `anrc study playback` | runs the playback bench at tt, ss and ff through `signoff sim` and writes the generated tables of doc/devices.rst |
+| `anrc bench playback [--corner C]` | the signoff bench that plays every cell's tables back as an XSPICE model against its transistors and prints `worst_delay_ratio` and `worst_slew_ratio`; outside signoff it uses the kit's header and cells/*.sp and says so |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
 A cross-section file is TOML. Dimensions are in um, and every conductor of a layer spans that layer's thickness in the stack (tests/cases/sections/met1_pair.toml is an example). A conductor may also give `angle_deg`, the base angle of a symmetric trapezoid (90 for a rectangle, between 0 and 180), and a file may give an `[array]` of `count` equal lines (odd, 7 when absent) with `layer`, `width`, `pitch` and `angle_deg` in place of its conductors. A file that gives `dielectric` (a relative permittivity) is solved in that homogeneous dielectric over the ground plane instead of the kit's stack, at tt only, and its conductors give `bottom` and `thickness` in place of `layer` (tests/cases/sections/dielectric_pair.toml).
