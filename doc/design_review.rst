@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P20 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P21 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench. A part that is not built yet is named by its row in signoff/pending.
 
@@ -242,6 +242,11 @@ These were found while the field part was built and measured, or by a fresh revi
      - medium
      - The key also holds the .spiceinit in SPICE_USERINIT_DIR, or else in HOME.
      - ``cache_key_follows_deck_files_and_version`` in tests/devices.rs.
+   * - P21
+     - A table read back from the cache differed from a fresh run by one unit in the last place, because serde_json's default float parsing is not exact.
+     - low
+     - serde_json's ``float_roundtrip`` feature, so that a cached entry is the run that made it, bit for bit.
+     - ``truncated_and_foreign_entries_are_rerun`` in tests/devices.rs, which compares a cached and a fresh table exactly.
 
 Wire corners
 ------------

@@ -225,10 +225,7 @@ pub fn write_table(folder: &Path, run: &CornerRun) -> Result<std::path::PathBuf>
 
 /// The capacitance bench at the corner signoff gives, or at a named corner when run by hand.
 pub fn capacitance(corner: Option<&str>) -> Result<()> {
-    let corner = match corner {
-        Some(name) => Corner::named(name)?,
-        None => Corner::from_signoff_env()?,
-    };
+    let corner = Corner::for_bench(corner)?;
     let kit = Kit::from_env(DEFAULT_KIT)?;
     let sample = Sample::load(Path::new(SAMPLE_PATH))?;
     let support = Support::committed()?;

@@ -49,6 +49,14 @@ impl Corner {
         }
     }
 
+    /// A bench's corner: the one named by hand, else signoff's.
+    pub fn for_bench(name: Option<&str>) -> Result<Corner> {
+        match name {
+            Some(name) => Corner::named(name),
+            None => Corner::from_signoff_env(),
+        }
+    }
+
     /// The corner of a signoff bench run, checked against the header it was given.
     pub fn from_signoff_env() -> Result<Corner> {
         let name = std::env::var("SIGNOFF_CORNER").context("SIGNOFF_CORNER is not set")?;

@@ -3,6 +3,7 @@ pub mod cache;
 pub mod claims;
 pub mod convergence;
 pub mod corner;
+pub mod deck;
 pub mod devices;
 pub mod field;
 pub mod kit;

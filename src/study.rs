@@ -60,6 +60,49 @@ pub fn source_commit() -> Result<String> {
     Ok(if changed.is_empty() { head } else { format!("{head} with uncommitted changes to its sources") })
 }
 
+/// Runs a bench at every corner through `signoff sim`, which supplies the corner's header and cells,
+/// and returns each corner's table as the bench wrote it under build/FOLDER/FOLDER_CORNER.csv, with its path.
+pub fn signoff_tables(bench: &str, folder: &str) -> Result<Vec<(String, String)>> {
+    let mut tables = Vec::new();
+    for corner in CORNERS {
+        let table = crate::cache::build_dir().join(folder).join(format!("{folder}_{}.csv", corner.name));
+        if table.exists() {
+            std::fs::remove_file(&table).with_context(|| format!("cannot remove {}", table.display()))?;
+        }
+        let status = Command::new("signoff")
+            .args(["sim", "signoff/anrc.toml", bench, "--corner", corner.name])
+            .status()
+            .context("cannot run signoff")?;
+        // signoff sim also exits non-zero on a missed row, so the bench's fresh table is what tells a finished run
+        let path = table.display().to_string();
+        let text = std::fs::read_to_string(&table).with_context(|| format!("signoff sim at {} ({status}) left no {path}", corner.name))?;
+        tables.push((path, text));
+    }
+    Ok(tables)
+}
+
+/// A study of a bench run through `signoff sim`: parses each corner's table and regenerates the
+/// marked region of a document with the tables that `render` makes.
+pub fn signoff_study<Row>(
+    bench: &str,
+    folder: &str,
+    document: (&str, &str, &str),
+    parse: fn(&str, &str) -> Result<Vec<Row>>,
+    render: fn(&[Vec<Row>], &str) -> Result<String>,
+) -> Result<()> {
+    let (doc_path, begin, end) = document;
+    let commit = source_commit()?;
+    let mut corners = Vec::new();
+    for (path, text) in signoff_tables(bench, folder)? {
+        corners.push(parse(&path, &text)?);
+    }
+    let doc = std::fs::read_to_string(doc_path).with_context(|| format!("cannot read {doc_path}"))?;
+    let text = replace_between(doc_path, &doc, begin, end, &render(&corners, &commit)?)?;
+    std::fs::write(doc_path, text).with_context(|| format!("cannot write {doc_path}"))?;
+    eprintln!("# wrote {doc_path} for commit {commit}");
+    Ok(())
+}
+
 /// The text between the markers replaced; both markers must be there once, in order.
 pub fn replace_generated(file: &str, text: &str, generated: &str) -> Result<String> {
     replace_between(file, text, BEGIN, END, generated)

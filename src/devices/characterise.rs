@@ -241,15 +241,7 @@ pub fn render(cells: &[Cell], corner: &Corner, header: &str) -> Result<Deck> {
         ("dc_vectors", dc_vectors.join(" ")),
         ("ramp_vectors", ramp_vectors.join(" ")),
     ];
-    let mut text = TEMPLATE.to_string();
-    for (name, value) in fields {
-        text = text.replace(&format!("{{{{{name}}}}}"), &value);
-    }
-    if let Some(start) = text.find("{{") {
-        let rest = &text[start..];
-        let name = &rest[..rest.find("}}").map_or(rest.len(), |end| end + 2)];
-        bail!("decks/devices.sp has a placeholder {name} that render does not fill");
-    }
+    let text = crate::deck::fill("decks/devices.sp", TEMPLATE, &fields)?;
     let includes = included_files(&text)?;
     Ok(Deck { text, includes, corner: corner.name.to_string(), temp, cells: cells.to_vec(), vdds })
 }
@@ -491,7 +483,7 @@ pub fn build(deck: &Deck, dc: &str, ramps: &str) -> Result<Vec<CellTables>> {
     let ramp = Ramp::new();
     let grid = &ramp.grid;
     let count = grid.count;
-    // The output junctions conduct outside the rails, where the out charge depends on the path taken,
+    // the output junctions conduct outside the rails, where the out charge depends on the path taken,
     // so the rows are tied together at mid-rail to keep both output capacitances right inside the rails.
     let anchor = (count - 1) / 2;
 

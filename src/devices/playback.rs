@@ -288,15 +288,7 @@ pub fn render(corner: &str, header: &str, netlists: &[PathBuf], benches: &[Bench
         ("max_step", picoseconds(MAX_STEP)),
         ("measures", measures.join("\n")),
     ];
-    let mut text = TEMPLATE.to_string();
-    for (name, value) in fields {
-        text = text.replace(&format!("{{{{{name}}}}}"), &value);
-    }
-    if let Some(start) = text.find("{{") {
-        let rest = &text[start..];
-        let name = &rest[..rest.find("}}").map_or(rest.len(), |end| end + 2)];
-        bail!("decks/playback.sp has a placeholder {name} that render does not fill");
-    }
+    let text = crate::deck::fill("decks/playback.sp", TEMPLATE, &fields)?;
     Ok(text)
 }
 
@@ -613,10 +605,7 @@ pub fn csv(comparisons: &[Comparison]) -> String {
 
 /// playback bench at signoff's corner or a named one
 pub fn bench(corner: Option<&str>) -> Result<()> {
-    let corner = match corner {
-        Some(name) => Corner::named(name)?,
-        None => Corner::from_signoff_env()?,
-    };
+    let corner = Corner::for_bench(corner)?;
     let kit = Kit::from_env(DEFAULT_KIT)?;
     characterise::check_corner(&kit, &corner)?;
     let cells = cell::catalogue();

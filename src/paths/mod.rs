@@ -235,10 +235,7 @@ pub fn table(corner: &Corner, timed: &[Timed], refused: &[(String, String)]) -> 
 
 /// The paths bench at the corner signoff gives, or at a named corner when run by hand.
 pub fn bench(corner: Option<&str>) -> Result<()> {
-    let corner = match corner {
-        Some(name) => Corner::named(name)?,
-        None => Corner::from_signoff_env()?,
-    };
+    let corner = Corner::for_bench(corner)?;
     let kit = Kit::from_env(DEFAULT_KIT)?;
     let support = Support::committed()?;
     let sample = Sample::load(Path::new(SAMPLE_PATH))?;

@@ -141,15 +141,7 @@ pub fn render(deck: &PathDeck) -> Result<String> {
         ("load", format!("{}f", deck.load_ff)),
         ("held", held.join("\n")),
     ];
-    let mut text = TEMPLATE.to_string();
-    for (name, value) in fields {
-        text = text.replace(&format!("{{{{{name}}}}}"), &value);
-    }
-    if let Some(start) = text.find("{{") {
-        let rest = &text[start..];
-        let name = &rest[..rest.find("}}").map_or(rest.len(), |end| end + 2)];
-        bail!("decks/path.sp has a placeholder {name} that render does not fill");
-    }
+    let text = crate::deck::fill("decks/path.sp", TEMPLATE, &fields)?;
     Ok(text)
 }
 
