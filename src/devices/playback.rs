@@ -392,6 +392,21 @@ impl Comparison {
     pub fn label(&self) -> String {
         format!("{} {}", self.cell, self.edge)
     }
+
+    /// delay and slew of the transistors and the model, the error (ps) and its ratio
+    pub fn figures(&self) -> [f64; 8] {
+        let (transistor, model) = (&self.transistor, &self.model);
+        [
+            transistor.delay * 1e12,
+            model.delay * 1e12,
+            (model.delay - transistor.delay) * 1e12,
+            self.delay_ratio(),
+            transistor.slew * 1e12,
+            model.slew * 1e12,
+            (model.slew - transistor.slew) * 1e12,
+            self.slew_ratio(),
+        ]
+    }
 }
 
 /// |model - transistor| over the larger of 5% of the transistor figure and 2 ps
@@ -553,19 +568,11 @@ pub fn report(comparisons: &[Comparison]) -> String {
                 "output", "delay trans", "model", "error", "ratio", "slew trans", "model", "error", "ratio"
             );
         }
-        let (transistor, model) = (&comparison.transistor, &comparison.model);
+        let [delay, model_delay, delay_error, delay_ratio, slew, model_slew, slew_error, slew_ratio] = comparison.figures();
         let _ = writeln!(
             text,
-            "{:>6} {:>11.3} {:>9.3} {:>+9.3} {:>7.3} {:>11.3} {:>9.3} {:>+9.3} {:>7.3}",
-            comparison.edge,
-            transistor.delay * 1e12,
-            model.delay * 1e12,
-            (model.delay - transistor.delay) * 1e12,
-            comparison.delay_ratio(),
-            transistor.slew * 1e12,
-            model.slew * 1e12,
-            (model.slew - transistor.slew) * 1e12,
-            comparison.slew_ratio()
+            "{:>6} {delay:>11.3} {model_delay:>9.3} {delay_error:>+9.3} {delay_ratio:>7.3} {slew:>11.3} {model_slew:>9.3} {slew_error:>+9.3} {slew_ratio:>7.3}",
+            comparison.edge
         );
     }
     text
@@ -577,10 +584,11 @@ pub fn csv(comparisons: &[Comparison]) -> String {
          transistor_delay_ps,model_delay_ps,delay_error_ps,delay_ratio,transistor_slew_ps,model_slew_ps,slew_error_ps,slew_ratio\n",
     );
     for comparison in comparisons {
-        let (transistor, model, load) = (&comparison.transistor, &comparison.model, &comparison.load);
+        let load = &comparison.load;
+        let figures: Vec<String> = comparison.figures().iter().map(|figure| format!("{figure:.4}")).collect();
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{},{},{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4}",
+            "{},{},{},{},{},{},{},{},{},{}",
             comparison.cell,
             comparison.corner,
             comparison.vdd,
@@ -590,14 +598,7 @@ pub fn csv(comparisons: &[Comparison]) -> String {
             load.resistance,
             load.capacitance * 1e15,
             load.slew * 1e12,
-            transistor.delay * 1e12,
-            model.delay * 1e12,
-            (model.delay - transistor.delay) * 1e12,
-            comparison.delay_ratio(),
-            transistor.slew * 1e12,
-            model.slew * 1e12,
-            (model.slew - transistor.slew) * 1e12,
-            comparison.slew_ratio()
+            figures.join(",")
         );
     }
     text
