@@ -1,3 +1,4 @@
+use anrc::ngspice;
 use anrc::cache;
 use anrc::corner::Corner;
 use anrc::devices::cell;
@@ -121,7 +122,7 @@ fn read_back(model: &Path, vin: f64, vout: f64) -> Result<f64> {
     let fields = [("model", model.display().to_string()), ("cell", CELL.to_string()), ("vin", vin.to_string()), ("vout", vout.to_string())];
     let text = fill("readback.sp", &fields);
     let printed = playback::run(&text, model.parent().unwrap())?;
-    playback::measure(&printed, "i(vsense_out)")
+    ngspice::measure(&printed, "i(vsense_out)")
 }
 
 #[test]
@@ -165,7 +166,7 @@ fn check_ramps(model: &Path) -> Result<()> {
         ("out_b", current(in_held, vout_b) + along_out(charge_out, in_held, vout_b) * out_slope),
     ];
     for (name, value) in expected {
-        let measured = playback::measure(&printed, name)?;
+        let measured = ngspice::measure(&printed, name)?;
         if (measured - value).abs() > 1e-3 * value.abs() + 1e-12 {
             bail!("{name}: ngspice {measured:e} A, expected {value:e} A");
         }
@@ -257,19 +258,19 @@ fn worst_picks_the_largest_in_either_order() {
 #[test]
 fn a_log_with_a_failed_measure_fails() {
     let log = fs::read_to_string(case("failed_measure.log")).unwrap();
-    assert!(playback::measure(&log, "drv_x1_transistor_delay_fall").is_ok());
-    let message = error_text(playback::measure(&log, "drv_x1_model_delay_rise"));
+    assert!(ngspice::measure(&log, "drv_x1_transistor_delay_fall").is_ok());
+    let message = error_text(ngspice::measure(&log, "drv_x1_model_delay_rise"));
     assert!(message.contains("drv_x1_model_delay_rise failed"), "{message}");
     assert!(playback::check(&log, true).is_err());
-    let message = error_text(playback::measure(&log, "drv_x1_model_slew_fall"));
+    let message = error_text(ngspice::measure(&log, "drv_x1_model_slew_fall"));
     assert!(message.contains("missing"), "{message}");
 }
 
 #[test]
 fn an_unreadable_measure_fails() {
     let log = "drv_x1_model_delay_fall = 1.0e-10x targ= 2e-10 trig= 1e-10\ndrv_x1_model_slew_fall = nan\n";
-    assert!(error_text(playback::measure(log, "drv_x1_model_delay_fall")).contains("no number"));
-    assert!(playback::measure(log, "drv_x1_model_slew_fall").is_err());
+    assert!(error_text(ngspice::measure(log, "drv_x1_model_delay_fall")).contains("no number"));
+    assert!(ngspice::measure(log, "drv_x1_model_slew_fall").is_err());
 }
 
 #[test]
@@ -322,8 +323,8 @@ fn model_matches_the_transistors_at_tt() {
     );
     let printed = playback::run(&text, &folder).unwrap();
     for (name, tolerance) in [("dc", 0.01), ("in", 0.05), ("out", 0.05)] {
-        let transistor = playback::measure(&printed, &format!("transistor_{name}")).unwrap();
-        let model = playback::measure(&printed, &format!("model_{name}")).unwrap();
+        let transistor = ngspice::measure(&printed, &format!("transistor_{name}")).unwrap();
+        let model = ngspice::measure(&printed, &format!("model_{name}")).unwrap();
         assert!(transistor.abs() > 1e-8, "{name}: the transistor current {transistor:e} A is too small to judge");
         assert!((model - transistor).abs() <= tolerance * transistor.abs(), "{name}: model {model:e} A, transistor {transistor:e} A");
     }

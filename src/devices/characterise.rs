@@ -372,7 +372,7 @@ pub fn run(deck: &Deck, folder: &Path) -> Result<Vec<CellTables>> {
     let (status, printed, log) = cache::run_logged("ngspice", Command::new("ngspice").arg("-b").arg(&deck_file), &folder)?;
     let context = || format!("ngspice on {}, see {}", deck_file.display(), log.display());
     if !status.success() {
-        let reason = complaint(&printed).unwrap_or_else(|| cache::last_line(&printed).to_string());
+        let reason = crate::ngspice::complaint(&printed).unwrap_or_else(|| cache::last_line(&printed).to_string());
         bail!("{} failed ({status}): {reason}", context());
     }
     check_log(&printed).with_context(context)?;
@@ -388,7 +388,7 @@ pub fn run(deck: &Deck, folder: &Path) -> Result<Vec<CellTables>> {
 
 /// log problems and thread count
 pub fn check_log(printed: &str) -> Result<()> {
-    if let Some(line) = complaint(printed) {
+    if let Some(line) = crate::ngspice::complaint(printed) {
         bail!("ngspice reported: {line}");
     }
     if !printed.lines().any(|line| line.trim() == "num_threads=1") {
@@ -397,48 +397,6 @@ pub fn check_log(printed: &str) -> Result<()> {
     Ok(())
 }
 
-const SIGNS: [&str; 9] = [
-    "error",
-    "unknown model",
-    "unknown subckt",
-    "could not find",
-    "unable to find",
-    "not found",
-    "too small",
-    "aborted",
-    "singular matrix",
-];
-
-/// first problem line, with the instance at fault
-pub fn complaint(printed: &str) -> Option<String> {
-    let lines: Vec<&str> = printed.lines().map(str::trim).collect();
-    for (index, line) in lines.iter().enumerate() {
-        let lower = line.to_ascii_lowercase();
-        if lower.starts_with("circuit:") {
-            continue;
-        }
-        let failed_measure = lower.split_once('=').is_some_and(|(_, value)| value.trim().starts_with("failed"))
-            || (lower.starts_with(".meas") && lower.contains("failed"));
-        if !failed_measure && !SIGNS.iter().any(|sign| lower.contains(sign)) {
-            continue;
-        }
-        if lower.starts_with("error on line") {
-            let instance = lines.get(index + 1).map_or("", |next| next.split_whitespace().next().unwrap_or(""));
-            let sizes: Vec<&str> = lines
-                .get(index + 1)
-                .map(|next| next.split_whitespace().collect::<Vec<_>>())
-                .unwrap_or_default()
-                .windows(2)
-                .filter(|pair| matches!(pair[0], "l=" | "w="))
-                .flat_map(|pair| pair.to_vec())
-                .collect();
-            let reason = lines[index + 1..].iter().skip(1).find(|next| !next.is_empty()).copied().unwrap_or(line);
-            return Some(format!("{reason} for {instance} ({})", sizes.join(" ")));
-        }
-        return Some(line.to_string());
-    }
-    None
-}
 
 /// Columns of one wrdata block
 struct Block {

@@ -292,31 +292,6 @@ pub fn render(corner: &str, header: &str, netlists: &[PathBuf], benches: &[Bench
     Ok(text)
 }
 
-/// .meas result (SI)
-pub fn measure(printed: &str, name: &str) -> Result<f64> {
-    let mut found = None;
-    let key = name.to_ascii_lowercase();
-    for line in printed.lines() {
-        let lower = line.to_ascii_lowercase();
-        let words: Vec<&str> = lower.split(|c: char| c.is_whitespace() || c == '(' || c == ')').collect();
-        if words.contains(&key.as_str()) && lower.contains("failed") {
-            bail!("measurement {name} failed: {}", line.trim());
-        }
-        let Some((left, right)) = line.split_once('=') else { continue };
-        if !left.trim().eq_ignore_ascii_case(name) {
-            continue;
-        }
-        let text = right.split_whitespace().next().unwrap_or("");
-        let value = text.parse::<f64>().with_context(|| format!("measurement {name} gave {text:?}, which is no number: {}", line.trim()))?;
-        if !value.is_finite() {
-            bail!("measurement {name} gave {value}");
-        }
-        if found.replace(value).is_some() {
-            bail!("measurement {name} is printed twice");
-        }
-    }
-    found.with_context(|| format!("measurement {name} is missing from the ngspice output"))
-}
 
 /// first xspice instance message
 pub fn table_complaint(printed: &str) -> Option<String> {
@@ -353,7 +328,7 @@ pub fn check(printed: &str, succeeded: bool) -> Result<()> {
         bail!("{complaint}");
     }
     if !succeeded {
-        let reason = characterise::complaint(printed).unwrap_or_else(|| cache::last_line(printed).to_string());
+        let reason = crate::ngspice::complaint(printed).unwrap_or_else(|| cache::last_line(printed).to_string());
         bail!("ngspice failed: {reason}");
     }
     characterise::check_log(printed)
@@ -435,7 +410,7 @@ pub fn parse(printed: &str, corner: &str, benches: &[Bench], tables: &[&CellTabl
         let cell = &bench.cell;
         let mut timings = Vec::new();
         for side in SIDES {
-            let value = |figure: &str| measure(printed, &measure_name(cell, side, figure));
+            let value = |figure: &str| crate::ngspice::measure(printed, &measure_name(cell, side, figure));
             let (low, high) = (value("level_low")?, value("level_high")?);
             if low > 0.1 * bench.vdd || high < 0.9 * bench.vdd {
                 bail!(

@@ -165,7 +165,7 @@ impl Setup<'_> {
             input_slew_ps: self.sample.input_slew_ps,
             load_ff: self.sample.load_ff,
         };
-        sta::read_spef(&input, run)?;
+        // path.tcl reads the SPEF through read_spef.tcl, under the same rule on warnings
         let sta_delays = sta::path_delays(&input, run)?;
 
         // every aggressor node sits on an ideal rail, because OpenSTA grounds the coupling capacitors

@@ -161,17 +161,17 @@ pub fn run(deck: &PathDeck, run_folder: &Path) -> Result<Delays> {
             "ngspice failed on {} ({status}), see {}: {}",
             deck_file.display(),
             log.display(),
-            first_complaint(&printed).unwrap_or(cache::last_line(&printed))
+            crate::ngspice::complaint(&printed).unwrap_or_else(|| cache::last_line(&printed).to_string())
         );
     }
-    if let Some(line) = first_complaint(&printed) {
+    if let Some(line) = crate::ngspice::complaint(&printed) {
         bail!("ngspice reported a problem with {}, see {}: {line}", deck_file.display(), log.display());
     }
     let delays = parse(&printed).with_context(|| format!("path {}, see {}", deck.title, log.display()))?;
 
     // an output still moving when the next input edge starts gives a wrong delay, so both levels are checked
-    let high = figure(&printed, "level_high")?;
-    let low = figure(&printed, "level_low")?;
+    let high = crate::ngspice::measure(&printed, "level_high")?;
+    let low = crate::ngspice::measure(&printed, "level_low")?;
     if high < 0.9 * deck.vdd || low > 0.1 * deck.vdd {
         bail!(
             "path {}: the output is at {high:.3} V when the input falls and at {low:.3} V at the end, so stop_ps {} is too short",
@@ -183,38 +183,10 @@ pub fn run(deck: &PathDeck, run_folder: &Path) -> Result<Delays> {
 }
 
 pub fn parse(log: &str) -> Result<Delays> {
-    Ok(Delays { rise_ps: figure(log, "delay_rise")? * 1e12, fall_ps: figure(log, "delay_fall")? * 1e12 })
+    Ok(Delays { rise_ps: crate::ngspice::measure(log, "delay_rise")? * 1e12, fall_ps: crate::ngspice::measure(log, "delay_fall")? * 1e12 })
 }
 
-/// A .meas result in SI units.
-fn figure(log: &str, name: &str) -> Result<f64> {
-    for line in log.lines() {
-        let lower = line.to_ascii_lowercase();
-        let mentions = lower.split(|c: char| c.is_whitespace() || c == '(' || c == ')').any(|word| word == name);
-        if mentions && lower.contains("failed") {
-            bail!("measurement {name} failed: {}", line.trim());
-        }
-        let Some((left, right)) = line.split_once('=') else { continue };
-        if left.trim() != name {
-            continue;
-        }
-        let value = right.split_whitespace().next().unwrap_or("");
-        if value.eq_ignore_ascii_case("failed") {
-            bail!("measurement {name} failed: {}", line.trim());
-        }
-        return value.parse::<f64>().with_context(|| format!("measurement {name} gave {value}, which is no number"));
-    }
-    bail!("measurement {name} is missing from the ngspice output")
-}
 
-/// The first line that reports an error or a missing model, other than a failed measurement.
-fn first_complaint(printed: &str) -> Option<&str> {
-    const SIGNS: [&str; 6] = ["error", "unable to find", "could not find", "unknown subckt", "unknown model", "not found"];
-    printed.lines().map(str::trim).find(|line| {
-        let lower = line.to_ascii_lowercase();
-        SIGNS.iter().any(|sign| lower.contains(sign)) && !lower.starts_with("error: measure")
-    })
-}
 
 fn check_header_vdd(deck: &PathDeck) -> Result<()> {
     let text = fs::read_to_string(&deck.header).with_context(|| format!("cannot read {}", deck.header.display()))?;
