@@ -71,7 +71,7 @@ Findings of the design review
      - Choosing K on the 200-segment line with a dense LU took 8 to 29 s a run (6.7 ms per LU at 400 nodes, 23.9 ms at 610).
      - medium
      - The linear network is factorised with a banded or sparse LU, Newton works on the cell nodes through the Schur complement, and K is cached by net and corner. The CI budget gives every step its own line and a total.
-     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in about 50 ms) and checks the band. K is cached by net, corner, supply and slew. Newton on the Schur complement waits for the cells (``brief:transient``), and the glitch bench that is to print the timing figure is not built yet (``brief:glitch``).
+     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in 53.9 ms at commit 398ea16) and checks the band. K is cached by net, corner, supply and slew. Newton on the Schur complement waits for the cells (``brief:transient``), and the glitch bench that is to print the timing figure is not built yet (``brief:glitch``).
    * - R12
      - At w = 20 ps the receiver's output does not flip even at h = VDD (output minimum 1.15 V at tt, 1.27 V at ss). The bisection then returns VDD(1 - 2^-14), and both solvers agree on a value that is not a threshold.
      - medium
@@ -206,7 +206,7 @@ These were found while the field part was built and measured, or by a fresh revi
      - The kit's Liberty misses transistor-level ngspice, with signoff's extracted buffers and models (libs.tech/combined), by more than 10% on the buffers alone. On met1_2_one, a 2 um wire, OpenSTA is -6.4% and -8.5% at tt, +12.6% and +10.2% at ss and -17.5% and -20.5% at ff (rising and falling), and every net's error moves by about as much from corner to corner. A fresh review found, with decks outside the repository, that the Liberty follows libs.tech/ngspice's models more closely (buf_1 and buf_4 alone within about 9% at every corner, met1_2_one within 6%), but that buf_8's tables miss its own netlist by 8% to 32% under both model sets.
      - high
      - Departs from the architecture, which asks for the 10% bound at every corner. The whole-path delay misses at tt, ss and ff, so every corner is left out of what the paths bench supports and stands as a ``miss:paths-CORNER`` row, and no spec row judges it. .ci/run runs the bench at every corner through ``signoff sim``, so every SPEF is still read by OpenSTA and every path timed in both tools. The short net stays in the sample to show the buffers' share, and each path is also timed with its wire lumped to show the wire's.
-     - ``target/release/anrc study paths`` and its two tables in doc/line.rst, and .ci/run's paths step.
+     - ``target/release/anrc study paths`` and its two tables in doc/line.rst, and .ci/run's paths step. The listed misses ``timed_paths_within_ten_percent_at_tt`` and its ss and ff siblings in tests/paths.rs are ignored in CI and fail.
    * - P14
      - The step rule counted a flat PWL hold as an edge, so a 20 ps hold before a 167 ps ramp forced 0.2 ps steps, and choosing K for a 2 mm met4 net took 20 s.
      - medium
@@ -233,12 +233,12 @@ These were found while the field part was built and measured, or by a fresh revi
      - The model writer refuses a table that small, and the model files set ``verbose=1`` so that the bench fails on any "exceeds table limits" message, naming the cell, the table and the voltage.
      - The tests ``a_table_too_small_for_table2d_is_refused`` and ``a_query_outside_the_table_fails`` in tests/playback.rs.
    * - P19
-     - Anchoring each charge row at the grid's first point (V_out = -VDD) made dQ_out/dV_in 50% low inside the rails, because the output charge far outside the rails depends on the path taken where the drain junctions conduct (two paths differed by 1.4 fC in 5 fC).
+     - Anchoring each charge row at the grid's first point (V_out = -VDD) made dQ_out/dV_in 50% low inside the rails in a trial that is not kept, because the output charge far outside the rails depends on the path taken where the drain junctions conduct (two paths differed by 1.4 fC in 5 fC).
      - high
      - The rows are tied together at mid-rail, where the charge is path-independent, and Q = 0 at (VDD/2, VDD/2).
      - ``capacitances_match_small_signal`` in tests/devices.rs (within 2% of ngspice's small-signal capacitances).
    * - P20
-     - The device cache key left out the .spiceinit that ngspice reads, while signoff's sets ``ngbehavior=hsa`` and moves a delay by up to 2%, so tables made under one setting could serve the other. Only a trailing space in signoff's header kept them apart.
+     - The device cache key left out the .spiceinit that ngspice reads, while signoff's sets ``ngbehavior=hsa`` and moved a delay by up to 2% in a trial run that is not kept, so tables made under one setting could serve the other. Only a trailing space in signoff's header kept them apart.
      - medium
      - The key also holds the .spiceinit in SPICE_USERINIT_DIR, or else in HOME.
      - ``cache_key_follows_deck_files_and_version`` in tests/devices.rs.

@@ -63,22 +63,22 @@ Each cell has three tables over the same grid, V_in and V_out each from -VDD to 
      - C
      - charge on the out port
 
-The charges come from slow ramps. Each cell appears twice in the deck: one copy ramps its input with its output held, the other ramps its output with its input held. The ramp moves one grid step every 10 ps, starts one step below the grid, turns one step above it and comes back down, with a breakpoint at every grid value. Half the difference between the rising and falling terminal currents at one voltage is the displacement current alone, because the static current cancels exactly. Its integral along the ramp gives the charge along each held row. The rows are tied together by the ramp along the other axis at mid-rail, and the charge is zero at (VDD/2, VDD/2). Mid-rail is used as the anchor because the output charge far outside the rails depends on the path taken where the drain junctions conduct (two paths differed by 1.4 fC in 5 fC), while inside the rails it does not.
+The charges come from slow ramps. Each cell appears twice in the deck: one copy ramps its input with its output held, the other ramps its output with its input held. The ramp moves one grid step every 10 ps, starts one step below the grid, turns one step above it and comes back down, with a breakpoint at every grid value. Half the difference between the rising and falling terminal currents at one voltage is the displacement current alone, because the static current cancels exactly. Its integral along the ramp gives the charge along each held row. The rows are tied together by the ramp along the other axis at mid-rail, and the charge is zero at (VDD/2, VDD/2). Mid-rail is used as the anchor because the output charge far outside the rails depends on the path taken where the drain junctions conduct (two paths differed by 1.4 fC in 5 fC in a trial deck that is not kept), while inside the rails it does not.
 
-The deck template is decks/devices.sp, rendered with the cells, the corner's header and the grid. One ngspice process a corner runs the DC sweep and all 109 held rows of every cell in one session, on one thread, in its own run folder under build/runs/devices. It takes 30 to 32 s a corner for all five cells. The corner's models come from signoff's header ($SIGNOFF_HEADER) inside a bench, and from the equivalent include lines of the kit's libs.tech/combined files outside signoff.
+The deck template is decks/devices.sp, rendered with the cells, the corner's header and the grid. One ngspice process a corner runs the DC sweep and all 109 held rows of every cell in one session, on one thread, in its own run folder under build/runs/devices. It took 36 to 40 s a corner for all five cells, with the three corners side by side and an empty cache (``target/release/anrc devices --corner tt,ss,ff`` at commit 398ea16). The corner's models come from signoff's header ($SIGNOFF_HEADER) inside a bench, and from the equivalent include lines of the kit's libs.tech/combined files outside signoff.
 
-The tables are cached as build/cache/devices/KEY.json, where KEY is the SHA-256 of the rendered deck, of every file it includes (the kit's model files followed recursively, and the cells), of ngspice's version line and of the .spiceinit that ngspice reads (signoff's sets ``ngbehavior=hsa``, which moves delays by up to 2%). An entry is written to a temporary name and renamed. An entry that does not parse, whose stored key differs from its name or whose tables are malformed is run again. An ngspice run that exits with an error, names a missing model or subcircuit, or leaves a sweep or a ramp row short is an error, and no table is filled with a default.
+The tables are cached as build/cache/devices/KEY.json, where KEY is the SHA-256 of the rendered deck, of every file it includes (the kit's model files followed recursively, and the cells), of ngspice's version line and of the .spiceinit that ngspice reads (signoff's sets ``ngbehavior=hsa``, which moved a delay by up to 2% in a trial run that is not kept). An entry is written to a temporary name and renamed. An entry that does not parse, whose stored key differs from its name or whose tables are malformed is run again. An ngspice run that exits with an error, names a missing model or subcircuit, or leaves a sweep or a ramp row short is an error, and no table is filled with a default.
 
 ``anrc devices --corner tt,ss,ff`` characterises all five cells at each corner asked, the corners side by side, and prints each corner's ngspice time, the cache's hit count and a short table a cell. A second run with nothing changed reads the cache and starts no ngspice.
 
 A corner or request at a temperature outside the models' -40 to 125 C is carried through and marked extrapolated in the tables, the ``anrc devices`` report and the playback tables.
 
-Tests compare one current with a separate ngspice operating point at that bias (within 1e-6 relative), and the tables' dQ/dV with ngspice's small-signal capacitances within 2% (0.3% measured for C_in,in, C_out,out and C_out,in).
+Tests compare one current with a separate ngspice operating point at that bias (within 1e-6 relative), and the tables' dQ/dV with ngspice's small-signal capacitances within 2% (``cargo test --release --test devices``).
 
 Interpolation
 -------------
 
-The tables are read by a bicubic Hermite interpolant whose node slopes are finite differences, centred inside and three-point one-sided at the edges, and whose cross slope is the V_out difference of the V_in slopes. It is the tensor product of two C1 interpolants built from grid values alone, so its value and first derivatives are continuous across every grid line, and it reproduces a function of degree two in each voltage exactly. On sin(2x+0.3)·cos(1.5y-0.2) over the 1.8 V grid its worst error is 2.0e-4 against a bound of 6.5e-4 from the step. A query outside the span, or NaN, is an error that names the cell, the table and the voltage.
+The tables are read by a bicubic Hermite interpolant whose node slopes are finite differences, centred inside and three-point one-sided at the edges, and whose cross slope is the V_out difference of the V_in slopes. It is the tensor product of two C1 interpolants built from grid values alone, so its value and first derivatives are continuous across every grid line, and it reproduces a function of degree two in each voltage exactly. On sin(2x+0.3)·cos(1.5y-0.2) over the 1.8 V grid its worst error is 2.0e-4 against a bound of 6.5e-4 from the step (``cargo test --release --test interp -- --nocapture smooth`` at commit 398ea16). A query outside the span, or NaN, is an error that names the cell, the table and the voltage.
 
 Playback
 --------
@@ -251,4 +251,4 @@ Worst ratio at ff: delay 0.0233, slew 0.0236.
 
 .. end generated
 
-The tables reproduce the transistors to within 0.2 ps. That is expected, because the kit's FET models set ``trnqsmod = 0`` and ``acnqsmod = 0`` (libs.tech/combined/continuous/models_fet.spice), so their charges are quasi-static, and a current table and two charge tables over the same voltages then describe the cell completely up to the interpolation error. A trial deck with the charge sources removed, which is not kept, moved the delays by about 10 ps (a ratio of 2 to 3), so the charges are what the playback checks.
+The tables above show the models within 0.2 ps of the transistors. That is expected, because the kit's FET models set ``trnqsmod = 0`` and ``acnqsmod = 0`` (libs.tech/combined/continuous/models_fet.spice), so their charges are quasi-static, and a current table and two charge tables over the same voltages then describe the cell completely up to the interpolation error. A trial deck with the charge sources removed, which is not kept, moved the delays by about 10 ps (a ratio of 2 to 3), so the charges are what the playback checks.

@@ -32,7 +32,7 @@ A net is a TOML file (examples in tests/cases/nets/). Dimensions are in um. The 
 
 A net on an unsupported layer, a length that is not positive, a width or spacing below the layer's minimum, a cell that is not a buffer of the kit's library, two aggressors on one side and an unknown key are refused with a message that names the file, the field and the value. The net's name is its file's stem and must be a plain identifier, because it names the Verilog module and the SPEF design.
 
-The drive resistances and input capacitances of the sample come from ``decks/thevenin.sp``, run at tt with the kit's plain netlists and a 100 ps input (``ngspice -b decks/thevenin.sp`` with PDK_ROOT set). The drive resistance is the slope of the 50% delay between 10 fF and 50 fF loads, R = Δt50/(ln 2·ΔC), and the sample takes the mean of the rising and falling figures. The input capacitance is the charge drawn at pin A over the swing.
+The drive resistances and input capacitances of the sample come from ``decks/thevenin.sp``, run at tt with the kit's plain netlists and a 100 ps input (``ngspice -b decks/thevenin.sp`` with PDK_ROOT set, at commit 7e0eb23). The drive resistance is the slope of the 50% delay between 10 fF and 50 fF loads, R = Δt50/(ln 2·ΔC), and the sample takes the mean of the rising and falling figures. The input capacitance is the charge drawn at pin A over the swing.
 
 .. list-table:: Buffers at tt
    :header-rows: 1
@@ -72,9 +72,9 @@ K is the smallest count for which the reduced line's far-end glitch peak lies wi
 Linear transient core
 ---------------------
 
-src/transient solves R, C and voltage sources with DC or PWL values by modified nodal analysis, from the DC operating point at t = 0. It integrates by the trapezoidal rule, with one backward-Euler step at t = 0 and after every PWL corner, and every corner is a point of the time grid. The step is at most the smallest of the caller's maximum, one hundredth of the shortest PWL edge and 2 ps. A flat hold between PWL points is not an edge, because it would shorten the step with no change to follow. The network is ordered by reverse Cuthill-McKee, which interleaves the wires' nodes along the line, and G + aC is factorised by a banded LU with partial pivoting once for each distinct step size. A 200-segment line with two aggressors (606 unknowns, a band of 6 on each side) runs 2500 steps in about 50 ms.
+src/transient solves R, C and voltage sources with DC or PWL values by modified nodal analysis, from the DC operating point at t = 0. It integrates by the trapezoidal rule, with one backward-Euler step at t = 0 and after every PWL corner, and every corner is a point of the time grid. The step is at most the smallest of the caller's maximum, one hundredth of the shortest PWL edge and 2 ps. A flat hold between PWL points is not an edge, because it would shorten the step with no change to follow. The network is ordered by reverse Cuthill-McKee, which interleaves the wires' nodes along the line, and G + aC is factorised by a banded LU with partial pivoting once for each distinct step size. A 200-segment line with two aggressors (606 unknowns, a band of 6 on each side) ran 2500 steps in 53.9 ms (``cargo test --release --test transient -- --nocapture two_aggressor`` at commit 398ea16).
 
-The core is tested against the exact response of an RC to a ramp at t = RC (within 0.1%), by halving the step on a 20-segment ladder (the far-end waveform changes by 61 uV and then 15 uV, second order), and against nalgebra's dense LU on a band with a zero diagonal.
+The core is tested against the exact response of an RC to a ramp at t = RC (within 0.1%), by halving the step on a 20-segment ladder (the far-end waveform changes by 61 uV and then 15 uV, a ratio of 4.01, in ``cargo test --release --test transient -- --nocapture halving`` at commit 398ea16), and against nalgebra's dense LU on a band with a zero diagonal.
 
 SPEF and SPICE
 --------------

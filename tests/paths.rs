@@ -97,3 +97,32 @@ fn the_study_reports_the_larger_error_in_either_order() {
     let refused = parse_table("t.csv", &format!("{HEADER}b,tt,refused,,,,,,,,,,,\n")).unwrap();
     assert!(doc_table(&[refused], "abc1234").is_err());
 }
+
+fn paths_within_ten_percent(corner: &str) {
+    use anrc::paths::study::parse_table;
+    let tables = anrc::study::signoff_tables("paths", "paths").unwrap();
+    let (path, text) = tables.iter().find(|(path, _)| path.ends_with(&format!("paths_{corner}.csv"))).unwrap();
+    for row in parse_table(path, text).unwrap() {
+        for error in [row.rise_error_pct, row.fall_error_pct].into_iter().flatten() {
+            assert!(error.abs() <= 10.0, "{} at {corner}: {error:+.2}%", row.net);
+        }
+    }
+}
+
+#[test]
+#[ignore = "listed miss: miss:paths-tt in signoff/pending"]
+fn timed_paths_within_ten_percent_at_tt() {
+    paths_within_ten_percent("tt");
+}
+
+#[test]
+#[ignore = "listed miss: miss:paths-ss in signoff/pending"]
+fn timed_paths_within_ten_percent_at_ss() {
+    paths_within_ten_percent("ss");
+}
+
+#[test]
+#[ignore = "listed miss: miss:paths-ff in signoff/pending"]
+fn timed_paths_within_ten_percent_at_ff() {
+    paths_within_ten_percent("ff");
+}
