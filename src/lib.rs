@@ -7,6 +7,7 @@ pub mod deck;
 pub mod devices;
 pub mod field;
 pub mod kit;
+pub mod liberty;
 pub mod line;
 pub mod magic;
 pub mod ngspice;

@@ -66,6 +66,15 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         corner: Vec<String>,
     },
+    /// Characterise the timed paths' kit cells at one corner and write its Liberty; runs under signoff sim, which supplies the extracted cells
+    Liberty {
+        /// the corner signoff gives through SIGNOFF_CORNER when not named
+        #[arg(long)]
+        corner: Option<String>,
+        /// cells to characterise (the five of the paths and the Yosys design when none is named)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+    },
     /// Run one signoff bench and print its figures
     Bench {
         name: String,
@@ -211,6 +220,7 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Devices { corner } => devices(&corner),
+        Command::Liberty { corner, cells } => anrc::liberty::command(corner.as_deref(), &cells),
         Command::Bench { name, corner } => match name.as_str() {
             "capacitance" => bench::capacitance(corner.as_deref()),
             "paths" => anrc::paths::bench(corner.as_deref()),

@@ -1,0 +1,615 @@
+use super::cells::{Arc, LibertyCell, Sense};
+use super::grid::{self, Table};
+use super::session::Session;
+use crate::cache;
+use crate::corner::Corner;
+use crate::devices::characterise::{included_files, ngspice_version, user_init};
+use crate::paths::spice::cell_ports;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+const TEMPLATE: &str = include_str!("../../decks/liberty.sp");
+
+pub const CACHE_KIND: &str = "liberty";
+
+/// refinement rounds after the starting grid
+pub const MAX_ROUNDS: usize = 3;
+
+/// reruns of one point with a longer pulse or a shorter step
+const MAX_RERUNS: usize = 6;
+
+/// steps per output edge, at the least; the input's corners are breakpoints, so its ramp needs none
+const STEPS_PER_EDGE: f64 = 20.0;
+
+const MIN_STEP_NS: f64 = 0.25e-3;
+const MAX_STEP_NS: f64 = 10e-3;
+
+/// an output is settled within this share of the supply from its rail
+const SETTLED: f64 = 0.01;
+
+/// gmin of the leakage operating points, because the default adds more current than the leakage itself
+const LEAKAGE_GMIN: &str = "1e-15";
+
+/// Liberty slews run from 20 to 80 percent
+const SLEW_SPAN: f64 = 0.6;
+
+/// what decides the result besides the decks, for the cache key
+const METHOD: &str = "liberty method 2: ramp 20-80 over 0.6, 20 steps an output edge from 0.25 ps to 10 ps, settled 1%, centres bilinear 5% or 2 ps, 3 rounds, gmin 1e-15";
+
+/// figures of one point; edges are the output's (ns, pJ)
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Point {
+    pub delay_rise: f64,
+    pub delay_fall: f64,
+    pub slew_rise: f64,
+    pub slew_fall: f64,
+    pub energy_rise: f64,
+    pub energy_fall: f64,
+    /// input charge over the swing, by the input's edge (pF)
+    pub capacitance_rise: f64,
+    pub capacitance_fall: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ArcTables {
+    pub arc: Arc,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    pub rise_power: Table,
+    pub fall_power: Table,
+    /// the kit's index, where the grid started
+    pub start: (Vec<f64>, Vec<f64>),
+    /// worst centre error over the allowed error, after refinement
+    pub worst_centre_ratio: f64,
+    pub points: usize,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise_pf: f64,
+    pub fall_pf: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Characterised {
+    pub name: String,
+    pub area_um2: f64,
+    pub pins: Vec<PinCapacitance>,
+    /// when condition and power (nW)
+    pub leakage: Vec<(String, f64)>,
+    pub arcs: Vec<ArcTables>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Library {
+    pub corner: String,
+    pub operating_conditions: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub cells: Vec<Characterised>,
+    pub runs: usize,
+}
+
+/// what a corner's characterisation starts from
+#[derive(Clone, Debug)]
+pub struct Setup {
+    pub corner: Corner,
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub cells: Vec<LibertyCell>,
+    /// kit index per cell
+    pub grids: Vec<(Vec<f64>, Vec<f64>)>,
+    pub areas: Vec<f64>,
+    pub operating_conditions: String,
+}
+
+pub struct Outcome {
+    pub library: Library,
+    pub cache_hit: bool,
+    pub ngspice_seconds: f64,
+}
+
+/// one cell's bench deck
+pub fn render(setup: &Setup, cell: &LibertyCell) -> Result<String> {
+    super::check_capacitors(&setup.netlist, &cell.name)?;
+    let ports = cell_ports(&setup.netlist, &cell.name)?;
+    let mut nodes = Vec::new();
+    for port in &ports {
+        let node = match port.to_ascii_uppercase().as_str() {
+            "VPWR" | "VPB" => "vpwr".to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            name if cell.inputs.iter().any(|pin| pin == name) || name == cell.output => name.to_ascii_lowercase(),
+            _ => bail!("cell {} in {} has a port {port}, which is no pin of its function", cell.name, setup.netlist.display()),
+        };
+        nodes.push(node);
+    }
+    for pin in cell.inputs.iter().chain(std::iter::once(&cell.output)) {
+        if !ports.iter().any(|port| port.eq_ignore_ascii_case(pin)) {
+            bail!("cell {} in {} has no port {pin}", cell.name, setup.netlist.display());
+        }
+    }
+    let sources: Vec<String> = cell.inputs.iter().map(|pin| format!("v{} {} 0 pulse(0 0 0 1e-12 1e-12 1 2)", pin.to_ascii_lowercase(), pin.to_ascii_lowercase())).collect();
+    let fields = [
+        ("cell", cell.name.clone()),
+        ("corner", setup.corner.name.to_string()),
+        ("header", setup.header.display().to_string()),
+        ("netlist", setup.netlist.display().to_string()),
+        ("vdd", format!("{}", setup.corner.vdd)),
+        ("sources", sources.join("\n")),
+        ("ports", nodes.join(" ")),
+        ("output", cell.output.to_ascii_lowercase()),
+    ];
+    crate::deck::fill("decks/liberty.sp", TEMPLATE, &fields)
+}
+
+/// SHA-256 of every deck, the files they read, ngspice's version, its init file, the method and the starting grids
+pub fn cache_key(setup: &Setup, decks: &[String]) -> Result<String> {
+    let mut parts: Vec<Vec<u8>> = vec![METHOD.as_bytes().to_vec(), ngspice_version()?.into_bytes(), user_init()?];
+    let mut includes = Vec::new();
+    for deck in decks {
+        parts.push(deck.as_bytes().to_vec());
+        for file in included_files(deck)? {
+            if !includes.contains(&file) {
+                includes.push(file);
+            }
+        }
+    }
+    for file in includes {
+        parts.push(file.as_os_str().as_encoded_bytes().to_vec());
+        parts.push(fs::read(&file).with_context(|| format!("cannot read {}", file.display()))?);
+    }
+    parts.push(format!("{:?} {:?} {}", setup.grids, setup.areas, setup.operating_conditions).into_bytes());
+    let slices: Vec<&[u8]> = parts.iter().map(Vec::as_slice).collect();
+    Ok(cache::sha256_hex(&slices))
+}
+
+pub fn characterise(setup: &Setup) -> Result<Outcome> {
+    let decks = setup.cells.iter().map(|cell| render(setup, cell)).collect::<Result<Vec<_>>>()?;
+    let key = cache_key(setup, &decks)?;
+    if let Some(library) = cache::load::<Library>(CACHE_KIND, &key) {
+        if library.corner == setup.corner.name && library.cells.len() == setup.cells.len() {
+            return Ok(Outcome { library, cache_hit: true, ngspice_seconds: 0.0 });
+        }
+    }
+
+    let run = cache::run_folder(CACHE_KIND, &format!("{}.{}", setup.corner.name, &key[..16]))?;
+    let run = run.canonicalize().with_context(|| format!("cannot find {}", run.display()))?;
+    let start = std::time::Instant::now();
+    let mut session = Session::start(&run)?;
+    session.send(&["set num_threads=1".to_string()])?;
+    let mut cells = Vec::new();
+    for ((cell, deck), (grid, area)) in setup.cells.iter().zip(&decks).zip(setup.grids.iter().zip(&setup.areas)) {
+        let file = run.join(format!("{}.sp", cell.name));
+        fs::write(&file, deck).with_context(|| format!("cannot write {}", file.display()))?;
+        let loaded = session.send(&[format!("source {}", file.display())])?;
+        if let Some(problem) = crate::ngspice::complaint(&loaded) {
+            bail!("ngspice cannot load the bench of {}, see {}: {problem}", cell.name, session.log_path.display());
+        }
+        let mut bench = Bench { session: &mut session, cell, vdd: setup.corner.vdd, leakage: BTreeMap::new() };
+        cells.push(bench.cell(grid, *area)?);
+        bench.session.send(&["remcirc".to_string()])?;
+        eprintln!("# {} at {}: {} runs so far", cell.name, setup.corner.name, session.runs);
+    }
+    let runs = session.runs;
+    session.finish()?;
+    let library = Library {
+        corner: setup.corner.name.to_string(),
+        operating_conditions: setup.operating_conditions.clone(),
+        vdd: setup.corner.vdd,
+        temp: setup.corner.temp,
+        cells,
+        runs,
+    };
+    cache::store(CACHE_KIND, &key, &library)?;
+    Ok(Outcome { library, cache_hit: false, ngspice_seconds: start.elapsed().as_secs_f64() })
+}
+
+/// one cell loaded in the session
+struct Bench<'a> {
+    session: &'a mut Session,
+    cell: &'a LibertyCell,
+    vdd: f64,
+    /// supply power by input state (nW)
+    leakage: BTreeMap<String, f64>,
+}
+
+/// how one run is set up (ns)
+#[derive(Clone, Copy, Debug)]
+pub struct Plan {
+    pub ramp: f64,
+    pub width: f64,
+    pub step: f64,
+}
+
+impl Plan {
+    pub fn delay(&self) -> f64 {
+        self.ramp
+    }
+
+    pub fn second_edge(&self) -> f64 {
+        self.delay() + self.ramp + self.width
+    }
+
+    pub fn stop(&self) -> f64 {
+        self.delay() + 2.0 * (self.ramp + self.width)
+    }
+}
+
+impl Bench<'_> {
+    fn cell(&mut self, grid: &(Vec<f64>, Vec<f64>), area: f64) -> Result<Characterised> {
+        let mut pins = Vec::new();
+        let mut arcs = Vec::new();
+        for arc in self.cell.arcs() {
+            let (tables, capacitance) = self.arc(&arc, grid)?;
+            pins.push(PinCapacitance { pin: arc.pin.clone(), rise_pf: capacitance.0, fall_pf: capacitance.1 });
+            arcs.push(tables);
+        }
+        let mut leakage = Vec::new();
+        for levels in self.cell.states() {
+            leakage.push((self.cell.when(&levels), self.leakage(&levels)?));
+        }
+        Ok(Characterised { name: self.cell.name.clone(), area_um2: area, pins, leakage, arcs })
+    }
+
+    fn arc(&mut self, arc: &Arc, grid: &(Vec<f64>, Vec<f64>)) -> Result<(ArcTables, (f64, f64))> {
+        // side inputs held, once for the arc
+        let mut commands = Vec::new();
+        for (pin, high) in &arc.side {
+            let level = if *high { self.vdd } else { 0.0 };
+            commands.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
+        }
+        self.session.send(&commands)?;
+
+        let mut index_1 = grid.0.clone();
+        let mut index_2 = grid.1.clone();
+        let mut points: BTreeMap<(u64, u64), Point> = BTreeMap::new();
+        let mut worst = 0.0;
+        for round in 0..=MAX_ROUNDS {
+            for &transition in &index_1 {
+                for &load in &index_2 {
+                    self.ensure(arc, &mut points, transition, load)?;
+                }
+            }
+            let tables = tables_of(&index_1, &index_2, &points)?;
+            let mut centres = Vec::new();
+            for row in 0..index_1.len() - 1 {
+                for column in 0..index_2.len() - 1 {
+                    let (transition, load) = (grid::midpoint(&index_1, row), grid::midpoint(&index_2, column));
+                    let point = self.ensure(arc, &mut points, transition, load)?;
+                    centres.push(((row, column), vec![point.delay_rise, point.delay_fall, point.slew_rise, point.slew_fall]));
+                }
+            }
+            let timing = [&tables.0, &tables.1, &tables.2, &tables.3];
+            worst = worst_centre(&timing, &centres)?;
+            let (rows, columns) = grid::intervals_to_split(&timing, &centres)?;
+            if rows.is_empty() && columns.is_empty() {
+                break;
+            }
+            if round == MAX_ROUNDS {
+                bail!(
+                    "cell {} arc {}: after {MAX_ROUNDS} rounds of refinement the centre of index_1 interval {} and index_2 interval {} still misses by {worst:.2} times the allowed error",
+                    self.cell.name,
+                    arc.pin,
+                    rows[0],
+                    columns[0]
+                );
+            }
+            index_1 = grid::refined(&index_1, &rows);
+            index_2 = grid::refined(&index_2, &columns);
+        }
+
+        let (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power) = tables_of(&index_1, &index_2, &points)?;
+        let first = points[&key(index_1[0], index_2[0])];
+        let tables = ArcTables {
+            arc: arc.clone(),
+            cell_rise,
+            cell_fall,
+            rise_transition,
+            fall_transition,
+            rise_power,
+            fall_power,
+            start: grid.clone(),
+            worst_centre_ratio: worst,
+            points: points.len(),
+        };
+        Ok((tables, (first.capacitance_rise, first.capacitance_fall)))
+    }
+
+    /// the point, simulated unless it was already
+    fn ensure(&mut self, arc: &Arc, points: &mut BTreeMap<(u64, u64), Point>, transition: f64, load: f64) -> Result<Point> {
+        if let Some(point) = points.get(&key(transition, load)) {
+            return Ok(*point);
+        }
+        // the nearest point at no more load and no more transition gives the run its length and step
+        let nearest = points
+            .iter()
+            .filter(|((t, c), _)| f64::from_bits(*t) <= transition && f64::from_bits(*c) <= load)
+            .max_by(|((t1, c1), _), ((t2, c2), _)| f64::from_bits(*c1).total_cmp(&f64::from_bits(*c2)).then(f64::from_bits(*t1).total_cmp(&f64::from_bits(*t2))))
+            .map(|((_, c), point)| (f64::from_bits(*c), *point));
+        let ramp = transition / SLEW_SPAN;
+        let (settle, slew) = match nearest {
+            Some((near_load, point)) => {
+                let scale = load / near_load;
+                let settle = point.delay_rise.max(point.delay_fall) + point.slew_rise.max(point.slew_fall);
+                (settle * scale, point.slew_rise.min(point.slew_fall))
+            }
+            None => (0.2, MIN_STEP_NS * STEPS_PER_EDGE),
+        };
+        let mut plan = Plan { ramp, width: ramp + 3.0 * settle, step: step_for(slew) };
+        for _ in 0..=MAX_RERUNS {
+            let outcome = self.run(arc, transition, load, &plan)?;
+            match outcome {
+                Run::Done(point) => {
+                    points.insert(key(transition, load), point);
+                    return Ok(point);
+                }
+                Run::Longer => plan.width *= 2.0,
+                Run::Finer(step) => plan.step = step,
+            }
+        }
+        bail!("cell {} arc {} at transition {transition} ns and load {load} pF: no run settled with a fine enough step after {MAX_RERUNS} reruns", self.cell.name, arc.pin)
+    }
+
+    fn run(&mut self, arc: &Arc, transition: f64, load: f64, plan: &Plan) -> Result<Run> {
+        let at = format!("cell {} arc {} at transition {transition} ns and load {load} pF", self.cell.name, arc.pin);
+        let edges = Edges {
+            input: arc.pin.to_ascii_lowercase(),
+            output: self.cell.output.to_ascii_lowercase(),
+            vdd: self.vdd,
+            rising_first: arc.sense == Sense::PositiveUnate,
+        };
+        let printed = self.session.send(&edges.commands(plan, load))?;
+        self.session.runs += 1;
+        let log = self.session.log_path.display().to_string();
+        let reading = edges.read(&printed, plan, load).with_context(|| format!("{at}, see {log}"))?;
+        let Run::Done(mut point) = reading else { return Ok(reading) };
+
+        // leakage over each window, in the state after its edge
+        let window_ns = plan.ramp + plan.width;
+        let after_rise = self.window_leakage(arc, true)?;
+        let after_fall = self.window_leakage(arc, false)?;
+        let (output_rise, output_fall) = if edges.rising_first { (after_rise, after_fall) } else { (after_fall, after_rise) };
+        point.energy_rise -= leakage_energy_pj(output_rise, window_ns);
+        point.energy_fall -= leakage_energy_pj(output_fall, window_ns);
+        Ok(Run::Done(point))
+    }
+
+    /// leakage of the state after the arc's input edge (nW), run once a state
+    fn window_leakage(&mut self, arc: &Arc, input_high: bool) -> Result<f64> {
+        let levels: Vec<bool> = self
+            .cell
+            .inputs
+            .iter()
+            .map(|pin| if *pin == arc.pin { input_high } else { arc.side.iter().find(|(side, _)| side == pin).map_or(false, |(_, high)| *high) })
+            .collect();
+        if let Some(value) = self.leakage.get(&self.cell.when(&levels)) {
+            return Ok(*value);
+        }
+        let value = self.leakage(&levels)?;
+        // the leakage run holds every input, so the arc's side inputs are set again
+        let mut commands = Vec::new();
+        for (pin, high) in &arc.side {
+            let level = if *high { self.vdd } else { 0.0 };
+            commands.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
+        }
+        self.session.send(&commands)?;
+        Ok(value)
+    }
+
+    /// supply power at the operating point of one input state (nW)
+    fn leakage(&mut self, levels: &[bool]) -> Result<f64> {
+        let when = self.cell.when(levels);
+        if let Some(value) = self.leakage.get(&when) {
+            return Ok(*value);
+        }
+        let mut commands = Vec::new();
+        for (pin, high) in self.cell.inputs.iter().zip(levels) {
+            let level = if *high { self.vdd } else { 0.0 };
+            commands.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
+        }
+        commands.extend([
+            format!("option gmin={LEAKAGE_GMIN}"),
+            "op".to_string(),
+            "let anrc_supply = -i(vsupply)".to_string(),
+            "print anrc_supply".to_string(),
+            "destroy all".to_string(),
+            "option gmin=1e-12".to_string(),
+        ]);
+        let printed = self.session.send(&commands)?;
+        let at = || format!("cell {} leakage at {when}, see {}", self.cell.name, self.session.log_path.display());
+        if let Some(problem) = crate::ngspice::complaint(&printed) {
+            bail!("{}: {problem}", at());
+        }
+        let current = crate::ngspice::measure(&printed, "anrc_supply").with_context(at)?;
+        let power = current * self.vdd * 1e9;
+        if !(power > 0.0) {
+            bail!("{}: the supply power {power} nW is not positive", at());
+        }
+        self.leakage.insert(when, power);
+        Ok(power)
+    }
+}
+
+/// two readings of one crossing (s)
+const SAME_CROSSING: f64 = 1e-15;
+
+#[derive(Debug)]
+pub enum Run {
+    Done(Point),
+    Longer,
+    Finer(f64),
+}
+
+/// one run's input and output edges; the input rises first
+pub struct Edges {
+    pub input: String,
+    pub output: String,
+    pub vdd: f64,
+    /// the output rises on the input's rising edge
+    pub rising_first: bool,
+}
+
+impl Edges {
+    pub fn commands(&self, plan: &Plan, load: f64) -> Vec<String> {
+        let (vdd, input, output) = (self.vdd, &self.input, &self.output);
+        let ns = |value: f64| format!("{:e}", value * 1e-9);
+        let (low, half, high) = (0.2 * vdd, 0.5 * vdd, 0.8 * vdd);
+        let second = plan.second_edge();
+        let mut commands = vec![
+            format!("alter @v{input}[pulse] = [ 0 {vdd} {} {} {} {} {} ]", ns(plan.delay()), ns(plan.ramp), ns(plan.ramp), ns(plan.width), ns(4.0 * plan.stop())),
+            format!("alter cload = {:e}", load * 1e-12),
+            format!("tran {} {} 0 {}", ns(plan.step), ns(plan.stop() + plan.step), ns(plan.step)),
+        ];
+        for (window, start, input_edge, output_rises) in [(1, 0.0, "rise", self.rising_first), (2, second, "fall", !self.rising_first)] {
+            let td = ns(start);
+            let (from, to) = if output_rises { (low, high) } else { (high, low) };
+            commands.push(format!("meas tran delay{window} trig v({input}) val={half} td={td} {input_edge}=1 targ v({output}) val={half} td={td} cross=1"));
+            commands.push(format!("meas tran slew{window} trig v({output}) val={from} td={td} cross=1 targ v({output}) val={to} td={td} cross=1"));
+        }
+        for (level, value) in [("low", low), ("half", half), ("high", high)] {
+            commands.push(format!("meas tran first_{level} when v({output})={value} cross=1"));
+            commands.push(format!("meas tran second_{level} when v({output})={value} cross=2"));
+            commands.push(format!("meas tran later_{level} when v({output})={value} td={} cross=1", ns(second)));
+            commands.push(format!("meas tran last_{level} when v({output})={value} cross=last"));
+        }
+        commands.extend([
+            format!("meas tran end1 find v({output}) at={}", ns(second)),
+            format!("meas tran end2 find v({output}) at={}", ns(plan.stop())),
+            format!("meas tran supply1 integ i(vsupply) from={} to={}", ns(plan.delay()), ns(second)),
+            format!("meas tran supply2 integ i(vsupply) from={} to={}", ns(second), ns(plan.stop())),
+            format!("meas tran input1 integ i(v{input}) from={} to={}", ns(plan.delay()), ns(second)),
+            format!("meas tran input2 integ i(v{input}) from={} to={}", ns(second), ns(plan.stop())),
+            "destroy all".to_string(),
+        ]);
+        commands
+    }
+
+    /// The figures of what ngspice printed for one run, before leakage comes off the energies.
+    pub fn read(&self, printed: &str, plan: &Plan, load: f64) -> Result<Run> {
+        let vdd = self.vdd;
+        if let Some(problem) = crate::ngspice::complaint(printed) {
+            bail!("ngspice reported a problem: {problem}");
+        }
+        let measure = |name: &str| crate::ngspice::measure(printed, name);
+
+        // settled at the end of each window, else a longer pulse
+        let (end1, end2) = (measure("end1")?, measure("end2")?);
+        let (rail1, rail2) = if self.rising_first { (vdd, 0.0) } else { (0.0, vdd) };
+        if (end1 - rail1).abs() > SETTLED * vdd || (end2 - rail2).abs() > SETTLED * vdd {
+            return Ok(Run::Longer);
+        }
+
+        // each level crossed once an edge
+        let second = plan.second_edge() * 1e-9;
+        for level in ["low", "half", "high"] {
+            let first = measure(&format!("first_{level}"))?;
+            let second_crossing = measure(&format!("second_{level}"))?;
+            let later = measure(&format!("later_{level}"))?;
+            let last = measure(&format!("last_{level}"))?;
+            if !(first < second) || (second_crossing - later).abs() > SAME_CROSSING || (last - later).abs() > SAME_CROSSING {
+                bail!("the output edge is not monotonic: it crosses the {level} threshold at {first:e} and {second_crossing:e} s, and last at {last:e} s");
+            }
+        }
+
+        let (delay1, delay2) = (measure("delay1")? * 1e9, measure("delay2")? * 1e9);
+        let (slew1, slew2) = (measure("slew1")? * 1e9, measure("slew2")? * 1e9);
+        for (what, value) in [("delay", delay1), ("delay", delay2), ("slew", slew1), ("slew", slew2)] {
+            if !(value > 0.0) {
+                bail!("the {what} {value} ns is not positive");
+            }
+        }
+        let needed = step_for(slew1.min(slew2));
+        if plan.step > needed * (1.0 + 1e-9) {
+            return Ok(Run::Finer(needed));
+        }
+
+        // energy from the supply, less the load's charge where the output rises
+        let energy = |supply: f64, rises: bool| -> f64 {
+            let delivered = -supply * vdd * 1e12;
+            if rises {
+                delivered - load_energy_pj(load, vdd)
+            } else {
+                delivered
+            }
+        };
+        let (energy1, energy2) = (energy(measure("supply1")?, self.rising_first), energy(measure("supply2")?, !self.rising_first));
+        let capacitance_rise = -measure("input1")? / vdd * 1e12;
+        let capacitance_fall = measure("input2")? / vdd * 1e12;
+        Ok(Run::Done(if self.rising_first {
+            Point { delay_rise: delay1, delay_fall: delay2, slew_rise: slew1, slew_fall: slew2, energy_rise: energy1, energy_fall: energy2, capacitance_rise, capacitance_fall }
+        } else {
+            Point { delay_rise: delay2, delay_fall: delay1, slew_rise: slew2, slew_fall: slew1, energy_rise: energy2, energy_fall: energy1, capacitance_rise, capacitance_fall }
+        }))
+    }
+}
+
+/// C_load·V² (pJ for pF and V), drawn from the supply when the output rises
+pub fn load_energy_pj(load_pf: f64, vdd: f64) -> f64 {
+    load_pf * vdd * vdd
+}
+
+/// leakage power (nW) over a window (ns), in pJ
+pub fn leakage_energy_pj(power_nw: f64, window_ns: f64) -> f64 {
+    power_nw * window_ns * 1e-6
+}
+
+fn key(transition: f64, load: f64) -> (u64, u64) {
+    (transition.to_bits(), load.to_bits())
+}
+
+/// the step for the faster output edge (ns)
+pub fn step_for(slew: f64) -> f64 {
+    (slew / STEPS_PER_EDGE).clamp(MIN_STEP_NS, MAX_STEP_NS)
+}
+
+type Tables = (Table, Table, Table, Table, Table, Table);
+
+fn tables_of(index_1: &[f64], index_2: &[f64], points: &BTreeMap<(u64, u64), Point>) -> Result<Tables> {
+    let pick = |figure: fn(&Point) -> f64| -> Result<Table> {
+        let mut values = Vec::new();
+        for &transition in index_1 {
+            let mut row = Vec::new();
+            for &load in index_2 {
+                let point = points.get(&key(transition, load)).with_context(|| format!("no run at transition {transition} ns and load {load} pF"))?;
+                row.push(figure(point));
+            }
+            values.push(row);
+        }
+        Ok(Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values })
+    };
+    Ok((
+        pick(|point| point.delay_rise)?,
+        pick(|point| point.delay_fall)?,
+        pick(|point| point.slew_rise)?,
+        pick(|point| point.slew_fall)?,
+        pick(|point| point.energy_rise)?,
+        pick(|point| point.energy_fall)?,
+    ))
+}
+
+/// largest centre error over the allowed error; a NaN fails
+pub fn worst_centre(tables: &[&Table], centres: &[((usize, usize), Vec<f64>)]) -> Result<f64> {
+    let mut worst: Option<f64> = None;
+    for ((row, column), simulated) in centres {
+        for (table, value) in tables.iter().zip(simulated) {
+            let ratio = grid::error_ratio(table.at(grid::midpoint(&table.index_1, *row), grid::midpoint(&table.index_2, *column))?, *value);
+            if ratio.is_nan() {
+                bail!("the centre of cell ({row}, {column}) gives no error");
+            }
+            if worst.map_or(true, |largest| ratio > largest) {
+                worst = Some(ratio);
+            }
+        }
+    }
+    worst.context("the grid has no cell to check between points")
+}
+
+pub fn header_of(path: &Path) -> Result<String> {
+    fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
+}

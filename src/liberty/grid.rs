@@ -1,0 +1,123 @@
+use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
+
+/// relative part of the between-points bound
+pub const ERROR_FRACTION: f64 = 0.05;
+
+/// absolute part of the between-points bound (ns)
+pub const ERROR_NS: f64 = 0.002;
+
+/// a table over input transition (index_1, ns) by output load (index_2, pF)
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// row per index_1 value
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    pub fn check(&self, what: &str) -> Result<()> {
+        check_axis(what, "index_1", &self.index_1)?;
+        check_axis(what, "index_2", &self.index_2)?;
+        if self.values.len() != self.index_1.len() || self.values.iter().any(|row| row.len() != self.index_2.len()) {
+            bail!("{what}: the values are not {} by {}", self.index_1.len(), self.index_2.len());
+        }
+        if let Some(value) = self.values.iter().flatten().find(|value| !value.is_finite()) {
+            bail!("{what}: the value {value} is not a number");
+        }
+        Ok(())
+    }
+
+    /// bilinear, as OpenSTA reads a table; outside the span is an error
+    pub fn at(&self, transition: f64, load: f64) -> Result<f64> {
+        let (row, u) = interval(&self.index_1, transition, "transition")?;
+        let (column, v) = interval(&self.index_2, load, "load")?;
+        let value = |i: usize, j: usize| self.values[i][j];
+        Ok((1.0 - u) * (1.0 - v) * value(row, column)
+            + u * (1.0 - v) * value(row + 1, column)
+            + (1.0 - u) * v * value(row, column + 1)
+            + u * v * value(row + 1, column + 1))
+    }
+}
+
+pub fn check_axis(what: &str, name: &str, axis: &[f64]) -> Result<()> {
+    if axis.len() < 2 {
+        bail!("{what}: {name} has {} values, fewer than 2", axis.len());
+    }
+    if let Some(value) = axis.iter().find(|value| !value.is_finite() || **value <= 0.0) {
+        bail!("{what}: {name} holds {value}, which is not a positive number");
+    }
+    if let Some(pair) = axis.windows(2).find(|pair| pair[1] <= pair[0]) {
+        bail!("{what}: {name} does not rise from {} to {}", pair[0], pair[1]);
+    }
+    Ok(())
+}
+
+/// the interval that holds the value and the share of the way across it
+fn interval(axis: &[f64], value: f64, what: &str) -> Result<(usize, f64)> {
+    let last = axis.len() - 1;
+    if !value.is_finite() || value < axis[0] || value > axis[last] {
+        bail!("{what} {value} lies outside the table's span {} to {}", axis[0], axis[last]);
+    }
+    let index = axis.partition_point(|point| *point <= value).clamp(1, last) - 1;
+    Ok((index, (value - axis[index]) / (axis[index + 1] - axis[index])))
+}
+
+/// the error allowed between points, ns
+pub fn allowed_ns(simulated: f64) -> f64 {
+    (ERROR_FRACTION * simulated.abs()).max(ERROR_NS)
+}
+
+/// interpolated against simulated, over the allowed error
+pub fn error_ratio(interpolated: f64, simulated: f64) -> f64 {
+    (interpolated - simulated).abs() / allowed_ns(simulated)
+}
+
+pub fn midpoint(axis: &[f64], interval: usize) -> f64 {
+    0.5 * (axis[interval] + axis[interval + 1])
+}
+
+/// Intervals of each axis that gain their midpoint: those of every grid cell whose centre,
+/// simulated, lies past the allowed error from any table. `centres` holds, per cell (i, j),
+/// the simulated figures in the order of `tables`.
+pub fn intervals_to_split(tables: &[&Table], centres: &[((usize, usize), Vec<f64>)]) -> Result<(Vec<usize>, Vec<usize>)> {
+    let mut rows = Vec::new();
+    let mut columns = Vec::new();
+    for ((row, column), simulated) in centres {
+        if simulated.len() != tables.len() {
+            bail!("cell ({row}, {column}) has {} figures for {} tables", simulated.len(), tables.len());
+        }
+        let mut split = false;
+        for (table, value) in tables.iter().zip(simulated) {
+            let transition = midpoint(&table.index_1, *row);
+            let load = midpoint(&table.index_2, *column);
+            let ratio = error_ratio(table.at(transition, load)?, *value);
+            if ratio.is_nan() {
+                bail!("cell ({row}, {column}): the error at the centre is not a number");
+            }
+            split |= ratio > 1.0;
+        }
+        if split {
+            rows.push(*row);
+            columns.push(*column);
+        }
+    }
+    rows.sort_unstable();
+    rows.dedup();
+    columns.sort_unstable();
+    columns.dedup();
+    Ok((rows, columns))
+}
+
+/// the axis with the midpoints of the given intervals added
+pub fn refined(axis: &[f64], intervals: &[usize]) -> Vec<f64> {
+    let mut refined = Vec::new();
+    for (index, value) in axis.iter().enumerate() {
+        refined.push(*value);
+        if intervals.contains(&index) && index + 1 < axis.len() {
+            refined.push(midpoint(axis, index));
+        }
+    }
+    refined
+}

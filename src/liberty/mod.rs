@@ -1,0 +1,121 @@
+pub mod cells;
+pub mod characterise;
+pub mod grid;
+pub mod session;
+pub mod write;
+
+use crate::cache;
+use crate::corner::Corner;
+use crate::kit::{Kit, DEFAULT_KIT};
+use anyhow::{bail, Context, Result};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+pub fn library_path(corner: &str) -> PathBuf {
+    cache::build_dir().join("lib").join(corner).join(format!("{}.lib", write::library_name(corner)))
+}
+
+/// A cell subcircuit with no capacitor is the plain schematic, which runs up to 15% fast.
+pub fn check_capacitors(netlist: &Path, cell: &str) -> Result<()> {
+    let text = fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    let mut inside = false;
+    let mut capacitors = 0;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [keyword, name, ..] if keyword.eq_ignore_ascii_case(".subckt") => inside = name.eq_ignore_ascii_case(cell),
+            [keyword, ..] if keyword.eq_ignore_ascii_case(".ends") => {
+                if inside {
+                    break;
+                }
+            }
+            [element, ..] if inside && element.to_ascii_lowercase().starts_with('c') => capacitors += 1,
+            _ => {}
+        }
+    }
+    if capacitors == 0 {
+        bail!("cell {cell} in {} holds no capacitor, so it is not the extracted layout (parasitics = \"c\") that the Liberty must follow", netlist.display());
+    }
+    Ok(())
+}
+
+/// what signoff gives a command bench, or a message that says how to run under it
+fn signoff_files(corner: &Corner) -> Result<(PathBuf, PathBuf)> {
+    let how = format!("run it as `signoff sim signoff/anrc.toml characterise --corner {}`", corner.name);
+    let netlist = std::env::var_os("SIGNOFF_NETLIST").with_context(|| format!("no $SIGNOFF_NETLIST: anrc liberty characterises the extracted cells that signoff supplies, so {how}"))?;
+    let header = std::env::var_os("SIGNOFF_HEADER").with_context(|| format!("no $SIGNOFF_HEADER: anrc liberty needs the corner's models from signoff, so {how}"))?;
+    let (netlist, header) = (PathBuf::from(netlist), PathBuf::from(header));
+    let text = characterise::header_of(&header)?;
+    corner.check_header(&header.display().to_string(), &text)?;
+    let netlist = netlist.canonicalize().with_context(|| format!("$SIGNOFF_NETLIST names {}, which is missing", netlist.display()))?;
+    let header = header.canonicalize().with_context(|| format!("$SIGNOFF_HEADER names {}, which is missing", header.display()))?;
+    Ok((header, netlist))
+}
+
+/// the corner's setup from the kit and signoff's files
+pub fn setup(kit: &Kit, corner: &Corner, names: &[String], header: &Path, netlist: &Path) -> Result<characterise::Setup> {
+    let mut cells = Vec::new();
+    for name in names {
+        let cell = cells::named(name)?;
+        if cells.iter().any(|other: &cells::LibertyCell| other.name == cell.name) {
+            bail!("cell {name} is named twice");
+        }
+        cells.push(cell);
+    }
+    if cells.is_empty() {
+        bail!("no cell to characterise");
+    }
+    let liberty = cells::kit_liberty(kit, corner)?;
+    let liberty_text = fs::read_to_string(&liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
+    let lef = cells::kit_lef(kit);
+    let lef_text = fs::read_to_string(&lef).with_context(|| format!("cannot read {}", lef.display()))?;
+    let mut grids = Vec::new();
+    let mut areas = Vec::new();
+    for cell in &cells {
+        grids.push(cells::kit_index(&liberty_text, &liberty.display().to_string(), &cell.name)?);
+        areas.push(cells::lef_area(&lef_text, &lef.display().to_string(), &cell.name)?);
+        check_capacitors(netlist, &cell.name)?;
+    }
+    Ok(characterise::Setup {
+        corner: *corner,
+        header: header.to_path_buf(),
+        netlist: netlist.to_path_buf(),
+        cells,
+        grids,
+        areas,
+        operating_conditions: cells::operating_conditions(corner),
+    })
+}
+
+/// `anrc liberty`: one corner's library, at the corner signoff gives or the one named
+pub fn command(corner: Option<&str>, names: &[String]) -> Result<()> {
+    let corner = match corner {
+        Some(name) => Corner::named(name)?,
+        None => Corner::from_signoff_env()?,
+    };
+    let names: Vec<String> = if names.is_empty() { cells::CELLS.iter().map(|short| cells::full_name(short)).collect() } else { names.to_vec() };
+    let kit = Kit::from_env(DEFAULT_KIT)?;
+    let (header, netlist) = signoff_files(&corner)?;
+    let setup = setup(&kit, &corner, &names, &header, &netlist)?;
+
+    let outcome = characterise::characterise(&setup)?;
+    let text = write::liberty(&outcome.library)?;
+    let path = library_path(corner.name);
+    let folder = path.parent().expect("a library lives in a folder");
+    fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let temporary = folder.join(format!(".{}.{}.tmp", write::library_name(corner.name), std::process::id()));
+    fs::write(&temporary, &text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    fs::rename(&temporary, &path).with_context(|| format!("cannot rename {}", temporary.display()))?;
+
+    let library = &outcome.library;
+    let arcs: usize = library.cells.iter().map(|cell| cell.arcs.len()).sum();
+    let points: usize = library.cells.iter().flat_map(|cell| &cell.arcs).map(|arc| arc.points).sum();
+    let ratios: Vec<f64> = library.cells.iter().flat_map(|cell| &cell.arcs).map(|arc| arc.worst_centre_ratio).collect();
+    let worst = crate::bench::worst("centre error ratio", &ratios)?;
+    eprintln!("# wrote {}; ngspice {:.1} s, cache hit {}", path.display(), outcome.ngspice_seconds, outcome.cache_hit);
+    println!("cells = {}", library.cells.len());
+    println!("arcs = {arcs}");
+    println!("simulated_points = {points}");
+    println!("worst_centre_error_ratio = {worst:.4}");
+    Ok(())
+}

@@ -1,0 +1,194 @@
+use anrc::corner::Corner;
+use anrc::kit::Kit;
+use anrc::liberty::cells::{self, kit_index, kit_liberty, lef_area, operating_conditions, Sense};
+use anrc::liberty::characterise::{load_energy_pj, leakage_energy_pj, ArcTables, Characterised, Library, PinCapacitance};
+use anrc::liberty::grid::Table;
+use anrc::liberty::write::{liberty, number};
+use anrc::liberty::{check_capacitors, library_path};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn kit() -> Kit {
+    Kit::from_env("sky130A").unwrap()
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("anrc-liberty-{name}-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+#[test]
+fn the_catalogue_gives_functions_arcs_and_states() {
+    let nand = cells::named("sky130_fd_sc_hd__nand2_1").unwrap();
+    assert_eq!(nand.function(), "(!A) | (!B)");
+    let arcs = nand.arcs();
+    assert_eq!(arcs.len(), 2);
+    assert_eq!((arcs[0].pin.as_str(), arcs[0].sense), ("A", Sense::NegativeUnate));
+    assert_eq!(arcs[0].side, vec![("B".to_string(), true)]);
+    assert_eq!(arcs[1].side, vec![("A".to_string(), true)]);
+    let whens: Vec<String> = nand.states().iter().map(|levels| nand.when(levels)).collect();
+    assert_eq!(whens, ["!A&!B", "!A&B", "A&!B", "A&B"]);
+    let outputs: Vec<bool> = nand.states().iter().map(|levels| nand.output_of(levels)).collect();
+    assert_eq!(outputs, [true, true, true, false]);
+
+    let buffer = cells::named("sky130_fd_sc_hd__buf_8").unwrap();
+    assert_eq!((buffer.output.as_str(), buffer.function(), buffer.arcs()[0].sense), ("X", "(A)".to_string(), Sense::PositiveUnate));
+    let inverter = cells::named("sky130_fd_sc_hd__inv_1").unwrap();
+    assert_eq!((inverter.output.as_str(), inverter.function()), ("Y", "(!A)".to_string()));
+    assert_eq!(cells::catalogue().len(), 5);
+}
+
+#[test]
+fn a_cell_that_the_kit_lacks_or_anrc_does_not_characterise_is_refused() {
+    for name in ["sky130_fd_sc_hd__nokit_1", "sky130_fd_sc_hd__buf_2", "nokit__buf_1", "buf_1", ""] {
+        let error = cells::named(name).unwrap_err().to_string();
+        assert!(error.contains("is not one that anrc characterises"), "{name}: {error}");
+    }
+    let text = std::fs::read_to_string(kit_liberty(&kit(), &Corner::named("tt").unwrap()).unwrap()).unwrap();
+    let error = kit_index(&text, "kit.lib", "sky130_fd_sc_hd__nokit_1").unwrap_err().to_string();
+    assert!(error.contains("has no cell sky130_fd_sc_hd__nokit_1"), "{error}");
+    let lef = std::fs::read_to_string(cells::kit_lef(&kit())).unwrap();
+    assert!(lef_area(&lef, "kit.lef", "sky130_fd_sc_hd__nokit_1").is_err());
+}
+
+#[test]
+fn the_grid_starts_from_the_kit_index_at_every_corner() {
+    for corner in ["tt", "ss", "ff"] {
+        let corner = Corner::named(corner).unwrap();
+        let path = kit_liberty(&kit(), &corner).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        for cell in cells::catalogue() {
+            let (index_1, index_2) = kit_index(&text, &path.display().to_string(), &cell.name).unwrap();
+            assert_eq!((index_1.len(), index_2.len()), (7, 7), "{} at {}", cell.name, corner.name);
+            assert!(index_1[0] > 0.0 && index_2[0] > 0.0);
+        }
+    }
+    assert_eq!(operating_conditions(&Corner::named("ff").unwrap()), "ff_n40C_1v95");
+    assert_eq!(operating_conditions(&Corner::named("ss").unwrap()), "ss_100C_1v60");
+    assert_eq!(operating_conditions(&Corner::named("tt").unwrap()), "tt_025C_1v80");
+}
+
+#[test]
+fn a_garbled_kit_index_fails_naming_the_cell() {
+    let good = "    cell (\"sky130_fd_sc_hd__buf_1\") {\n cell_rise (\"del_1_7_7\") {\n index_1(\"0.01, 0.02\");\n index_2(\"0.001, 0.002\");\n";
+    assert_eq!(kit_index(good, "t.lib", "sky130_fd_sc_hd__buf_1").unwrap(), (vec![0.01, 0.02], vec![0.001, 0.002]));
+    for (bad, says) in [
+        (good.replace("0.02\"", "x\""), "index_1 holds"),
+        (good.replace("index_2", "index_9"), "no index_2"),
+        (good.replace("cell_rise", "cell_ris"), "no cell_rise"),
+        (good.replace("0.002\");\n", "0.002"), "cut short"),
+        (good.replace("0.02\"", "0.005\""), "does not rise"),
+    ] {
+        let error = kit_index(&bad, "t.lib", "sky130_fd_sc_hd__buf_1").unwrap_err().to_string();
+        assert!(error.contains(says), "{says}: {error}");
+    }
+}
+
+#[test]
+fn areas_come_from_the_kit_lef() {
+    let lef = std::fs::read_to_string(cells::kit_lef(&kit())).unwrap();
+    // 1.38 by 2.72 um and 2.76 by 2.72 um in the LEF's SIZE lines
+    assert!((lef_area(&lef, "lef", "sky130_fd_sc_hd__nand2_1").unwrap() - 3.7536).abs() < 1e-9);
+    assert!((lef_area(&lef, "lef", "sky130_fd_sc_hd__buf_4").unwrap() - 7.5072).abs() < 1e-9);
+    let garbled = "MACRO sky130_fd_sc_hd__buf_1\n  SIZE 1.38 BY ;\nEND sky130_fd_sc_hd__buf_1\n";
+    assert!(lef_area(garbled, "lef", "sky130_fd_sc_hd__buf_1").unwrap_err().to_string().contains("SIZE W BY H"));
+}
+
+#[test]
+fn load_and_leakage_energy_by_hand() {
+    // 0.05 pF at 1.8 V: 0.05e-12 F times 3.24 V² is 0.162e-12 J
+    assert!((load_energy_pj(0.05, 1.8) - 0.162).abs() < 1e-12);
+    assert!((load_energy_pj(0.05, 1.6) - 0.128).abs() < 1e-12);
+    // 2 nW over 10 ns is 2e-17 J
+    assert!((leakage_energy_pj(2.0, 10.0) - 2e-5).abs() < 1e-15);
+}
+
+#[test]
+fn a_subcircuit_with_no_capacitor_is_refused() {
+    let folder = scratch("capacitors");
+    let plain = folder.join("plain.spice");
+    std::fs::write(&plain, ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\nX0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15\n.ends\n.subckt other A\nC0 A 0 1f\n.ends\n").unwrap();
+    let error = check_capacitors(&plain, "sky130_fd_sc_hd__buf_1").unwrap_err().to_string();
+    assert!(error.contains("holds no capacitor") && error.contains("sky130_fd_sc_hd__buf_1"), "{error}");
+    check_capacitors(Path::new("tests/fixtures/liberty/cells_tt.spice"), "sky130_fd_sc_hd__nand2_1").unwrap();
+    assert!(check_capacitors(&folder.join("missing.spice"), "sky130_fd_sc_hd__buf_1").is_err());
+}
+
+#[test]
+fn numbers_keep_seven_digits_without_exponents() {
+    assert_eq!(number(0.0593383012), "0.0593383");
+    assert_eq!(number(1.5), "1.5");
+    assert_eq!(number(-0.00001234567891), "-0.00001234568");
+    assert_eq!(number(-0.0), "0");
+    assert_eq!(library_path("ss"), PathBuf::from("build/lib/ss/anrc_sky130_fd_sc_hd__ss.lib"));
+}
+
+fn table(offset: f64) -> Table {
+    Table {
+        index_1: vec![0.01, 0.1, 1.5],
+        index_2: vec![0.0005, 0.01, 0.13],
+        values: vec![vec![0.05 + offset, 0.1 + offset, 1.2 + offset], vec![0.07 + offset, 0.12 + offset, 1.25 + offset], vec![0.3 + offset, 0.4 + offset, 1.5 + offset]],
+    }
+}
+
+/// a library of made-up figures, in the writer's own form
+fn made_up() -> Library {
+    let mut cells = Vec::new();
+    for cell in cells::catalogue() {
+        let arcs = cell
+            .arcs()
+            .into_iter()
+            .map(|arc| ArcTables {
+                arc,
+                cell_rise: table(0.0),
+                cell_fall: table(0.01),
+                rise_transition: table(0.02),
+                fall_transition: table(0.03),
+                rise_power: table(-0.04),
+                fall_power: table(0.005),
+                start: (vec![0.01, 1.5], vec![0.0005, 0.13]),
+                worst_centre_ratio: 0.5,
+                points: 13,
+            })
+            .collect();
+        let pins = cell.inputs.iter().map(|pin| PinCapacitance { pin: pin.clone(), rise_pf: 0.0021, fall_pf: 0.0019 }).collect();
+        let leakage = cell.states().iter().map(|levels| (cell.when(levels), 0.002)).collect();
+        cells.push(Characterised { name: cell.name.clone(), area_um2: 3.7536, pins, leakage, arcs });
+    }
+    Library { corner: "tt".into(), operating_conditions: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0, cells, runs: 0 }
+}
+
+#[test]
+fn the_written_library_reads_in_opensta_and_yosys_without_a_warning() {
+    let folder = scratch("reads");
+    let text = liberty(&made_up()).unwrap();
+    let path = folder.join("made_up.lib");
+    std::fs::write(&path, &text).unwrap();
+    assert!(text.contains("max_capacitance : 0.13;") && text.contains("max_transition : 1.5;"));
+    assert!(text.contains("when : \"!A&B\";") && text.contains("default_operating_conditions : tt_025C_1v80;"));
+
+    let script = folder.join("read.tcl");
+    std::fs::write(&script, format!("read_liberty {}\nputs read_done\n", path.display())).unwrap();
+    let output = Command::new("sta").args(["-no_init", "-no_splash", "-exit"]).arg(&script).output().unwrap();
+    let printed = String::from_utf8_lossy(&[output.stdout, output.stderr].concat()).to_string();
+    assert!(printed.contains("read_done") && !printed.contains("Warning") && !printed.contains("Error"), "{printed}");
+
+    let output = Command::new("yosys").args(["-q", "-p"]).arg(format!("read_liberty -lib {}", path.display())).output().unwrap();
+    let printed = String::from_utf8_lossy(&[output.stdout, output.stderr].concat()).to_string();
+    assert!(output.status.success() && !printed.to_ascii_lowercase().contains("warning"), "{printed}");
+}
+
+#[test]
+fn a_library_with_an_empty_cell_or_an_undecided_table_is_not_written() {
+    let mut library = made_up();
+    library.cells[2].arcs[0].cell_fall.values[1][1] = f64::NAN;
+    let error = format!("{:#}", liberty(&library).unwrap_err());
+    assert!(error.contains("sky130_fd_sc_hd__buf_8") && error.contains("not a number"), "{error}");
+    let mut library = made_up();
+    library.cells[0].leakage.clear();
+    assert!(liberty(&library).is_err());
+    let mut library = made_up();
+    library.cells.clear();
+    assert!(liberty(&library).is_err());
+}
