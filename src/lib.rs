@@ -9,6 +9,7 @@ pub mod field;
 pub mod kit;
 pub mod line;
 pub mod magic;
+pub mod map;
 pub mod ngspice;
 pub mod paths;
 pub mod plot;

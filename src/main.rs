@@ -66,6 +66,10 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         corner: Vec<String>,
     },
+    /// Map the 4-bit adder with each Liberty and time it in OpenSTA (every build/lib/*/*.lib when none is given)
+    Map {
+        liberty: Vec<PathBuf>,
+    },
     /// Run one signoff bench and print its figures
     Bench {
         name: String,
@@ -103,6 +107,19 @@ fn devices(names: &[String]) -> Result<()> {
     for result in &results {
         print!("{}", characterise::report(result));
         println!();
+    }
+    Ok(())
+}
+
+fn map(mut libraries: Vec<PathBuf>) -> Result<()> {
+    if libraries.is_empty() {
+        libraries = anrc::map::libraries(std::path::Path::new(anrc::map::LIBRARY_FOLDER))?;
+    }
+    for liberty in &libraries {
+        let key = liberty.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_else(|| "liberty".to_string());
+        let run = anrc::cache::run_folder("map", &key)?;
+        let mapped = anrc::map::map(liberty, &run)?;
+        println!("{}", anrc::map::summary(liberty, &mapped));
     }
     Ok(())
 }
@@ -211,6 +228,7 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Devices { corner } => devices(&corner),
+        Command::Map { liberty } => map(liberty),
         Command::Bench { name, corner } => match name.as_str() {
             "capacitance" => bench::capacitance(corner.as_deref()),
             "paths" => anrc::paths::bench(corner.as_deref()),
