@@ -10,6 +10,7 @@ pub mod kit;
 pub mod liberty;
 pub mod line;
 pub mod magic;
+pub mod map;
 pub mod ngspice;
 pub mod paths;
 pub mod plot;
