@@ -207,3 +207,29 @@ fn run_fails_on_a_missing_model() {
     let error = format!("{:#}", spice::run(&deck, &run).unwrap_err());
     assert!(error.contains("sky130_fd_pr__"), "{error}");
 }
+
+#[test]
+fn extracted_cells_hold_capacitors() {
+    for cell in ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4"] {
+        spice::check_capacitors(&fixture("cells.spice"), cell).unwrap_or_else(|error| panic!("{cell}: {error:#}"));
+    }
+    spice::check_capacitors(&case("no_capacitor.spice"), "sky130_fd_sc_hd__buf_4").unwrap();
+}
+
+#[test]
+fn a_cell_without_capacitors_is_refused_naming_it() {
+    let file = case("no_capacitor.spice");
+    let message = format!("{:#}", spice::check_capacitors(&file, "sky130_fd_sc_hd__buf_1").unwrap_err());
+    assert!(message.contains("cell sky130_fd_sc_hd__buf_1 in ") && message.contains("no_capacitor.spice") && message.contains("no capacitor"), "{message}");
+}
+
+#[test]
+fn a_missing_or_cut_short_cell_is_refused() {
+    let file = case("no_capacitor.spice");
+    let message = format!("{:#}", spice::check_capacitors(&file, "sky130_fd_sc_hd__buf_8").unwrap_err());
+    assert!(message.contains("sky130_fd_sc_hd__buf_8") && message.contains("no .ends"), "{message}");
+    let message = format!("{:#}", spice::check_capacitors(&file, "sky130_fd_sc_hd__buf_2").unwrap_err());
+    assert!(message.contains("sky130_fd_sc_hd__buf_2 is not defined") && message.contains("no_capacitor.spice"), "{message}");
+    let message = format!("{:#}", spice::check_capacitors(&case("missing.spice"), "sky130_fd_sc_hd__buf_1").unwrap_err());
+    assert!(message.contains("missing.spice"), "{message}");
+}

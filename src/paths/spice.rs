@@ -203,6 +203,40 @@ fn check_header_vdd(deck: &PathDeck) -> Result<()> {
 /// Port names from the cell's .subckt line, continuation lines included.
 pub fn cell_ports(cells: &Path, cell: &str) -> Result<Vec<String>> {
     let text = fs::read_to_string(cells).with_context(|| format!("cannot read {}", cells.display()))?;
+    let Some((body, _)) = subcircuit(&text, cell) else {
+        bail!("cell {cell} is not defined in {}", cells.display());
+    };
+    let words: Vec<&str> = body[0].split_whitespace().collect();
+    let ports = words[2..]
+        .iter()
+        .take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:"))
+        .map(|word| word.to_string())
+        .collect();
+    Ok(ports)
+}
+
+/// Refuses a cell whose subcircuit holds no capacitor.
+pub fn check_capacitors(netlist: &Path, cell: &str) -> Result<()> {
+    let text = fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    let Some((body, ended)) = subcircuit(&text, cell) else {
+        bail!("cell {cell} is not defined in {}", netlist.display());
+    };
+    if !ended {
+        bail!("cell {cell} in {} has no .ends, so the netlist was cut short", netlist.display());
+    }
+
+    // signoff hands over the kit's plain schematic, which runs up to 15% fast, for a cell it does not extract
+    if !body[1..].iter().any(|statement| statement.starts_with(['C', 'c'])) {
+        bail!(
+            "cell {cell} in {} holds no capacitor, so it is the kit's schematic and not its layout extracted with parasitics = \"c\"",
+            netlist.display()
+        );
+    }
+    Ok(())
+}
+
+/// statements from a cell's .subckt line up to its .ends, continuation lines joined, and whether .ends was found
+fn subcircuit(text: &str, cell: &str) -> Option<(Vec<String>, bool)> {
     let mut statements: Vec<String> = Vec::new();
     for line in text.lines() {
         match (line.strip_prefix('+'), statements.last_mut()) {
@@ -210,21 +244,17 @@ pub fn cell_ports(cells: &Path, cell: &str) -> Result<Vec<String>> {
                 last.push(' ');
                 last.push_str(rest);
             }
-            _ => statements.push(line.to_string()),
+            _ => statements.push(line.trim_start().to_string()),
         }
     }
-    for statement in statements {
+    let start = statements.iter().position(|statement| {
         let words: Vec<&str> = statement.split_whitespace().collect();
-        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(cell) {
-            let ports = words[2..]
-                .iter()
-                .take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:"))
-                .map(|word| word.to_string())
-                .collect();
-            return Ok(ports);
-        }
-    }
-    bail!("cell {cell} is not defined in {}", cells.display())
+        words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(cell)
+    })?;
+    let is_end = |statement: &String| statement.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".ends"));
+    let end = statements[start..].iter().position(is_end);
+    let body = statements[start..end.map_or(statements.len(), |offset| start + offset)].to_vec();
+    Some((body, end.is_some()))
 }
 
 fn instance(name: &str, cell: &str, ports: &[String], input: &str, output: &str) -> Result<String> {
