@@ -19,6 +19,26 @@ foreach edge {rise fall} {
     }
 }
 
-# a delay beyond the driver's max_capacitance or max_transition comes from outside the Liberty's tables
-report_check_types -max_capacitance -max_slew -violators
+# a delay beyond a pin's max_capacitance or max_transition comes from outside the Liberty's tables
+# -violators and the counts forgive a load less than 1 fF past its limit, so each check's worst pin is read as well
+set listed [dict create]
+foreach check {max_capacitance max_slew} {
+    foreach scope {worst violators} {
+        sta::redirect_string_begin
+        if {$scope == "worst"} {
+            report_check_types -$check -digits 6 -no_line_splits
+        } else {
+            report_check_types -$check -violators -digits 6 -no_line_splits
+        }
+        set report [sta::redirect_string_end]
+        foreach line [split $report "\n"] {
+            if {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s+\S+ \(VIOLATED\)$} $line -> pin limit value]} {
+                dict set listed "$check $pin" "[get_property [get_pins $pin] direction] $value $limit"
+            }
+        }
+    }
+}
+dict for {violation figures} $listed {
+    puts "limit_violation = $violation $figures"
+}
 puts [format "limit_violations = %d" [expr {[sta::max_capacitance_violation_count] + [sta::max_slew_violation_count]}]]

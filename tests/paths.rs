@@ -1,6 +1,8 @@
-use anrc::paths::{refusal, spice, sta, worst_error, Sample, Timed};
+use anrc::corner::CORNERS;
+use anrc::paths::{largest, refusal, signoff_models, spice, sta, table, worst_error, worst_kit_error, Sample, Timed, TABLE_HEADER};
 use anrc::support::Support;
-use std::path::Path;
+use std::ffi::OsString;
+use std::path::{Path, PathBuf};
 
 fn timed(net: &str, sta_rise: f64, spice_rise: f64, sta_fall: f64, spice_fall: f64) -> Timed {
     Timed {
@@ -8,6 +10,7 @@ fn timed(net: &str, sta_rise: f64, spice_rise: f64, sta_fall: f64, spice_fall: f
         sections: 2,
         capped: false,
         sta: sta::Delays { rise_ps: sta_rise, fall_ps: sta_fall },
+        kit_sta: sta::Delays { rise_ps: spice_rise, fall_ps: spice_fall },
         spice: spice::Delays { rise_ps: spice_rise, fall_ps: spice_fall },
         lumped_sta: sta::Delays { rise_ps: 50.0, fall_ps: 50.0 },
         lumped_spice: spice::Delays { rise_ps: 50.0, fall_ps: 50.0 },
@@ -27,11 +30,63 @@ fn worst_error_takes_the_largest_magnitude_in_either_order() {
     assert_eq!(which, "b fall");
 }
 
+/// a path whose own Liberty is exact and whose kit's Liberty is off by the given delays
+fn kit_timed(net: &str, kit_rise: f64, kit_fall: f64) -> Timed {
+    Timed { kit_sta: sta::Delays { rise_ps: kit_rise, fall_ps: kit_fall }, ..timed(net, 100.0, 100.0, 100.0, 100.0) }
+}
+
+#[test]
+fn worst_kit_error_takes_the_largest_magnitude_in_either_order() {
+    let slow = kit_timed("slow", 100.0, 111.0);
+    let fast = kit_timed("fast", 89.5, 100.0);
+    for order in [vec![slow.clone(), fast.clone()], vec![fast.clone(), slow.clone()]] {
+        let (which, worst) = worst_kit_error(&order).unwrap();
+        assert_eq!(which, "slow fall");
+        assert!((worst - 11.0).abs() < 1e-9, "{worst}");
+        let (_, own) = worst_error(&order).unwrap();
+        assert_eq!(own, 0.0);
+    }
+}
+
 #[test]
 fn no_timed_net_or_an_undecided_error_fails() {
     assert!(worst_error(&[]).unwrap_err().to_string().contains("no net"));
+    assert!(worst_kit_error(&[]).unwrap_err().to_string().contains("no net"));
     let broken = timed("broken", 100.0, 0.0, 100.0, 100.0);
     assert!(worst_error(&[broken]).unwrap_err().to_string().contains("broken rise"));
+    let undecided = timed("undecided", 100.0, 100.0, f64::NAN, 100.0);
+    for order in [vec![undecided.clone(), timed("good", 100.0, 90.0, 100.0, 100.0)], vec![timed("good", 100.0, 90.0, 100.0, 100.0), undecided]] {
+        assert!(worst_error(&order).unwrap_err().to_string().contains("undecided fall"));
+    }
+    let kit_undecided = kit_timed("kit_undecided", f64::NAN, 100.0);
+    for order in [vec![kit_undecided.clone(), kit_timed("good", 120.0, 100.0)], vec![kit_timed("good", 120.0, 100.0), kit_undecided]] {
+        let message = worst_kit_error(&order).unwrap_err().to_string();
+        assert!(message.contains("kit_undecided rise"), "{message}");
+    }
+}
+
+#[test]
+fn largest_takes_the_larger_magnitude_in_either_order() {
+    let items = [("low".to_string(), -3.5), ("high".to_string(), 3.25)];
+    for order in [items.to_vec(), items.iter().rev().cloned().collect()] {
+        assert_eq!(largest(order).unwrap(), Some(("low".to_string(), 3.5)));
+    }
+    assert_eq!(largest(Vec::new()).unwrap(), None);
+    let message = largest([("fine".to_string(), 1.0), ("odd".to_string(), f64::NAN)]).unwrap_err().to_string();
+    assert!(message.contains("odd"), "{message}");
+}
+
+#[test]
+fn outside_signoff_the_bench_is_refused() {
+    let some = |text: &str| Some(OsString::from(text));
+    for (header, netlist) in [(None, None), (some("header.spice"), None), (None, some("cells.spice"))] {
+        let message = signoff_models(header, netlist, Some("ss")).unwrap_err().to_string();
+        assert!(message.contains("`signoff sim signoff/anrc.toml paths --corner ss`") && message.contains("SIGNOFF_NETLIST"), "{message}");
+    }
+    let message = signoff_models(None, None, None).unwrap_err().to_string();
+    assert!(message.contains("--corner C`"), "{message}");
+    let (header, cells) = signoff_models(some("header.spice"), some("cells.spice"), None).unwrap();
+    assert_eq!((header, cells), (PathBuf::from("header.spice"), PathBuf::from("cells.spice")));
 }
 
 #[test]
@@ -64,20 +119,40 @@ fn a_garbled_sample_fails() {
     assert!(Sample::load(&folder.join("missing.toml")).is_err());
 }
 
-const HEADER: &str = "net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct,sta_wire_rise_ps,spice_wire_rise_ps,sta_wire_fall_ps,spice_wire_fall_ps\n";
+const ROW_A: &str = "a,tt,2,false,100,110,-9.09,100,100,0.00,10,12,8,9,120,9.09,95,-5.00";
+const REFUSED: &str = "b,tt,refused,,,,,,,,,,,,,,,";
+
+#[test]
+fn the_bench_table_reads_back() {
+    use anrc::paths::study::parse_table;
+    let paths = [timed("a", 101.0, 100.0, 97.0, 100.0), kit_timed("b", 92.0, 106.0)];
+    let text = table(&CORNERS[0], &paths, &[("c".to_string(), "refused for its layer".to_string())]);
+    let rows = parse_table("t.csv", &text).unwrap();
+    assert_eq!(rows.len(), 3);
+    assert_eq!((rows[0].rise_error_pct, rows[0].fall_error_pct, rows[0].kit_rise_error_pct), (Some(1.0), Some(-3.0), Some(0.0)));
+    assert_eq!((rows[1].kit_rise_error_pct, rows[1].kit_fall_error_pct), (Some(-8.0), Some(6.0)));
+    assert_eq!((rows[2].net.as_str(), rows[2].sections, rows[2].kit_fall_error_pct), ("c", None, None));
+}
 
 #[test]
 fn the_study_reads_the_bench_table_and_refuses_a_garbled_one() {
     use anrc::paths::study::parse_table;
-    let text = format!("{HEADER}a,tt,2,false,100,110,-9.09,100,100,0.00,10,12,8,9\nb,tt,refused,,,,,,,,,,,\n");
+    let text = format!("{TABLE_HEADER}\n{ROW_A}\n{REFUSED}\n");
     let rows = parse_table("t.csv", &text).unwrap();
     assert_eq!((rows[0].sections, rows[0].rise_error_pct, rows[1].sections), (Some(2), Some(-9.09), None));
+    assert_eq!((rows[0].kit_rise_error_pct, rows[0].kit_fall_error_pct, rows[1].kit_rise_error_pct), (Some(9.09), Some(-5.0), None));
+    let old_header = TABLE_HEADER.split(",kit_sta_rise_ps").next().unwrap();
     for bad in [
-        format!("{HEADER}a,tt,2,false,100,110,x,100,100,0.00,10,12,8,9\n"),
-        format!("{HEADER}a,tt,2,false,100,110,-9.09,100,100,0.00,10,12,8,y\n"),
-        format!("{HEADER}a,tt,2,false,100,110\n"),
+        format!("{TABLE_HEADER}\n{}\n", ROW_A.replace("-9.09", "x")),
+        format!("{TABLE_HEADER}\n{}\n", ROW_A.replace(",9,", ",y,")),
+        format!("{TABLE_HEADER}\n{}\n", ROW_A.replace("-5.00", "NaN")),
+        format!("{TABLE_HEADER}\n{}\n", ROW_A.replace(",9.09,", ",inf,")),
+        format!("{TABLE_HEADER}\n{}\n", ROW_A.rsplit_once(',').unwrap().0),
+        format!("{TABLE_HEADER}\n{}\n", REFUSED.replacen(",,", ",1.5,", 1)),
+        format!("{TABLE_HEADER}\na,tt,2,false,100,110\n"),
+        format!("{old_header}\na,tt,2,false,100,110,-9.09,100,100,0.00,10,12,8,9\n"),
         "net,corner\na,tt\n".to_string(),
-        HEADER.to_string(),
+        format!("{TABLE_HEADER}\n"),
         String::new(),
     ] {
         assert!(parse_table("t.csv", &bad).is_err(), "{bad}");
@@ -87,14 +162,15 @@ fn the_study_reads_the_bench_table_and_refuses_a_garbled_one() {
 #[test]
 fn the_study_reports_the_larger_error_in_either_order() {
     use anrc::paths::study::{doc_table, parse_table};
-    let small = "a,tt,2,false,100,102,-1.96,100,100,0.00,10,12,8,9\n";
-    let large = "b,tt,2,false,100,100,0.00,112,100,12.00,10,12,8,9\n";
-    for text in [format!("{HEADER}{small}{large}"), format!("{HEADER}{large}{small}")] {
+    let small = "a,tt,2,false,100,102,-1.96,100,100,0.00,10,12,8,9,100,-1.96,130,30.00";
+    let large = "b,tt,2,false,100,100,0.00,112,100,12.00,10,12,8,9,80,-20.00,112,12.00";
+    for text in [format!("{TABLE_HEADER}\n{small}\n{large}\n"), format!("{TABLE_HEADER}\n{large}\n{small}\n")] {
         let rows = parse_table("t.csv", &text).unwrap();
         let doc = doc_table(&[rows], "abc1234").unwrap();
-        assert!(doc.contains("Worst |error| at tt: 12.00%") && doc.contains("abc1234"), "{doc}");
+        assert!(doc.contains("Worst |error| at tt: 12.00% with the project's Liberty, 30.00% with the kit's.") && doc.contains("abc1234"), "{doc}");
+        assert!(doc.contains("+0.00 / +30.00") && doc.contains("-1.96 / -1.96"), "{doc}");
     }
-    let refused = parse_table("t.csv", &format!("{HEADER}b,tt,refused,,,,,,,,,,,\n")).unwrap();
+    let refused = parse_table("t.csv", &format!("{TABLE_HEADER}\n{REFUSED}\n")).unwrap();
     assert!(doc_table(&[refused], "abc1234").is_err());
 }
 

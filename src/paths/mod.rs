@@ -14,6 +14,7 @@ use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use serde::Deserialize;
 use std::fmt::Write;
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
 pub const SAMPLE_PATH: &str = "tests/cases/paths_sample.toml";
@@ -49,20 +50,31 @@ pub struct Timed {
     pub net: String,
     pub sections: usize,
     pub capped: bool,
+    /// with the project's own Liberty
     pub sta: sta::Delays,
+    /// with the kit's Liberty
+    pub kit_sta: sta::Delays,
     pub spice: spice::Delays,
-    /// the same path with the wire lumped
+    /// the same path with the wire lumped, own Liberty
     pub lumped_sta: sta::Delays,
     pub lumped_spice: spice::Delays,
 }
 
 impl Timed {
     pub fn rise_error_pct(&self) -> f64 {
-        100.0 * (self.sta.rise_ps - self.spice.rise_ps) / self.spice.rise_ps
+        error_pct(self.sta.rise_ps, self.spice.rise_ps)
     }
 
     pub fn fall_error_pct(&self) -> f64 {
-        100.0 * (self.sta.fall_ps - self.spice.fall_ps) / self.spice.fall_ps
+        error_pct(self.sta.fall_ps, self.spice.fall_ps)
+    }
+
+    pub fn kit_rise_error_pct(&self) -> f64 {
+        error_pct(self.kit_sta.rise_ps, self.spice.rise_ps)
+    }
+
+    pub fn kit_fall_error_pct(&self) -> f64 {
+        error_pct(self.kit_sta.fall_ps, self.spice.fall_ps)
     }
 
     /// The wire's own delay in OpenSTA and in ngspice (ps): the path less the path with the wire lumped.
@@ -74,20 +86,36 @@ impl Timed {
     }
 }
 
-/// The largest |error| over every net and edge, with the net and edge it came from.
+fn error_pct(sta: f64, spice: f64) -> f64 {
+    100.0 * (sta - spice) / spice
+}
+
+/// largest |error| over every net and edge, own Liberty
 pub fn worst_error(timed: &[Timed]) -> Result<(String, f64)> {
+    let errors = timed.iter().flat_map(|path| [(format!("{} rise", path.net), path.rise_error_pct()), (format!("{} fall", path.net), path.fall_error_pct())]);
+    largest(errors)?.context("no net of the sample was timed, so there is no worst delay error")
+}
+
+/// largest |error| over every net and edge, kit's Liberty
+pub fn worst_kit_error(timed: &[Timed]) -> Result<(String, f64)> {
+    let errors = timed
+        .iter()
+        .flat_map(|path| [(format!("{} rise", path.net), path.kit_rise_error_pct()), (format!("{} fall", path.net), path.kit_fall_error_pct())]);
+    largest(errors)?.context("no net of the sample was timed, so there is no worst delay error with the kit's Liberty")
+}
+
+/// largest magnitude and its item, failing on a value that is not a number
+pub fn largest(items: impl IntoIterator<Item = (String, f64)>) -> Result<Option<(String, f64)>> {
     let mut worst: Option<(String, f64)> = None;
-    for path in timed {
-        for (edge, error) in [("rise", path.rise_error_pct()), ("fall", path.fall_error_pct())] {
-            if !error.is_finite() {
-                bail!("net {} {edge}: the delay error {error} is not a number", path.net);
-            }
-            if worst.as_ref().map_or(true, |(_, largest)| error.abs() > *largest) {
-                worst = Some((format!("{} {edge}", path.net), error.abs()));
-            }
+    for (item, value) in items {
+        if !value.is_finite() {
+            bail!("{item}: the delay error {value} is not a number");
+        }
+        if worst.as_ref().map_or(true, |(_, largest)| value.abs() > *largest) {
+            worst = Some((item, value.abs()));
         }
     }
-    worst.context("no net of the sample was timed, so there is no worst delay error")
+    Ok(worst)
 }
 
 /// The layer a net file names, read before the net itself so that a refused layer is told apart from bad input.
@@ -98,25 +126,38 @@ pub fn refusal(path: &Path, support: &Support) -> Result<Option<String>> {
     Ok(support.refusal(layer))
 }
 
-/// The corner's models and the kit's buffers: signoff's files inside a bench, else anrc's own header
-/// and the kit's plain netlist.
-fn models(kit: &Kit, corner: &Corner, folder: &Path) -> Result<(PathBuf, PathBuf)> {
-    if let (Ok(header), Ok(cells)) = (std::env::var("SIGNOFF_HEADER"), std::env::var("SIGNOFF_NETLIST")) {
-        return Ok((PathBuf::from(header), PathBuf::from(cells)));
+/// The corner's models and the extracted buffers, as signoff gives them in SIGNOFF_HEADER and SIGNOFF_NETLIST.
+pub fn signoff_models(header: Option<OsString>, netlist: Option<OsString>, corner: Option<&str>) -> Result<(PathBuf, PathBuf)> {
+    match (header, netlist) {
+        (Some(header), Some(netlist)) => Ok((PathBuf::from(header), PathBuf::from(netlist))),
+        _ => bail!(
+            "the paths bench needs the buffers extracted with their capacitors and the corner's models, which signoff gives in SIGNOFF_NETLIST and SIGNOFF_HEADER, \
+             so run it as `signoff sim signoff/anrc.toml paths --corner {}`",
+            corner.unwrap_or("C")
+        ),
     }
-    eprintln!("anrc: no SIGNOFF_NETLIST, so the buffers are the kit's plain netlists, not the extracted cells that signoff gives");
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let header = folder.join(format!("header.{}.spice", corner.name));
-    std::fs::write(&header, spice::header(kit, corner)).with_context(|| format!("cannot write {}", header.display()))?;
-    Ok((header, kit.cell_netlist()))
+}
+
+/// Files a path is timed with
+#[derive(Clone, Debug)]
+pub struct Sources {
+    /// SIGNOFF_HEADER
+    pub header: PathBuf,
+    /// SIGNOFF_NETLIST, the extracted buffers
+    pub cells: PathBuf,
+    /// gated
+    pub own_liberty: PathBuf,
+    /// reported
+    pub kit_liberty: PathBuf,
 }
 
 /// Times one net at one corner in OpenSTA and in ngspice, in a run folder of its own, on the
 /// reduced line and again with the wire lumped, so that the wire's own share can be told apart
 /// from the buffers' tables.
-pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sample, header: &Path, cells: &Path) -> Result<Timed> {
+pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sample, sources: &Sources) -> Result<Timed> {
     let run = absolute(&cache::run_folder("paths", &format!("{}.{}", net.name, corner.name))?)?;
-    let reduced = line::reduce(kit, stack, net, std::slice::from_ref(corner), sample.input_slew_ps, &run)?;
+    let title = format!("net {} at {}", net.name, corner.name);
+    let reduced = line::reduce(kit, stack, net, std::slice::from_ref(corner), sample.input_slew_ps, &run).with_context(|| title.clone())?;
     let Reduced { choice, network, spef, spice: subcircuit_file, subcircuit, .. } = reduced.into_iter().next().context("no corner was reduced")?;
     let top = format!("path_{}", net.name);
     let wires: Vec<verilog::Wire> = network
@@ -126,25 +167,33 @@ pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sampl
         .collect();
     let verilog_path = run.join(format!("{top}.v"));
     std::fs::write(&verilog_path, verilog::verilog(&top, &wires)).with_context(|| format!("cannot write {}", verilog_path.display()))?;
-    let context = || format!("net {} at {}", net.name, corner.name);
-    let setup = Setup { kit, corner, sample, header, cells, verilog: &verilog_path, top: &top, receiver: &net.victim.receiver, driver: &net.victim.driver };
-    let line_folder = run.join("line");
-    std::fs::create_dir_all(&line_folder).with_context(|| format!("cannot create {}", line_folder.display()))?;
-    let (sta, spice) = setup.time(&network, &spef, &subcircuit_file, &subcircuit, &line_folder).with_context(context)?;
+    let setup = Setup { corner, sample, header: &sources.header, cells: &sources.cells, verilog: &verilog_path, top: &top, receiver: &net.victim.receiver, driver: &net.victim.driver };
 
+    // whole path
+    let sta = setup.sta(&title, &sources.own_liberty, &spef, &folder(&run, "line")?)?;
+    let kit_sta = setup.sta(&format!("{title} with the kit's Liberty"), &sources.kit_liberty, &spef, &folder(&run, "kit")?)?;
+    let spice = setup.spice(&network, &subcircuit_file, &subcircuit, &sta, &folder(&run, "line")?).with_context(|| title.clone())?;
+
+    // wire lumped
     let lumped = network.lumped();
-    let lumped_folder = run.join("lumped");
-    std::fs::create_dir_all(&lumped_folder).with_context(|| format!("cannot create {}", lumped_folder.display()))?;
+    let lumped_folder = folder(&run, "lumped")?;
+    let lumped_title = format!("{title} with the wire lumped");
     let lumped_spef = lumped_folder.join(format!("{}.{}.spef", net.name, corner.name));
     let lumped_spice = lumped_folder.join(format!("{}.{}.sp", net.name, corner.name));
     std::fs::write(&lumped_spef, line::write::spef(&lumped, &top)).with_context(|| format!("cannot write {}", lumped_spef.display()))?;
     std::fs::write(&lumped_spice, line::write::spice(&lumped, &subcircuit)).with_context(|| format!("cannot write {}", lumped_spice.display()))?;
-    let (lumped_sta, lumped_spice) = setup.time(&lumped, &lumped_spef, &lumped_spice, &subcircuit, &lumped_folder).with_context(|| format!("{} with the wire lumped", context()))?;
-    Ok(Timed { net: net.name.clone(), sections: choice.sections, capped: choice.capped, sta, spice, lumped_sta, lumped_spice })
+    let lumped_sta = setup.sta(&lumped_title, &sources.own_liberty, &lumped_spef, &lumped_folder)?;
+    let lumped_spice = setup.spice(&lumped, &lumped_spice, &subcircuit, &lumped_sta, &lumped_folder).with_context(|| lumped_title.clone())?;
+    Ok(Timed { net: net.name.clone(), sections: choice.sections, capped: choice.capped, sta, kit_sta, spice, lumped_sta, lumped_spice })
+}
+
+fn folder(run: &Path, name: &str) -> Result<PathBuf> {
+    let folder = run.join(name);
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    Ok(folder)
 }
 
 struct Setup<'a> {
-    kit: &'a Kit,
     corner: &'a Corner,
     sample: &'a Sample,
     header: &'a Path,
@@ -156,9 +205,10 @@ struct Setup<'a> {
 }
 
 impl Setup<'_> {
-    fn time(&self, network: &Network, spef: &Path, subcircuit_file: &Path, subcircuit: &str, run: &Path) -> Result<(sta::Delays, spice::Delays)> {
+    fn sta(&self, title: &str, liberty: &Path, spef: &Path, run: &Path) -> Result<sta::Delays> {
         let input = sta::StaInput {
-            liberty: sta::liberty(self.kit, self.corner)?,
+            title: title.to_string(),
+            liberty: liberty.to_path_buf(),
             verilog: self.verilog.to_path_buf(),
             top: self.top.to_string(),
             spef: spef.to_path_buf(),
@@ -166,8 +216,10 @@ impl Setup<'_> {
             load_ff: self.sample.load_ff,
         };
         // path.tcl reads the SPEF through read_spef.tcl, under the same rule on warnings
-        let sta_delays = sta::path_delays(&input, run)?;
+        sta::path_delays(&input, run)
+    }
 
+    fn spice(&self, network: &Network, subcircuit_file: &Path, subcircuit: &str, sta_delays: &sta::Delays, run: &Path) -> Result<spice::Delays> {
         // every aggressor node sits on an ideal rail, because OpenSTA grounds the coupling capacitors
         let last = network.sections;
         let mut held = Vec::new();
@@ -191,10 +243,9 @@ impl Setup<'_> {
             vdd: self.corner.vdd,
             slew_ps: self.sample.input_slew_ps,
             load_ff: self.sample.load_ff,
-            stop_ps: stop_ps(&sta_delays, self.sample.input_slew_ps),
+            stop_ps: stop_ps(sta_delays, self.sample.input_slew_ps),
         };
-        let spice_delays = spice::run(&deck, run)?;
-        Ok((sta_delays, spice_delays))
+        spice::run(&deck, run)
     }
 }
 
@@ -207,14 +258,17 @@ fn absolute(path: &Path) -> Result<PathBuf> {
     std::path::absolute(path).with_context(|| format!("cannot resolve {}", path.display()))
 }
 
+pub const TABLE_HEADER: &str = "net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct,\
+sta_wire_rise_ps,spice_wire_rise_ps,sta_wire_fall_ps,spice_wire_fall_ps,kit_sta_rise_ps,kit_rise_error_pct,kit_sta_fall_ps,kit_fall_error_pct";
+
 /// The table of one corner, as the doc shows it.
 pub fn table(corner: &Corner, timed: &[Timed], refused: &[(String, String)]) -> String {
-    let mut text = String::from("net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct,sta_wire_rise_ps,spice_wire_rise_ps,sta_wire_fall_ps,spice_wire_fall_ps\n");
+    let mut text = format!("{TABLE_HEADER}\n");
     for path in timed {
         let [(sta_rise, spice_rise), (sta_fall, spice_fall)] = path.wire_shares();
         let _ = writeln!(
             text,
-            "{},{},{},{},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2},{sta_rise:.2},{spice_rise:.2},{sta_fall:.2},{spice_fall:.2}",
+            "{},{},{},{},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2},{sta_rise:.2},{spice_rise:.2},{sta_fall:.2},{spice_fall:.2},{:.2},{:.2},{:.2},{:.2}",
             path.net,
             corner.name,
             path.sections,
@@ -224,24 +278,28 @@ pub fn table(corner: &Corner, timed: &[Timed], refused: &[(String, String)]) -> 
             path.rise_error_pct(),
             path.sta.fall_ps,
             path.spice.fall_ps,
-            path.fall_error_pct()
+            path.fall_error_pct(),
+            path.kit_sta.rise_ps,
+            path.kit_rise_error_pct(),
+            path.kit_sta.fall_ps,
+            path.kit_fall_error_pct()
         );
     }
+    let empty = ",".repeat(TABLE_HEADER.split(',').count() - 3);
     for (net, _) in refused {
-        let _ = writeln!(text, "{net},{},refused,,,,,,,,,,,", corner.name);
+        let _ = writeln!(text, "{net},{},refused{empty}", corner.name);
     }
     text
 }
 
 /// The paths bench at the corner signoff gives, or at a named corner when run by hand.
 pub fn bench(corner: Option<&str>) -> Result<()> {
+    let (header, cells) = signoff_models(std::env::var_os("SIGNOFF_HEADER"), std::env::var_os("SIGNOFF_NETLIST"), corner)?;
     let corner = Corner::for_bench(corner)?;
     let kit = Kit::from_env(DEFAULT_KIT)?;
+    let sources = Sources { header, cells, own_liberty: sta::own_liberty(&corner)?, kit_liberty: sta::liberty(&kit, &corner)? };
     let support = Support::committed()?;
     let sample = Sample::load(Path::new(SAMPLE_PATH))?;
-    let stack = fit::fitted(&kit)?;
-    let folder = absolute(&cache::build_dir().join("paths"))?;
-    let (header, cells) = models(&kit, &corner, &folder)?;
 
     let mut nets = Vec::new();
     let mut refused = Vec::new();
@@ -254,9 +312,23 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
             None => nets.push(Net::load(path, &kit, &support)?),
         }
     }
+
+    // extracted cells only
+    let mut path_cells: Vec<&str> = nets
+        .iter()
+        .flat_map(|net| std::iter::once(&net.victim).chain(net.aggressors.iter().map(|aggressor| &aggressor.ends)))
+        .flat_map(|ends| [ends.driver.as_str(), ends.receiver.as_str()])
+        .collect();
+    path_cells.sort_unstable();
+    path_cells.dedup();
+    for cell in path_cells {
+        spice::check_capacitors(&sources.cells, cell)?;
+    }
+
+    let stack = fit::fitted(&kit)?;
     let timed = nets
         .par_iter()
-        .map(|net| time(&kit, &stack, net, &corner, &sample, &header, &cells))
+        .map(|net| time(&kit, &stack, net, &corner, &sample, &sources))
         .collect::<Result<Vec<_>>>()?;
 
     let text = table(&corner, &timed, &refused);
@@ -264,6 +336,7 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
     for (name, reason) in &refused {
         eprintln!("anrc: refused net {name}: {reason} (miss:path-{name} in signoff/pending)");
     }
+    let folder = absolute(&cache::build_dir().join("paths"))?;
     let csv = folder.join(format!("paths_{}.csv", corner.name));
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     std::fs::write(&csv, &text).with_context(|| format!("cannot write {}", csv.display()))?;
@@ -271,7 +344,11 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
         eprintln!("anrc: net {}: no K up to {} met the tolerances, so the cap was taken", path.net, line::reduce::MAX_SECTIONS);
     }
     let (which, worst) = worst_error(&timed)?;
-    eprintln!("# worst delay error {worst:.2}% on {which}; table in {}", csv.display());
+    let (kit_which, kit_worst) = worst_kit_error(&timed)?;
+    eprintln!("# worst delay error {worst:.2}% on {which} with {}", sources.own_liberty.display());
+    eprintln!("# worst delay error {kit_worst:.2}% on {kit_which} with the kit's {} (reported, not gated)", sources.kit_liberty.display());
+    eprintln!("# table in {}", csv.display());
     println!("worst_delay_error_pct = {worst:.4}");
+    println!("worst_kit_delay_error_pct = {kit_worst:.4}");
     Ok(())
 }

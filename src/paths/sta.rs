@@ -12,6 +12,8 @@ pub const PATH_SCRIPT: &str = "sta/path.tcl";
 /// One sample net for OpenSTA
 #[derive(Clone, Debug)]
 pub struct StaInput {
+    /// for messages, e.g. net met1_1000_one at tt
+    pub title: String,
     pub liberty: PathBuf,
     pub verilog: PathBuf,
     pub top: String,
@@ -26,6 +28,50 @@ pub struct StaInput {
 pub struct Delays {
     pub rise_ps: f64,
     pub fall_ps: f64,
+}
+
+/// A pin past its Liberty's max_capacitance or max_transition
+#[derive(Clone, Debug, PartialEq)]
+pub struct Violation {
+    pub check: Check,
+    /// instance/pin
+    pub pin: String,
+    pub input: bool,
+    /// pF or ns
+    pub value: f64,
+    pub limit: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Check {
+    MaxCapacitance,
+    MaxSlew,
+}
+
+/// What path.tcl printed
+#[derive(Clone, Debug, PartialEq)]
+pub struct Report {
+    pub delays: Delays,
+    pub violations: Vec<Violation>,
+}
+
+/// The project's Liberty of the paths' cells at the corner.
+pub fn own_liberty(corner: &Corner) -> Result<PathBuf> {
+    own_liberty_in(&cache::build_dir(), corner)
+}
+
+/// the same, under a given build folder
+pub fn own_liberty_in(build: &Path, corner: &Corner) -> Result<PathBuf> {
+    let path = build.join("lib").join(corner.name).join(format!("anrc_sky130_fd_sc_hd__{}.lib", corner.name));
+    if !path.is_file() {
+        bail!(
+            "corner {}: the project's Liberty {} is missing, and `signoff sim signoff/anrc.toml characterise --corner {}` writes it",
+            corner.name,
+            path.display(),
+            corner.name
+        );
+    }
+    Ok(path)
 }
 
 /// The kit's sky130_fd_sc_hd Liberty at the corner's supply and temperature.
@@ -47,21 +93,87 @@ pub fn read_spef(input: &StaInput, run: &Path) -> Result<()> {
     Ok(())
 }
 
-/// Rise and fall delays from victim_in to victim_out.
+/// Rise and fall delays from victim_in to victim_out, refused when a pin lies outside its Liberty's tables.
 pub fn path_delays(input: &StaInput, run: &Path) -> Result<Delays> {
-    let (printed, log) = run_sta(PATH_SCRIPT, input, run)?;
-    parse_delays(&log.display().to_string(), &printed)
+    let timed = || -> Result<Delays> {
+        let (printed, log) = run_sta(PATH_SCRIPT, input, run)?;
+        let report = parse_report(&log.display().to_string(), &printed)?;
+        let verilog = fs::read_to_string(&input.verilog).with_context(|| format!("cannot read {}", input.verilog.display()))?;
+        check_limits(&report.violations, &verilog, &input.verilog)?;
+        Ok(report.delays)
+    };
+    timed().with_context(|| input.title.clone())
 }
 
-/// The delays that path.tcl printed, with the name of its log for messages.
-pub fn parse_delays(log: &str, text: &str) -> Result<Delays> {
+/// The delays and limit violations that path.tcl printed, with the name of its log for messages.
+pub fn parse_report(log: &str, text: &str) -> Result<Report> {
     let delays = Delays { rise_ps: figure(log, text, "rise")?, fall_ps: figure(log, text, "fall")? };
-    let violations = text.lines().filter_map(|line| line.split_once('=')).find(|(name, _)| name.trim() == "limit_violations");
-    match violations.map(|(_, value)| value.trim().parse::<u32>()) {
-        Some(Ok(0)) => Ok(delays),
-        Some(Ok(count)) => bail!("{log}: OpenSTA reports {count} max_capacitance or max_slew violations on the path, so its delay lies outside the Liberty's tables"),
-        Some(Err(_)) => bail!("{log}: limit_violations is no count"),
-        None => bail!("{log}: no limit_violations line"),
+    let mut violations = Vec::new();
+    let mut count = None;
+    for (name, value) in text.lines().filter_map(|line| line.split_once('=')) {
+        match name.trim() {
+            "limit_violation" => violations.push(violation(log, value.trim())?),
+            "limit_violations" if count.is_some() => bail!("{log}: two limit_violations lines"),
+            "limit_violations" => count = Some(value.trim().parse::<usize>().with_context(|| format!("{log}: limit_violations {:?} is no count", value.trim()))?),
+            _ => {}
+        }
+    }
+    let Some(count) = count else {
+        bail!("{log}: no limit_violations line, so the report was cut short");
+    };
+    // the count forgives a load less than 1 fF past max_capacitance, which path.tcl lists, so only a shorter list is garbled
+    if violations.len() < count {
+        bail!("{log}: OpenSTA counts {count} max_capacitance and max_slew violations, but path.tcl listed {}", violations.len());
+    }
+    Ok(Report { delays, violations })
+}
+
+/// one line as path.tcl prints it: check, pin, direction, value, limit
+fn violation(log: &str, line: &str) -> Result<Violation> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let [check, pin, direction, value, limit] = words.as_slice() else {
+        bail!("{log}: limit_violation {line:?} does not hold a check, a pin, a direction, a value and a limit");
+    };
+    let check = match *check {
+        "max_capacitance" => Check::MaxCapacitance,
+        "max_slew" => Check::MaxSlew,
+        _ => bail!("{log}: limit_violation {line:?} names the check {check}, not max_capacitance or max_slew"),
+    };
+    let input = match *direction {
+        "input" => true,
+        "output" => false,
+        _ => bail!("{log}: limit_violation {line:?} gives the direction {direction}"),
+    };
+    if !pin.contains('/') {
+        bail!("{log}: limit_violation {line:?} names {pin}, which is no instance pin");
+    }
+    let number = |text: &str| match text.parse::<f64>() {
+        Ok(number) if number.is_finite() => Ok(number),
+        _ => bail!("{log}: limit_violation {line:?} holds {text}, which is no number"),
+    };
+    let (value, limit) = (number(value)?, number(limit)?);
+    if value < limit {
+        bail!("{log}: limit_violation {line:?} lies within its limit");
+    }
+    Ok(Violation { check, pin: pin.to_string(), input, value, limit })
+}
+
+/// Refuses the first violation, naming the instance's cell from the Verilog.
+pub fn check_limits(violations: &[Violation], verilog: &str, verilog_file: &Path) -> Result<()> {
+    let Some(violation) = violations.first() else { return Ok(()) };
+    let (instance, pin) = violation.pin.split_once('/').context("a violation names no instance")?;
+    let cell = crate::paths::verilog::instance_cell(verilog, instance)
+        .with_context(|| format!("OpenSTA reports a limit on {}, whose instance {instance} is not in {}", violation.pin, verilog_file.display()))?;
+    let Violation { value, limit, .. } = violation;
+    let more = match violations.len() - 1 {
+        0 => String::new(),
+        1 => " (and one more pin past its limit)".to_string(),
+        others => format!(" (and {others} more pins past their limits)"),
+    };
+    match (violation.check, violation.input) {
+        (Check::MaxCapacitance, _) => bail!("{cell} (instance {instance}) drives {value:.4} pF, past the last index {limit:.4} pF of its tables{more}"),
+        (Check::MaxSlew, true) => bail!("{cell} (instance {instance}) sees a transition of {value:.4} ns on {pin}, past the last index {limit:.4} ns of its tables{more}"),
+        (Check::MaxSlew, false) => bail!("{cell} (instance {instance}) gives a transition of {value:.4} ns on {pin}, past its max_transition {limit:.4} ns{more}"),
     }
 }
 

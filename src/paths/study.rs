@@ -1,3 +1,4 @@
+use crate::paths::{largest, TABLE_HEADER};
 use crate::study::{list_table, signoff_study};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
@@ -12,8 +13,12 @@ pub struct Row {
     pub net: String,
     pub corner: String,
     pub sections: Option<usize>,
+    /// own Liberty
     pub rise_error_pct: Option<f64>,
     pub fall_error_pct: Option<f64>,
+    /// the kit's Liberty
+    pub kit_rise_error_pct: Option<f64>,
+    pub kit_fall_error_pct: Option<f64>,
     /// the wire's own delay, rise then fall, in OpenSTA and in ngspice (ps)
     pub wire_ps: Option<[(f64, f64); 2]>,
 }
@@ -21,21 +26,37 @@ pub struct Row {
 pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
     let mut lines = text.lines();
     let header = lines.next().with_context(|| format!("{file}: empty"))?;
-    if !header.starts_with("net,corner,sections,capped,") {
+    if header != TABLE_HEADER {
         bail!("{file}: the first line is not the paths table's header");
     }
+    let columns = TABLE_HEADER.split(',').count();
     let mut rows = Vec::new();
     for (index, line) in lines.enumerate() {
         let number = index + 2;
         let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 14 {
-            bail!("{file}: line {number} has {} fields, not 14", fields.len());
+        if fields.len() != columns {
+            bail!("{file}: line {number} has {} fields, not {columns}", fields.len());
         }
         let number_at = |column: usize| -> Result<f64> {
-            fields[column].parse::<f64>().with_context(|| format!("{file}: line {number}: {:?} is not a number", fields[column]))
+            match fields[column].parse::<f64>() {
+                Ok(value) if value.is_finite() => Ok(value),
+                _ => bail!("{file}: line {number}: {:?} is not a number", fields[column]),
+            }
         };
         let row = if fields[2] == "refused" {
-            Row { net: fields[0].into(), corner: fields[1].into(), sections: None, rise_error_pct: None, fall_error_pct: None, wire_ps: None }
+            if let Some(filled) = fields[3..].iter().find(|field| !field.is_empty()) {
+                bail!("{file}: line {number}: a refused net has the figure {filled:?}");
+            }
+            Row {
+                net: fields[0].into(),
+                corner: fields[1].into(),
+                sections: None,
+                rise_error_pct: None,
+                fall_error_pct: None,
+                kit_rise_error_pct: None,
+                kit_fall_error_pct: None,
+                wire_ps: None,
+            }
         } else {
             Row {
                 net: fields[0].into(),
@@ -43,6 +64,8 @@ pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
                 sections: Some(fields[2].parse().with_context(|| format!("{file}: line {number}: sections {:?}", fields[2]))?),
                 rise_error_pct: Some(number_at(6)?),
                 fall_error_pct: Some(number_at(9)?),
+                kit_rise_error_pct: Some(number_at(15)?),
+                kit_fall_error_pct: Some(number_at(17)?),
                 wire_ps: Some([(number_at(10)?, number_at(11)?), (number_at(12)?, number_at(13)?)]),
             }
         };
@@ -79,15 +102,17 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
         let mut cells = vec![row.net.clone()];
         for rows in corners {
             let other = rows.get(index).filter(|other| other.net == row.net).with_context(|| format!("net {} is missing at {}", row.net, rows[0].corner))?;
-            match (other.sections, other.rise_error_pct, other.fall_error_pct) {
-                (Some(sections), Some(rise), Some(fall)) => cells.extend([sections.to_string(), format!("{rise:+.2}"), format!("{fall:+.2}")]),
+            match (other.sections, other.rise_error_pct, other.fall_error_pct, other.kit_rise_error_pct, other.kit_fall_error_pct) {
+                (Some(sections), Some(rise), Some(fall), Some(kit_rise), Some(kit_fall)) => {
+                    cells.extend([sections.to_string(), format!("{rise:+.2} / {kit_rise:+.2}"), format!("{fall:+.2} / {kit_fall:+.2}")])
+                }
                 _ => cells.extend(["refused".to_string(), "-".to_string(), "-".to_string()]),
             }
         }
         table.push(cells);
     }
     let header: Vec<&str> = header.iter().map(String::as_str).collect();
-    list_table(&mut text, "Delay error of OpenSTA against ngspice (%), and K", &header, &table);
+    list_table(&mut text, "Delay error of OpenSTA against ngspice (%), the project's Liberty / the kit's, and K", &header, &table);
 
     // the wire's own share
     let mut header = vec!["Net".to_string()];
@@ -107,16 +132,17 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
         table.push(cells);
     }
     let header: Vec<&str> = header.iter().map(String::as_str).collect();
-    list_table(&mut text, "The wire's own delay, OpenSTA / ngspice (ps): the path less the same path with the wire lumped", &header, &table);
+    list_table(&mut text, "The wire's own delay, OpenSTA / ngspice (ps): the path less the same path with the wire lumped, the project's Liberty", &header, &table);
+
+    // worst per corner
     for rows in corners {
-        let worst = rows
-            .iter()
-            .flat_map(|row| [row.rise_error_pct, row.fall_error_pct])
-            .flatten()
-            .map(f64::abs)
-            .fold(None, |largest: Option<f64>, value| Some(largest.map_or(value, |largest| largest.max(value))))
-            .with_context(|| format!("no timed net at {}", rows[0].corner))?;
-        let _ = writeln!(text, "Worst |error| at {}: {worst:.2}%.\n", rows[0].corner);
+        let corner = &rows[0].corner;
+        let errors = |pick: fn(&Row) -> [Option<f64>; 2]| {
+            rows.iter().flat_map(move |row| pick(row).into_iter().flatten().map(move |error| (format!("net {} at {corner}", row.net), error)))
+        };
+        let (_, own) = largest(errors(|row| [row.rise_error_pct, row.fall_error_pct]))?.with_context(|| format!("no timed net at {corner}"))?;
+        let (_, kit) = largest(errors(|row| [row.kit_rise_error_pct, row.kit_fall_error_pct]))?.with_context(|| format!("no timed net at {corner}"))?;
+        let _ = writeln!(text, "Worst |error| at {corner}: {own:.2}% with the project's Liberty, {kit:.2}% with the kit's.\n");
     }
     Ok(text)
 }

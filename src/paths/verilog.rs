@@ -43,3 +43,12 @@ pub fn verilog(top: &str, wires: &[Wire]) -> String {
     let _ = writeln!(text, "endmodule");
     text
 }
+
+/// the cell of an instance, read back from a netlist that verilog wrote
+pub fn instance_cell(text: &str, instance: &str) -> Option<String> {
+    text.lines().find_map(|line| {
+        let mut words = line.split_whitespace();
+        let (cell, name, connections) = (words.next()?, words.next()?, words.next()?);
+        (name == instance && connections.starts_with("(.")).then(|| cell.to_string())
+    })
+}
