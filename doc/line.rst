@@ -84,11 +84,15 @@ The SPEF follows IEEE 1481 with ``*T_UNIT 1 PS``, ``*C_UNIT 1 FF`` and ``*R_UNIT
 Timed paths
 -----------
 
-Each net of the paths sample (tests/cases/paths_sample.toml) becomes a Verilog module of kit buffers. An input port drives the victim's driver, the victim ends at its receiver, and the receiver drives an output port with a 10 fF load. The aggressors have their own drivers and receivers, whose inputs are ports that are not timed. sta/path.tcl reads the corner's Liberty (tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95), the Verilog and the SPEF, sets a 100 ps input transition and the load, and prints the input-to-output delay of a rising and a falling input. It keeps OpenSTA's default delay calculator (dmp_ceff_elmore). Any line of OpenSTA's output that begins with Warning or Error fails the bench, and so does a ``max_capacitance`` or ``max_slew`` violation on the path, because its delay would come from outside the Liberty's tables.
+Each net of the paths sample (tests/cases/paths_sample.toml) becomes a Verilog module of kit buffers. An input port drives the victim's driver, the victim ends at its receiver, and the receiver drives an output port with a 10 fF load. The aggressors have their own drivers and receivers, whose inputs are ports that are not timed. sta/path.tcl reads a Liberty, the Verilog and the SPEF, sets a 100 ps input transition and the load, and prints the input-to-output delay of a rising and a falling input. It keeps OpenSTA's default delay calculator (dmp_ceff_elmore). The gated figure uses the project's own Liberty of the corner (build/lib/CORNER/anrc_sky130_fd_sc_hd__CORNER.lib, section Liberty), and the bench refuses to start while that file is missing. The whole path is timed once more with the kit's Liberty (tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95), whose error is reported beside the gated one and never gated.
 
-ngspice runs the same path with the buffers that signoff supplies in $SIGNOFF_NETLIST, extracted from the kit's layout with their capacitors, and the same subcircuit. OpenSTA without crosstalk analysis grounds every coupling capacitor, so every aggressor node of the deck is held at 0 V by an ideal source, its internal nodes through their flattened names (``xline.aggr1_3``). The input ramp runs from 0 to VDD in the Liberty's 20 to 80% slew divided by 0.6. Delay is measured between the 50% points, and the bench prints the worst absolute error of OpenSTA against ngspice over the sample's nets and both edges as ``worst_delay_error_pct``.
+Any line of OpenSTA's output that begins with Warning or Error fails the bench, with either Liberty. So does a pin past its ``max_capacitance`` or ``max_transition``, because each limit is the last index of the cell's tables and the delay would come from outside them. path.tcl lists every such pin with its value and limit, and the bench names the net, the instance's cell and the load or transition, in the form ``net NET at C: CELL (instance victim_drv) drives X pF, past the last index Y pF of its tables``. OpenSTA's violation counts and its ``-violators`` report both forgive a load less than 1 fF past its limit, so path.tcl also reads the worst pin of each check.
 
-Each path is timed a second time, in both tools, with its wire lumped: every wire becomes one node holding all of its capacitance, coupling included, to ground, behind a milliohm. The path's delay less the lumped path's delay is the wire's own share, which the buffers' tables barely touch, so the two tools' shares compare the SPEF as OpenSTA uses it with the same RC network in ngspice.
+ngspice runs the same path once with the buffers that signoff supplies in $SIGNOFF_NETLIST, extracted from the kit's layout with their capacitors, and the same subcircuit. OpenSTA without crosstalk analysis grounds every coupling capacitor, so every aggressor node of the deck is held at 0 V by an ideal source, its internal nodes through their flattened names (``xline.aggr1_3``). The input ramp runs from 0 to VDD in the Liberty's 20 to 80% slew divided by 0.6. Delay is measured between the 50% points. The bench prints the worst absolute error of OpenSTA against ngspice over the sample's nets and both edges, with the project's Liberty as ``worst_delay_error_pct`` and with the kit's as ``worst_kit_delay_error_pct``. A delay error that is not a number fails the bench, naming its net and edge.
+
+A buffer whose subcircuit holds no capacitor is refused, because signoff hands over the kit's plain schematic, which runs up to 15% fast, for a cell that lacks ``parasitics = "c"``. Outside signoff, with no $SIGNOFF_NETLIST and $SIGNOFF_HEADER, the bench refuses to run and asks for ``signoff sim signoff/anrc.toml paths --corner C``.
+
+Each path is timed a second time, in both tools and with the project's Liberty, with its wire lumped: every wire becomes one node holding all of its capacitance, coupling included, to ground, behind a milliohm. The path's delay less the lumped path's delay is the wire's own share, which the buffers' tables barely touch, so the two tools' shares compare the SPEF as OpenSTA uses it with the same RC network in ngspice.
 
 The sample holds li1, met1, met2, met3 and met4 nets from 2 um to 2 mm, with one or two aggressors at minimum and twice minimum spacing. The met2 and met3 nets are refused for their layer and stand in signoff/pending as ``miss:path-NET``. A net's driver is buf_1 where its load lies within buf_1's ``max_capacitance`` at every corner (81 fF at ss), and buf_4 or buf_8 otherwise.
 
@@ -286,7 +290,7 @@ Worst |error| at ff: 21.67%.
 
 .. end generated
 
-The whole-path delay misses the 10% bound at every corner, so no spec row judges it yet and each corner stands in signoff/pending as ``miss:paths-tt``, ``miss:paths-ss`` and ``miss:paths-ff`` with its measured error. .ci/run still runs the bench at every corner through ``signoff sim``, so that every SPEF written is read by OpenSTA with no warning and every path is timed in both tools.
+The table above, at commit 29169fd, predates the project's Liberty, so its errors are those of the kit's Liberty. With the kit's Liberty the whole-path delay misses the 10% bound at every corner, so no spec row judges it yet and each corner stands in signoff/pending as ``miss:paths-tt``, ``miss:paths-ss`` and ``miss:paths-ff`` with its measured error. .ci/run still runs the bench at every corner through ``signoff sim``, so that every SPEF written is read by OpenSTA with no warning and every path is timed in both tools.
 
 Nearly all of the error is the buffers' own. met1_2_one, a 2 um wire whose own delay is under a picosecond, is off by -6% to -9% at tt, +10% to +13% at ss and -17% to -21% at ff, and from corner to corner the other nets' errors move by about as much. The wire's own share agrees better: in the second table OpenSTA's share lies below ngspice's on nearly every net, by at most 15 ps at tt, 24 ps at ss and 19 ps at ff, and by at most 18% where the share is 50 ps or more (met1_1000_one falling at ss, 69.5 against 84.4 ps). The models are those that signoff supplies (libs.tech/combined). A fresh review found that the kit's Liberty follows the older models of libs.tech/ngspice more closely for buf_1 and buf_4 (within 6% on met1_2_one at every corner), while buf_8's tables miss its netlist by 8% to 32% under both model sets; those figures came from decks outside the repository and are recorded in the design review (P13).
 

@@ -12,7 +12,7 @@ anrc tells the designer of a memory or I/O macro how much coupling noise a wire 
 | OpenROAD on PATH | applies the kit's Calibre-derived extraction rules to the same lines, for the capacitance study's second reference and its tests |
 | Python 3 with venv and pip | runs the FastCap2 cross-check (tests/fastcap), for which .ci/run installs the `fastcap2` package and pytest in build/venv |
 | ngspice on PATH | runs the timed paths at transistor level |
-| OpenSTA (`sta`) on PATH | reads every SPEF written and times the same paths with the kit's Liberty |
+| OpenSTA (`sta`) on PATH | reads every SPEF written and times the same paths with the project's Liberty and the kit's |
 | `signoff` | the project's sign-off |
 
 ## Quick start
@@ -37,7 +37,7 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 | `anrc study convergence` | writes doc/convergence.md: mesh halving, region doubling, array size and the two solvers' time on one thread |
 | `anrc line NET [--corner C] [--slew-ps S] [--out DIR]` | chooses K for the net in the TOML file NET at each corner and writes NET.CORNER.spef and NET.CORNER.sp (build/line by default), printing K with the far-end glitch peak, width and delay of the distributed and the reduced line |
 | `anrc study paths` | runs the paths bench at tt, ss and ff through `signoff sim`, which supplies the extracted buffers, and writes the generated table of doc/line.rst |
-| `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in OpenSTA and in ngspice and prints `worst_delay_error_pct`; outside signoff it uses the kit's plain buffer netlists and says so |
+| `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in ngspice and in OpenSTA with the project's Liberty (build/lib/C/anrc_sky130_fd_sc_hd__C.lib) and prints the gated `worst_delay_error_pct`, then the same path timed with the kit's Liberty as `worst_kit_delay_error_pct`, which is reported and never gated; it refuses a load or input transition past a Liberty's tables and a buffer netlist without capacitors, and outside signoff it refuses to run and asks for `signoff sim signoff/anrc.toml paths --corner C` |
 | `anrc devices [--corner tt,ss,ff]` | characterises the five cells of cells/ at each corner asked, one ngspice session a corner, caches the tables under build/cache/devices and prints each corner's ngspice time, the cache's hit count and a short table a cell |
 | `anrc study playback` | runs the playback bench at tt, ss and ff through `signoff sim` and writes the generated tables of doc/devices.rst |
 | `anrc bench playback [--corner C]` | the signoff bench that plays every cell's tables back as an XSPICE model against its transistors and prints `worst_delay_ratio` and `worst_slew_ratio`; outside signoff it uses the kit's header and cells/*.sp and says so |
