@@ -1,5 +1,5 @@
 use crate::bench::{self, Comparison, CornerRun};
-use crate::corner::CORNERS;
+use crate::corner::{Corner, CORNERS};
 use crate::field::fit;
 use crate::kit::{Kit, DEFAULT_KIT};
 use crate::rcx::reference::{self, Point};
@@ -62,15 +62,15 @@ pub fn source_commit() -> Result<String> {
 
 /// Runs a bench at every corner through `signoff sim`, which supplies the corner's header and cells,
 /// and returns each corner's table as the bench wrote it under build/FOLDER/FOLDER_CORNER.csv, with its path.
-pub fn signoff_tables(bench: &str, folder: &str) -> Result<Vec<(String, String)>> {
+pub fn signoff_tables(config: &str, bench: &str, folder: &str, corners: &[Corner]) -> Result<Vec<(String, String)>> {
     let mut tables = Vec::new();
-    for corner in CORNERS {
+    for corner in corners {
         let table = crate::cache::build_dir().join(folder).join(format!("{folder}_{}.csv", corner.name));
         if table.exists() {
             std::fs::remove_file(&table).with_context(|| format!("cannot remove {}", table.display()))?;
         }
         let status = Command::new("signoff")
-            .args(["sim", "signoff/anrc.toml", bench, "--corner", corner.name])
+            .args(["sim", config, bench, "--corner", corner.name])
             .status()
             .context("cannot run signoff")?;
         // signoff sim also exits non-zero on a missed row, so the bench's fresh table is what tells a finished run
@@ -84,6 +84,7 @@ pub fn signoff_tables(bench: &str, folder: &str) -> Result<Vec<(String, String)>
 /// A study of a bench run through `signoff sim`: parses each corner's table and regenerates the
 /// marked region of a document with the tables that `render` makes.
 pub fn signoff_study<Row>(
+    config: &str,
     bench: &str,
     folder: &str,
     document: (&str, &str, &str),
@@ -93,7 +94,7 @@ pub fn signoff_study<Row>(
     let (doc_path, begin, end) = document;
     let commit = source_commit()?;
     let mut corners = Vec::new();
-    for (path, text) in signoff_tables(bench, folder)? {
+    for (path, text) in signoff_tables(config, bench, folder, &CORNERS)? {
         corners.push(parse(&path, &text)?);
     }
     let doc = std::fs::read_to_string(doc_path).with_context(|| format!("cannot read {doc_path}"))?;

@@ -174,31 +174,41 @@ fn the_study_reports_the_larger_error_in_either_order() {
     assert!(doc_table(&[refused], "abc1234").is_err());
 }
 
+/// one signoff sim at a time, because runs of one bench share signoff's folder
+static SIGNOFF: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
 fn paths_within_ten_percent(corner: &str) {
     use anrc::paths::study::parse_table;
-    let tables = anrc::study::signoff_tables("paths", "paths").unwrap();
-    let (path, text) = tables.iter().find(|(path, _)| path.ends_with(&format!("paths_{corner}.csv"))).unwrap();
-    for row in parse_table(path, text).unwrap() {
+    let _turn = SIGNOFF.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let corner = anrc::corner::Corner::named(corner).unwrap();
+
+    // the corner's own library, characterised under signoff when this build has none
+    if !anrc::liberty::library_path(corner.name).is_file() {
+        let status = std::process::Command::new("signoff").args(["sim", "signoff/anrc.toml", "characterise", "--corner", corner.name]).status().unwrap();
+        assert!(anrc::liberty::library_path(corner.name).is_file(), "signoff sim characterise at {} ({status}) wrote no library", corner.name);
+    }
+    let tables = anrc::study::signoff_tables("signoff/anrc.toml", "paths", "paths", &[corner]).unwrap();
+    let (path, text) = &tables[0];
+    let rows = parse_table(path, text).unwrap();
+    assert!(rows.iter().any(|row| row.rise_error_pct.is_some()), "no net was timed at {}", corner.name);
+    for row in rows {
         for error in [row.rise_error_pct, row.fall_error_pct].into_iter().flatten() {
-            assert!(error.abs() <= 10.0, "{} at {corner}: {error:+.2}%", row.net);
+            assert!(error.abs() <= 10.0, "{} at {}: {error:+.2}%", row.net, corner.name);
         }
     }
 }
 
 #[test]
-#[ignore = "listed miss: miss:paths-tt in signoff/pending"]
 fn timed_paths_within_ten_percent_at_tt() {
     paths_within_ten_percent("tt");
 }
 
 #[test]
-#[ignore = "listed miss: miss:paths-ss in signoff/pending"]
 fn timed_paths_within_ten_percent_at_ss() {
     paths_within_ten_percent("ss");
 }
 
 #[test]
-#[ignore = "listed miss: miss:paths-ff in signoff/pending"]
 fn timed_paths_within_ten_percent_at_ff() {
     paths_within_ten_percent("ff");
 }

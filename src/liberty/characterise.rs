@@ -36,8 +36,8 @@ const LEAKAGE_GMIN: &str = "1e-15";
 /// Liberty slews run from 20 to 80 percent
 const SLEW_SPAN: f64 = 0.6;
 
-/// what decides the result besides the decks, for the cache key
-const METHOD: &str = "liberty method 2: ramp 20-80 over 0.6, 20 steps an output edge from 0.25 ps to 10 ps, settled 1%, centres bilinear 5% or 2 ps, 3 rounds, gmin 1e-15";
+/// the code that decides the runs and reads them, for the cache key
+const METHOD: [&str; 2] = [include_str!("characterise.rs"), include_str!("grid.rs")];
 
 /// figures of one point; edges are the output's (ns, pJ)
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -148,9 +148,9 @@ pub fn render(setup: &Setup, cell: &LibertyCell) -> Result<String> {
     crate::deck::fill("decks/liberty.sp", TEMPLATE, &fields)
 }
 
-/// SHA-256 of every deck, the files they read, ngspice's version, its init file, the method and the starting grids
+/// SHA-256 of every deck, the files they read, ngspice's version, its init file, the code that runs them and the starting grids
 pub fn cache_key(setup: &Setup, decks: &[String]) -> Result<String> {
-    let mut parts: Vec<Vec<u8>> = vec![METHOD.as_bytes().to_vec(), ngspice_version()?.into_bytes(), user_init()?];
+    let mut parts: Vec<Vec<u8>> = vec![METHOD[0].as_bytes().to_vec(), METHOD[1].as_bytes().to_vec(), ngspice_version()?.into_bytes(), user_init()?];
     let mut includes = Vec::new();
     for deck in decks {
         parts.push(deck.as_bytes().to_vec());
@@ -208,6 +208,33 @@ pub fn characterise(setup: &Setup) -> Result<Outcome> {
     };
     cache::store(CACHE_KIND, &key, &library)?;
     Ok(Outcome { library, cache_hit: false, ngspice_seconds: start.elapsed().as_secs_f64() })
+}
+
+/// One point of a cell's first arc and its leakage states, in a session of their own, for a second simulation to check.
+pub fn probe(setup: &Setup, cell: &LibertyCell, transition: f64, load: f64) -> Result<(Point, Vec<(String, f64)>)> {
+    let deck = render(setup, cell)?;
+    let run = cache::run_folder(CACHE_KIND, &format!("{}.probe", setup.corner.name))?;
+    let run = run.canonicalize().with_context(|| format!("cannot find {}", run.display()))?;
+    let file = run.join(format!("{}.sp", cell.name));
+    fs::write(&file, deck).with_context(|| format!("cannot write {}", file.display()))?;
+    let mut session = Session::start(&run)?;
+    session.send(&["set num_threads=1".to_string(), format!("source {}", file.display())])?;
+    let mut bench = Bench { session: &mut session, cell, vdd: setup.corner.vdd, leakage: BTreeMap::new() };
+    let arc = cell.arcs().into_iter().next().context("the cell has no arc")?;
+    let mut points = BTreeMap::new();
+    let mut side = Vec::new();
+    for (pin, high) in &arc.side {
+        let level = if *high { bench.vdd } else { 0.0 };
+        side.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
+    }
+    bench.session.send(&side)?;
+    let point = bench.ensure(&arc, &mut points, transition, load)?;
+    let mut leakage = Vec::new();
+    for levels in cell.states() {
+        leakage.push((cell.when(&levels), bench.leakage(&levels)?));
+    }
+    session.finish()?;
+    Ok((point, leakage))
 }
 
 /// one cell loaded in the session
@@ -519,9 +546,10 @@ impl Edges {
 
         let (delay1, delay2) = (measure("delay1")? * 1e9, measure("delay2")? * 1e9);
         let (slew1, slew2) = (measure("slew1")? * 1e9, measure("slew2")? * 1e9);
-        for (what, value) in [("delay", delay1), ("delay", delay2), ("slew", slew1), ("slew", slew2)] {
+        // a slow input can bring the output through half the supply before itself, so a delay may be negative
+        for value in [slew1, slew2] {
             if !(value > 0.0) {
-                bail!("the {what} {value} ns is not positive");
+                bail!("the slew {value} ns is not positive");
             }
         }
         let needed = step_for(slew1.min(slew2));

@@ -11,32 +11,14 @@ use anyhow::{bail, Context, Result};
 use std::fs;
 use std::path::{Path, PathBuf};
 
+pub use crate::paths::spice::check_capacitors;
+
 pub fn library_path(corner: &str) -> PathBuf {
-    cache::build_dir().join("lib").join(corner).join(format!("{}.lib", write::library_name(corner)))
+    library_path_in(&cache::build_dir(), corner)
 }
 
-/// A cell subcircuit with no capacitor is the plain schematic, which runs up to 15% fast.
-pub fn check_capacitors(netlist: &Path, cell: &str) -> Result<()> {
-    let text = fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
-    let mut inside = false;
-    let mut capacitors = 0;
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            [keyword, name, ..] if keyword.eq_ignore_ascii_case(".subckt") => inside = name.eq_ignore_ascii_case(cell),
-            [keyword, ..] if keyword.eq_ignore_ascii_case(".ends") => {
-                if inside {
-                    break;
-                }
-            }
-            [element, ..] if inside && element.to_ascii_lowercase().starts_with('c') => capacitors += 1,
-            _ => {}
-        }
-    }
-    if capacitors == 0 {
-        bail!("cell {cell} in {} holds no capacitor, so it is not the extracted layout (parasitics = \"c\") that the Liberty must follow", netlist.display());
-    }
-    Ok(())
+pub fn library_path_in(build: &Path, corner: &str) -> PathBuf {
+    build.join("lib").join(corner).join(format!("{}.lib", write::library_name(corner)))
 }
 
 /// what signoff gives a command bench, or a message that says how to run under it

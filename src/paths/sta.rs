@@ -62,7 +62,7 @@ pub fn own_liberty(corner: &Corner) -> Result<PathBuf> {
 
 /// the same, under a given build folder
 pub fn own_liberty_in(build: &Path, corner: &Corner) -> Result<PathBuf> {
-    let path = build.join("lib").join(corner.name).join(format!("anrc_sky130_fd_sc_hd__{}.lib", corner.name));
+    let path = crate::liberty::library_path_in(build, corner.name);
     if !path.is_file() {
         bail!(
             "corner {}: the project's Liberty {} is missing, and `signoff sim signoff/anrc.toml characterise --corner {}` writes it",
@@ -76,15 +76,7 @@ pub fn own_liberty_in(build: &Path, corner: &Corner) -> Result<PathBuf> {
 
 /// The kit's sky130_fd_sc_hd Liberty at the corner's supply and temperature.
 pub fn liberty(kit: &Kit, corner: &Corner) -> Result<PathBuf> {
-    let temp = corner.temp.round() as i64;
-    let temp = if temp < 0 { format!("n{:02}", -temp) } else { format!("{temp:03}") };
-    let centivolts = (corner.vdd * 100.0).round() as i64;
-    let name = format!("sky130_fd_sc_hd__{}_{temp}C_{}v{:02}.lib", corner.name, centivolts / 100, centivolts % 100);
-    let path = kit.root.join("libs.ref/sky130_fd_sc_hd/lib").join(name);
-    if !path.is_file() {
-        bail!("corner {}: {} is missing", corner.name, path.display());
-    }
-    Ok(path)
+    crate::liberty::cells::kit_liberty(kit, corner)
 }
 
 /// Reads the Liberty, the netlist and the SPEF, and fails on any warning.

@@ -80,7 +80,7 @@ pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
 /// Runs the paths bench at every corner through `signoff sim`, which supplies the extracted buffers,
 /// and regenerates the table of doc/line.rst.
 pub fn study() -> Result<()> {
-    signoff_study("paths", "paths", (DOC_PATH, BEGIN, END), parse_table, doc_table)
+    signoff_study("signoff/anrc.toml", "paths", "paths", (DOC_PATH, BEGIN, END), parse_table, doc_table)
 }
 
 pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {

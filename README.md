@@ -1,6 +1,6 @@
 # anrc
 
-anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences on the nominal stack, and scales the capacitance matrix to each wire corner by the tech file's own ratios. Its line part reduces a coupled RC line to pi sections with its own linear transient solver and writes it as SPEF and as a SPICE subcircuit, which OpenSTA and ngspice time on the same paths. Its device part characterises the project's driver and receiver cells in ngspice as tables of current and charge, and plays them back against the transistors. The nonlinear transient solver, the glitch and the rejection curve are not built yet.
+anrc tells the designer of a memory or I/O macro how much coupling noise a wire near one of the macro's pins can inject, and whether the pin's receiver rejects it. Its field part reads the sky130A stack from the installed kit and solves wire cross-sections by finite differences on the nominal stack, and scales the capacitance matrix to each wire corner by the tech file's own ratios. Its line part reduces a coupled RC line to pi sections with its own linear transient solver and writes it as SPEF and as a SPICE subcircuit, which OpenSTA and ngspice time on the same paths. Its device part characterises the project's driver and receiver cells in ngspice as tables of current and charge, and plays them back against the transistors. Its liberty part characterises the kit cells of the timed paths (sky130_fd_sc_hd buf_1, buf_4, buf_8, inv_1 and nand2_1) in ngspice from their extracted layout and writes an NLDM Liberty per corner, on which OpenSTA times the paths and Yosys maps a small design. The nonlinear transient solver, the glitch and the rejection curve are not built yet.
 
 ## Requirements
 
@@ -12,7 +12,8 @@ anrc tells the designer of a memory or I/O macro how much coupling noise a wire 
 | OpenROAD on PATH | applies the kit's Calibre-derived extraction rules to the same lines, for the capacitance study's second reference and its tests |
 | Python 3 with venv and pip | runs the FastCap2 cross-check (tests/fastcap), for which .ci/run installs the `fastcap2` package and pytest in build/venv |
 | ngspice on PATH | runs the timed paths at transistor level |
-| OpenSTA (`sta`) on PATH | reads every SPEF written and times the same paths with the project's Liberty and the kit's |
+| OpenSTA (`sta`) on PATH | reads every SPEF and Liberty written and times the same paths with the project's Liberty and the kit's |
+| Yosys on PATH | maps the adder of tests/cases/yosys with every Liberty written |
 | `signoff` | the project's sign-off |
 
 ## Quick start
@@ -24,7 +25,9 @@ On a fresh machine, these two commands run the main job on its built-in example 
 
 The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff. It refuses the pair with the reason whenever met1 is not a supported layer. Both run from the repository's root, where the support tables, the sample and the Magic script are read.
 
-Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst. Timed paths miss the 10% bound at every corner, because the kit's Liberty misses ngspice on the buffers alone, and stand as `miss:paths-tt`, `miss:paths-ss` and `miss:paths-ff` (doc/line.rst).
+Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst. The Liberty is declared to signoff at tt. At ss and ff its tables pass signoff's liberty, logic and arcs checks but lie 15.05% and 15.39% from the kit's own tables, past the 10% kit median, so those corners stand as `miss:liberty-ss` and `miss:liberty-ff` (doc/liberty.rst). The timed paths, on the project's Liberty, lie within 3.89%, 4.99% and 4.54% of ngspice at tt, ss and ff (doc/line.rst).
+
+The tests need ngspice, OpenSTA, Yosys, Magic, OpenROAD and signoff on PATH. The timed-path tests characterise a corner's Liberty under `signoff sim` when build/lib has none.
 
 ## Commands
 
@@ -39,6 +42,7 @@ Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gat
 | `anrc study paths` | runs the paths bench at tt, ss and ff through `signoff sim`, which supplies the extracted buffers, and writes the generated table of doc/line.rst |
 | `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in ngspice and in OpenSTA with the project's Liberty (build/lib/C/anrc_sky130_fd_sc_hd__C.lib) and prints the gated `worst_delay_error_pct`, then the same path timed with the kit's Liberty as `worst_kit_delay_error_pct`, which is reported and never gated; it refuses a load or input transition past a Liberty's tables and a buffer netlist without capacitors, and outside signoff it refuses to run and asks for `signoff sim signoff/anrc.toml paths --corner C` |
 | `anrc devices [--corner tt,ss,ff]` | characterises the five cells of cells/ at each corner asked, one ngspice session a corner, caches the tables under build/cache/devices and prints each corner's ngspice time, the cache's hit count and a short table a cell |
+| `anrc liberty [--corner C] [--cells A,B]` | characterises sky130_fd_sc_hd buf_1, buf_4, buf_8, inv_1 and nand2_1 (or the cells named) at one corner from the extracted netlists and the models that signoff supplies, in one ngspice session, and writes build/lib/C/anrc_sky130_fd_sc_hd__C.lib; it refuses to run without $SIGNOFF_NETLIST and $SIGNOFF_HEADER, so it runs as `signoff sim signoff/anrc.toml characterise [--corner C]` |
 | `anrc map [LIBERTY ...]` | maps the 4-bit adder tests/cases/yosys/adder4.v in Yosys with each Liberty given, or with every build/lib/\*/\*.lib when none is given, times it in OpenSTA with the same library, and prints a line a library with its cell counts and the longest input-to-output delay (`delay_ps=`); a warning or error from either tool, a cell that is not in the library and an empty build/lib fail it at the first library |
 | `anrc study playback` | runs the playback bench at tt, ss and ff through `signoff sim` and writes the generated tables of doc/devices.rst |
 | `anrc bench playback [--corner C]` | the signoff bench that plays every cell's tables back as an XSPICE model against its transistors and prints `worst_delay_ratio` and `worst_slew_ratio`; outside signoff it uses the kit's header and cells/*.sp and says so |
@@ -56,7 +60,15 @@ Wire corners follow the Magic extraction variants: the nominal variant at tt, (h
 
 ## Sign-off
 
-CI runs .ci/run, which builds with `cargo build --release`, runs the tests, runs the FastCap2 cross-check (`python3 tests/fastcap/crosscheck.py` in build/venv, which compares anrc's Cg and Cc of a single line, a pair and a three-line array in a homogeneous dielectric with FastCap2's within 2%, and its pytest tests), runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, runs the paths bench at each corner through `signoff sim`, which reads every SPEF written in OpenSTA and fails on any warning, and then `signoff run signoff/anrc.toml`. The configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off.
+CI runs .ci/run, which builds with `cargo build --release`, characterises the Liberty at tt, ss and ff with `signoff sim signoff/anrc.toml characterise`, runs the tests, runs the FastCap2 cross-check (`python3 tests/fastcap/crosscheck.py` in build/venv, which compares anrc's Cg and Cc of a single line, a pair and a three-line array in a homogeneous dielectric with FastCap2's within 2%, and its pytest tests), runs the capacitance bench at each corner to build the support tables that signoff compares with the committed ones, maps the adder with every Liberty written (`anrc map`), and then runs three configurations:
+
+| Configuration | Run | Judges |
+|---|---|---|
+| signoff/anrc.toml | whole | the Liberty at its declared corner (tt) by signoff's liberty, logic, arcs and reference checks, the committed lib/ and support tables, the capacitance and timed-path rows at every corner, and the planted faults |
+| signoff/anrc_devices.toml | whole | the project's driver and receiver cells by the playback rows; they are table models, not Liberty cells, so they have a configuration of their own |
+| signoff/anrc_corners.toml | `--only liberty,logic,arcs`, which must end in SIGNOFF PARTIAL, then `--only reference` as a measurement | every corner's Liberty, declared or not; the kit medians are printed under the pending list |
+
+Both configurations run whole include signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. Only a run whose last line is SIGNOFF PASS is signed off, and CI passes only when both end so.
 
 signoff/pending holds what is not built or not met yet, one row each:
 
