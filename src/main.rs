@@ -45,7 +45,7 @@ enum Command {
         #[arg(long, default_value = "cg")]
         solver: String,
     },
-    /// Run a study: capacitance (the sample at every corner and the support tables), convergence, claims, paths or playback
+    /// Run a study: capacitance (the sample at every corner and the support tables), convergence, claims, paths, playback or liberty
     Study {
         name: String,
     },
@@ -251,7 +251,8 @@ fn run(cli: Cli) -> Result<()> {
             "claims" => anrc::claims::study(&study::source_commit()?),
             "paths" => anrc::paths::study::study(),
             "playback" => anrc::devices::study::study(),
-            _ => bail!("study {name} is not one of: capacitance, convergence, claims, paths, playback"),
+            "liberty" => anrc::liberty::study::study(),
+            _ => bail!("study {name} is not one of: capacitance, convergence, claims, paths, playback, liberty"),
         },
     }
 }

@@ -2,6 +2,7 @@ pub mod cells;
 pub mod characterise;
 pub mod grid;
 pub mod session;
+pub mod study;
 pub mod write;
 
 use crate::cache;
