@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, and the findings P1 to P21 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, and the findings P1 to P27 of the work itself, which depart from the architecture where their rows say so.
 
-The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench. A part that is not built yet is named by its row in signoff/pending.
+The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench, and the Liberty of the timed paths' kit cells with the Yosys mapping. A part that is not built yet is named by its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -205,8 +205,8 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P13
      - The kit's Liberty misses transistor-level ngspice, with signoff's extracted buffers and models (libs.tech/combined), by more than 10% on the buffers alone. On met1_2_one, a 2 um wire, OpenSTA is -6.4% and -8.5% at tt, +12.6% and +10.2% at ss and -17.5% and -20.5% at ff (rising and falling), and every net's error moves by about as much from corner to corner. A fresh review found, with decks outside the repository, that the Liberty follows libs.tech/ngspice's models more closely (buf_1 and buf_4 alone within about 9% at every corner, met1_2_one within 6%), but that buf_8's tables miss its own netlist by 8% to 32% under both model sets.
      - high
-     - Departs from the architecture, which asks for the 10% bound at every corner. The whole-path delay misses at tt, ss and ff, so every corner is left out of what the paths bench supports and stands as a ``miss:paths-CORNER`` row, and no spec row judges it. .ci/run runs the bench at every corner through ``signoff sim``, so every SPEF is still read by OpenSTA and every path timed in both tools. The short net stays in the sample to show the buffers' share, and each path is also timed with its wire lumped to show the wire's.
-     - ``target/release/anrc study paths`` and its two tables in doc/line.rst, and .ci/run's paths step. The listed misses ``timed_paths_within_ten_percent_at_tt`` and its ss and ff siblings in tests/paths.rs are ignored in CI and fail.
+     - The paths are timed on the project's own Liberty of the extracted cells (section Liberty and timed paths), and the kit's Liberty is reported beside it, never gated. The ``miss:paths-CORNER`` rows are gone, and the spec row ``path_delay`` judges the bench at tt, ss and ff.
+     - ``spec:path_delay`` in ``signoff run signoff/anrc.toml`` at tt, ss and ff, ``target/release/anrc study paths`` and its tables in doc/line.rst, which show the own and the kit's errors side by side, and the tests ``timed_paths_within_ten_percent_at_tt`` and its ss and ff siblings in tests/paths.rs, which run in CI and pass.
    * - P14
      - The step rule counted a flat PWL hold as an edge, so a 20 ps hold before a 167 ps ramp forced 0.2 ps steps, and choosing K for a 2 mm met4 net took 20 s.
      - medium
@@ -247,6 +247,36 @@ These were found while the field part was built and measured, or by a fresh revi
      - low
      - serde_json's ``float_roundtrip`` feature, so that a cached entry is the run that made it, bit for bit.
      - ``truncated_and_foreign_entries_are_rerun`` in tests/devices.rs, which compares a cached and a fresh table exactly.
+   * - P22
+     - signoff's liberty check asks every cell of a configuration to be in the declared Liberty. With the Liberty declared in signoff/anrc.toml, the project's driver and receiver cells failed it ("drv_x1 is not in the lib of corner tt"), with and without ``bench`` and ``reason`` on their [[cell]] entries, and rows for them would have left the run at SIGNOFF OPEN.
+     - high
+     - Departs from the architecture, which has one configuration. The project's cells and the playback bench with its two rows move to signoff/anrc_devices.toml, which keeps ``models.no_liberty``, and .ci/run runs signoff/anrc.toml and signoff/anrc_devices.toml whole and requires SIGNOFF PASS from both. The glitch and reject benches, which use the same cells, belong there.
+     - .ci/run's two whole runs, each of which fails CI unless its last line is SIGNOFF PASS.
+   * - P23
+     - signoff refuses a pending row ``anrc:liberty:ss/present`` for a corner whose ``lib`` is dropped ("nothing fails under the pending row"), because an undeclared corner fails no item and only draws a note.
+     - medium
+     - Departs from the architecture's row name. ss and ff stand as the project rows ``miss:liberty-ss`` and ``miss:liberty-ff`` with their kit medians and the command that measured them, and CI prints the medians of every corner on every run.
+     - signoff/pending and .ci/run's printout of the reference run's medians.
+   * - P24
+     - At a slow input ramp the output of inv_1 and nand2_1 (and of buf_8 at ff) crosses half the supply before the input does, so a first check that refused a delay that was not positive stopped the characterisation at tt, ss and ff.
+     - medium
+     - A delay may be negative, as in the kit's own tables. A slew must be positive, and every output level must be crossed once an edge.
+     - The arcs check of ``signoff run signoff/anrc_corners.toml --only liberty,logic,arcs`` at every corner, which resimulates points of every table.
+   * - P25
+     - A step of one fortieth of the faster of the input ramp and the output slew gave one buf_1 point 48,221 time points, because a fast ramp forced 0.25 ps steps through a window many nanoseconds long.
+     - medium
+     - The step is one twentieth of the faster output slew, between 0.25 ps and 10 ps, because the input's corners are breakpoints. In a trial that is not kept, on buf_1 at 16 points from 10 ps to 1.5 ns and 0.5 fF to 130 fF, it stayed within 1.2 ps of a fixed 0.25 ps step.
+     - The between-points and grid items of signoff's arcs check at every corner (doc/liberty.rst), whose own runs set their own steps.
+   * - P26
+     - Splitting both axes at every centre that missed grew buf_8's tables at ff to 14 by 20 and made ff take 6.7 minutes alone, most of it in buf_8's slow ramps.
+     - medium
+     - A missing centre splits the axis along which the table bends most, judged by second differences over three grid points, and both where they bend within a factor of 2 or an axis is too short to tell. Up to four rounds are allowed.
+     - The tests ``a_table_that_bends_along_one_axis_splits_only_that_axis`` and ``a_centre_just_past_five_percent_gains_a_point_and_one_just_short_does_not`` in tests/liberty_grid.rs, and the grid table of doc/liberty.rst.
+   * - P27
+     - OpenSTA's violation counts and its ``-violators`` report both leave out a load less than 1 fF past ``max_capacitance``, so such a load passed the paths bench.
+     - medium
+     - sta/path.tcl also reads each check's worst pin, and the bench fails on any violation with the net, the cell and the load named.
+     - ``a_load_just_past_the_last_index_fails_naming_net_cell_and_load`` and its transition sibling in tests/sta.rs.
 
 Wire corners
 ------------
@@ -332,3 +362,43 @@ The findings of the review given in *Design review of the architecture*, section
      - medium
      - Spec rows for flip_disagreements (max 0), worst_noflip_peak_error_mv (max 15) and verdict_mismatches (max 0), with ngspice's verdict formed by the same rule.
      - Not built yet (``brief:reject-flip-agreement`` and ``brief:verdict-transient``).
+
+Liberty and timed paths
+-----------------------
+
+The findings of the review given in *Design review of the architecture*, section Liberty and timed paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - With only tt declared, lib/ holds one file while three are built, and one ``[[rebuilt]]`` entry over build/lib/*/*.lib failed with "1 files are committed and 2 built" on every clean clone.
+     - high
+     - One ``[[rebuilt]]`` entry per declared corner, changed in the commit that declares it.
+     - signoff/anrc.toml has one entry, lib/anrc_sky130_fd_sc_hd__tt.lib against build/lib/tt/*.lib, and the ``rebuilt`` check of ``signoff run signoff/anrc.toml`` on a clean clone in .ci/run.
+   * - L2
+     - An undeclared corner's library gated path_delay while signoff judged nothing at that corner, Yosys mapped only declared libraries, and a listed median was never measured again.
+     - high
+     - Every library file is read by OpenSTA in the paths bench and mapped by Yosys. A second configuration declares all three corners: ``--only liberty,logic,arcs`` gates, ``--only reference`` measures, and CI prints the medians under the pending list.
+     - signoff/anrc_corners.toml and its two runs in .ci/run, ``anrc map`` over build/lib/*/*.lib in .ci/run with the tests of tests/map.rs, and ``spec:path_delay`` at tt, ss and ff.
+   * - L3
+     - Internal power as supply energy less CV² on every edge gave nand2_1 -0.70 fJ against signoff's 0.916 fJ and buf_1 at 130 fF about -406 fJ, and leakage at the default gmin was 54 times the value at gmin 1e-15.
+     - medium
+     - C_load·V² is subtracted on the rising output only, leakage is taken at gmin 1e-15, and energy, capacitance and leakage are held to 5%, 5% and 10% of a second simulation at one point per cell.
+     - ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs (every cell within 0.9% on energy and 0.01% on capacitance and leakage at tt), ``load_and_leakage_energy_by_hand`` in tests/liberty.rs, and the energy and leakage items of signoff's arcs check at every corner.
+   * - L4
+     - Dropping a missed cell from [library] cells made signoff hand both benches its plain schematic, which runs up to 15% fast, with one line of output to show it.
+     - medium
+     - A left-out cell stays a [[cell]] with ``parasitics = "c"``, both benches refuse a cell subcircuit with no capacitor, a corner that misses is left out whole, and no cell is dropped to pull a median under its bound.
+     - ``the_characterisation_refuses_a_cell_without_capacitors`` in tests/liberty_spice.rs, ``a_subcircuit_with_no_capacitor_is_refused`` in tests/liberty.rs and the capacitor tests of tests/path_spice.rs. No cell misses a check of its own, so none is left out.
+   * - L5
+     - The kit's ss and ff tables lie 18.0% and 11.5% from the extracted cells under the combined models, so the rows for ss and ff may never clear, and no release can be cut while they stand.
+     - medium
+     - None. No release is cut while the list holds a row, and the rows carry their measured reason.
+     - ``miss:liberty-ss`` and ``miss:liberty-ff`` in signoff/pending (P23), measured again by ``signoff run signoff/anrc_corners.toml --only reference`` in every CI run, and the corner table of doc/liberty.rst.

@@ -156,22 +156,11 @@ pub fn cell_counts(netlist: &str, library: &[String]) -> Result<BTreeMap<String,
 
 /// the delay_ps line that mapped.tcl printed
 pub fn delay_ps(printed: &str) -> Result<f64> {
-    let values: Vec<&str> = printed
-        .lines()
-        .filter_map(|line| line.split_once('='))
-        .filter(|(name, _)| name.trim() == "delay_ps")
-        .map(|(_, value)| value.trim())
-        .collect();
-    let value = match values.as_slice() {
-        [value] => *value,
-        [] if printed.contains("No paths found.") => bail!("OpenSTA found no path from an input to an output"),
-        [] => bail!("no delay_ps line"),
-        _ => bail!("{} delay_ps lines", values.len()),
-    };
-    match value.parse::<f64>() {
-        Ok(delay) if delay.is_finite() && delay > 0.0 => Ok(delay),
-        _ => bail!("delay_ps has the value {value}, which is no positive delay"),
+    let delay = crate::paths::sta::one_figure(printed, "delay_ps", "path from an input to an output")?;
+    if !(delay > 0.0) {
+        bail!("delay_ps has the value {delay}, which is no positive delay");
     }
+    Ok(delay)
 }
 
 /// every build/lib/*/*.lib, in order

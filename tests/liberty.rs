@@ -192,3 +192,79 @@ fn a_library_with_an_empty_cell_or_an_undecided_table_is_not_written() {
     library.cells.clear();
     assert!(liberty(&library).is_err());
 }
+
+mod run {
+    use anrc::liberty::characterise::{Edges, Plan, Run};
+
+    fn edges() -> Edges {
+        Edges { input: "a".into(), output: "x".into(), vdd: 1.8, rising_first: true }
+    }
+
+    fn plan() -> Plan {
+        Plan { ramp: 0.05 / 3.0, width: 0.8166666666666668, step: 0.00025 }
+    }
+
+    fn printed() -> String {
+        std::fs::read_to_string("tests/cases/liberty/buf_1_run.txt").unwrap()
+    }
+
+    #[test]
+    fn a_run_of_buf_1_reads_by_hand() {
+        let Run::Done(point) = edges().read(&printed(), &plan(), 0.0005).unwrap() else { panic!("the run is not done") };
+        assert!((point.delay_rise - 0.05366848).abs() < 1e-12 && (point.delay_fall - 0.06836247).abs() < 1e-12);
+        assert!((point.slew_rise - 0.02386415).abs() < 1e-12 && (point.slew_fall - 0.01643351).abs() < 1e-12);
+        // 3.90605e-15 C at 1.8 V is 7.03089 fJ, less 0.5 fF at 1.8 V squared, 1.62 fJ, on the rising output
+        assert!((point.energy_rise - 5.41089e-3).abs() < 1e-9, "{}", point.energy_rise);
+        assert!((point.energy_fall - 6.88058e-15 * 1.8e12).abs() < 1e-9, "{}", point.energy_fall);
+        assert!((point.capacitance_rise - 4.02252e-3 / 1.8).abs() < 1e-9 && (point.capacitance_fall - 4.02210e-3 / 1.8).abs() < 1e-9);
+    }
+
+    #[test]
+    fn an_inverting_arc_names_its_edges_by_the_output() {
+        let inverting = Edges { rising_first: false, ..edges() };
+        // the same figures, read as an inverter whose output falls first, so its rails at the window ends swap
+        let text = printed().replace("end1                =  1.800000e+00", "end1 = 0.0").replace("end2                =  6.079474e-09", "end2 = 1.8");
+        let Run::Done(point) = inverting.read(&text, &plan(), 0.0005).unwrap() else { panic!("the run is not done") };
+        assert!((point.delay_fall - 0.05366848).abs() < 1e-12 && (point.delay_rise - 0.06836247).abs() < 1e-12);
+        assert!((point.energy_rise - (6.88058e-15 * 1.8 - 0.0005e-12 * 3.24) * 1e12).abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_missing_or_failed_measurement_fails_naming_it() {
+        let missing: String = printed().lines().filter(|line| !line.starts_with("delay2")).map(|line| format!("{line}\n")).collect();
+        let error = format!("{:#}", edges().read(&missing, &plan(), 0.0005).unwrap_err());
+        assert!(error.contains("delay2 is missing"), "{error}");
+        let failed = printed().replace("slew1               =  2.386415e-11 targ=  9.218231e-11 trig=  6.831815e-11", "meas tran slew1 failed!");
+        assert!(edges().read(&failed, &plan(), 0.0005).is_err());
+        let complaint = format!("{}Error: measure  end2  find(AT) : out of interval\n", printed());
+        assert!(format!("{:#}", edges().read(&complaint, &plan(), 0.0005).unwrap_err()).contains("out of interval"));
+    }
+
+    #[test]
+    fn an_output_short_of_its_rail_asks_for_a_longer_pulse() {
+        // 1% of 1.8 V is 18 mV
+        for (end1, longer) in [("1.781000e+00", true), ("1.783000e+00", false)] {
+            let text = printed().replace("end1                =  1.800000e+00", &format!("end1 = {end1}"));
+            let reading = edges().read(&text, &plan(), 0.0005).unwrap();
+            assert_eq!(matches!(reading, Run::Longer), longer, "{end1}");
+        }
+    }
+
+    #[test]
+    fn a_step_too_long_for_the_slew_asks_for_a_finer_one() {
+        // the faster slew is 16.4 ps, so the step may be 0.82 ps
+        let coarse = Plan { step: 0.00083, ..plan() };
+        assert!(matches!(edges().read(&printed(), &coarse, 0.0005).unwrap(), Run::Finer(step) if (step - 0.01643351 / 20.0).abs() < 1e-12));
+        let fine = Plan { step: 0.00082, ..plan() };
+        assert!(matches!(edges().read(&printed(), &fine, 0.0005).unwrap(), Run::Done(_)));
+    }
+
+    #[test]
+    fn an_output_that_crosses_a_level_twice_in_one_edge_fails() {
+        let text = printed().replace("second_half         =  9.266958e-10", "second_half = 3.0e-10");
+        let error = format!("{:#}", edges().read(&text, &plan(), 0.0005).unwrap_err());
+        assert!(error.contains("not monotonic") && error.contains("half"), "{error}");
+        let late = printed().replace("last_half           =  9.266958e-10", "last_half = 1.2e-09");
+        assert!(format!("{:#}", edges().read(&late, &plan(), 0.0005).unwrap_err()).contains("not monotonic"));
+    }
+}

@@ -145,3 +145,23 @@ fn the_worst_centre_is_the_largest_in_either_order_and_a_nan_fails() {
     assert!(worst_centre(&[&table], &[]).is_err());
     assert!(intervals_to_split(&[&table], &[((0, 0), vec![f64::NAN])]).is_err());
 }
+
+#[test]
+fn a_table_that_bends_along_one_axis_splits_only_that_axis() {
+    // quadratic in transition, linear in load, so the centres miss by the transition's bend alone
+    let index_1 = vec![0.1, 0.5, 0.9, 1.3];
+    let index_2 = vec![0.01, 0.05, 0.09];
+    let value = |transition: f64, load: f64| 0.5 * transition * transition + 2.0 * load;
+    let table = Table { index_1: index_1.clone(), index_2: index_2.clone(), values: index_1.iter().map(|t| index_2.iter().map(|c| value(*t, *c)).collect()).collect() };
+    let centres: Vec<((usize, usize), Vec<f64>)> = vec![((1, 0), vec![value(0.7, 0.03)]), ((1, 1), vec![value(0.7, 0.07)])];
+    assert_eq!(intervals_to_split(&[&table], &centres).unwrap(), (vec![1], vec![]));
+
+    // the same along load, with the axes swapped
+    let swapped = Table {
+        index_1: index_2.clone(),
+        index_2: index_1.clone(),
+        values: index_2.iter().map(|c| index_1.iter().map(|t| value(*t, *c)).collect()).collect(),
+    };
+    let centres: Vec<((usize, usize), Vec<f64>)> = vec![((0, 1), vec![value(0.7, 0.03)]), ((1, 1), vec![value(0.7, 0.07)])];
+    assert_eq!(intervals_to_split(&[&swapped], &centres).unwrap(), (vec![], vec![1]));
+}

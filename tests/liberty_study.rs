@@ -107,6 +107,6 @@ fn the_doc_tables_name_the_run_and_every_corner() {
     let text = doc_tables(&[corner("tt", 7.63), corner("ss", 15.05)], &["tt".to_string()], "abc1234").unwrap();
     assert!(text.contains("abc1234") && text.contains("signoff run signoff/anrc_corners.toml"), "{text}");
     assert!(text.contains("- 15.05\n     - not declared") && text.contains("- 7.63\n     - declared"), "{text}");
-    assert!(text.contains("-25.00 (A-X cell_rise 0 1)") && text.contains("-2.00 (A-Y cell_fall 0 0)") && text.contains("-3.00 (slew/A-Y/fall)"), "{text}");
+    assert!(text.contains("-25.00 or -50.0 ps (A-X cell_rise 0 1)") && text.contains("-2.00 or -1.0 ps (A-Y cell_fall 0 0)") && text.contains("-3.00 or -3.0 ps (slew/A-Y/fall)"), "{text}");
     assert!(text.contains("9 by 7"), "{text}");
 }

@@ -182,9 +182,9 @@ fn missing_or_garbled_delay_fails() {
         ("delay_ps = 1.0\ndelay_ps = 2.0\n", "2 delay_ps lines"),
         ("delay_ps = 0.000\n", "no positive delay"),
         ("delay_ps = -3.1\n", "no positive delay"),
-        ("delay_ps = nan\n", "no positive delay"),
-        ("delay_ps = 66x.2\n", "no positive delay"),
-        ("delay_ps =\n", "no positive delay"),
+        ("delay_ps = nan\n", "which is no number"),
+        ("delay_ps = 66x.2\n", "which is no number"),
+        ("delay_ps =\n", "which is no number"),
     ] {
         let message = delay_ps(printed).unwrap_err().to_string();
         assert!(message.contains(expected), "{printed:?}: {message}");

@@ -16,7 +16,7 @@ const TEMPLATE: &str = include_str!("../../decks/liberty.sp");
 pub const CACHE_KIND: &str = "liberty";
 
 /// refinement rounds after the starting grid
-pub const MAX_ROUNDS: usize = 3;
+pub const MAX_ROUNDS: usize = 4;
 
 /// reruns of one point with a longer pulse or a shorter step
 const MAX_RERUNS: usize = 6;

@@ -78,9 +78,10 @@ pub fn midpoint(axis: &[f64], interval: usize) -> f64 {
     0.5 * (axis[interval] + axis[interval + 1])
 }
 
-/// Intervals of each axis that gain their midpoint: those of every grid cell whose centre,
-/// simulated, lies past the allowed error from any table. `centres` holds, per cell (i, j),
-/// the simulated figures in the order of `tables`.
+/// Intervals of each axis that gain their midpoint, for every grid cell whose centre, simulated, lies past
+/// the allowed error from any table. `centres` holds, per cell (i, j), the simulated figures in the order of
+/// `tables`. A failing cell splits the axis along which the table bends most, judged by second differences
+/// on the grid, and both axes where they bend within a factor of 2 or an axis has too few points to tell.
 pub fn intervals_to_split(tables: &[&Table], centres: &[((usize, usize), Vec<f64>)]) -> Result<(Vec<usize>, Vec<usize>)> {
     let mut rows = Vec::new();
     let mut columns = Vec::new();
@@ -88,7 +89,7 @@ pub fn intervals_to_split(tables: &[&Table], centres: &[((usize, usize), Vec<f64
         if simulated.len() != tables.len() {
             bail!("cell ({row}, {column}) has {} figures for {} tables", simulated.len(), tables.len());
         }
-        let mut split = false;
+        let (mut split_rows, mut split_columns) = (false, false);
         for (table, value) in tables.iter().zip(simulated) {
             let transition = midpoint(&table.index_1, *row);
             let load = midpoint(&table.index_2, *column);
@@ -96,10 +97,22 @@ pub fn intervals_to_split(tables: &[&Table], centres: &[((usize, usize), Vec<f64
             if ratio.is_nan() {
                 bail!("cell ({row}, {column}): the error at the centre is not a number");
             }
-            split |= ratio > 1.0;
+            if ratio <= 1.0 {
+                continue;
+            }
+            match (bend_along_index_1(table, *row, *column), bend_along_index_2(table, *row, *column)) {
+                (Some(first), Some(second)) if first > 2.0 * second => split_rows = true,
+                (Some(first), Some(second)) if second > 2.0 * first => split_columns = true,
+                _ => {
+                    split_rows = true;
+                    split_columns = true;
+                }
+            }
         }
-        if split {
+        if split_rows {
             rows.push(*row);
+        }
+        if split_columns {
             columns.push(*column);
         }
     }
@@ -108,6 +121,32 @@ pub fn intervals_to_split(tables: &[&Table], centres: &[((usize, usize), Vec<f64
     columns.sort_unstable();
     columns.dedup();
     Ok((rows, columns))
+}
+
+/// Linear interpolation's error at the middle of an interval of width h is h²/8 of the second derivative,
+/// estimated over three neighbouring points that hold the interval.
+fn bend(axis: &[f64], values: &dyn Fn(usize) -> f64, interval: usize) -> Option<f64> {
+    if axis.len() < 3 {
+        return None;
+    }
+    let first = interval.min(axis.len() - 3);
+    let (x0, x1, x2) = (axis[first], axis[first + 1], axis[first + 2]);
+    let (y0, y1, y2) = (values(first), values(first + 1), values(first + 2));
+    let second = 2.0 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0);
+    let width = axis[interval + 1] - axis[interval];
+    Some((width * width / 8.0 * second).abs())
+}
+
+fn bend_along_index_1(table: &Table, row: usize, column: usize) -> Option<f64> {
+    let near = bend(&table.index_1, &|at| table.values[at][column], row)?;
+    let far = bend(&table.index_1, &|at| table.values[at][column + 1], row)?;
+    Some(near.max(far))
+}
+
+fn bend_along_index_2(table: &Table, row: usize, column: usize) -> Option<f64> {
+    let near = bend(&table.index_2, &|at| table.values[row][at], column)?;
+    let far = bend(&table.index_2, &|at| table.values[row + 1][at], column)?;
+    Some(near.max(far))
 }
 
 /// the axis with the midpoints of the given intervals added

@@ -269,15 +269,15 @@ pub fn doc_tables(corners: &[Corner], declared: &[String], commit: &str) -> Resu
                 corner.name.clone(),
                 cell.clone(),
                 format!("{:.2}", median_abs(&format!("{cell} kit errors"), &kit_errors)?),
-                format!("{kit_error:+.2} ({})", kit_worst.item),
+                format!("{kit_error:+.2} or {:+.1} ps ({})", kit_worst.table_ps - kit_worst.ngspice_ps, kit_worst.item),
                 format!("{:.2}", median_abs(&format!("{cell} own errors"), &own_errors)?),
-                format!("{own_error:+.2} ({})", own_worst.item),
+                format!("{own_error:+.2} or {:+.1} ps ({})", own_worst.table_ps - own_worst.ngspice_ps, own_worst.item),
             ]);
         }
     }
     list_table(
         &mut text,
-        "Error of the kit's tables and of the own tables against ngspice on the extracted cells (%): the kit's over every entry of the own grid, the own at signoff's arcs points",
+        "Error of the kit's tables and of the own tables against ngspice on the extracted cells (%): the kit's over every entry of the own grid, the own at signoff's arcs points. A worst percentage far past 100 belongs to a delay near zero, where a slow input brings the output through half the supply at about the time it crosses itself.",
         &["Corner", "Cell", "Kit median", "Kit worst", "Own median", "Own worst"],
         &rows,
     );

@@ -170,7 +170,11 @@ pub fn check_limits(violations: &[Violation], verilog: &str, verilog_file: &Path
 }
 
 fn figure(log: &str, text: &str, edge: &str) -> Result<f64> {
-    let label = format!("delay_{edge}_ps");
+    one_figure(text, &format!("delay_{edge}_ps"), &format!("{edge} path from victim_in to victim_out")).map_err(|error| anyhow::anyhow!("{log}: {error}"))
+}
+
+/// the one `LABEL = number` line that an OpenSTA script printed
+pub fn one_figure(text: &str, label: &str, path: &str) -> Result<f64> {
     let values: Vec<&str> = text
         .lines()
         .filter_map(|line| line.split_once('='))
@@ -179,13 +183,13 @@ fn figure(log: &str, text: &str, edge: &str) -> Result<f64> {
         .collect();
     let value = match values.as_slice() {
         [value] => *value,
-        [] if text.contains("No paths found.") => bail!("{log}: OpenSTA found no {edge} path from victim_in to victim_out"),
-        [] => bail!("{log}: no {label} line"),
-        _ => bail!("{log}: {} {label} lines", values.len()),
+        [] if text.contains("No paths found.") => bail!("OpenSTA found no {path}"),
+        [] => bail!("no {label} line"),
+        _ => bail!("{} {label} lines", values.len()),
     };
     match value.parse::<f64>() {
         Ok(delay) if delay.is_finite() => Ok(delay),
-        _ => bail!("{log}: {label} has the value {value}, which is no number"),
+        _ => bail!("{label} has the value {value}, which is no number"),
     }
 }
 
