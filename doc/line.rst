@@ -290,8 +290,8 @@ Worst |error| at ff: 4.67% with the project's Liberty, 21.67% with the kit's.
 
 .. end generated
 
-The table above, at commit 29169fd, predates the project's Liberty, so its errors are those of the kit's Liberty. With the kit's Liberty the whole-path delay misses the 10% bound at every corner, so no spec row judges it yet and each corner stands in signoff/pending as ``miss:paths-tt``, ``miss:paths-ss`` and ``miss:paths-ff`` with its measured error. .ci/run still runs the bench at every corner through ``signoff sim``, so that every SPEF written is read by OpenSTA with no warning and every path is timed in both tools.
+With the project's Liberty every path lies within 10% of ngspice at every corner, and the spec row ``path_delay`` judges the bench at tt, ss and ff. The kit's Liberty misses at every corner, by up to 10.40% at tt, 31.76% at ss and 21.67% at ff, and nearly all of that error is the buffers' own: met1_2_one, a 2 um wire whose own delay is under a picosecond, is off by -6% to -9% at tt, +10% to +13% at ss and -17% to -21% at ff with the kit's tables and within 2.6% with the project's. The models are those that signoff supplies (libs.tech/combined). A fresh review found that the kit's Liberty follows the older models of libs.tech/ngspice more closely for buf_1 and buf_4, while buf_8's tables miss its netlist by 8% to 32% under both model sets. Those figures came from decks outside the repository and are recorded in the design review (P13).
 
-Nearly all of the error is the buffers' own. met1_2_one, a 2 um wire whose own delay is under a picosecond, is off by -6% to -9% at tt, +10% to +13% at ss and -17% to -21% at ff, and from corner to corner the other nets' errors move by about as much. The wire's own share agrees better: in the second table OpenSTA's share lies below ngspice's on nearly every net, by at most 15 ps at tt, 24 ps at ss and 19 ps at ff, and by at most 18% where the share is 50 ps or more (met1_1000_one falling at ss, 69.5 against 84.4 ps). The models are those that signoff supplies (libs.tech/combined). A fresh review found that the kit's Liberty follows the older models of libs.tech/ngspice more closely for buf_1 and buf_4 (within 6% on met1_2_one at every corner), while buf_8's tables miss its netlist by 8% to 32% under both model sets; those figures came from decks outside the repository and are recorded in the design review (P13).
+The wire's own share, in the second table, is what the SPEF decides. OpenSTA's share lies within 19.2 ps of ngspice's at tt, 33.3 ps at ss and 20.4 ps at ff, the largest on li1_200_two rising at every corner. These figures come from the bench tables of the study at commit 9c14c5f.
 
 The arnoldi delay calculator was tried and dropped. It brought the worst whole-path error at tt to 9.96%, under the bound, but its own wire share missed ngspice's by 37 ps on met1_1000_one (falling) and by 20 ps on li1_200_two, where the default calculator misses by at most 15 ps at tt. The agreement at 9.96% rested on errors of opposite sign in buf_1's tables and in buf_4's and buf_8's, not on the SPEF. These figures came from ``signoff sim signoff/anrc.toml paths --corner tt`` on commit 29169fd with ``set_delay_calculator arnoldi`` added to sta/path.tcl, and the 9.96% also stands in the study at commit 2e4de26.
