@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, and the findings P1 to P27 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, and the findings P1 to P28 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench, and the Liberty of the timed paths' kit cells with the Yosys mapping. A part that is not built yet is named by its row in signoff/pending.
 
@@ -277,6 +277,11 @@ These were found while the field part was built and measured, or by a fresh revi
      - medium
      - sta/path.tcl also reads each check's worst pin, and the bench fails on any violation with the net, the cell and the load named.
      - ``a_load_just_past_the_last_index_fails_naming_net_cell_and_load`` and its transition sibling in tests/sta.rs.
+   * - P28
+     - With no TERM in the environment, as under ``env -i``, Yosys's ``abc`` pass hung for good: yosys keeps one yosys-abc on a pipe, and its readline never answered. A clean-clone run of .ci/run stopped in tests/map.rs.
+     - high
+     - ``anrc map`` sets TERM for Yosys.
+     - ``the_adder_maps_with_no_terminal_type_in_the_environment`` in tests/map.rs, which removes TERM.
 
 Wire corners
 ------------

@@ -37,7 +37,9 @@ pub fn map_design(liberty: &Path, design: &Path, top: &str, run: &Path) -> Resul
     let mapped = run.join(format!("{top}.mapped.v"));
 
     // TMPDIR points at the run folder, because ABC caches a Liberty's SCL there by path and
-    // whole-second mtime, and would map a library rewritten within that second with its old tables
+    // whole-second mtime, and would map a library rewritten within that second with its old tables.
+    // TERM is set because yosys keeps one yosys-abc on a pipe, whose readline never answers
+    // without a terminal type it knows, and the run hangs.
     let mut yosys = Command::new("yosys");
     yosys
         .arg("-c")
@@ -46,7 +48,8 @@ pub fn map_design(liberty: &Path, design: &Path, top: &str, run: &Path) -> Resul
         .env("DESIGN", &design)
         .env("TOP", top)
         .env("MAPPED", &mapped)
-        .env("TMPDIR", &run);
+        .env("TMPDIR", &run)
+        .env("TERM", "xterm");
     let (status, printed, log) = cache::run_logged("yosys", &mut yosys, &run)?;
     judge("yosys", status.success(), &printed, &log, &liberty, &text)?;
 

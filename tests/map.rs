@@ -234,3 +234,12 @@ fn summary_names_each_cell_and_the_delay() {
     let mapped = anrc::map::Mapped { cells: [("sky130_fd_sc_hd__inv_1".to_string(), 20), ("sky130_fd_sc_hd__nand2_1".to_string(), 28)].into(), delay_ps: 661.2314 };
     assert_eq!(summary(Path::new("build/lib/tt/a.lib"), &mapped), "build/lib/tt/a.lib: sky130_fd_sc_hd__inv_1=20 sky130_fd_sc_hd__nand2_1=28 delay_ps=661.231");
 }
+
+#[test]
+fn the_adder_maps_with_no_terminal_type_in_the_environment() {
+    // without TERM, yosys-abc on a pipe never answers unless map sets one
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_anrc")).args(["map", "tests/cases/yosys/small.lib"]).env_remove("TERM").output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stderr}");
+    assert!(String::from_utf8_lossy(&output.stdout).contains("delay_ps="));
+}
