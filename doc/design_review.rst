@@ -61,7 +61,7 @@ Findings of the design review
      - OpenSTA treats every coupling capacitor as grounded, while an aggressor held by a buf_1 bounced and moved the victim's fall delay by 16% (held low) and 50% (held high) on a 500 um met2 wire.
      - high
      - The ngspice deck of a timed path holds every aggressor node at an ideal DC rail, as STA assumes. Aggressor bounce is left to the glitch part.
-     - The paths bench, run at tt, ss and ff by .ci/run and by ``anrc study paths`` (no spec row judges it while every corner misses, P13). Its deck holds every aggressor node at 0 V, internal nodes by their flattened names, and the test ``held_path_matches_a_hand_written_deck`` in tests/path_spice.rs agrees with a deck whose coupling capacitors go to ground within 1 ps, where dropping the holds on the internal nodes moves the delay by 3 ps.
+     - The paths bench, judged by ``spec:path_delay`` at tt, ss and ff in ``signoff run signoff/anrc.toml`` and run by ``anrc study paths`` (P13). Its deck holds every aggressor node at 0 V, internal nodes by their flattened names, and the test ``held_path_matches_a_hand_written_deck`` in tests/path_spice.rs agrees with a deck whose coupling capacitors go to ground within 1 ps, where dropping the holds on the internal nodes moves the delay by 3 ps.
    * - R10
      - A time step of one twentieth of the PWL edge put a propagated peak 18.6 mV off, and 9 mV off in other cases.
      - high
@@ -253,7 +253,7 @@ These were found while the field part was built and measured, or by a fresh revi
      - Departs from the architecture, which has one configuration. The project's cells and the playback bench with its two rows move to signoff/anrc_devices.toml, which keeps ``models.no_liberty``, and .ci/run runs signoff/anrc.toml and signoff/anrc_devices.toml whole and requires SIGNOFF PASS from both. The glitch and reject benches, which use the same cells, belong there.
      - .ci/run's two whole runs, each of which fails CI unless its last line is SIGNOFF PASS.
    * - P23
-     - signoff refuses a pending row ``anrc:liberty:ss/present`` for a corner whose ``lib`` is dropped ("nothing fails under the pending row"), because an undeclared corner fails no item and only draws a note.
+     - signoff refuses a pending row ``anrc:liberty:ss/present`` for a corner whose ``lib`` is dropped ("nothing fails under the pending row"). The spec rows of signoff/anrc.toml judge ss and ff, so there a corner without a library draws only a note and no failing item. A fresh review found that a configuration with no spec row does fail ``liberty:ss/present`` and takes the row.
      - medium
      - Departs from the architecture's row name. ss and ff stand as the project rows ``miss:liberty-ss`` and ``miss:liberty-ff`` with their kit medians and the command that measured them, and CI prints the medians of every corner on every run.
      - signoff/pending and .ci/run's printout of the reference run's medians.
@@ -371,7 +371,7 @@ The findings of the review given in *Design review of the architecture*, section
 Liberty and timed paths
 -----------------------
 
-The findings of the review given in *Design review of the architecture*, section Liberty and timed paths.
+The findings L1 to L5 of the review given in *Design review of the architecture*, section Liberty and timed paths, and L6 to L14 of a fresh review of the work that built it, which ran signoff on scratch configurations and ngspice on its own decks in a copy of the tree.
 
 .. list-table::
    :header-rows: 1
@@ -407,3 +407,48 @@ The findings of the review given in *Design review of the architecture*, section
      - medium
      - None. No release is cut while the list holds a row, and the rows carry their measured reason.
      - ``miss:liberty-ss`` and ``miss:liberty-ff`` in signoff/pending (P23), measured again by ``signoff run signoff/anrc_corners.toml --only reference`` in every CI run, and the corner table of doc/liberty.rst.
+   * - L6
+     - The lock holds only the configuration named anrc to the locked limits. With its include removed and tt alone declared, signoff/anrc_devices.toml still passed the lock ("its limits are its own"), judged playback at tt only and ended in SIGNOFF PASS.
+     - high
+     - Every configuration under signoff/ must include signoff/anrc.limits.toml, and its [[corner]] entries may set only name and lib.
+     - ``every_configuration_ci_runs_includes_the_locked_limits`` and ``a_configuration_that_escapes_the_locked_limits_fails`` in tests/configuration.rs.
+   * - L7
+     - The cache key held the code of the runs and the grid but not of the cells' arcs or of the measurement reader. With nand2_1's side input at its controlling level, a rebuilt program found the old entry and wrote the old library.
+     - medium
+     - The key also holds src/liberty/cells.rs, src/ngspice.rs and each cell's arcs, input states and function.
+     - ``the_cache_key_follows_the_code_the_cells_the_decks_and_ngspice`` in tests/liberty_spice.rs.
+   * - L8
+     - A cell that misses a check of its own, left out of its corner's library and kept as a [[cell]] with ``parasitics = "c"``, fails ``liberty:CELL/tt/present``. With its pending row the run ends in SIGNOFF OPEN, which .ci/run does not accept, while a corner left out whole keeps CI green.
+     - medium
+     - Open. No cell misses a check of its own, and .ci/run accepts SIGNOFF PASS alone. The first cell that misses turns CI red, and the choice between holding it and accepting such an OPEN is made then.
+     - None yet; the closing note of the work names it.
+   * - L9
+     - Nothing held a corner left out of signoff/anrc.toml to its ``miss:liberty-`` row: deleting the row changed no gate, and a listed median that came under 10% would not have been noticed.
+     - medium
+     - ``anrc liberty --medians`` prints every corner's median with the figure its row gives, and fails when a left-out corner has no row or a median within the bound, or a declared corner has a row or a median past it.
+     - The step after the pending list in .ci/run, and the tests of the ``medians`` group in tests/liberty_study.rs, with medians just within and just past 10% on both sides.
+   * - L10
+     - The budget's 3 minutes for the Liberty of three corners on two cores was 6.0 minutes at 92f02fd (ff alone 249 s of ngspice, signoff runs two corners at a time), and .ci/run took 31.6 minutes in all.
+     - low
+     - The measured figures stand in doc/liberty.rst. The architecture's budget table lies outside the repository and is not changed here.
+     - .ci/run's elapsed line, and the run time in doc/liberty.rst.
+   * - L11
+     - The ``miss:liberty-ss`` and ``-ff`` rows gave the wrong reason for signoff's refusal: a configuration with no spec row fails ``liberty:ss/present`` and takes the row, and only with spec rows that judge ss is the missing library a note.
+     - low
+     - The rows and doc/liberty.rst give that reason (P23).
+     - signoff/pending.
+   * - L12
+     - The refiner tests grid-cell centres only, while signoff's between-points item need not be a centre. On the libraries of f3ee648 an edge midpoint of ss inv_1 A cell_fall missed by 1.005 times the allowed error. At 92f02fd none of 16316 centres and edge midpoints misses, the worst being 0.998 at a centre of tt nand2_1 A cell_fall.
+     - low
+     - Open. The split stays at the bound itself, as the specification's rule on points between gives it, and signoff's arcs check, whose worst between-points item stood at 0.906 of the allowed error in CI at 5cf9aa0, judges the rest.
+     - The arcs check of both signoff runs of .ci/run at every corner.
+   * - L13
+     - Row R9 still said that no spec row judged the paths, and the rows of the two planted faults to come did not say that their entries need the project's cells and so belong in signoff/anrc_devices.toml.
+     - low
+     - Both are updated. The architecture, which still names one configuration and the ``anrc:liberty:CORNER/present`` row, lies outside the repository.
+     - This table and signoff/pending.
+   * - L14
+     - Only the top of each table is guarded: a transition under 10 ps or a load under 0.5 fF would be extrapolated in OpenSTA without a word.
+     - low
+     - Open. No path comes near the bottom: the smallest input transition in the paths' OpenSTA runs is 20 ps and the smallest load 3 fF.
+     - None yet; the closing note of the work names it.

@@ -76,7 +76,7 @@ With an empty cache, ``signoff sim signoff/anrc.toml characterise`` at commit 69
 Corners
 -------
 
-A corner is declared to signoff in signoff/anrc.toml, as [[corner]] lib with its own [[rebuilt]] entry against lib/anrc_sky130_fd_sc_hd__CORNER.lib, only when every check of it passes, including the median of its tables against the kit's (at most 10% for extracted cells). tt is declared. ss and ff pass signoff's liberty, logic and arcs checks but miss the kit median, so they are left out whole and stand in signoff/pending as ``miss:liberty-ss`` and ``miss:liberty-ff`` with their medians. signoff refuses a pending row ``anrc:liberty:ss/present`` for an undeclared corner, because such a corner fails no item, so the corner stands as a project row. No cell is dropped to bring a median under its bound.
+A corner is declared to signoff in signoff/anrc.toml, as [[corner]] lib with its own [[rebuilt]] entry against lib/anrc_sky130_fd_sc_hd__CORNER.lib, only when every check of it passes, including the median of its tables against the kit's (at most 10% for extracted cells). tt is declared. ss and ff pass signoff's liberty, logic and arcs checks but miss the kit median, so they are left out whole and stand in signoff/pending as ``miss:liberty-ss`` and ``miss:liberty-ff`` with their medians. signoff refuses a pending row ``anrc:liberty:ss/present`` there, because the spec rows of signoff/anrc.toml judge ss and ff, so a corner without a library draws only a note and no failing item, and the corner stands as a project row. After the reference run, ``anrc liberty --medians`` prints every corner's median and fails CI when a corner left out has no such row, when its median has come within the bound, or when a declared corner has a row or a median past it. No cell is dropped to bring a median under its bound.
 
 Every library file is still held to what a written Liberty must be. The paths bench times every path at every corner on its own library, declared or not, and fails on any OpenSTA warning. ``anrc map`` maps the adder of tests/cases/yosys with every file. signoff/anrc_corners.toml declares all three corners, and CI runs it with ``--only liberty,logic,arcs``, which must end in SIGNOFF PARTIAL, and with ``--only reference`` as a measurement, whose medians it prints under the pending list.
 

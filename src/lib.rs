@@ -2,6 +2,7 @@ pub mod bench;
 pub mod cache;
 pub mod claims;
 pub mod convergence;
+pub mod configuration;
 pub mod corner;
 pub mod deck;
 pub mod devices;

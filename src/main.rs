@@ -74,6 +74,9 @@ enum Command {
         /// cells to characterise (the five of the paths and the Yosys design when none is named)
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        /// characterise nothing, and print each corner's kit median from signoff's reference run of signoff/anrc_corners.toml
+        #[arg(long)]
+        medians: bool,
     },
     /// Map the 4-bit adder with each Liberty and time it in OpenSTA (every build/lib/*/*.lib when none is given)
     Map {
@@ -237,7 +240,8 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Devices { corner } => devices(&corner),
-        Command::Liberty { corner, cells } => anrc::liberty::command(corner.as_deref(), &cells),
+        Command::Liberty { medians: true, .. } => anrc::liberty::study::medians(),
+        Command::Liberty { corner, cells, .. } => anrc::liberty::command(corner.as_deref(), &cells),
         Command::Map { liberty } => map(liberty),
         Command::Bench { name, corner } => match name.as_str() {
             "capacitance" => bench::capacitance(corner.as_deref()),

@@ -149,3 +149,32 @@ fn the_command_refuses_a_wrong_corner_a_cell_the_kit_lacks_and_no_signoff_netlis
 fn netlist_path() -> String {
     netlist().display().to_string()
 }
+
+#[test]
+fn the_cache_key_follows_the_code_the_cells_the_decks_and_ngspice() {
+    let folder = scratch("key");
+    let header = header(&folder);
+    let kit = Kit::from_env("sky130A").unwrap();
+    let corner = Corner::named("tt").unwrap();
+    let names = vec!["sky130_fd_sc_hd__nand2_1".to_string()];
+    let setup = setup(&kit, &corner, &names, &header, &netlist()).unwrap();
+    let decks: Vec<String> = setup.cells.iter().map(|cell| characterise::render(&setup, cell).unwrap()).collect();
+    let method: Vec<&str> = characterise::METHOD.to_vec();
+    let key = |setup: &characterise::Setup, decks: &[String], method: &[&str], version: &str, init: &[u8]| characterise::cache_key_with(setup, decks, method, version, init).unwrap();
+    let base = key(&setup, &decks, &method, "ngspice-45", b"");
+    assert_eq!(base, key(&setup, &decks, &method, "ngspice-45", b""));
+
+    // a change to the code that sets the side inputs, to the version, the init file, a deck or the cells
+    let mut edited = method.clone();
+    let cells_source = edited[2].replace("(other.clone(), true)", "(other.clone(), false)");
+    assert_ne!(cells_source, edited[2]);
+    edited[2] = &cells_source;
+    assert_ne!(base, key(&setup, &decks, &edited, "ngspice-45", b""));
+    assert_ne!(base, key(&setup, &decks, &method, "ngspice-44", b""));
+    assert_ne!(base, key(&setup, &decks, &method, "ngspice-45", b"set ngbehavior=hsa\n"));
+    let other_deck = vec![decks[0].replace("cload", "cload ")];
+    assert_ne!(base, key(&setup, &other_deck, &method, "ngspice-45", b""));
+    let mut other_setup = setup.clone();
+    other_setup.cells[0].inputs.reverse();
+    assert_ne!(base, key(&other_setup, &decks, &method, "ngspice-45", b""));
+}

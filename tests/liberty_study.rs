@@ -110,3 +110,57 @@ fn the_doc_tables_name_the_run_and_every_corner() {
     assert!(text.contains("-25.00 or -50.0 ps (A-X cell_rise 0 1)") && text.contains("-2.00 or -1.0 ps (A-Y cell_fall 0 0)") && text.contains("-3.00 or -3.0 ps (slew/A-Y/fall)"), "{text}");
     assert!(text.contains("9 by 7"), "{text}");
 }
+
+mod medians {
+    use anrc::liberty::study::corner_medians;
+
+    fn report(tt: f64, ss: f64, ff: f64) -> serde_json::Value {
+        serde_json::json!({"figures": {"kit_median_error_tt_extracted_pct": tt, "kit_median_error_ss_extracted_pct": ss, "kit_median_error_ff_extracted_pct": ff}})
+    }
+
+    const PENDING: &str = "miss:met2   a layer row\nmiss:liberty-ss   the kit median misses at ss: 15.68% (at most 10)\nmiss:liberty-ff   the kit median misses at ff: 16.41% (at most 10)\n";
+
+    fn declared() -> Vec<String> {
+        vec!["tt".to_string()]
+    }
+
+    #[test]
+    fn each_corner_stands_as_declared_or_as_its_row() {
+        let lines = corner_medians(&report(7.55, 15.68, 16.41), &declared(), PENDING).unwrap();
+        assert_eq!(lines[0], "tt: 7.55% (at most 10), declared");
+        assert_eq!(lines[1], "ss: 15.68% (at most 10), not declared, miss:liberty-ss gives 15.68%");
+        assert_eq!(lines.len(), 3);
+    }
+
+    #[test]
+    fn a_listed_corner_just_within_the_bound_must_be_declared() {
+        let error = corner_medians(&report(7.55, 10.0, 16.41), &declared(), PENDING).unwrap_err().to_string();
+        assert!(error.contains("ss's kit median 10.00% is within 10%"), "{error}");
+        corner_medians(&report(7.55, 10.01, 16.41), &declared(), PENDING).unwrap();
+    }
+
+    #[test]
+    fn a_declared_corner_just_past_the_bound_fails() {
+        let error = corner_medians(&report(10.01, 15.68, 16.41), &declared(), PENDING).unwrap_err().to_string();
+        assert!(error.contains("tt is declared, but its kit median 10.01%"), "{error}");
+        corner_medians(&report(10.0, 15.68, 16.41), &declared(), PENDING).unwrap();
+    }
+
+    #[test]
+    fn a_corner_left_out_without_its_row_or_declared_with_one_fails() {
+        let no_row: String = PENDING.lines().filter(|line| !line.starts_with("miss:liberty-ff")).map(|line| format!("{line}\n")).collect();
+        assert!(corner_medians(&report(7.55, 15.68, 16.41), &declared(), &no_row).unwrap_err().to_string().contains("has no row miss:liberty-ff"));
+        let both = vec!["tt".to_string(), "ss".to_string()];
+        assert!(corner_medians(&report(7.55, 9.0, 16.41), &both, PENDING).unwrap_err().to_string().contains("its row miss:liberty-ss must go"));
+    }
+
+    #[test]
+    fn a_missing_or_undecided_median_fails() {
+        let mut missing = report(7.55, 15.68, 16.41);
+        missing["figures"].as_object_mut().unwrap().remove("kit_median_error_ff_extracted_pct");
+        assert!(corner_medians(&missing, &declared(), PENDING).unwrap_err().to_string().contains("no kit median at ff"));
+        let garbled = serde_json::json!({"figures": {"kit_median_error_tt_extracted_pct": "x"}});
+        assert!(corner_medians(&garbled, &declared(), PENDING).is_err());
+        assert!(corner_medians(&serde_json::json!({}), &declared(), PENDING).is_err());
+    }
+}

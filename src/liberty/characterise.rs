@@ -36,8 +36,8 @@ const LEAKAGE_GMIN: &str = "1e-15";
 /// Liberty slews run from 20 to 80 percent
 const SLEW_SPAN: f64 = 0.6;
 
-/// the code that decides the runs and reads them, for the cache key
-const METHOD: [&str; 2] = [include_str!("characterise.rs"), include_str!("grid.rs")];
+/// the code that decides the cells' arcs, the runs and how they are read, for the cache key
+pub const METHOD: [&str; 4] = [include_str!("characterise.rs"), include_str!("grid.rs"), include_str!("cells.rs"), include_str!("../ngspice.rs")];
 
 /// figures of one point; edges are the output's (ns, pJ)
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -150,7 +150,16 @@ pub fn render(setup: &Setup, cell: &LibertyCell) -> Result<String> {
 
 /// SHA-256 of every deck, the files they read, ngspice's version, its init file, the code that runs them and the starting grids
 pub fn cache_key(setup: &Setup, decks: &[String]) -> Result<String> {
-    let mut parts: Vec<Vec<u8>> = vec![METHOD[0].as_bytes().to_vec(), METHOD[1].as_bytes().to_vec(), ngspice_version()?.into_bytes(), user_init()?];
+    cache_key_with(setup, decks, &METHOD, &ngspice_version()?, &user_init()?)
+}
+
+pub fn cache_key_with(setup: &Setup, decks: &[String], method: &[&str], version: &str, init: &[u8]) -> Result<String> {
+    let mut parts: Vec<Vec<u8>> = method.iter().map(|source| source.as_bytes().to_vec()).collect();
+    parts.push(version.as_bytes().to_vec());
+    parts.push(init.to_vec());
+    for cell in &setup.cells {
+        parts.push(format!("{} {:?} {:?} {}", cell.name, cell.arcs(), cell.states(), cell.function()).into_bytes());
+    }
     let mut includes = Vec::new();
     for deck in decks {
         parts.push(deck.as_bytes().to_vec());

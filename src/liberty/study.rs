@@ -296,3 +296,52 @@ pub fn doc_tables(corners: &[Corner], declared: &[String], commit: &str) -> Resu
     list_table(&mut text, "Histogram of the signed error of the kit's delay and slew tables against ngspice, per corner", &header, &rows);
     Ok(text)
 }
+
+/// bound of the kit median for extracted cells (%)
+pub const KIT_MEDIAN_PCT: f64 = 10.0;
+
+/// One line a corner with its kit median and how it stands. A corner left out of signoff/anrc.toml
+/// must have its `miss:liberty-CORNER` row and a median past the bound; a declared one has neither.
+pub fn corner_medians(report: &Value, declared: &[String], pending: &str) -> Result<Vec<String>> {
+    let mut lines = Vec::new();
+    for corner in CORNERS {
+        let name = corner.name;
+        let median = report
+            .pointer(&format!("/figures/kit_median_error_{name}_extracted_pct"))
+            .and_then(Value::as_f64)
+            .with_context(|| format!("the reference run gave no kit median at {name}"))?;
+        if !median.is_finite() {
+            bail!("the kit median at {name} is {median}");
+        }
+        let key = format!("miss:liberty-{name}");
+        let row = pending.lines().find(|line| line.split_whitespace().next() == Some(key.as_str()));
+        let is_declared = declared.iter().any(|other| other == name);
+        match (is_declared, row) {
+            (true, Some(_)) => bail!("{name} is declared in signoff/anrc.toml, so its row {key} must go"),
+            (true, None) if median > KIT_MEDIAN_PCT => bail!("{name} is declared, but its kit median {median:.2}% is past {KIT_MEDIAN_PCT}%"),
+            (true, None) => lines.push(format!("{name}: {median:.2}% (at most {KIT_MEDIAN_PCT}), declared")),
+            (false, None) => bail!("{name} is not declared in signoff/anrc.toml and has no row {key} in signoff/pending"),
+            (false, Some(_)) if median <= KIT_MEDIAN_PCT => {
+                bail!("{name}'s kit median {median:.2}% is within {KIT_MEDIAN_PCT}%, so it is declared and its row {key} goes")
+            }
+            (false, Some(row)) => {
+                let listed = row.split_whitespace().find(|word| word.ends_with('%')).unwrap_or("no figure");
+                lines.push(format!("{name}: {median:.2}% (at most {KIT_MEDIAN_PCT}), not declared, {key} gives {listed}"));
+            }
+        }
+    }
+    Ok(lines)
+}
+
+/// `anrc liberty --medians`, after CI's reference run of signoff/anrc_corners.toml
+pub fn medians() -> Result<()> {
+    let report_path = Path::new(REPORT).join("report.json");
+    let report: Value = serde_json::from_str(&std::fs::read_to_string(&report_path).with_context(|| format!("cannot read {}", report_path.display()))?)
+        .with_context(|| format!("{} is not JSON", report_path.display()))?;
+    let declared = declared_corners(&std::fs::read_to_string("signoff/anrc.toml").context("cannot read signoff/anrc.toml")?);
+    let pending = std::fs::read_to_string("signoff/pending").context("cannot read signoff/pending")?;
+    for line in corner_medians(&report, &declared, &pending)? {
+        println!("{line}");
+    }
+    Ok(())
+}
