@@ -22,6 +22,11 @@ fn header(folder: &Path) -> PathBuf {
     path
 }
 
+/// the tt setup of the cells named, from a netlist
+fn tt_setup(header: &Path, names: &[String], netlist: &Path) -> anyhow::Result<characterise::Setup> {
+    setup(&Kit::from_env("sky130A").unwrap(), &Corner::named("tt").unwrap(), names, header, netlist)
+}
+
 fn netlist() -> PathBuf {
     std::fs::canonicalize("tests/fixtures/liberty/cells_tt.spice").unwrap()
 }
@@ -89,10 +94,8 @@ fn within(what: &str, ours: f64, theirs: f64, bound: f64) {
 fn energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell() {
     let folder = scratch("second");
     let header = header(&folder);
-    let kit = Kit::from_env("sky130A").unwrap();
-    let corner = Corner::named("tt").unwrap();
     let names: Vec<String> = cells::catalogue().iter().map(|cell| cell.name.clone()).collect();
-    let setup = setup(&kit, &corner, &names, &header, &netlist()).unwrap();
+    let setup = tt_setup(&header, &names, &netlist()).unwrap();
     for cell in &setup.cells {
         let (point, leakage) = characterise::probe(&setup, cell, TRANSITION_NS, LOAD_PF).unwrap();
         let (supply_up, supply_down, pin_up, pin_down) = by_hand(&folder, &header, cell);
@@ -117,11 +120,9 @@ fn energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_pe
 fn the_characterisation_refuses_a_cell_without_capacitors() {
     let folder = scratch("plain");
     let header = header(&folder);
-    let kit = Kit::from_env("sky130A").unwrap();
-    let corner = Corner::named("tt").unwrap();
     let plain = folder.join("plain.spice");
     std::fs::write(&plain, ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n").unwrap();
-    let error = setup(&kit, &corner, &["sky130_fd_sc_hd__inv_1".to_string()], &header, &plain).unwrap_err().to_string();
+    let error = tt_setup(&header, &["sky130_fd_sc_hd__inv_1".to_string()], &plain).unwrap_err().to_string();
     assert!(error.contains("holds no capacitor"), "{error}");
 }
 
@@ -154,10 +155,7 @@ fn netlist_path() -> String {
 fn the_cache_key_follows_the_code_the_cells_the_decks_and_ngspice() {
     let folder = scratch("key");
     let header = header(&folder);
-    let kit = Kit::from_env("sky130A").unwrap();
-    let corner = Corner::named("tt").unwrap();
-    let names = vec!["sky130_fd_sc_hd__nand2_1".to_string()];
-    let setup = setup(&kit, &corner, &names, &header, &netlist()).unwrap();
+    let setup = tt_setup(&header, &["sky130_fd_sc_hd__nand2_1".to_string()], &netlist()).unwrap();
     let decks: Vec<String> = setup.cells.iter().map(|cell| characterise::render(&setup, cell).unwrap()).collect();
     let method: Vec<&str> = characterise::METHOD.to_vec();
     let key = |setup: &characterise::Setup, decks: &[String], method: &[&str], version: &str, init: &[u8]| characterise::cache_key_with(setup, decks, method, version, init).unwrap();
