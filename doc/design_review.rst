@@ -396,7 +396,7 @@ The findings L1 to L5 of the review given in *Design review of the architecture*
      - Internal power as supply energy less CV² on every edge gave nand2_1 -0.70 fJ against signoff's 0.916 fJ and buf_1 at 130 fF about -406 fJ, and leakage at the default gmin was 54 times the value at gmin 1e-15.
      - medium
      - C_load·V² is subtracted on the rising output only, leakage is taken at gmin 1e-15, and energy, capacitance and leakage are held to 5%, 5% and 10% of a second simulation at one point per cell.
-     - ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs (every cell within 0.9% on energy and 0.01% on capacitance and leakage at tt), ``load_and_leakage_energy_by_hand`` in tests/liberty.rs, and the energy and leakage items of signoff's arcs check at every corner.
+     - ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs (every figure within 0.03% but nand2_1's fall energy, 0.89%, at tt, run with ``--nocapture`` at commit 8e817eb), ``load_and_leakage_energy_by_hand`` in tests/liberty.rs, and the energy and leakage items of signoff's arcs check at every corner.
    * - L4
      - Dropping a missed cell from [library] cells made signoff hand both benches its plain schematic, which runs up to 15% fast, with one line of output to show it.
      - medium

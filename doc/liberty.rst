@@ -69,9 +69,9 @@ Session and cache
 
 One ngspice process serves one corner, with one thread, in pipe mode. Every cell's bench (decks/liberty.sp) is sourced into it in turn, and each run changes only the input source and the load with ``alter``, so the models are read once a cell. Each batch of commands ends with an ``echo`` of a marker, up to which anrc reads the answer.
 
-The corner's result is cached as build/cache/liberty/KEY.json, where KEY is the SHA-256 of every rendered bench, every file it includes, ngspice's version line, the .spiceinit that ngspice reads, the source of the run and grid code, and the kit's starting index. It is written to a temporary name and renamed.
+The corner's result is cached as build/cache/liberty/KEY.json, where KEY is the SHA-256 of every rendered bench, every file it includes, ngspice's version line, the .spiceinit that ngspice reads, the source of the code that sets the cells' arcs, runs them and reads them, each cell's arcs and input states, and the kit's starting index. It is written to a temporary name and renamed.
 
-With an empty cache, ``signoff sim signoff/anrc.toml characterise`` at commit 696694d ran the three corners side by side on eight cores in 4 min 47 s (8 min 13 s of processor time), simulating 719 points at tt, 1019 at ss and 1436 at ff. ff takes longest, most of it in buf_8's ramps of up to 5 ns, whose fast outputs keep the step short over the whole ramp. This is more than the 2.5 minutes a corner that the budget allows.
+With an empty cache, ``signoff sim signoff/anrc.toml characterise`` at commit 696694d ran the three corners side by side on eight cores in 4 min 47 s (8 min 13 s of processor time), simulating 719 points at tt, 1019 at ss and 1436 at ff. ff takes longest, most of it in buf_8's ramps of up to 5 ns, whose fast outputs keep the step short over the whole ramp. This is more than the 2.5 minutes a corner that the budget allows. On two cores, where signoff runs two corners at a time and ff starts when tt ends, a fresh review measured 6.0 minutes for the same step at commit 92f02fd (ngspice 108 s at tt, 113 s at ss and 249 s at ff).
 
 Corners
 -------
@@ -85,7 +85,7 @@ The project's own driver and receiver cells are table models, not Liberty cells,
 Checks of the project's own
 ---------------------------
 
-signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs, and the tables below are made by code tested in tests/liberty_study.rs.
+signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs, and the tables below are made by code tested in tests/liberty_study.rs.
 
 Results
 -------
