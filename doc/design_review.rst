@@ -258,17 +258,17 @@ These were found while the field part was built and measured, or by a fresh revi
      - Departs from the architecture's row name. ss and ff stand as the project rows ``miss:liberty-ss`` and ``miss:liberty-ff`` with their kit medians and the command that measured them, and CI prints the medians of every corner on every run.
      - signoff/pending and .ci/run's printout of the reference run's medians.
    * - P24
-     - At a slow input ramp the output of inv_1 and nand2_1 (and of buf_8 at ff) crosses half the supply before the input does, so a first check that refused a delay that was not positive stopped the characterisation at tt, ss and ff.
+     - At a slow input ramp the output of inv_1 and nand2_1 (and of buf_8 at ff) crosses half the supply before the input does, so the check at commit 94ef554 that refused a delay that was not positive stopped ``signoff sim signoff/anrc.toml characterise`` at tt, ss and ff.
      - medium
      - A delay may be negative, as in the kit's own tables. A slew must be positive, and every output level must be crossed once an edge.
      - The arcs check of ``signoff run signoff/anrc_corners.toml --only liberty,logic,arcs`` at every corner, which resimulates points of every table.
    * - P25
-     - A step of one fortieth of the faster of the input ramp and the output slew gave one buf_1 point 48,221 time points, because a fast ramp forced 0.25 ps steps through a window many nanoseconds long.
+     - A step of one fortieth of the faster of the input ramp and the output slew gave one buf_1 point 48,221 time points in a first trial run that is not kept, because a fast ramp forced 0.25 ps steps through a window many nanoseconds long.
      - medium
      - The step is one twentieth of the faster output slew, between 0.25 ps and 10 ps, because the input's corners are breakpoints. In a trial that is not kept, on buf_1 at 16 points from 10 ps to 1.5 ns and 0.5 fF to 130 fF, it stayed within 1.2 ps of a fixed 0.25 ps step.
      - The between-points and grid items of signoff's arcs check at every corner (doc/liberty.rst), whose own runs set their own steps.
    * - P26
-     - Splitting both axes at every centre that missed grew buf_8's tables at ff to 14 by 20 and made ff take 6.7 minutes alone, most of it in buf_8's slow ramps.
+     - Splitting both axes at every centre that missed grew buf_8's tables at ff to 14 by 20 (``anrc study liberty`` at commit d2ce456), and the characterisation step of .ci/run at commit f3ee648 took 9.1 minutes on two cores, most of it in buf_8's slow ramps at ff.
      - medium
      - A missing centre splits the axis along which the table bends most, judged by second differences over three grid points, and both where they bend within a factor of 2 or an axis is too short to tell. Up to four rounds are allowed.
      - The tests ``a_table_that_bends_along_one_axis_splits_only_that_axis`` and ``a_centre_just_past_five_percent_gains_a_point_and_one_just_short_does_not`` in tests/liberty_grid.rs, and the grid table of doc/liberty.rst.

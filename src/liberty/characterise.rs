@@ -194,13 +194,7 @@ pub fn characterise(setup: &Setup) -> Result<Outcome> {
     session.send(&["set num_threads=1".to_string()])?;
     let mut cells = Vec::new();
     for ((cell, deck), (grid, area)) in setup.cells.iter().zip(&decks).zip(setup.grids.iter().zip(&setup.areas)) {
-        let file = run.join(format!("{}.sp", cell.name));
-        fs::write(&file, deck).with_context(|| format!("cannot write {}", file.display()))?;
-        let loaded = session.send(&[format!("source {}", file.display())])?;
-        if let Some(problem) = crate::ngspice::complaint(&loaded) {
-            bail!("ngspice cannot load the bench of {}, see {}: {problem}", cell.name, session.log_path.display());
-        }
-        let mut bench = Bench { session: &mut session, cell, vdd: setup.corner.vdd, leakage: BTreeMap::new() };
+        let mut bench = Bench::load(&mut session, &run, cell, deck, setup.corner.vdd)?;
         cells.push(bench.cell(grid, *area)?);
         bench.session.send(&["remcirc".to_string()])?;
         eprintln!("# {} at {}: {} runs so far", cell.name, setup.corner.name, session.runs);
@@ -224,20 +218,12 @@ pub fn probe(setup: &Setup, cell: &LibertyCell, transition: f64, load: f64) -> R
     let deck = render(setup, cell)?;
     let run = cache::run_folder(CACHE_KIND, &format!("{}.probe", setup.corner.name))?;
     let run = run.canonicalize().with_context(|| format!("cannot find {}", run.display()))?;
-    let file = run.join(format!("{}.sp", cell.name));
-    fs::write(&file, deck).with_context(|| format!("cannot write {}", file.display()))?;
     let mut session = Session::start(&run)?;
-    session.send(&["set num_threads=1".to_string(), format!("source {}", file.display())])?;
-    let mut bench = Bench { session: &mut session, cell, vdd: setup.corner.vdd, leakage: BTreeMap::new() };
+    session.send(&["set num_threads=1".to_string()])?;
+    let mut bench = Bench::load(&mut session, &run, cell, &deck, setup.corner.vdd)?;
     let arc = cell.arcs().into_iter().next().context("the cell has no arc")?;
-    let mut points = BTreeMap::new();
-    let mut side = Vec::new();
-    for (pin, high) in &arc.side {
-        let level = if *high { bench.vdd } else { 0.0 };
-        side.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
-    }
-    bench.session.send(&side)?;
-    let point = bench.ensure(&arc, &mut points, transition, load)?;
+    bench.hold_side(&arc)?;
+    let point = bench.ensure(&arc, &mut BTreeMap::new(), transition, load)?;
     let mut leakage = Vec::new();
     for levels in cell.states() {
         leakage.push((cell.when(&levels), bench.leakage(&levels)?));
@@ -277,7 +263,30 @@ impl Plan {
     }
 }
 
-impl Bench<'_> {
+impl<'a> Bench<'a> {
+    /// the cell's bench sourced into the session
+    fn load(session: &'a mut Session, run: &Path, cell: &'a LibertyCell, deck: &str, vdd: f64) -> Result<Bench<'a>> {
+        let file = run.join(format!("{}.sp", cell.name));
+        fs::write(&file, deck).with_context(|| format!("cannot write {}", file.display()))?;
+        let loaded = session.send(&[format!("source {}", file.display())])?;
+        if let Some(problem) = crate::ngspice::complaint(&loaded) {
+            bail!("ngspice cannot load the bench of {}, see {}: {problem}", cell.name, session.log_path.display());
+        }
+        Ok(Bench { session, cell, vdd, leakage: BTreeMap::new() })
+    }
+
+    /// an input source held at a rail
+    fn hold(&self, pin: &str, high: bool) -> String {
+        let level = if high { self.vdd } else { 0.0 };
+        format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase())
+    }
+
+    fn hold_side(&mut self, arc: &Arc) -> Result<()> {
+        let commands: Vec<String> = arc.side.iter().map(|(pin, high)| self.hold(pin, *high)).collect();
+        self.session.send(&commands)?;
+        Ok(())
+    }
+
     fn cell(&mut self, grid: &(Vec<f64>, Vec<f64>), area: f64) -> Result<Characterised> {
         let mut pins = Vec::new();
         let mut arcs = Vec::new();
@@ -294,13 +303,7 @@ impl Bench<'_> {
     }
 
     fn arc(&mut self, arc: &Arc, grid: &(Vec<f64>, Vec<f64>)) -> Result<(ArcTables, (f64, f64))> {
-        // side inputs held, once for the arc
-        let mut commands = Vec::new();
-        for (pin, high) in &arc.side {
-            let level = if *high { self.vdd } else { 0.0 };
-            commands.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
-        }
-        self.session.send(&commands)?;
+        self.hold_side(arc)?;
 
         let mut index_1 = grid.0.clone();
         let mut index_2 = grid.1.clone();
@@ -329,11 +332,9 @@ impl Bench<'_> {
             }
             if round == MAX_ROUNDS {
                 bail!(
-                    "cell {} arc {}: after {MAX_ROUNDS} rounds of refinement the centre of index_1 interval {} and index_2 interval {} still misses by {worst:.2} times the allowed error",
+                    "cell {} arc {}: after {MAX_ROUNDS} rounds of refinement a centre still misses by {worst:.2} times the allowed error, in index_1 intervals {rows:?} and index_2 intervals {columns:?}",
                     self.cell.name,
-                    arc.pin,
-                    rows[0],
-                    columns[0]
+                    arc.pin
                 );
             }
             index_1 = grid::refined(&index_1, &rows);
@@ -429,12 +430,7 @@ impl Bench<'_> {
         }
         let value = self.leakage(&levels)?;
         // the leakage run holds every input, so the arc's side inputs are set again
-        let mut commands = Vec::new();
-        for (pin, high) in &arc.side {
-            let level = if *high { self.vdd } else { 0.0 };
-            commands.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
-        }
-        self.session.send(&commands)?;
+        self.hold_side(arc)?;
         Ok(value)
     }
 
@@ -444,11 +440,7 @@ impl Bench<'_> {
         if let Some(value) = self.leakage.get(&when) {
             return Ok(*value);
         }
-        let mut commands = Vec::new();
-        for (pin, high) in self.cell.inputs.iter().zip(levels) {
-            let level = if *high { self.vdd } else { 0.0 };
-            commands.push(format!("alter @v{}[pulse] = [ {level} {level} 0 1e-12 1e-12 1 2 ]", pin.to_ascii_lowercase()));
-        }
+        let mut commands: Vec<String> = self.cell.inputs.iter().zip(levels).map(|(pin, high)| self.hold(pin, *high)).collect();
         commands.extend([
             format!("option gmin={LEAKAGE_GMIN}"),
             "op".to_string(),
@@ -645,8 +637,4 @@ pub fn worst_centre(tables: &[&Table], centres: &[((usize, usize), Vec<f64>)]) -
         }
     }
     worst.context("the grid has no cell to check between points")
-}
-
-pub fn header_of(path: &Path) -> Result<String> {
-    fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
 }

@@ -28,7 +28,7 @@ fn signoff_files(corner: &Corner) -> Result<(PathBuf, PathBuf)> {
     let netlist = std::env::var_os("SIGNOFF_NETLIST").with_context(|| format!("no $SIGNOFF_NETLIST: anrc liberty characterises the extracted cells that signoff supplies, so {how}"))?;
     let header = std::env::var_os("SIGNOFF_HEADER").with_context(|| format!("no $SIGNOFF_HEADER: anrc liberty needs the corner's models from signoff, so {how}"))?;
     let (netlist, header) = (PathBuf::from(netlist), PathBuf::from(header));
-    let text = characterise::header_of(&header)?;
+    let text = crate::devices::characterise::signoff_header(&header)?;
     corner.check_header(&header.display().to_string(), &text)?;
     let netlist = netlist.canonicalize().with_context(|| format!("$SIGNOFF_NETLIST names {}, which is missing", netlist.display()))?;
     let header = header.canonicalize().with_context(|| format!("$SIGNOFF_HEADER names {}, which is missing", header.display()))?;
@@ -86,9 +86,7 @@ pub fn command(corner: Option<&str>, names: &[String]) -> Result<()> {
     let path = library_path(corner.name);
     let folder = path.parent().expect("a library lives in a folder");
     fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let temporary = folder.join(format!(".{}.{}.tmp", write::library_name(corner.name), std::process::id()));
-    fs::write(&temporary, &text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    fs::rename(&temporary, &path).with_context(|| format!("cannot rename {}", temporary.display()))?;
+    crate::line::write_new(&path, &text)?;
 
     let library = &outcome.library;
     let arcs: usize = library.cells.iter().map(|cell| cell.arcs.len()).sum();

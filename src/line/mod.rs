@@ -55,7 +55,7 @@ pub fn reduce(kit: &Kit, stack: &Stack, net: &Net, corners: &[Corner], slew_ps: 
 }
 
 /// Written to a temporary name and renamed, so a failed run leaves no partial file.
-fn write_new(path: &Path, text: &str) -> Result<()> {
+pub fn write_new(path: &Path, text: &str) -> Result<()> {
     let temporary = path.with_extension(format!("{}.tmp", std::process::id()));
     std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
     std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {}", temporary.display()))
