@@ -406,7 +406,7 @@ The findings L1 to L5 of the review given in *Design review of the architecture*
      - The kit's ss and ff tables lie 18.0% and 11.5% from the extracted cells under the combined models, so the rows for ss and ff may never clear, and no release can be cut while they stand.
      - medium
      - None. No release is cut while the list holds a row, and the rows carry their measured reason.
-     - ``miss:liberty-ss`` and ``miss:liberty-ff`` in signoff/pending (P23), measured again by ``signoff run signoff/anrc_corners.toml --only reference`` in every CI run, and the corner table of doc/liberty.rst.
+     - ``miss:liberty-ss`` and ``miss:liberty-ff`` in signoff/pending (P23), the listed misses ``kit_median_within_ten_percent_at_ss`` and its ff sibling in tests/liberty_study.rs, which are ignored in CI and fail, measured again by ``signoff run signoff/anrc_corners.toml --only reference`` in every CI run, and the corner table of doc/liberty.rst.
    * - L6
      - The lock holds only the configuration named anrc to the locked limits. With its include removed and tt alone declared, signoff/anrc_devices.toml still passed the lock ("its limits are its own"), judged playback at tt only and ended in SIGNOFF PASS.
      - high

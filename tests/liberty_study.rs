@@ -164,3 +164,34 @@ mod medians {
         assert!(corner_medians(&serde_json::json!({}), &declared(), PENDING).is_err());
     }
 }
+
+/// one signoff run at a time, because runs of one configuration share its folder
+static SIGNOFF: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
+/// signoff's kit median at a corner, with every corner's library built first
+fn kit_median_pct(corner: &str) -> f64 {
+    let _turn = SIGNOFF.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    for name in ["tt", "ss", "ff"] {
+        if !anrc::liberty::library_path(name).is_file() {
+            std::process::Command::new("signoff").args(["sim", "signoff/anrc.toml", "characterise", "--corner", name]).status().unwrap();
+        }
+    }
+    let status = std::process::Command::new("signoff").args(["run", "signoff/anrc_corners.toml", "--only", "reference"]).status().unwrap();
+    assert_ne!(status.code(), Some(2), "signoff cannot read signoff/anrc_corners.toml");
+    let report: serde_json::Value = serde_json::from_str(&std::fs::read_to_string("build/signoff/anrc_corners/report.json").unwrap()).unwrap();
+    report["figures"][format!("kit_median_error_{corner}_extracted_pct")].as_f64().unwrap()
+}
+
+#[test]
+#[ignore = "listed miss: miss:liberty-ss in signoff/pending"]
+fn kit_median_within_ten_percent_at_ss() {
+    let median = kit_median_pct("ss");
+    assert!(median <= 10.0, "kit median at ss {median:.2}%");
+}
+
+#[test]
+#[ignore = "listed miss: miss:liberty-ff in signoff/pending"]
+fn kit_median_within_ten_percent_at_ff() {
+    let median = kit_median_pct("ff");
+    assert!(median <= 10.0, "kit median at ff {median:.2}%");
+}
