@@ -199,3 +199,45 @@ pub fn summary(liberty: &Path, mapped: &Mapped) -> String {
 fn absolute(path: &Path) -> Result<PathBuf> {
     fs::canonicalize(path).with_context(|| format!("cannot find {}", path.display()))
 }
+
+/// adder on both libraries
+#[derive(Clone, Debug, PartialEq)]
+pub struct Both {
+    pub cells: BTreeMap<String, usize>,
+    pub own_ps: f64,
+    pub kit_ps: f64,
+}
+
+pub fn map_both(own: &Path, kit: &Path, run: &Path) -> Result<Both> {
+    let mapped = map(own, run)?;
+    let netlist = run.join(format!("{TOP}.mapped.v"));
+
+    // the kit's timing gets a folder of its own, so that the own library's sta.log stays
+    let kit_run = run.join("kit");
+    fs::create_dir_all(&kit_run).with_context(|| format!("cannot create {}", kit_run.display()))?;
+    let kit_ps = time_netlist(kit, &netlist, TOP, &kit_run)?;
+    Ok(Both { cells: mapped.cells, own_ps: mapped.delay_ps, kit_ps })
+}
+
+/// mapped netlist timed with another Liberty
+pub fn time_netlist(liberty: &Path, netlist: &Path, top: &str, run: &Path) -> Result<f64> {
+    let text = fs::read_to_string(liberty).with_context(|| format!("cannot read Liberty {}", liberty.display()))?;
+    let library = liberty_cells(&text).with_context(|| liberty.display().to_string())?;
+    let verilog = fs::read_to_string(netlist).with_context(|| format!("cannot read netlist {}", netlist.display()))?;
+    cell_counts(&verilog, &library).with_context(|| format!("{} timed with {}", netlist.display(), liberty.display()))?;
+
+    let liberty = absolute(liberty)?;
+    let netlist = absolute(netlist)?;
+    let run = absolute(run)?;
+    let mut sta = Command::new("sta");
+    sta.args(["-no_init", "-no_splash", "-threads", "1", "-exit"])
+        .arg(absolute(Path::new(TIME_SCRIPT))?)
+        .env("LIBERTY", &liberty)
+        .env("MAPPED", &netlist)
+        .env("TOP", top)
+        .env("INPUT_SLEW", (INPUT_SLEW_PS / 1e3).to_string())
+        .env("LOAD", (LOAD_FF / 1e3).to_string());
+    let (status, printed, log) = cache::run_logged("sta", &mut sta, &run)?;
+    judge("sta", status.success(), &printed, &log, &liberty, &text)?;
+    delay_ps(&printed).with_context(|| format!("sta on {} with {} (see {})", netlist.display(), liberty.display(), log.display()))
+}

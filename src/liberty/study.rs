@@ -1,5 +1,7 @@
 use crate::bench::median_abs;
 use crate::corner::CORNERS;
+use crate::kit::{Kit, DEFAULT_KIT};
+use crate::map::Both;
 use crate::study::{list_table, replace_between, source_commit};
 use anyhow::{bail, Context, Result};
 use serde_json::Value;
@@ -148,6 +150,396 @@ pub fn grids(file: &str, text: &str) -> Result<Vec<(String, String, usize, usize
     Ok(grids)
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+/// output edge of a reference entry
+pub fn edge(entry: &Entry) -> Result<Edge> {
+    match entry.item.split(' ').nth(1) {
+        Some("cell_rise" | "rise_transition") => Ok(Edge::Rise),
+        Some("cell_fall" | "fall_transition") => Ok(Edge::Fall),
+        _ => bail!("{} {}: the table is neither a rising nor a falling output's", entry.cell, entry.item),
+    }
+}
+
+/// own against kit (%), because a reference entry holds the kit's figure in table_ps
+pub fn own_against_kit_pct(entry: &Entry) -> Result<f64> {
+    let error = 100.0 * (entry.ngspice_ps - entry.table_ps) / entry.table_ps;
+    if !error.is_finite() {
+        bail!("{} {}: the own table against the kit's is {error}", entry.cell, entry.item);
+    }
+    Ok(error)
+}
+
+/// one edge's errors, every entry checked
+fn edge_errors(entries: &[Entry], wanted: Edge) -> Result<Vec<(&Entry, f64)>> {
+    let mut errors = Vec::new();
+    for entry in entries {
+        let (side, error) = (edge(entry)?, own_against_kit_pct(entry)?);
+        if side == wanted {
+            errors.push((entry, error));
+        }
+    }
+    if errors.is_empty() {
+        bail!("no {wanted:?} entry, so there is no figure for that edge");
+    }
+    Ok(errors)
+}
+
+/// signed median of one edge
+pub fn edge_median(entries: &[Entry], wanted: Edge) -> Result<f64> {
+    let errors: Vec<f64> = edge_errors(entries, wanted)?.into_iter().map(|(_, error)| error).collect();
+    crate::study::median(&errors).context("no median")
+}
+
+/// largest |error| of one edge, named
+pub fn edge_worst(entries: &[Entry], wanted: Edge) -> Result<(&Entry, f64)> {
+    let mut worst: Option<(&Entry, f64)> = None;
+    for (entry, error) in edge_errors(entries, wanted)? {
+        if worst.map_or(true, |(_, largest)| error.abs() > largest.abs()) {
+            worst = Some((entry, error));
+        }
+    }
+    worst.context("no worst")
+}
+
+/// Liberty group, in file order
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Group {
+    pub kind: String,
+    pub arguments: Vec<String>,
+    pub attributes: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+    pub line: usize,
+}
+
+impl Group {
+    pub fn attribute(&self, name: &str) -> Option<&[String]> {
+        self.attributes.iter().find(|(key, _)| key == name).map(|(_, values)| values.as_slice())
+    }
+
+    pub fn groups_of<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |group| group.kind == kind)
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Word(String),
+    Text(String),
+    Mark(char),
+}
+
+fn tokens(file: &str, text: &str) -> Result<Vec<(Token, usize)>> {
+    let mut tokens = Vec::new();
+    let mut chars = text.chars().peekable();
+    let mut line = 1;
+    while let Some(next) = chars.next() {
+        match next {
+            '\n' => line += 1,
+            next if next.is_whitespace() => {}
+
+            // a line continuation
+            '\\' => {
+                while chars.peek().is_some_and(|next| *next != '\n' && next.is_whitespace()) {
+                    chars.next();
+                }
+                if chars.next() != Some('\n') {
+                    bail!("{file}: line {line}: a backslash that does not end the line");
+                }
+                line += 1;
+            }
+            '/' if chars.peek() == Some(&'*') => {
+                let opened = line;
+                chars.next();
+                let mut previous = ' ';
+                loop {
+                    match chars.next() {
+                        Some('/') if previous == '*' => break,
+                        Some(next) => {
+                            if next == '\n' {
+                                line += 1;
+                            }
+                            previous = next;
+                        }
+                        None => bail!("{file}: the comment opened on line {opened} is never closed"),
+                    }
+                }
+            }
+            '"' => {
+                let opened = line;
+                let mut string = String::new();
+                loop {
+                    match chars.next() {
+                        Some('"') => break,
+                        Some('\\') if chars.peek() == Some(&'\n') => {}
+                        Some(next) => {
+                            if next == '\n' {
+                                line += 1;
+                            }
+                            string.push(next);
+                        }
+                        None => bail!("{file}: the string opened on line {opened} is never closed"),
+                    }
+                }
+                tokens.push((Token::Text(string), opened));
+            }
+            '(' | ')' | '{' | '}' | ':' | ';' | ',' => tokens.push((Token::Mark(next), line)),
+            _ => {
+                let mut word = next.to_string();
+                while let Some(&next) = chars.peek() {
+                    if next.is_whitespace() || "(){}:;,\"\\".contains(next) {
+                        break;
+                    }
+                    word.push(next);
+                    chars.next();
+                }
+                tokens.push((Token::Word(word), line));
+            }
+        }
+    }
+    Ok(tokens)
+}
+
+fn describe(token: Option<&(Token, usize)>) -> String {
+    match token {
+        Some((Token::Word(word), _)) => word.clone(),
+        Some((Token::Text(text), _)) => format!("\"{text}\""),
+        Some((Token::Mark(mark), _)) => mark.to_string(),
+        None => "the end of the file".to_string(),
+    }
+}
+
+fn statements(file: &str, tokens: &[(Token, usize)], at: &mut usize, group: &mut Group, top: bool) -> Result<()> {
+    loop {
+        let (name, line) = match tokens.get(*at) {
+            Some((Token::Mark('}'), line)) if top => bail!("{file}: line {line}: a }} closes no group"),
+            Some((Token::Mark('}'), _)) => {
+                *at += 1;
+                return Ok(());
+            }
+            Some((Token::Word(name), line)) => (name.clone(), *line),
+            None if top => return Ok(()),
+            None => bail!("{file}: group {} opened on line {} is never closed", group.kind, group.line),
+            Some((_, line)) => bail!("{file}: line {line}: {} where an attribute or a group begins", describe(tokens.get(*at))),
+        };
+        *at += 1;
+        match tokens.get(*at) {
+            Some((Token::Mark(':'), _)) => {
+                *at += 1;
+                let mut values = Vec::new();
+                loop {
+                    match tokens.get(*at) {
+                        Some((Token::Word(value) | Token::Text(value), _)) => values.push(value.clone()),
+                        Some((Token::Mark(';'), _)) => break,
+                        _ => bail!("{file}: line {line}: attribute {name} ends in {}, not ;", describe(tokens.get(*at))),
+                    }
+                    *at += 1;
+                }
+                *at += 1;
+                if values.is_empty() {
+                    bail!("{file}: line {line}: attribute {name} has no value");
+                }
+                group.attributes.push((name, values));
+            }
+            Some((Token::Mark('('), _)) => {
+                *at += 1;
+                let mut arguments = Vec::new();
+                loop {
+                    match tokens.get(*at) {
+                        Some((Token::Word(value) | Token::Text(value), _)) => arguments.push(value.clone()),
+                        Some((Token::Mark(','), _)) => {}
+                        Some((Token::Mark(')'), _)) => break,
+                        _ => bail!("{file}: line {line}: {name} ( is closed by {}, not )", describe(tokens.get(*at))),
+                    }
+                    *at += 1;
+                }
+                *at += 1;
+                match tokens.get(*at) {
+                    Some((Token::Mark('{'), _)) => {
+                        *at += 1;
+                        let mut inner = Group { kind: name, arguments, line, ..Group::default() };
+                        statements(file, tokens, at, &mut inner, false)?;
+                        group.groups.push(inner);
+                    }
+                    Some((Token::Mark(';'), _)) => {
+                        *at += 1;
+                        group.attributes.push((name, arguments));
+                    }
+                    _ => bail!("{file}: line {line}: {name} (...) is followed by {}, not {{ or ;", describe(tokens.get(*at))),
+                }
+            }
+            _ => bail!("{file}: line {line}: {name} is followed by {}, not : or (", describe(tokens.get(*at))),
+        }
+    }
+}
+
+/// the library group of a Liberty file
+pub fn read_liberty(file: &str, text: &str) -> Result<Group> {
+    let tokens = tokens(file, text)?;
+    let mut top = Group { kind: "file".to_string(), ..Group::default() };
+    statements(file, &tokens, &mut 0, &mut top, true)?;
+    match (top.groups.as_slice(), top.attributes.as_slice()) {
+        ([library], []) if library.kind == "library" => Ok(top.groups.remove(0)),
+        _ => bail!("{file}: the file is not one library group"),
+    }
+}
+
+/// leakage_power_unit in nW
+pub fn leakage_unit_nw(file: &str, library: &Group) -> Result<f64> {
+    let unit = match library.attribute("leakage_power_unit") {
+        Some([unit]) => unit,
+        _ => bail!("{file}: no single leakage_power_unit"),
+    };
+    let digits: String = unit.chars().take_while(|next| next.is_ascii_digit() || *next == '.').collect();
+    let scale = match &unit[digits.len()..] {
+        "W" => 1e9,
+        "mW" => 1e6,
+        "uW" => 1e3,
+        "nW" => 1.0,
+        "pW" => 1e-3,
+        "fW" => 1e-6,
+        _ => bail!("{file}: leakage_power_unit {unit:?} is not a power"),
+    };
+    match digits.parse::<f64>() {
+        Ok(count) if count > 0.0 && count.is_finite() => Ok(count * scale),
+        _ => bail!("{file}: leakage_power_unit {unit:?} has no count"),
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Count {
+    pub negative: usize,
+    pub entries: usize,
+}
+
+/// one cell's leakage and energy signs
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellFigures {
+    pub name: String,
+    /// cell_leakage_power first, then each when-state
+    pub leakage_nw: Vec<(String, f64)>,
+    pub rise_power: Count,
+    pub fall_power: Count,
+}
+
+/// literals in pin order
+pub fn normal_when(when: &str) -> String {
+    let mut literals: Vec<&str> = when.split('&').map(str::trim).collect();
+    literals.sort_by_key(|literal| literal.trim_start_matches('!').trim());
+    literals.join("&")
+}
+
+fn number(file: &str, group: &Group, what: &str, text: &str) -> Result<f64> {
+    match text.trim().parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => bail!("{file}: line {}: {what} holds {text:?}, which is no number", group.line),
+    }
+}
+
+fn single<'a>(file: &str, group: &'a Group, name: &str, what: &str) -> Result<&'a str> {
+    match group.attribute(name) {
+        Some([value]) => Ok(value),
+        Some(_) => bail!("{file}: line {}: {what} has more than one {name}", group.line),
+        None => bail!("{file}: line {}: {what} has no {name}", group.line),
+    }
+}
+
+/// leakage and output energy signs per cell
+pub fn cell_figures(file: &str, library: &Group, names: &[String]) -> Result<Vec<CellFigures>> {
+    let unit_nw = leakage_unit_nw(file, library)?;
+    let mut figures = Vec::new();
+    for name in names {
+        let cell = library.groups_of("cell").find(|cell| cell.arguments.first() == Some(name)).with_context(|| format!("{file} has no cell {name}"))?;
+
+        // leakage
+        let total = single(file, cell, "cell_leakage_power", &format!("cell {name}"))?;
+        let mut leakage_nw = vec![("cell_leakage_power".to_string(), unit_nw * number(file, cell, &format!("cell {name}: cell_leakage_power"), total)?)];
+        for group in cell.groups_of("leakage_power") {
+            let what = format!("cell {name}: leakage_power");
+            let when = normal_when(single(file, group, "when", &what)?);
+            let value = unit_nw * number(file, group, &what, single(file, group, "value", &what)?)?;
+            if leakage_nw.iter().any(|(state, _)| *state == when) {
+                bail!("{file}: line {}: cell {name} has the leakage state {when} twice", group.line);
+            }
+            leakage_nw.push((when, value));
+        }
+        if leakage_nw.len() == 1 {
+            bail!("{file}: cell {name} has no leakage_power group");
+        }
+
+        // energy tables of the outputs
+        let (mut rise_power, mut fall_power) = (Count::default(), Count::default());
+        let mut outputs = 0;
+        for pin in cell.groups_of("pin") {
+            if !matches!(pin.attribute("direction"), Some([direction]) if direction == "output") {
+                continue;
+            }
+            outputs += 1;
+            for power in pin.groups_of("internal_power") {
+                for table in &power.groups {
+                    let count = match table.kind.as_str() {
+                        "rise_power" => &mut rise_power,
+                        "fall_power" => &mut fall_power,
+                        _ => continue,
+                    };
+                    let what = format!("cell {name}: {}", table.kind);
+                    let rows = table.attribute("values").with_context(|| format!("{file}: line {}: {what} has no values", table.line))?;
+                    for row in rows {
+                        for value in row.split(',') {
+                            count.entries += 1;
+                            if number(file, table, &what, value)? < 0.0 {
+                                count.negative += 1;
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        if outputs == 0 {
+            bail!("{file}: cell {name} has no output pin");
+        }
+        for (kind, count) in [("rise_power", rise_power), ("fall_power", fall_power)] {
+            if count.entries == 0 {
+                bail!("{file}: cell {name} has no {kind} table on its output");
+            }
+        }
+        figures.push(CellFigures { name: name.clone(), leakage_nw, rise_power, fall_power });
+    }
+    Ok(figures)
+}
+
+/// own and kit leakage (nW) by state
+pub fn leakage_rows(own: &[CellFigures], kit: &[CellFigures]) -> Result<Vec<(String, String, f64, f64)>> {
+    let mut rows = Vec::new();
+    for cell in own {
+        let other = kit.iter().find(|other| other.name == cell.name).with_context(|| format!("the kit has no cell {}", cell.name))?;
+        if let Some((state, _)) = other.leakage_nw.iter().find(|(state, _)| !cell.leakage_nw.iter().any(|(own, _)| own == state)) {
+            bail!("{}: the kit's leakage state {state} has no own counterpart", cell.name);
+        }
+        for (state, own_nw) in &cell.leakage_nw {
+            let (_, kit_nw) = other.leakage_nw.iter().find(|(other, _)| other == state).with_context(|| format!("{}: the kit has no leakage state {state}", cell.name))?;
+            if !(*own_nw > 0.0 && *kit_nw > 0.0) {
+                bail!("{} {state}: leakage {own_nw} nW own and {kit_nw} nW kit, which is no ratio", cell.name);
+            }
+            rows.push((cell.name.clone(), state.clone(), *own_nw, *kit_nw));
+        }
+    }
+    Ok(rows)
+}
+
+/// three significant digits, without an exponent
+pub fn significant(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{value}");
+    }
+    let decimals = (2 - value.abs().log10().floor() as i64).max(0) as usize;
+    format!("{value:.decimals$}")
+}
+
 /// `anrc study liberty`: every corner's library through signoff's checks, and the tables of doc/liberty.rst
 pub fn study() -> Result<()> {
     let commit = source_commit()?;
@@ -167,13 +559,23 @@ pub fn study() -> Result<()> {
     let report_path = Path::new(REPORT).join("report.json");
     let report: Value = serde_json::from_str(&std::fs::read_to_string(&report_path).with_context(|| format!("cannot read {}", report_path.display()))?)
         .with_context(|| format!("{} is not JSON", report_path.display()))?;
+    let kit = Kit::from_env(DEFAULT_KIT)?;
+    let names: Vec<String> = super::cells::CELLS.iter().map(|short| super::cells::full_name(short)).collect();
     let mut corners = Vec::new();
     for corner in CORNERS {
         let file = Path::new(REPORT).join(format!("models/reference.{}.csv", corner.name));
         let text = std::fs::read_to_string(&file).with_context(|| format!("cannot read {}", file.display()))?;
         let library = super::library_path(corner.name);
         let library_text = std::fs::read_to_string(&library).with_context(|| format!("cannot read {}", library.display()))?;
+        let kit_library = super::cells::kit_liberty(&kit, &corner)?;
+        let kit_text = std::fs::read_to_string(&kit_library).with_context(|| format!("cannot read {}", kit_library.display()))?;
+        let (own_file, kit_file) = (library.display().to_string(), kit_library.display().to_string());
+        let run = crate::cache::run_folder("map", &format!("study-{}", corner.name))?;
         corners.push(Corner {
+            own_cells: cell_figures(&own_file, &read_liberty(&own_file, &library_text)?, &names)?,
+            kit_cells: cell_figures(&kit_file, &read_liberty(&kit_file, &kit_text)?, &names)?,
+            kit_liberty: kit_library.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or(kit_file),
+            adder: crate::map::map_both(&library, &kit_library, &run)?,
             name: corner.name.to_string(),
             reference: parse_reference(&file.display().to_string(), &text)?,
             arcs: arcs_entries(&report, corner.name)?,
@@ -216,6 +618,22 @@ pub struct Corner {
     pub kit_median_pct: f64,
     /// liberty, logic and arcs
     pub checks: Vec<String>,
+    pub own_cells: Vec<CellFigures>,
+    pub kit_cells: Vec<CellFigures>,
+    /// file name of the kit's Liberty at the corner
+    pub kit_liberty: String,
+    pub adder: Both,
+}
+
+/// cells in their first order
+fn cells_of(entries: &[Entry]) -> Vec<String> {
+    let mut cells: Vec<String> = Vec::new();
+    for entry in entries {
+        if !cells.contains(&entry.cell) {
+            cells.push(entry.cell.clone());
+        }
+    }
+    cells
 }
 
 pub fn doc_tables(corners: &[Corner], declared: &[String], commit: &str) -> Result<String> {
@@ -252,15 +670,9 @@ pub fn doc_tables(corners: &[Corner], declared: &[String], commit: &str) -> Resu
     // per cell
     let mut rows = Vec::new();
     for corner in corners {
-        let mut cells: Vec<&String> = Vec::new();
-        for entry in &corner.reference {
-            if !cells.contains(&&entry.cell) {
-                cells.push(&entry.cell);
-            }
-        }
-        for cell in cells {
-            let kit: Vec<Entry> = corner.reference.iter().filter(|entry| &entry.cell == cell).cloned().collect();
-            let own: Vec<Entry> = corner.arcs.iter().filter(|entry| &entry.cell == cell).cloned().collect();
+        for cell in cells_of(&corner.reference) {
+            let kit: Vec<Entry> = corner.reference.iter().filter(|entry| entry.cell == cell).cloned().collect();
+            let own: Vec<Entry> = corner.arcs.iter().filter(|entry| entry.cell == cell).cloned().collect();
             let kit_errors: Vec<f64> = kit.iter().map(Entry::error_pct).collect();
             let own_errors: Vec<f64> = own.iter().map(Entry::error_pct).collect();
             let (kit_worst, kit_error) = worst_entry(&kit)?;
@@ -294,6 +706,83 @@ pub fn doc_tables(corners: &[Corner], declared: &[String], commit: &str) -> Resu
     header.extend(corners.iter().map(|corner| format!("{} entries", corner.name)));
     let header: Vec<&str> = header.iter().map(String::as_str).collect();
     list_table(&mut text, "Histogram of the signed error of the kit's delay and slew tables against ngspice, per corner", &header, &rows);
+
+    // per output edge
+    let mut rows = Vec::new();
+    for corner in corners {
+        for cell in cells_of(&corner.reference) {
+            let entries: Vec<Entry> = corner.reference.iter().filter(|entry| entry.cell == cell).cloned().collect();
+            let mut row = vec![corner.name.clone(), cell.clone()];
+            for wanted in [Edge::Rise, Edge::Fall] {
+                let (worst, error) = edge_worst(&entries, wanted)?;
+                row.push(format!("{:+.2}", edge_median(&entries, wanted)?));
+                row.push(format!("{error:+.2} or {:+.1} ps ({})", worst.ngspice_ps - worst.table_ps, worst.item));
+            }
+            rows.push(row);
+        }
+    }
+    list_table(
+        &mut text,
+        &format!("Own tables against the kit's by output edge (%), from models/reference.CORNER.csv of ``anrc study liberty`` at commit {commit}: the signed median and the worst entry of the rising output's cell_rise and rise_transition and of the falling output's cell_fall and fall_transition, each as (own - kit) / kit over every entry of the own grid. A positive figure is an own table slower than the kit's."),
+        &["Corner", "Cell", "Rise median", "Rise worst", "Fall median", "Fall worst"],
+        &rows,
+    );
+
+    // adder
+    let mut rows = Vec::new();
+    for corner in corners {
+        let cells: Vec<String> = corner.adder.cells.iter().map(|(name, count)| format!("{} {count}", name.trim_start_matches("sky130_fd_sc_hd__"))).collect();
+        rows.push(vec![
+            corner.name.clone(),
+            cells.join(", "),
+            format!("{:.1}", corner.adder.own_ps),
+            format!("{:.1}", corner.adder.kit_ps),
+            format!("{:+.1}", 100.0 * (corner.adder.own_ps - corner.adder.kit_ps) / corner.adder.kit_ps),
+            corner.kit_liberty.clone(),
+        ]);
+    }
+    list_table(
+        &mut text,
+        &format!(
+            "The adder of {} mapped once in Yosys with the own library, and that netlist timed in OpenSTA ({}) with the own library and with the kit's Liberty of the corner, at {} ps input transition and {} fF on every output (``anrc study liberty`` at commit {commit}). OpenSTA read both libraries with no warning, and any warning or error stops the study.",
+            crate::map::DESIGN,
+            crate::map::TIME_SCRIPT,
+            crate::map::INPUT_SLEW_PS,
+            crate::map::LOAD_FF
+        ),
+        &["Corner", "Cells", "Own library (ps)", "Kit's Liberty (ps)", "Own against kit (%)", "Kit's Liberty"],
+        &rows,
+    );
+
+    // leakage
+    let mut rows = Vec::new();
+    for corner in corners {
+        for (cell, state, own_nw, kit_nw) in leakage_rows(&corner.own_cells, &corner.kit_cells)? {
+            rows.push(vec![corner.name.clone(), cell, state, significant(own_nw), significant(kit_nw), format!("{:.2}", kit_nw / own_nw)]);
+        }
+    }
+    list_table(
+        &mut text,
+        &format!("Leakage of the own library against the kit's Liberty (nW, each file read in its own leakage_power_unit): cell_leakage_power and each when-state of leakage_power (``anrc study liberty`` at commit {commit})"),
+        &["Corner", "Cell", "State", "Own", "Kit", "Kit over own"],
+        &rows,
+    );
+
+    // energy signs
+    let mut rows = Vec::new();
+    for corner in corners {
+        for cell in &corner.own_cells {
+            let kit = corner.kit_cells.iter().find(|other| other.name == cell.name).with_context(|| format!("the kit has no cell {}", cell.name))?;
+            let count = |count: Count| format!("{} of {}", count.negative, count.entries);
+            rows.push(vec![corner.name.clone(), cell.name.clone(), count(cell.rise_power), count(kit.rise_power), count(cell.fall_power), count(kit.fall_power)]);
+        }
+    }
+    list_table(
+        &mut text,
+        &format!("Negative entries of the output pins' rise_power and fall_power tables, own library and kit's Liberty, summed over each cell's arcs (``anrc study liberty`` at commit {commit}). The kit's input-pin energy tables are left out, because the own library has none."),
+        &["Corner", "Cell", "Own rise_power", "Kit rise_power", "Own fall_power", "Kit fall_power"],
+        &rows,
+    );
     Ok(text)
 }
 
