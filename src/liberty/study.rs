@@ -758,7 +758,7 @@ pub fn doc_tables(corners: &[Corner], declared: &[String], commit: &str) -> Resu
     let mut rows = Vec::new();
     for corner in corners {
         for (cell, state, own_nw, kit_nw) in leakage_rows(&corner.own_cells, &corner.kit_cells)? {
-            rows.push(vec![corner.name.clone(), cell, state, significant(own_nw), significant(kit_nw), format!("{:.2}", kit_nw / own_nw)]);
+            rows.push(vec![corner.name.clone(), cell, state, significant(own_nw), significant(kit_nw), significant(kit_nw / own_nw)]);
         }
     }
     list_table(
