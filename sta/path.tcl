@@ -19,7 +19,7 @@ foreach edge {rise fall} {
     }
 }
 
-# a delay beyond a pin's max_capacitance or max_transition comes from outside the Liberty's tables
+# pins past max_capacitance or max_transition, read against the cell's tables by the caller
 # -violators and the counts forgive a load less than 1 fF past its limit, so each check's worst pin is read as well
 set listed [dict create]
 foreach check {max_capacitance max_slew} {

@@ -1,7 +1,10 @@
 use anrc::cache;
 use anrc::corner::CORNERS;
 use anrc::kit::{Kit, DEFAULT_KIT};
-use anrc::paths::sta::{check_limits, liberty, own_liberty_in, parse_report, path_delays, read_spef, Check, Delays, StaInput, Violation};
+use anrc::paths::sta::{
+    check_limits, liberty, own_liberty_in, parse_report, path_timing, read_spef, table_ends, Check, Delays, Refusal, StaInput, Timing, Violation,
+};
+use anrc::paths::{check_untimed, Untimed};
 use anrc::paths::verilog::{instance_cell, verilog, Wire};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -44,7 +47,16 @@ fn garbled(key: &str, from: &str, to: &str) -> (StaInput, PathBuf) {
 
 fn delays(key: &str, spef: &str) -> Delays {
     let run = cache::run_folder("sta", key).unwrap();
-    path_delays(&pair_input(case(spef)), &run).unwrap()
+    path_timing(&pair_input(case(spef)), &run).unwrap().delays().unwrap()
+}
+
+/// every pin that OpenSTA found past a limit
+fn refused(input: &StaInput, key: &str) -> Vec<Refusal> {
+    let run = cache::run_folder("sta", key).unwrap();
+    match path_timing(input, &run).unwrap() {
+        Timing::Refused(refusals) => refusals,
+        Timing::Timed(delays) => panic!("{key}: timed at {delays:?}"),
+    }
 }
 
 #[test]
@@ -108,9 +120,9 @@ fn syntax_error_fails() {
 }
 
 #[test]
-fn path_delays_refuse_a_warning() {
+fn path_timing_refuses_a_warning() {
     let (input, run) = garbled("unknown_net_path", "*D_NET aggr1 42", "*D_NET aggr9 42");
-    let message = format!("{:#}", path_delays(&input, &run).unwrap_err());
+    let message = format!("{:#}", path_timing(&input, &run).unwrap_err());
     assert!(message.contains("net aggr9 not found"), "{message}");
 }
 
@@ -179,23 +191,175 @@ fn parser_refuses_a_garbled_or_short_violation_list() {
     }
 }
 
-#[test]
-fn a_violation_names_the_cell_from_the_verilog() {
+/// buf_4 as the kit's ss library has it, limits inside the tables, and buf_1 with limits at the last index
+const LIBERTY: &str = r#"library (made_up) {
+    lu_table_template (delay_2x2) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+    }
+    /* comment { with a brace */
+    cell ("sky130_fd_sc_hd__buf_4") {
+        pin ("A") {
+            direction : input;
+            max_transition : 1.5;
+        }
+        pin ("X") {
+            direction : output;
+            max_capacitance : 0.353403;
+            max_transition : 1.512332;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay_2x2") {
+                    index_1("0.01, 5.0");
+                    index_2("0.0005, 1.192484");
+                    values("0.1, 2", "0.5, 3");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1("0.01, 5.0");
+                    index_2("0.0005, 1.19248");
+                    values("0.1, 2", "0.5, 3");
+                }
+            }
+        }
+    }
+    cell (sky130_fd_sc_hd__buf_1) {
+        pin (A) {
+            direction : input;
+            max_transition : 1.5;
+        }
+        pin (X) {
+            direction : output;
+            max_capacitance : 0.130015;
+            timing () {
+                related_pin : "A";
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.130015");
+                    values ("0.1, 2", \
+                        "0.5, 3");
+                }
+            }
+        }
+    }
+}
+"#;
+
+fn violation(check: Check, pin: &str, input: bool, value: f64, limit: f64) -> Violation {
+    Violation { check, pin: pin.to_string(), input, value, limit }
+}
+
+/// the three-wire netlist's refusals on the made-up library
+fn messages(violations: &[Violation], liberty: &str) -> anyhow::Result<Vec<String>> {
     let verilog_file = case("three.v");
     let verilog = fs::read_to_string(&verilog_file).unwrap();
-    let load = Violation { check: Check::MaxCapacitance, pin: "aggr2_drv/X".to_string(), input: false, value: 5.25, limit: 5.0 };
-    let message = check_limits(std::slice::from_ref(&load), &verilog, &verilog_file).unwrap_err().to_string();
-    assert_eq!(message, "sky130_fd_sc_hd__buf_8 (instance aggr2_drv) drives 5.2500 pF, past the last index 5.0000 pF of its tables");
+    let refusals = check_limits(violations, &verilog, &verilog_file, liberty, Path::new("made_up.lib"))?;
+    Ok(refusals.iter().map(|refusal| refusal.to_string()).collect())
+}
 
-    let slew = Violation { check: Check::MaxSlew, pin: "victim_rcv/A".to_string(), input: true, value: 1.62, limit: 1.5 };
-    let message = check_limits(&[slew, load], &verilog, &verilog_file).unwrap_err().to_string();
-    assert!(message.starts_with("sky130_fd_sc_hd__buf_4 (instance victim_rcv) sees a transition of 1.6200 ns on A, past the last index 1.5000 ns"), "{message}");
-    assert!(message.ends_with("(and one more pin past its limit)"), "{message}");
+#[test]
+fn a_limit_at_the_last_index_says_so() {
+    let load = violation(Check::MaxCapacitance, "victim_drv/X", false, 0.1402, 0.130015);
+    let slew = violation(Check::MaxSlew, "aggr1_rcv/A", true, 1.62, 1.5);
+    let output = violation(Check::MaxSlew, "aggr1_rcv/X", false, 1.7, 1.5);
+    assert_eq!(
+        messages(&[load, slew, output], LIBERTY).unwrap(),
+        [
+            "sky130_fd_sc_hd__buf_1 (instance victim_drv) drives 0.1402 pF on X, past the last index 0.1300 pF of its tables",
+            "sky130_fd_sc_hd__buf_1 (instance aggr1_rcv) sees a transition of 1.6200 ns on A, past the last index 1.5000 ns of its tables",
+            "sky130_fd_sc_hd__buf_1 (instance aggr1_rcv) gives a transition of 1.7000 ns on X, past the last index 1.5000 ns of its tables",
+        ]
+    );
+}
 
-    let stranger = Violation { check: Check::MaxSlew, pin: "spare_drv/A".to_string(), input: true, value: 1.62, limit: 1.5 };
-    let message = check_limits(&[stranger], &verilog, &verilog_file).unwrap_err().to_string();
+#[test]
+fn a_limit_inside_the_tables_is_named() {
+    let load = violation(Check::MaxCapacitance, "victim_rcv/X", false, 0.508, 0.353403);
+    let slew = violation(Check::MaxSlew, "victim_rcv/A", true, 1.62, 1.5);
+    let output = violation(Check::MaxSlew, "victim_rcv/X", false, 2.1, 1.512332);
+    assert_eq!(
+        messages(&[load, slew, output], LIBERTY).unwrap(),
+        [
+            "sky130_fd_sc_hd__buf_4 (instance victim_rcv) drives 0.5080 pF on X, past max_capacitance 0.3534 pF",
+            "sky130_fd_sc_hd__buf_4 (instance victim_rcv) sees a transition of 1.6200 ns on A, past max_transition 1.5000 ns",
+            "sky130_fd_sc_hd__buf_4 (instance victim_rcv) gives a transition of 2.1000 ns on X, past max_transition 1.5123 ns",
+        ]
+    );
+}
+
+#[test]
+fn the_last_index_holds_to_its_tolerance_either_side() {
+    // three.v's victim_rcv is a buf_4, whose tables end at 1.192484 and 1.19248 pF
+    for (limit, expected) in [(1.192484 * (1.0 + 0.9e-5), "past the last index 1.1925 pF of its tables"), (1.19248 * (1.0 - 1.1e-5), "past max_capacitance 1.1925 pF")] {
+        let load = violation(Check::MaxCapacitance, "victim_rcv/X", false, 1.3, limit);
+        let message = messages(&[load], LIBERTY).unwrap().remove(0);
+        assert!(message.ends_with(expected), "{limit}: {message}");
+    }
+}
+
+#[test]
+fn a_garbled_or_missing_liberty_index_fails() {
+    let load = violation(Check::MaxCapacitance, "victim_drv/X", false, 0.1402, 0.130015);
+    for (from, to, expected) in [
+        ("0.0005, 0.130015", "0.0005, x", "ends in \"x\""),
+        ("0.0005, 0.130015", "", "ends in \"\""),
+        ("0.0005, 0.130015", "0.0005, NaN", "NaN"),
+        ("index_2 (\"0.0005, 0.130015\");", "", "no index_2"),
+        ("index_1 (\"0.01, 1.5\");", "", "no index_1"),
+        ("cell_fall (delay_2x2)", "leakage_power ()", "no cell_rise"),
+        ("cell (sky130_fd_sc_hd__buf_1)", "cell (sky130_fd_sc_hd__buf_16)", "no cell sky130_fd_sc_hd__buf_1"),
+        ("library (made_up)", "libraries (made_up)", "no library"),
+    ] {
+        assert!(LIBERTY.contains(from), "{from}");
+        let message = format!("{:#}", messages(std::slice::from_ref(&load), &LIBERTY.replacen(from, to, 1)).unwrap_err());
+        assert!(message.contains("made_up.lib") && message.contains(expected), "{from}: {message}");
+    }
+    let cut = &LIBERTY[..LIBERTY.find("values (").unwrap()];
+    let message = format!("{:#}", messages(&[load], cut).unwrap_err());
+    assert!(message.contains("cut short"), "{message}");
+}
+
+#[test]
+fn a_violation_names_the_cell_from_the_verilog() {
+    let stranger = violation(Check::MaxSlew, "spare_drv/A", true, 1.62, 1.5);
+    let message = messages(&[stranger], LIBERTY).unwrap_err().to_string();
     assert!(message.contains("spare_drv") && message.contains("three.v"), "{message}");
-    check_limits(&[], &verilog, &verilog_file).unwrap();
+    assert!(messages(&[], LIBERTY).unwrap().is_empty());
+}
+
+#[test]
+fn the_kit_ends_its_buf_4_tables_past_max_capacitance_at_ss() {
+    let path = liberty(&kit(), &CORNERS[1]).unwrap();
+    let text = fs::read_to_string(&path).unwrap();
+    let ends = table_ends(&text, "kit.lib", "sky130_fd_sc_hd__buf_4").unwrap();
+    assert!(ends.loads_pf.iter().all(|end| (end - 1.19248).abs() < 1e-5) && ends.loads_pf.len() >= 4, "{ends:?}");
+    assert!(ends.transitions_ns.iter().all(|end| *end == 5.0), "{ends:?}");
+}
+
+#[test]
+fn every_refused_net_is_named() {
+    let refusal = |instance: &str, cell: &str, value: f64| Refusal {
+        cell: format!("sky130_fd_sc_hd__{cell}"),
+        instance: instance.to_string(),
+        pin: "X".to_string(),
+        violation: violation(Check::MaxCapacitance, &format!("{instance}/X"), false, value, 0.5612),
+        last_index: true,
+    };
+    let untimed = [
+        Untimed { title: "net a at tt".to_string(), refusals: vec![refusal("victim_drv", "buf_4", 0.6), refusal("aggr1_drv", "buf_4", 0.7)] },
+        Untimed { title: "net b at tt with the wire lumped".to_string(), refusals: vec![refusal("aggr2_drv", "buf_8", 0.8)] },
+    ];
+    let message = check_untimed(&untimed, Path::new("own.lib")).unwrap_err().to_string();
+    assert!(message.contains("own.lib cannot time 2 nets"), "{message}");
+    for expected in [
+        "net a at tt: sky130_fd_sc_hd__buf_4 (instance victim_drv) drives 0.6000 pF on X, past the last index 0.5612 pF of its tables",
+        "net a at tt: sky130_fd_sc_hd__buf_4 (instance aggr1_drv) drives 0.7000 pF on X",
+        "net b at tt with the wire lumped: sky130_fd_sc_hd__buf_8 (instance aggr2_drv) drives 0.8000 pF on X",
+    ] {
+        assert!(message.contains(expected), "{expected}: {message}");
+    }
+    check_untimed(&[], Path::new("own.lib")).unwrap();
 }
 
 #[test]
@@ -208,12 +372,12 @@ fn instances_map_to_their_cells() {
 }
 
 #[test]
-fn a_driver_past_its_max_capacitance_fails_the_path() {
-    let run = cache::run_folder("sta", "overload").unwrap();
+fn a_driver_past_its_max_capacitance_is_refused() {
     // ten picofarads on the receiver's output is far past buf_4's max_capacitance
     let input = StaInput { load_ff: 10_000.0, ..pair_input(case("pair.spef")) };
-    let message = format!("{:#}", path_delays(&input, &run).unwrap_err());
-    assert!(message.starts_with("net pair at tt: sky130_fd_sc_hd__buf_4 (instance victim_rcv) drives 10.0000 pF, past the last index 0.5612 pF"), "{message}");
+    let messages: Vec<String> = refused(&input, "overload").iter().map(Refusal::to_string).collect();
+    let expected = "sky130_fd_sc_hd__buf_4 (instance victim_rcv) drives 10.0000 pF on X, past the last index 0.5612 pF of its tables";
+    assert!(messages.iter().any(|message| message == expected), "{messages:?}");
 }
 
 /// the pair on the hand-written library, whose buf_4 ends its tables at 20 fF and buf_1 its input at 0.5 ns
@@ -222,24 +386,49 @@ fn limits_input(input_slew_ps: f64, load_ff: f64) -> StaInput {
 }
 
 #[test]
-fn a_load_just_past_the_last_index_fails_naming_net_cell_and_load() {
+fn a_load_just_past_the_last_index_is_refused_naming_cell_pin_and_load() {
     let run = cache::run_folder("sta", "limits_within").unwrap();
-    let within = path_delays(&limits_input(100.0, 19.5), &run).unwrap();
+    let within = path_timing(&limits_input(100.0, 19.5), &run).unwrap().delays().unwrap();
     assert!(within.rise_ps > 0.0 && within.fall_ps > 0.0, "{within:?}");
 
     // OpenSTA's own count forgives this load, which lies within 1 fF of the limit
-    let run = cache::run_folder("sta", "limits_load").unwrap();
-    let message = format!("{:#}", path_delays(&limits_input(100.0, 20.5), &run).unwrap_err());
-    assert_eq!(message, "net pair at tt: sky130_fd_sc_hd__buf_4 (instance victim_rcv) drives 0.0205 pF, past the last index 0.0200 pF of its tables");
+    let refusals = refused(&limits_input(100.0, 20.5), "limits_load");
+    assert_eq!(refusals.len(), 1, "{refusals:?}");
+    assert_eq!(refusals[0].to_string(), "sky130_fd_sc_hd__buf_4 (instance victim_rcv) drives 0.0205 pF on X, past the last index 0.0200 pF of its tables");
+    assert_eq!(refusals[0].brief(), "victim_rcv/X 0.0205 pF past the last index 0.0200 pF of its tables");
 }
 
 #[test]
-fn an_input_transition_just_past_the_last_index_fails_naming_it() {
+fn an_input_transition_just_past_the_last_index_is_refused_naming_it() {
     let run = cache::run_folder("sta", "limits_at_slew").unwrap();
-    path_delays(&limits_input(500.0, 10.0), &run).unwrap();
-    let run = cache::run_folder("sta", "limits_slew").unwrap();
-    let message = format!("{:#}", path_delays(&limits_input(510.0, 10.0), &run).unwrap_err());
-    assert_eq!(message, "net pair at tt: sky130_fd_sc_hd__buf_1 (instance victim_drv) sees a transition of 0.5100 ns on A, past the last index 0.5000 ns of its tables");
+    path_timing(&limits_input(500.0, 10.0), &run).unwrap().delays().unwrap();
+    let refusals = refused(&limits_input(510.0, 10.0), "limits_slew");
+    assert_eq!(refusals.len(), 1, "{refusals:?}");
+    assert_eq!(refusals[0].to_string(), "sky130_fd_sc_hd__buf_1 (instance victim_drv) sees a transition of 0.5100 ns on A, past the last index 0.5000 ns of its tables");
+}
+
+/// limits.lib with buf_4's max_capacitance and buf_1's input max_transition moved inside the tables
+fn inner_limits_input(key: &str, input_slew_ps: f64, load_ff: f64) -> (StaInput, PathBuf) {
+    let text = fs::read_to_string(case("limits.lib")).unwrap();
+    assert!(text.contains("max_capacitance : 0.02;") && text.matches("max_transition : 0.5;").count() == 3);
+    let run = cache::run_folder("sta", key).unwrap();
+    let inner = run.join("inner.lib");
+    fs::write(&inner, text.replace("max_capacitance : 0.02;", "max_capacitance : 0.015;").replacen("max_transition : 0.5;", "max_transition : 0.4;", 1)).unwrap();
+    (StaInput { liberty: inner, ..limits_input(input_slew_ps, load_ff) }, run)
+}
+
+#[test]
+fn a_limit_inside_the_tables_is_refused_by_name_just_past_it() {
+    let (input, run) = inner_limits_input("inner_within", 390.0, 14.5);
+    path_timing(&input, &run).unwrap().delays().unwrap();
+
+    let (input, run) = inner_limits_input("inner_load", 100.0, 15.5);
+    let Timing::Refused(refusals) = path_timing(&input, &run).unwrap() else { panic!("15.5 fF was timed") };
+    assert_eq!(refusals.iter().map(Refusal::brief).collect::<Vec<_>>(), ["victim_rcv/X 0.0155 pF past max_capacitance 0.0150 pF"]);
+
+    let (input, run) = inner_limits_input("inner_slew", 410.0, 10.0);
+    let Timing::Refused(refusals) = path_timing(&input, &run).unwrap() else { panic!("410 ps was timed") };
+    assert_eq!(refusals.iter().map(Refusal::to_string).collect::<Vec<_>>(), ["sky130_fd_sc_hd__buf_1 (instance victim_drv) sees a transition of 0.4100 ns on A, past max_transition 0.4000 ns"]);
 }
 
 #[test]
@@ -249,7 +438,7 @@ fn a_cut_short_liberty_fails() {
     let cut = run.join("cut.lib");
     fs::write(&cut, &text[..text.len() / 2]).unwrap();
     let input = StaInput { liberty: cut, ..limits_input(100.0, 10.0) };
-    let message = format!("{:#}", path_delays(&input, &run).unwrap_err());
+    let message = format!("{:#}", path_timing(&input, &run).unwrap_err());
     assert!(message.starts_with("net pair at tt: ") && message.contains("Error"), "{message}");
 }
 
@@ -260,7 +449,7 @@ fn a_liberty_without_the_cells_fails() {
     let renamed = run.join("renamed.lib");
     fs::write(&renamed, text).unwrap();
     let input = StaInput { liberty: renamed, ..limits_input(100.0, 10.0) };
-    let message = format!("{:#}", path_delays(&input, &run).unwrap_err());
+    let message = format!("{:#}", path_timing(&input, &run).unwrap_err());
     assert!(message.contains("sky130_fd_sc_hd__buf_2"), "{message}");
 }
 

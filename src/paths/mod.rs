@@ -52,8 +52,8 @@ pub struct Timed {
     pub capped: bool,
     /// with the project's own Liberty
     pub sta: sta::Delays,
-    /// with the kit's Liberty
-    pub kit_sta: sta::Delays,
+    /// with the kit's Liberty, which can refuse the net
+    pub kit_sta: sta::Timing,
     pub spice: spice::Delays,
     /// the same path with the wire lumped, own Liberty
     pub lumped_sta: sta::Delays,
@@ -69,12 +69,20 @@ impl Timed {
         error_pct(self.sta.fall_ps, self.spice.fall_ps)
     }
 
-    pub fn kit_rise_error_pct(&self) -> f64 {
-        error_pct(self.kit_sta.rise_ps, self.spice.rise_ps)
+    pub fn kit_rise_error_pct(&self) -> Option<f64> {
+        Some(error_pct(self.kit_sta.delays()?.rise_ps, self.spice.rise_ps))
     }
 
-    pub fn kit_fall_error_pct(&self) -> f64 {
-        error_pct(self.kit_sta.fall_ps, self.spice.fall_ps)
+    pub fn kit_fall_error_pct(&self) -> Option<f64> {
+        Some(error_pct(self.kit_sta.delays()?.fall_ps, self.spice.fall_ps))
+    }
+
+    /// pins past the kit's limits, none when the kit timed the net
+    pub fn kit_refusals(&self) -> &[sta::Refusal] {
+        match &self.kit_sta {
+            sta::Timing::Timed(_) => &[],
+            sta::Timing::Refused(refusals) => refusals,
+        }
     }
 
     /// The wire's own delay in OpenSTA and in ngspice (ps): the path less the path with the wire lumped.
@@ -96,12 +104,47 @@ pub fn worst_error(timed: &[Timed]) -> Result<(String, f64)> {
     largest(errors)?.context("no net of the sample was timed, so there is no worst delay error")
 }
 
-/// largest |error| over every net and edge, kit's Liberty
-pub fn worst_kit_error(timed: &[Timed]) -> Result<(String, f64)> {
-    let errors = timed
-        .iter()
-        .flat_map(|path| [(format!("{} rise", path.net), path.kit_rise_error_pct()), (format!("{} fall", path.net), path.kit_fall_error_pct())]);
-    largest(errors)?.context("no net of the sample was timed, so there is no worst delay error with the kit's Liberty")
+/// largest |error| over the nets that the kit's Liberty timed, None when it timed none
+pub fn worst_kit_error(timed: &[Timed]) -> Result<Option<(String, f64)>> {
+    let errors = timed.iter().flat_map(|path| {
+        [(format!("{} rise", path.net), path.kit_rise_error_pct()), (format!("{} fall", path.net), path.kit_fall_error_pct())]
+            .into_iter()
+            .filter_map(|(item, error)| Some((item, error?)))
+    });
+    largest(errors)
+}
+
+/// a net that the own Liberty cannot time, with the run that showed it
+#[derive(Clone, Debug)]
+pub struct Untimed {
+    /// e.g. net met1_2050_one_wide at ss with the wire lumped
+    pub title: String,
+    pub refusals: Vec<sta::Refusal>,
+}
+
+/// one net at one corner
+#[derive(Clone, Debug)]
+pub enum Outcome {
+    Timed(Timed),
+    Untimed(Untimed),
+}
+
+/// fails naming every pin of every net that the own Liberty refused
+pub fn check_untimed(untimed: &[Untimed], liberty: &Path) -> Result<()> {
+    if untimed.is_empty() {
+        return Ok(());
+    }
+    let count = match untimed.len() {
+        1 => "one net".to_string(),
+        count => format!("{count} nets"),
+    };
+    // one line, because signoff shows only the first
+    let pins: Vec<String> = untimed.iter().flat_map(|net| net.refusals.iter().map(move |refusal| format!("{}: {refusal}", net.title))).collect();
+    bail!(
+        "the project's Liberty {} cannot time {count} of the sample, and a pin past its limit is an error, never an extrapolation: {}",
+        liberty.display(),
+        pins.join("; ")
+    )
 }
 
 /// largest magnitude and its item, failing on a value that is not a number
@@ -154,7 +197,7 @@ pub struct Sources {
 /// Times one net at one corner in OpenSTA and in ngspice, in a run folder of its own, on the
 /// reduced line and again with the wire lumped, so that the wire's own share can be told apart
 /// from the buffers' tables.
-pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sample, sources: &Sources) -> Result<Timed> {
+pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sample, sources: &Sources) -> Result<Outcome> {
     let run = absolute(&cache::run_folder("paths", &format!("{}.{}", net.name, corner.name))?)?;
     let title = format!("net {} at {}", net.name, corner.name);
     let reduced = line::reduce(kit, stack, net, std::slice::from_ref(corner), sample.input_slew_ps, &run).with_context(|| title.clone())?;
@@ -170,7 +213,10 @@ pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sampl
     let setup = Setup { corner, sample, header: &sources.header, cells: &sources.cells, verilog: &verilog_path, top: &top, receiver: &net.victim.receiver, driver: &net.victim.driver };
 
     // whole path
-    let sta = setup.sta(&title, &sources.own_liberty, &spef, &folder(&run, "line")?)?;
+    let sta = match setup.sta(&title, &sources.own_liberty, &spef, &folder(&run, "line")?)? {
+        sta::Timing::Timed(delays) => delays,
+        sta::Timing::Refused(refusals) => return Ok(Outcome::Untimed(Untimed { title, refusals })),
+    };
     let kit_sta = setup.sta(&format!("{title} with the kit's Liberty"), &sources.kit_liberty, &spef, &folder(&run, "kit")?)?;
     let spice = setup.spice(&network, &subcircuit_file, &subcircuit, &sta, &folder(&run, "line")?).with_context(|| title.clone())?;
 
@@ -182,9 +228,12 @@ pub fn time(kit: &Kit, stack: &Stack, net: &Net, corner: &Corner, sample: &Sampl
     let lumped_spice = lumped_folder.join(format!("{}.{}.sp", net.name, corner.name));
     std::fs::write(&lumped_spef, line::write::spef(&lumped, &top)).with_context(|| format!("cannot write {}", lumped_spef.display()))?;
     std::fs::write(&lumped_spice, line::write::spice(&lumped, &subcircuit)).with_context(|| format!("cannot write {}", lumped_spice.display()))?;
-    let lumped_sta = setup.sta(&lumped_title, &sources.own_liberty, &lumped_spef, &lumped_folder)?;
+    let lumped_sta = match setup.sta(&lumped_title, &sources.own_liberty, &lumped_spef, &lumped_folder)? {
+        sta::Timing::Timed(delays) => delays,
+        sta::Timing::Refused(refusals) => return Ok(Outcome::Untimed(Untimed { title: lumped_title, refusals })),
+    };
     let lumped_spice = setup.spice(&lumped, &lumped_spice, &subcircuit, &lumped_sta, &lumped_folder).with_context(|| lumped_title.clone())?;
-    Ok(Timed { net: net.name.clone(), sections: choice.sections, capped: choice.capped, sta, kit_sta, spice, lumped_sta, lumped_spice })
+    Ok(Outcome::Timed(Timed { net: net.name.clone(), sections: choice.sections, capped: choice.capped, sta, kit_sta, spice, lumped_sta, lumped_spice }))
 }
 
 fn folder(run: &Path, name: &str) -> Result<PathBuf> {
@@ -205,7 +254,7 @@ struct Setup<'a> {
 }
 
 impl Setup<'_> {
-    fn sta(&self, title: &str, liberty: &Path, spef: &Path, run: &Path) -> Result<sta::Delays> {
+    fn sta(&self, title: &str, liberty: &Path, spef: &Path, run: &Path) -> Result<sta::Timing> {
         let input = sta::StaInput {
             title: title.to_string(),
             liberty: liberty.to_path_buf(),
@@ -216,7 +265,7 @@ impl Setup<'_> {
             load_ff: self.sample.load_ff,
         };
         // path.tcl reads the SPEF through read_spef.tcl, under the same rule on warnings
-        sta::path_delays(&input, run)
+        sta::path_timing(&input, run)
     }
 
     fn spice(&self, network: &Network, subcircuit_file: &Path, subcircuit: &str, sta_delays: &sta::Delays, run: &Path) -> Result<spice::Delays> {
@@ -259,16 +308,20 @@ fn absolute(path: &Path) -> Result<PathBuf> {
 }
 
 pub const TABLE_HEADER: &str = "net,corner,sections,capped,sta_rise_ps,spice_rise_ps,rise_error_pct,sta_fall_ps,spice_fall_ps,fall_error_pct,\
-sta_wire_rise_ps,spice_wire_rise_ps,sta_wire_fall_ps,spice_wire_fall_ps,kit_sta_rise_ps,kit_rise_error_pct,kit_sta_fall_ps,kit_fall_error_pct";
+sta_wire_rise_ps,spice_wire_rise_ps,sta_wire_fall_ps,spice_wire_fall_ps,kit_sta_rise_ps,kit_rise_error_pct,kit_sta_fall_ps,kit_fall_error_pct,kit_refused";
 
-/// The table of one corner, as the doc shows it.
+/// the table of one corner, the kit's column naming the pins of a net it refused
 pub fn table(corner: &Corner, timed: &[Timed], refused: &[(String, String)]) -> String {
     let mut text = format!("{TABLE_HEADER}\n");
     for path in timed {
         let [(sta_rise, spice_rise), (sta_fall, spice_fall)] = path.wire_shares();
+        let kit = match (&path.kit_sta, path.kit_rise_error_pct(), path.kit_fall_error_pct()) {
+            (sta::Timing::Timed(kit), Some(rise), Some(fall)) => format!("{:.2},{rise:.2},{:.2},{fall:.2},", kit.rise_ps, kit.fall_ps),
+            _ => format!(",,,,{}", path.kit_refusals().iter().map(sta::Refusal::brief).collect::<Vec<_>>().join("; ")),
+        };
         let _ = writeln!(
             text,
-            "{},{},{},{},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2},{sta_rise:.2},{spice_rise:.2},{sta_fall:.2},{spice_fall:.2},{:.2},{:.2},{:.2},{:.2}",
+            "{},{},{},{},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2},{sta_rise:.2},{spice_rise:.2},{sta_fall:.2},{spice_fall:.2},{kit}",
             path.net,
             corner.name,
             path.sections,
@@ -279,10 +332,6 @@ pub fn table(corner: &Corner, timed: &[Timed], refused: &[(String, String)]) -> 
             path.sta.fall_ps,
             path.spice.fall_ps,
             path.fall_error_pct(),
-            path.kit_sta.rise_ps,
-            path.kit_rise_error_pct(),
-            path.kit_sta.fall_ps,
-            path.kit_fall_error_pct()
         );
     }
     let empty = ",".repeat(TABLE_HEADER.split(',').count() - 3);
@@ -326,16 +375,33 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
     }
 
     let stack = fit::fitted(&kit)?;
-    let timed = nets
+    let outcomes = nets
         .par_iter()
         .map(|net| time(&kit, &stack, net, &corner, &sample, &sources))
         .collect::<Result<Vec<_>>>()?;
+    let mut timed = Vec::new();
+    let mut untimed = Vec::new();
+    for outcome in outcomes {
+        match outcome {
+            Outcome::Timed(path) => timed.push(path),
+            Outcome::Untimed(net) => untimed.push(net),
+        }
+    }
 
     let text = table(&corner, &timed, &refused);
     eprint!("{text}");
     for (name, reason) in &refused {
         eprintln!("anrc: refused net {name}: {reason} (miss:path-{name} in signoff/pending)");
     }
+    let kit_refused: Vec<&str> = timed.iter().filter(|path| !path.kit_refusals().is_empty()).map(|path| path.net.as_str()).collect();
+    for path in &timed {
+        for refusal in path.kit_refusals() {
+            eprintln!("anrc: the kit's Liberty cannot time net {} at {}, reported and not gated: {refusal}", path.net, corner.name);
+        }
+    }
+
+    // no table for a failed run, so a study never reads one
+    check_untimed(&untimed, &sources.own_liberty)?;
     let folder = absolute(&cache::build_dir().join("paths"))?;
     let csv = folder.join(format!("paths_{}.csv", corner.name));
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
@@ -344,11 +410,24 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
         eprintln!("anrc: net {}: no K up to {} met the tolerances, so the cap was taken", path.net, line::reduce::MAX_SECTIONS);
     }
     let (which, worst) = worst_error(&timed)?;
-    let (kit_which, kit_worst) = worst_kit_error(&timed)?;
+    let kit_worst = worst_kit_error(&timed)?;
     eprintln!("# worst delay error {worst:.2}% on {which} with {}", sources.own_liberty.display());
-    eprintln!("# worst delay error {kit_worst:.2}% on {kit_which} with the kit's {} (reported, not gated)", sources.kit_liberty.display());
+    let kit_timed = timed.len() - kit_refused.len();
+    let kit_liberty = sources.kit_liberty.display();
+    match &kit_worst {
+        Some((kit_which, kit_worst)) => eprintln!(
+            "# worst delay error {kit_worst:.2}% on {kit_which} with the kit's {kit_liberty}, over the {kit_timed} of {} nets that it timed (reported, not gated)",
+            timed.len()
+        ),
+        None => eprintln!("# the kit's {kit_liberty} timed none of the {} nets, so it gives no delay error (reported, not gated)", timed.len()),
+    }
+    if !kit_refused.is_empty() {
+        eprintln!("# refused by the kit's Liberty: {}", kit_refused.join(", "));
+    }
     eprintln!("# table in {}", csv.display());
     println!("worst_delay_error_pct = {worst:.4}");
-    println!("worst_kit_delay_error_pct = {kit_worst:.4}");
+    if let Some((_, kit_worst)) = kit_worst {
+        println!("worst_kit_delay_error_pct = {kit_worst:.4}");
+    }
     Ok(())
 }

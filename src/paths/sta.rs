@@ -85,14 +85,18 @@ pub fn read_spef(input: &StaInput, run: &Path) -> Result<()> {
     Ok(())
 }
 
-/// Rise and fall delays from victim_in to victim_out, refused when a pin lies outside its Liberty's tables.
-pub fn path_delays(input: &StaInput, run: &Path) -> Result<Delays> {
-    let timed = || -> Result<Delays> {
+/// victim_in to victim_out delays, or every pin past a limit
+pub fn path_timing(input: &StaInput, run: &Path) -> Result<Timing> {
+    let timed = || -> Result<Timing> {
         let (printed, log) = run_sta(PATH_SCRIPT, input, run)?;
         let report = parse_report(&log.display().to_string(), &printed)?;
+        if report.violations.is_empty() {
+            return Ok(Timing::Timed(report.delays));
+        }
         let verilog = fs::read_to_string(&input.verilog).with_context(|| format!("cannot read {}", input.verilog.display()))?;
-        check_limits(&report.violations, &verilog, &input.verilog)?;
-        Ok(report.delays)
+        let liberty = fs::read_to_string(&input.liberty).with_context(|| format!("cannot read {}", input.liberty.display()))?;
+        let refusals = check_limits(&report.violations, &verilog, &input.verilog, &liberty, &input.liberty)?;
+        Ok(Timing::Refused(refusals))
     };
     timed().with_context(|| input.title.clone())
 }
@@ -150,23 +154,216 @@ fn violation(log: &str, line: &str) -> Result<Violation> {
     Ok(Violation { check, pin: pin.to_string(), input, value, limit })
 }
 
-/// Refuses the first violation, naming the instance's cell from the Verilog.
-pub fn check_limits(violations: &[Violation], verilog: &str, verilog_file: &Path) -> Result<()> {
-    let Some(violation) = violations.first() else { return Ok(()) };
-    let (instance, pin) = violation.pin.split_once('/').context("a violation names no instance")?;
-    let cell = crate::paths::verilog::instance_cell(verilog, instance)
-        .with_context(|| format!("OpenSTA reports a limit on {}, whose instance {instance} is not in {}", violation.pin, verilog_file.display()))?;
-    let Violation { value, limit, .. } = violation;
-    let more = match violations.len() - 1 {
-        0 => String::new(),
-        1 => " (and one more pin past its limit)".to_string(),
-        others => format!(" (and {others} more pins past their limits)"),
-    };
-    match (violation.check, violation.input) {
-        (Check::MaxCapacitance, _) => bail!("{cell} (instance {instance}) drives {value:.4} pF, past the last index {limit:.4} pF of its tables{more}"),
-        (Check::MaxSlew, true) => bail!("{cell} (instance {instance}) sees a transition of {value:.4} ns on {pin}, past the last index {limit:.4} ns of its tables{more}"),
-        (Check::MaxSlew, false) => bail!("{cell} (instance {instance}) gives a transition of {value:.4} ns on {pin}, past its max_transition {limit:.4} ns{more}"),
+/// each violation with its cell, its limit read against the cell's tables
+pub fn check_limits(violations: &[Violation], verilog: &str, verilog_file: &Path, liberty: &str, liberty_file: &Path) -> Result<Vec<Refusal>> {
+    let mut refusals = Vec::new();
+    for violation in violations {
+        let (instance, pin) = violation.pin.split_once('/').context("a violation names no instance")?;
+        let cell = crate::paths::verilog::instance_cell(verilog, instance)
+            .with_context(|| format!("OpenSTA reports a limit on {}, whose instance {instance} is not in {}", violation.pin, verilog_file.display()))?;
+        let ends = table_ends(liberty, &liberty_file.display().to_string(), &cell)?;
+        let last_indices = match violation.check {
+            Check::MaxCapacitance => &ends.loads_pf,
+            Check::MaxSlew => &ends.transitions_ns,
+        };
+        let last_index = last_indices.iter().any(|end| (violation.limit - end).abs() <= LAST_INDEX_TOLERANCE * end.abs());
+        refusals.push(Refusal { cell, instance: instance.to_string(), pin: pin.to_string(), violation: violation.clone(), last_index });
     }
+    Ok(refusals)
+}
+
+/// relative, because OpenSTA prints six digits and the kit's tables of one cell differ in the seventh
+pub const LAST_INDEX_TOLERANCE: f64 = 1e-5;
+
+/// a pin past a limit, with its cell
+#[derive(Clone, Debug, PartialEq)]
+pub struct Refusal {
+    pub cell: String,
+    pub instance: String,
+    /// pin of the instance, e.g. X
+    pub pin: String,
+    pub violation: Violation,
+    /// the limit is the end of the cell's tables
+    pub last_index: bool,
+}
+
+impl Refusal {
+    /// the limit passed, with its unit
+    fn past(&self) -> String {
+        let Violation { check, limit, .. } = self.violation;
+        match (check, self.last_index) {
+            (Check::MaxCapacitance, true) => format!("past the last index {limit:.4} pF of its tables"),
+            (Check::MaxCapacitance, false) => format!("past max_capacitance {limit:.4} pF"),
+            (Check::MaxSlew, true) => format!("past the last index {limit:.4} ns of its tables"),
+            (Check::MaxSlew, false) => format!("past max_transition {limit:.4} ns"),
+        }
+    }
+
+    /// pin, value and limit without a comma, for the bench's table
+    pub fn brief(&self) -> String {
+        let unit = match self.violation.check {
+            Check::MaxCapacitance => "pF",
+            Check::MaxSlew => "ns",
+        };
+        format!("{} {:.4} {unit} {}", self.violation.pin, self.violation.value, self.past())
+    }
+}
+
+impl std::fmt::Display for Refusal {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        let Refusal { cell, instance, pin, .. } = self;
+        let value = self.violation.value;
+        let what = match (self.violation.check, self.violation.input) {
+            (Check::MaxCapacitance, _) => format!("drives {value:.4} pF on {pin}"),
+            (Check::MaxSlew, true) => format!("sees a transition of {value:.4} ns on {pin}"),
+            (Check::MaxSlew, false) => format!("gives a transition of {value:.4} ns on {pin}"),
+        };
+        write!(formatter, "{cell} (instance {instance}) {what}, {}", self.past())
+    }
+}
+
+/// one path on one Liberty
+#[derive(Clone, Debug, PartialEq)]
+pub enum Timing {
+    Timed(Delays),
+    /// every pin past a limit
+    Refused(Vec<Refusal>),
+}
+
+impl Timing {
+    pub fn delays(&self) -> Option<Delays> {
+        match self {
+            Timing::Timed(delays) => Some(*delays),
+            Timing::Refused(_) => None,
+        }
+    }
+}
+
+/// last index values of a cell's timing tables
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableEnds {
+    /// index_1, input transition
+    pub transitions_ns: Vec<f64>,
+    /// index_2, output load
+    pub loads_pf: Vec<f64>,
+}
+
+const TIMING_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// last index_1 and index_2 of every timing table of the cell
+pub fn table_ends(liberty: &str, file: &str, cell: &str) -> Result<TableEnds> {
+    let library = items(liberty).into_iter().find_map(|item| match item {
+        Item::Group { kind: "library", body, .. } => Some(body),
+        _ => None,
+    });
+    let library = library.with_context(|| format!("{file} holds no library group"))?.with_context(|| format!("{file}: the library group is cut short"))?;
+    let body = items(library).into_iter().find_map(|item| match item {
+        Item::Group { kind: "cell", argument, body } if argument == cell => Some(body),
+        _ => None,
+    });
+    let body = body.with_context(|| format!("{file} has no cell {cell}"))?.with_context(|| format!("{file}: cell {cell} is cut short"))?;
+
+    // tables sit in the cell's pin groups, under timing
+    let mut ends = TableEnds { transitions_ns: Vec::new(), loads_pf: Vec::new() };
+    let mut open = vec![body];
+    while let Some(text) = open.pop() {
+        for item in items(text) {
+            let Item::Group { kind, body, .. } = item else { continue };
+            let body = body.with_context(|| format!("{file}: cell {cell}: a {kind} group is cut short"))?;
+            if !TIMING_TABLES.contains(&kind) {
+                open.push(body);
+                continue;
+            }
+            for (index, list) in [("index_1", &mut ends.transitions_ns), ("index_2", &mut ends.loads_pf)] {
+                let values = items(body).into_iter().find_map(|item| match item {
+                    Item::Attribute(statement) => statement.strip_prefix(index).and_then(|rest| rest.trim_start().strip_prefix('(')).map(|rest| rest.to_string()),
+                    _ => None,
+                });
+                let values = values.with_context(|| format!("{file}: cell {cell}: a {kind} table has no {index}"))?;
+                let last = values.trim_end().trim_end_matches(')').trim().trim_matches('"').rsplit(',').next().unwrap_or("").trim().to_string();
+                match last.parse::<f64>() {
+                    Ok(value) if value.is_finite() && value > 0.0 => list.push(value),
+                    _ => bail!("{file}: cell {cell}: the {index} of a {kind} table ends in {last:?}, which is no positive number"),
+                }
+            }
+        }
+    }
+    if ends.transitions_ns.is_empty() {
+        bail!("{file}: cell {cell} has no cell_rise, cell_fall, rise_transition or fall_transition table");
+    }
+    Ok(ends)
+}
+
+/// one statement of a Liberty group
+enum Item<'a> {
+    /// body is None when the group is never closed
+    Group { kind: &'a str, argument: &'a str, body: Option<&'a str> },
+    Attribute(&'a str),
+}
+
+/// the statements of one level of a Liberty text, groups skipped whole
+fn items(text: &str) -> Vec<Item<'_>> {
+    let marks = structure(text);
+    let mut items = Vec::new();
+    let mut start = 0;
+    let mut depth = 0;
+    let mut opened = 0;
+    for (at, mark) in marks {
+        match (mark, depth) {
+            (b';', 0) => {
+                items.push(Item::Attribute(text[start..at].trim()));
+                start = at + 1;
+            }
+            (b'{', 0) => {
+                opened = at;
+                depth = 1;
+            }
+            (b'{', _) => depth += 1,
+            (b'}', 1) => {
+                items.push(group(&text[start..opened], Some(&text[opened + 1..at])));
+                depth = 0;
+                start = at + 1;
+            }
+            (b'}', 0) => start = at + 1,
+            (b'}', _) => depth -= 1,
+            _ => {}
+        }
+    }
+    if depth > 0 {
+        items.push(group(&text[start..opened], None));
+    }
+    items
+}
+
+fn group<'a>(header: &'a str, body: Option<&'a str>) -> Item<'a> {
+    let header = header.trim();
+    let (kind, argument) = match header.split_once('(') {
+        Some((kind, rest)) => (kind.split_whitespace().last().unwrap_or(""), rest.rsplit_once(')').map_or(rest, |(argument, _)| argument).trim().trim_matches('"')),
+        None => (header, ""),
+    };
+    Item::Group { kind, argument, body }
+}
+
+/// positions of every brace and semicolon outside strings and comments
+fn structure(text: &str) -> Vec<(usize, u8)> {
+    let bytes = text.as_bytes();
+    let mut marks = Vec::new();
+    let mut at = 0;
+    while at < bytes.len() {
+        match bytes[at] {
+            b'"' => {
+                at += 1;
+                while at < bytes.len() && bytes[at] != b'"' {
+                    at += 1;
+                }
+            }
+            b'/' if bytes.get(at + 1) == Some(&b'*') => at = text[at + 2..].find("*/").map_or(bytes.len(), |end| at + 2 + end + 1),
+            mark @ (b'{' | b'}' | b';') => marks.push((at, mark)),
+            _ => {}
+        }
+        at += 1;
+    }
+    marks
 }
 
 fn figure(log: &str, text: &str, edge: &str) -> Result<f64> {

@@ -19,6 +19,8 @@ pub struct Row {
     /// the kit's Liberty
     pub kit_rise_error_pct: Option<f64>,
     pub kit_fall_error_pct: Option<f64>,
+    /// pins past the kit's limits, as the bench names them
+    pub kit_refused: Option<String>,
     /// the wire's own delay, rise then fall, in OpenSTA and in ngspice (ps)
     pub wire_ps: Option<[(f64, f64); 2]>,
 }
@@ -55,17 +57,28 @@ pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
                 fall_error_pct: None,
                 kit_rise_error_pct: None,
                 kit_fall_error_pct: None,
+                kit_refused: None,
                 wire_ps: None,
             }
         } else {
+            let kit_refused = fields[18];
+            let (kit_rise_error_pct, kit_fall_error_pct) = if kit_refused.is_empty() {
+                (Some(number_at(15)?), Some(number_at(17)?))
+            } else {
+                if let Some(filled) = fields[14..18].iter().find(|field| !field.is_empty()) {
+                    bail!("{file}: line {number}: a net refused by the kit's Liberty has the kit figure {filled:?}");
+                }
+                (None, None)
+            };
             Row {
                 net: fields[0].into(),
                 corner: fields[1].into(),
                 sections: Some(fields[2].parse().with_context(|| format!("{file}: line {number}: sections {:?}", fields[2]))?),
                 rise_error_pct: Some(number_at(6)?),
                 fall_error_pct: Some(number_at(9)?),
-                kit_rise_error_pct: Some(number_at(15)?),
-                kit_fall_error_pct: Some(number_at(17)?),
+                kit_rise_error_pct,
+                kit_fall_error_pct,
+                kit_refused: (!kit_refused.is_empty()).then(|| kit_refused.to_string()),
                 wire_ps: Some([(number_at(10)?, number_at(11)?), (number_at(12)?, number_at(13)?)]),
             }
         };
@@ -102,10 +115,13 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
         let mut cells = vec![row.net.clone()];
         for rows in corners {
             let other = rows.get(index).filter(|other| other.net == row.net).with_context(|| format!("net {} is missing at {}", row.net, rows[0].corner))?;
-            match (other.sections, other.rise_error_pct, other.fall_error_pct, other.kit_rise_error_pct, other.kit_fall_error_pct) {
-                (Some(sections), Some(rise), Some(fall), Some(kit_rise), Some(kit_fall)) => {
-                    cells.extend([sections.to_string(), format!("{rise:+.2} / {kit_rise:+.2}"), format!("{fall:+.2} / {kit_fall:+.2}")])
-                }
+            let kit = |error: Option<f64>| error.map_or("refused".to_string(), |error| format!("{error:+.2}"));
+            match (other.sections, other.rise_error_pct, other.fall_error_pct) {
+                (Some(sections), Some(rise), Some(fall)) => cells.extend([
+                    sections.to_string(),
+                    format!("{rise:+.2} / {}", kit(other.kit_rise_error_pct)),
+                    format!("{fall:+.2} / {}", kit(other.kit_fall_error_pct)),
+                ]),
                 _ => cells.extend(["refused".to_string(), "-".to_string(), "-".to_string()]),
             }
         }
@@ -113,6 +129,19 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
     }
     let header: Vec<&str> = header.iter().map(String::as_str).collect();
     list_table(&mut text, "Delay error of OpenSTA against ngspice (%), the project's Liberty / the kit's, and K", &header, &table);
+
+    // the kit's refusals
+    let mut table = Vec::new();
+    for rows in corners {
+        for row in rows {
+            for pin in row.kit_refused.iter().flat_map(|pins| pins.split("; ")) {
+                table.push(vec![row.net.clone(), row.corner.clone(), pin.to_string()]);
+            }
+        }
+    }
+    if !table.is_empty() {
+        list_table(&mut text, "Pins past a limit of the kit's Liberty, whose nets it does not time", &["Net", "Corner", "Pin, value and limit"], &table);
+    }
 
     // the wire's own share
     let mut header = vec!["Net".to_string()];
@@ -141,8 +170,13 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
             rows.iter().flat_map(move |row| pick(row).into_iter().flatten().map(move |error| (format!("net {} at {corner}", row.net), error)))
         };
         let (_, own) = largest(errors(|row| [row.rise_error_pct, row.fall_error_pct]))?.with_context(|| format!("no timed net at {corner}"))?;
-        let (_, kit) = largest(errors(|row| [row.kit_rise_error_pct, row.kit_fall_error_pct]))?.with_context(|| format!("no timed net at {corner}"))?;
-        let _ = writeln!(text, "Worst |error| at {corner}: {own:.2}% with the project's Liberty, {kit:.2}% with the kit's.\n");
+        let kit_refused: Vec<&str> = rows.iter().filter(|row| row.kit_refused.is_some()).map(|row| row.net.as_str()).collect();
+        let kit = match largest(errors(|row| [row.kit_rise_error_pct, row.kit_fall_error_pct]))? {
+            Some((_, kit)) if kit_refused.is_empty() => format!("{kit:.2}% with the kit's"),
+            Some((_, kit)) => format!("{kit:.2}% with the kit's over the nets it timed, which exclude {}", kit_refused.join(", ")),
+            None => "and the kit's timed no net".to_string(),
+        };
+        let _ = writeln!(text, "Worst |error| at {corner}: {own:.2}% with the project's Liberty, {kit}.\n");
     }
     Ok(text)
 }

@@ -10,6 +10,7 @@ nets = [
     "tests/cases/nets/met1_1000_one.toml",
     "tests/cases/nets/met1_500_two.toml",
     "tests/cases/nets/met4_2000_two_2x.toml",
+    "tests/cases/nets/met1_2050_one_wide.toml",
     "tests/cases/nets/met2_500_one.toml",
     "tests/cases/nets/met3_1000_two_2x.toml",
 ]
