@@ -86,22 +86,24 @@ Timed paths
 
 Each net of the paths sample (tests/cases/paths_sample.toml) becomes a Verilog module of kit buffers. An input port drives the victim's driver, the victim ends at its receiver, and the receiver drives an output port with a 10 fF load. The aggressors have their own drivers and receivers, whose inputs are ports that are not timed. sta/path.tcl reads a Liberty, the Verilog and the SPEF, sets a 100 ps input transition and the load, and prints the input-to-output delay of a rising and a falling input. It keeps OpenSTA's default delay calculator (dmp_ceff_elmore). The gated figure uses the project's own Liberty of the corner (build/lib/CORNER/anrc_sky130_fd_sc_hd__CORNER.lib, section Liberty), and the bench refuses to start while that file is missing. The whole path is timed once more with the kit's Liberty (tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95), whose error is reported beside the gated one and never gated.
 
-Any line of OpenSTA's output that begins with Warning or Error fails the bench, with either Liberty. So does a pin past its ``max_capacitance`` or ``max_transition``, because each limit is the last index of the cell's tables and the delay would come from outside them. path.tcl lists every such pin with its value and limit, and the bench names the net, the instance's cell and the load or transition, in the form ``net NET at C: CELL (instance victim_drv) drives X pF, past the last index Y pF of its tables``. OpenSTA's violation counts and its ``-violators`` report both forgive a load less than 1 fF past its limit, so path.tcl also reads the worst pin of each check.
-
-ngspice runs the same path once with the buffers that signoff supplies in $SIGNOFF_NETLIST, extracted from the kit's layout with their capacitors, and the same subcircuit. OpenSTA without crosstalk analysis grounds every coupling capacitor, so every aggressor node of the deck is held at 0 V by an ideal source, its internal nodes through their flattened names (``xline.aggr1_3``). The input ramp runs from 0 to VDD in the Liberty's 20 to 80% slew divided by 0.6. Delay is measured between the 50% points. The bench prints the worst absolute error of OpenSTA against ngspice over the sample's nets and both edges, with the project's Liberty as ``worst_delay_error_pct`` and with the kit's as ``worst_kit_delay_error_pct``. A delay error that is not a number fails the bench, naming its net and edge.
-
-A buffer whose subcircuit holds no capacitor is refused, because signoff hands over the kit's plain schematic, which runs up to 15% fast, for a cell that lacks ``parasitics = "c"``. Outside signoff, with no $SIGNOFF_NETLIST and $SIGNOFF_HEADER, the bench refuses to run and asks for ``signoff sim signoff/anrc.toml paths --corner C``.
+ngspice runs the same path once with the buffers that signoff supplies in $SIGNOFF_NETLIST, extracted from the kit's layout with their capacitors, and the same subcircuit. OpenSTA without crosstalk analysis grounds every coupling capacitor, so every aggressor node of the deck is held at 0 V by an ideal source, its internal nodes through their flattened names (``xline.aggr1_3``). The input ramp runs from 0 to VDD in the Liberty's 20 to 80% slew divided by 0.6. Delay is measured between the 50% points. The bench prints the worst absolute error of OpenSTA against ngspice over the sample's nets and both edges, with the project's Liberty as ``worst_delay_error_pct`` and with the kit's as ``worst_kit_delay_error_pct``, the latter over the nets that the kit's Liberty timed. A delay error that is not a number fails the bench, naming its net and edge.
 
 Each path is timed a second time, in both tools and with the project's Liberty, with its wire lumped: every wire becomes one node holding all of its capacitance, coupling included, to ground, behind a milliohm. The path's delay less the lumped path's delay is the wire's own share, which the buffers' tables barely touch, so the two tools' shares compare the SPEF as OpenSTA uses it with the same RC network in ngspice.
 
-The sample holds li1, met1, met2, met3 and met4 nets from 2 um to 2 mm, with one or two aggressors at minimum and twice minimum spacing. The met2 and met3 nets are refused for their layer and stand in signoff/pending as ``miss:path-NET``. A net's driver is buf_1 where its load lies within buf_1's ``max_capacitance`` at every corner (81 fF at ss), and buf_4 or buf_8 otherwise.
+A buffer whose subcircuit holds no capacitor is refused, because signoff hands over the kit's plain schematic, which runs up to 15% fast, for a cell that lacks ``parasitics = "c"``. Outside signoff, with no $SIGNOFF_NETLIST and $SIGNOFF_HEADER, the bench refuses to run and asks for ``signoff sim signoff/anrc.toml paths --corner C``.
+
+Any line of OpenSTA's output that begins with Warning or Error fails the bench, with either Liberty. A pin past its ``max_capacitance`` or ``max_transition`` is treated apart. path.tcl lists every such pin, input or output, with its value and limit. OpenSTA's violation counts and its ``-violators`` report both forgive a load less than 1 fF past its limit, so path.tcl also reads the worst pin of each check. The bench then reads each limit against the Liberty that OpenSTA used. A limit within a relative 1e-5 of the last index_2 (for a load) or the last index_1 (for a transition) of one of the cell's cell_rise, cell_fall, rise_transition or fall_transition tables is the end of the tables, and any other limit lies inside them. A pin is named with its cell, instance, value and limit, in the form ``CELL (instance aggr1_drv) drives X pF on X, past max_capacitance Y pF``, or ``past the last index Y pF of its tables`` where the limit is the end of the tables.
+
+In the project's Liberty every limit is the last index, so a pin past one would take its delay from outside the tables. Such a net is an error, never an extrapolation. The bench still times every other net, then fails with one message that names every pin of every refused net with the net and the corner, and writes no table, so a study never reads a failed run. The kit's Liberty is reported and never gated. At ss its limits lie well inside its tables (sky130_fd_sc_hd__ss_100C_1v60.lib): buf_4 has a ``max_capacitance`` of 0.3534 pF on tables that reach 1.19 pF, and buf_1 and buf_4 have a ``max_transition`` of 1.5 ns on A with tables up to 5 ns. A net that the kit's Liberty refuses keeps its gated figure. The kit's column of the bench's table (build/paths/paths_CORNER.csv) names each of its pins with the value and the limit, stderr lists them as well, and ``worst_kit_delay_error_pct`` is taken over the nets that the kit's Liberty timed. When it times none, the bench prints no such figure.
+
+The sample holds li1, met1, met2, met3 and met4 nets from 2 um to 2.05 mm, with one or two aggressors at minimum and twice minimum spacing. The met2 and met3 nets are refused for their layer and stand in signoff/pending as ``miss:path-NET``. A net's driver is buf_1 where its load lies within buf_1's ``max_capacitance`` at every corner (81 fF at ss), and buf_4 or buf_8 otherwise. met1_2050_one_wide holds the kit's refusal in CI. Its one aggressor is 0.56 um wide, four times met1's minimum width and the widest in the capacitance sample, so that its buf_4 drives about 0.5 pF at ss on a 2.05 mm wire. That load lies past the kit's ``max_capacitance`` at ss and inside the project's tables at every corner. The victim's driver is buf_8, whose kit limit is 5 pF, so the kit's Liberty refuses only the aggressor's pins.
 
 Results
 -------
 
 .. begin generated by target/release/anrc study paths
 
-The table below is generated by ``target/release/anrc study paths`` at commit 9c14c5f, which runs ``signoff sim signoff/anrc.toml paths --corner C`` at each corner. Edit the generator, not the table.
+The table below is generated by ``target/release/anrc study paths`` at commit 4bf880a, which runs ``signoff sim signoff/anrc.toml paths --corner C`` at each corner. Edit the generator, not the table.
 
 .. list-table:: Delay error of OpenSTA against ngspice (%), the project's Liberty / the kit's, and K
    :header-rows: 1
@@ -186,6 +188,16 @@ The table below is generated by ``target/release/anrc study paths`` at commit 9c
      - 2
      - -1.07 / -7.93
      - -2.87 / -6.74
+   * - met1_2050_one_wide
+     - 2
+     - -3.49 / +3.87
+     - -0.45 / +0.35
+     - 2
+     - -3.43 / refused
+     - -2.16 / refused
+     - 2
+     - -4.29 / -11.31
+     - +0.92 / -2.86
    * - met2_500_one
      - refused
      - -
@@ -206,6 +218,22 @@ The table below is generated by ``target/release/anrc study paths`` at commit 9c
      - refused
      - -
      - -
+
+.. list-table:: Pins past a limit of the kit's Liberty, whose nets it does not time
+   :header-rows: 1
+
+   * - Net
+     - Corner
+     - Pin, value and limit
+   * - met1_2050_one_wide
+     - ss
+     - aggr1_drv/X 0.4993 pF past max_capacitance 0.3534 pF
+   * - met1_2050_one_wide
+     - ss
+     - aggr1_rcv/A 2.1386 ns past max_transition 1.5000 ns
+   * - met1_2050_one_wide
+     - ss
+     - aggr1_drv/X 2.1263 ns past max_transition 1.5123 ns
 
 .. list-table:: The wire's own delay, OpenSTA / ngspice (ps): the path less the same path with the wire lumped, the project's Liberty
    :header-rows: 1
@@ -266,6 +294,13 @@ The table below is generated by ``target/release/anrc study paths`` at commit 9c
      - 36.0 / 45.6
      - 15.7 / 16.7
      - 19.8 / 23.5
+   * - met1_2050_one_wide
+     - 185.3 / 206.5
+     - 329.5 / 318.3
+     - 259.7 / 292.6
+     - 438.1 / 435.7
+     - 145.1 / 167.6
+     - 282.3 / 267.4
    * - met2_500_one
      - refused
      - -
@@ -283,15 +318,15 @@ The table below is generated by ``target/release/anrc study paths`` at commit 9c
 
 Worst |error| at tt: 3.89% with the project's Liberty, 10.40% with the kit's.
 
-Worst |error| at ss: 5.08% with the project's Liberty, 31.76% with the kit's.
+Worst |error| at ss: 5.08% with the project's Liberty, 31.76% with the kit's over the nets it timed, which exclude met1_2050_one_wide.
 
 Worst |error| at ff: 4.67% with the project's Liberty, 21.67% with the kit's.
 
 
 .. end generated
 
-With the project's Liberty every path lies within 10% of ngspice at every corner, and the spec row ``path_delay`` judges the bench at tt, ss and ff. The kit's Liberty misses at every corner, by up to 10.40% at tt, 31.76% at ss and 21.67% at ff, and nearly all of that error is the buffers' own: met1_2_one, a 2 um wire whose own delay is under a picosecond, is off by -6% to -9% at tt, +10% to +13% at ss and -17% to -21% at ff with the kit's tables and within 2.6% with the project's. The models are those that signoff supplies (libs.tech/combined). A fresh review found that the kit's Liberty follows the older models of libs.tech/ngspice more closely for buf_1 and buf_4, while buf_8's tables miss its netlist by 8% to 32% under both model sets. Those figures came from decks outside the repository and are recorded in the design review (P13).
+With the project's Liberty every path lies within 10% of ngspice at every corner, and the spec row ``path_delay`` judges the bench at tt, ss and ff. The kit's Liberty misses at every corner, by up to 10.40% at tt, 31.76% at ss and 21.67% at ff, and nearly all of that error is the buffers' own: met1_2_one, a 2 um wire whose own delay is under a picosecond, is off by -6% to -9% at tt, +10% to +13% at ss and -17% to -21% at ff with the kit's tables and within 2.6% with the project's. At ss the kit's Liberty refuses met1_2050_one_wide, whose aggressor's buf_4 drives 0.4993 pF past its ``max_capacitance`` of 0.3534 pF (second table), while the project's times that net within 3.43%. The models are those that signoff supplies (libs.tech/combined). A fresh review found that the kit's Liberty follows the older models of libs.tech/ngspice more closely for buf_1 and buf_4, while buf_8's tables miss its netlist by 8% to 32% under both model sets. Those figures came from decks outside the repository and are recorded in the design review (P13).
 
-The wire's own share, in the second table, is what the SPEF decides. OpenSTA's share lies within 19.2 ps of ngspice's at tt, 33.3 ps at ss and 20.4 ps at ff, the largest on li1_200_two rising at every corner. These figures come from the bench tables of the study at commit 9c14c5f.
+The wire's own share, in the third table, is what the SPEF decides. OpenSTA's share lies within 21.2 ps of ngspice's at tt, 33.3 ps at ss and 22.5 ps at ff, the largest on met1_2050_one_wide rising at tt and ff and on li1_200_two rising at ss. These figures come from the bench tables of the study at commit 4bf880a.
 
 The arnoldi delay calculator was tried and dropped. It brought the worst whole-path error at tt to 9.96%, under the bound, but its own wire share missed ngspice's by 37 ps on met1_1000_one (falling) and by 20 ps on li1_200_two, where the default calculator misses by at most 15 ps at tt. The agreement at 9.96% rested on errors of opposite sign in buf_1's tables and in buf_4's and buf_8's, not on the SPEF. These figures came from ``signoff sim signoff/anrc.toml paths --corner tt`` on commit 29169fd with ``set_delay_calculator arnoldi`` added to sta/path.tcl, and the 9.96% also stands in the study at commit 2e4de26.

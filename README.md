@@ -40,7 +40,7 @@ The tests need ngspice, OpenSTA, Yosys, Magic, OpenROAD and signoff on PATH. The
 | `anrc study convergence` | writes doc/convergence.md: mesh halving, region doubling, array size and the two solvers' time on one thread |
 | `anrc line NET [--corner C] [--slew-ps S] [--out DIR]` | chooses K for the net in the TOML file NET at each corner and writes NET.CORNER.spef and NET.CORNER.sp (build/line by default), printing K with the far-end glitch peak, width and delay of the distributed and the reduced line |
 | `anrc study paths` | runs the paths bench at tt, ss and ff through `signoff sim`, which supplies the extracted buffers, and writes the generated table of doc/line.rst |
-| `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in ngspice and in OpenSTA with the project's Liberty (build/lib/C/anrc_sky130_fd_sc_hd__C.lib) and prints the gated `worst_delay_error_pct`, then the same path timed with the kit's Liberty as `worst_kit_delay_error_pct`, which is reported and never gated; it refuses a load or input transition past a Liberty's tables and a buffer netlist without capacitors, and outside signoff it refuses to run and asks for `signoff sim signoff/anrc.toml paths --corner C` |
+| `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in ngspice and in OpenSTA with the project's Liberty (build/lib/C/anrc_sky130_fd_sc_hd__C.lib) and prints the gated `worst_delay_error_pct`, then times the same path with the kit's Liberty and prints `worst_kit_delay_error_pct` over the nets that it timed, reported and never gated. A net that the kit's Liberty refuses is named in the kit's column of build/paths/paths_C.csv with each pin, value and limit (`past max_capacitance 0.3534 pF`, or `past the last index` where the limit ends the tables). A pin past a limit of the project's Liberty fails the bench once every net was tried, in one message that names every such pin. The bench also refuses a buffer netlist without capacitors, and outside signoff it refuses to run and asks for `signoff sim signoff/anrc.toml paths --corner C` |
 | `anrc devices [--corner tt,ss,ff]` | characterises the five cells of cells/ at each corner asked, one ngspice session a corner, caches the tables under build/cache/devices and prints each corner's ngspice time, the cache's hit count and a short table a cell |
 | `anrc liberty [--corner C] [--cells A,B]` | characterises sky130_fd_sc_hd buf_1, buf_4, buf_8, inv_1 and nand2_1 (or the cells named) at one corner from the extracted netlists and the models that signoff supplies, in one ngspice session, and writes build/lib/C/anrc_sky130_fd_sc_hd__C.lib; it refuses to run without $SIGNOFF_NETLIST and $SIGNOFF_HEADER, so it runs as `signoff sim signoff/anrc.toml characterise [--corner C]`; with `--medians` it characterises nothing, prints each corner's kit median from the last `signoff run signoff/anrc_corners.toml --only reference`, and fails when a corner left out of signoff/anrc.toml has no `miss:liberty-` row or a median within 10%, or a declared corner has either |
 | `anrc map [LIBERTY ...]` | maps the 4-bit adder tests/cases/yosys/adder4.v in Yosys with each Liberty given, or with every build/lib/\*/\*.lib when none is given, times it in OpenSTA with the same library, and prints a line a library with its cell counts and the longest input-to-output delay (`delay_ps=`); a warning or error from either tool, a cell that is not in the library and an empty build/lib fail it at the first library |
