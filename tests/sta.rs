@@ -372,7 +372,7 @@ fn instances_map_to_their_cells() {
 }
 
 #[test]
-fn a_driver_past_its_max_capacitance_is_refused() {
+fn a_driver_past_its_max_capacitance_fails_the_path() {
     // ten picofarads on the receiver's output is far past buf_4's max_capacitance
     let input = StaInput { load_ff: 10_000.0, ..pair_input(case("pair.spef")) };
     let messages: Vec<String> = refused(&input, "overload").iter().map(Refusal::to_string).collect();
@@ -386,7 +386,7 @@ fn limits_input(input_slew_ps: f64, load_ff: f64) -> StaInput {
 }
 
 #[test]
-fn a_load_just_past_the_last_index_is_refused_naming_cell_pin_and_load() {
+fn a_load_just_past_the_last_index_fails_naming_net_cell_and_load() {
     let run = cache::run_folder("sta", "limits_within").unwrap();
     let within = path_timing(&limits_input(100.0, 19.5), &run).unwrap().delays().unwrap();
     assert!(within.rise_ps > 0.0 && within.fall_ps > 0.0, "{within:?}");
@@ -399,7 +399,7 @@ fn a_load_just_past_the_last_index_is_refused_naming_cell_pin_and_load() {
 }
 
 #[test]
-fn an_input_transition_just_past_the_last_index_is_refused_naming_it() {
+fn an_input_transition_just_past_the_last_index_fails_naming_it() {
     let run = cache::run_folder("sta", "limits_at_slew").unwrap();
     path_timing(&limits_input(500.0, 10.0), &run).unwrap().delays().unwrap();
     let refusals = refused(&limits_input(510.0, 10.0), "limits_slew");
