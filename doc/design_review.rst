@@ -215,8 +215,8 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P15
      - A buf_1 driving a 1 mm met1 wire (175 fF against a ``max_capacitance`` of 130 fF at tt and 81 fF at ss) put OpenSTA outside its tables, and the path missed by 15% to 23%.
      - medium
-     - A net's driver is chosen within its ``max_capacitance`` at every corner, and the paths bench fails a path on which OpenSTA reports a ``max_capacitance`` or ``max_slew`` violation.
-     - The tests ``a_driver_past_its_max_capacitance_fails_the_path`` and ``parser_refuses_a_path_outside_the_liberty_limits`` in tests/sta.rs.
+     - A net's driver is chosen within its ``max_capacitance`` at every corner, and the paths bench fails a path on which OpenSTA reports a ``max_capacitance`` or ``max_slew`` violation with the project's Liberty. With the kit's Liberty such a path is named in the kit's column and not gated (V1).
+     - The tests ``a_driver_past_its_max_capacitance_fails_the_path``, ``parser_reads_each_violation`` and ``a_load_just_past_the_last_index_fails_naming_net_cell_and_load`` in tests/sta.rs.
    * - P16
      - OpenSTA refuses a SPEF whose header lacks any of its lines (``*DATE`` to ``*L_UNIT``) with a syntax error, and it keeps silent on an RC tree with a resistor missing, whose far part is then cut off from the driver.
      - medium
