@@ -35,20 +35,33 @@ struct Entry<T> {
 /// A value stored as build/cache/KIND/KEY.json, or None when there is no sound entry.
 /// An entry that does not parse, or whose stored key differs from its name, is removed.
 pub fn load<T: DeserializeOwned>(kind: &str, key: &str) -> Option<T> {
-    let path = entry_path(kind, key);
-    let text = fs::read_to_string(&path).ok()?;
-    match serde_json::from_str::<Entry<T>>(&text) {
-        Ok(entry) if entry.key == key => Some(entry.value),
-        _ => {
-            let _ = fs::remove_file(&path);
-            None
-        }
-    }
+    load_in(&build_dir(), kind, key)
+}
+
+pub fn load_in<T: DeserializeOwned>(build: &Path, kind: &str, key: &str) -> Option<T> {
+    read_in(build, kind, key).ok().flatten()
+}
+
+/// The entry, None when there is none, or why it was removed.
+pub fn read_in<T: DeserializeOwned>(build: &Path, kind: &str, key: &str) -> std::result::Result<Option<T>, String> {
+    let path = entry_path_in(build, kind, key);
+    let Ok(text) = fs::read_to_string(&path) else { return Ok(None) };
+    let reason = match serde_json::from_str::<Entry<T>>(&text) {
+        Ok(entry) if entry.key == key => return Ok(Some(entry.value)),
+        Ok(entry) => format!("it holds the key {}", entry.key),
+        Err(error) => format!("it does not parse: {error}"),
+    };
+    let _ = fs::remove_file(&path);
+    Err(reason)
 }
 
 /// Written to a temporary name and renamed, so an interrupted run leaves no entry.
 pub fn store<T: Serialize>(kind: &str, key: &str, value: &T) -> Result<()> {
-    let path = entry_path(kind, key);
+    store_in(&build_dir(), kind, key, value)
+}
+
+pub fn store_in<T: Serialize>(build: &Path, kind: &str, key: &str, value: &T) -> Result<()> {
+    let path = entry_path_in(build, kind, key);
     let folder = path.parent().expect("cache entries live in a folder");
     fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     // threads of one process can store the same key at once, so each write has a name of its own
@@ -60,7 +73,11 @@ pub fn store<T: Serialize>(kind: &str, key: &str, value: &T) -> Result<()> {
 }
 
 pub fn entry_path(kind: &str, key: &str) -> PathBuf {
-    build_dir().join("cache").join(kind).join(format!("{key}.json"))
+    entry_path_in(&build_dir(), kind, key)
+}
+
+pub fn entry_path_in(build: &Path, kind: &str, key: &str) -> PathBuf {
+    build.join("cache").join(kind).join(format!("{key}.json"))
 }
 
 static RUNS: AtomicUsize = AtomicUsize::new(0);

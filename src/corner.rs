@@ -59,7 +59,7 @@ impl Corner {
 
     /// The corner of a signoff bench run, checked against the header it was given.
     pub fn from_signoff_env() -> Result<Corner> {
-        let name = std::env::var("SIGNOFF_CORNER").context("SIGNOFF_CORNER is not set")?;
+        let Ok(name) = std::env::var("SIGNOFF_CORNER") else { bail!("SIGNOFF_CORNER is not set: run under signoff sim, or name a corner with --corner") };
         let corner = Corner::named(&name)?;
         for key in ["SIGNOFF_RES", "SIGNOFF_CAP"] {
             let level = std::env::var(key).with_context(|| format!("{key} is not set"))?;

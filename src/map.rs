@@ -72,6 +72,11 @@ pub fn map_design(liberty: &Path, design: &Path, top: &str, run: &Path) -> Resul
 }
 
 fn judge(tool: &str, success: bool, printed: &str, log: &Path, liberty: &Path, text: &str) -> Result<()> {
+    let skipped = without_function(printed);
+    if !skipped.is_empty() {
+        let after = complaint(printed).map(|line| format!(", and then: {line}")).unwrap_or_default();
+        bail!("{tool} with {}: ABC skipped {}, which has no function{after} (see {})", liberty.display(), skipped.join(", "), log.display());
+    }
     if let Some(line) = complaint(printed) {
         let source = liberty_line(line, liberty, text).map(|(number, quoted)| format!("line {number} is \"{quoted}\", ")).unwrap_or_default();
         bail!("{tool} with {}: {line} ({source}see {})", liberty.display(), log.display());
@@ -90,6 +95,19 @@ pub fn complaint(printed: &str) -> Option<&str> {
         .clone()
         .find(|line| line.starts_with("ERROR") || line.starts_with("Error"))
         .or_else(|| lines.find(|line| line.starts_with("Warning")))
+}
+
+/// cells that ABC's Liberty reader skipped for want of a function, in order and once each
+pub fn without_function(printed: &str) -> Vec<String> {
+    let mut cells = Vec::new();
+    for line in printed.lines() {
+        let Some(rest) = line.split_once("skipped cell \"").map(|(_, rest)| rest) else { continue };
+        let Some((cell, reason)) = rest.split_once('"') else { continue };
+        if reason.contains("without logic function") && !cells.iter().any(|other| other == cell) {
+            cells.push(cell.to_string());
+        }
+    }
+    cells
 }
 
 /// the Liberty line that a complaint points at

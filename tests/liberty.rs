@@ -3,7 +3,7 @@ use anrc::kit::Kit;
 use anrc::liberty::cells::{self, kit_index, kit_liberty, lef_area, operating_conditions, Sense};
 use anrc::liberty::characterise::{load_energy_pj, leakage_energy_pj, ArcTables, Characterised, Library, PinCapacitance};
 use anrc::liberty::grid::Table;
-use anrc::liberty::write::{liberty, number};
+use anrc::liberty::write::{liberty, number, Origin};
 use anrc::liberty::{check_capacitors, library_path};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -159,14 +159,37 @@ fn made_up() -> Library {
     Library { corner: "tt".into(), operating_conditions: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0, cells, runs: 0 }
 }
 
+fn origin() -> Origin {
+    Origin {
+        command: "target/release/anrc liberty at corner tt".into(),
+        ngspice: "** ngspice-45 : Circuit level simulation program".into(),
+        key: "46913a74695cfe45ceef65ac0ead61b7fa714d0becaacf0222a0a9413b040737".into(),
+    }
+}
+
 #[test]
 fn the_written_library_reads_in_opensta_and_yosys_without_a_warning() {
     let folder = scratch("reads");
-    let text = liberty(&made_up()).unwrap();
+    let text = liberty(&made_up(), "anrc_sky130_fd_sc_hd__tt", &origin()).unwrap();
     let path = folder.join("made_up.lib");
     std::fs::write(&path, &text).unwrap();
-    assert!(text.contains("max_capacitance : 0.13;") && text.contains("max_transition : 1.5;"));
     assert!(text.contains("when : \"!A&B\";") && text.contains("default_operating_conditions : tt_025C_1v80;"));
+
+    // the header names the run that made the file
+    let header: Vec<&str> = text.lines().take(5).collect();
+    assert_eq!(header[1], "/* command: target/release/anrc liberty at corner tt */");
+    assert_eq!(header[2], "/* ngspice: ** ngspice-45 : Circuit level simulation program */");
+    assert_eq!(header[3], "/* cache key: 46913a74695cfe45ceef65ac0ead61b7fa714d0becaacf0222a0a9413b040737 */");
+    assert_eq!(header[4], "library (anrc_sky130_fd_sc_hd__tt) {");
+
+    // limits are the last index values, on every pin and for the library
+    assert_eq!(text.matches("\n  default_max_transition : 1.5;\n").count(), 1);
+    let buffer = &text[text.find("cell (sky130_fd_sc_hd__buf_1)").unwrap()..text.find("cell (sky130_fd_sc_hd__buf_4)").unwrap()];
+    let output = &buffer[buffer.find("pin (X)").unwrap()..buffer.find("timing ()").unwrap()];
+    assert!(output.contains("max_capacitance : 0.13;") && output.contains("max_transition : 1.5;"), "{output}");
+    let input = &buffer[buffer.find("pin (A)").unwrap()..buffer.find("pin (X)").unwrap()];
+    assert!(input.contains("max_transition : 1.5;") && !input.contains("max_capacitance"), "{input}");
+    assert_eq!(text.lines().filter(|line| line.trim() == "max_transition : 1.5;").count(), 6 + 5);
 
     let script = folder.join("read.tcl");
     std::fs::write(&script, format!("read_liberty {}\nputs read_done\n", path.display())).unwrap();
@@ -183,14 +206,14 @@ fn the_written_library_reads_in_opensta_and_yosys_without_a_warning() {
 fn a_library_with_an_empty_cell_or_an_undecided_table_is_not_written() {
     let mut library = made_up();
     library.cells[2].arcs[0].cell_fall.values[1][1] = f64::NAN;
-    let error = format!("{:#}", liberty(&library).unwrap_err());
+    let error = format!("{:#}", liberty(&library, "x", &origin()).unwrap_err());
     assert!(error.contains("sky130_fd_sc_hd__buf_8") && error.contains("not a number"), "{error}");
     let mut library = made_up();
     library.cells[0].leakage.clear();
-    assert!(liberty(&library).is_err());
+    assert!(liberty(&library, "x", &origin()).is_err());
     let mut library = made_up();
     library.cells.clear();
-    assert!(liberty(&library).is_err());
+    assert!(liberty(&library, "x", &origin()).is_err());
 }
 
 mod run {

@@ -1,5 +1,5 @@
 use anrc::cache;
-use anrc::map::{cell_counts, complaint, delay_ps, libraries, liberty_cells, liberty_line, map, map_design, summary};
+use anrc::map::{cell_counts, complaint, delay_ps, libraries, liberty_cells, liberty_line, map, map_design, summary, without_function};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -81,6 +81,25 @@ fn garbled_value_fails_in_opensta_with_the_line_quoted() {
     let message = format!("{:#}", map(&liberty, &run).unwrap_err());
     assert!(message.contains("Warning") && message.contains("0.3x6 is not a float"), "{message}");
     assert!(message.contains(&line) && message.contains("sta.log"), "{message}");
+}
+
+#[test]
+fn a_cell_with_no_function_is_named() {
+    let (liberty, run, _) = garbled("no_function", "            function : \"!(A&B)\";\n", "");
+    let message = format!("{:#}", map(&liberty, &run).unwrap_err());
+    assert!(message.contains("ABC skipped sky130_fd_sc_hd__nand2_1, which has no function"), "{message}");
+    assert!(message.contains("garbled.lib") && message.contains("yosys.log"), "{message}");
+}
+
+#[test]
+fn cells_without_a_function_are_read_from_abc() {
+    let printed = "ABC: Scl_LibertyReadGenlib() skipped cell \"sky130_fd_sc_hd__nand2_1\" without logic function.\n\
+        ABC: Scl_LibertyReadGenlib() skipped cell \"sky130_fd_sc_hd__inv_1\" without logic function.\n\
+        ABC: Scl_LibertyReadGenlib() skipped cell \"sky130_fd_sc_hd__nand2_1\" without logic function.\n\
+        ABC: Scl_LibertyReadGenlib() skipped sequential cell \"sky130_fd_sc_hd__dfxtp_1\".\n";
+    assert_eq!(without_function(printed), names(&["nand2_1", "inv_1"]));
+    assert!(without_function("ABC: Library \"x\" has 5 cells (0 skipped).\n").is_empty());
+    assert!(without_function("ABC: Scl_LibertyReadGenlib() skipped cell \"cut\n").is_empty());
 }
 
 #[test]

@@ -1,5 +1,5 @@
 use super::cells::{Arc, LibertyCell, Sense};
-use super::grid::{self, Table};
+use super::grid::{self, Figure, Table};
 use super::session::Session;
 use crate::cache;
 use crate::corner::Corner;
@@ -34,7 +34,7 @@ const SETTLED: f64 = 0.01;
 const LEAKAGE_GMIN: &str = "1e-15";
 
 /// Liberty slews run from 20 to 80 percent
-const SLEW_SPAN: f64 = 0.6;
+pub const SLEW_SPAN: f64 = 0.6;
 
 /// the code that decides the cells' arcs, the runs and how they are read, for the cache key
 pub const METHOD: [&str; 4] = [include_str!("characterise.rs"), include_str!("grid.rs"), include_str!("cells.rs"), include_str!("../ngspice.rs")];
@@ -109,10 +109,140 @@ pub struct Setup {
     pub operating_conditions: String,
 }
 
+impl Characterised {
+    /// pins, leakage states, arcs and every table, against the catalogue's cell
+    pub fn check(&self, cell: &LibertyCell) -> Result<()> {
+        let what = format!("cell {}", self.name);
+        if self.name != cell.name {
+            bail!("{what} stands where {} should", cell.name);
+        }
+        if !(self.area_um2.is_finite() && self.area_um2 > 0.0) {
+            bail!("{what}: the area {} um2 is not a positive number", self.area_um2);
+        }
+
+        // input pins
+        let pins: Vec<&str> = self.pins.iter().map(|pin| pin.pin.as_str()).collect();
+        if pins != cell.inputs {
+            bail!("{what}: the pins {pins:?} are not the inputs {:?}", cell.inputs);
+        }
+        for pin in &self.pins {
+            if !pin.rise_pf.is_finite() || !pin.fall_pf.is_finite() {
+                bail!("{what} pin {}: the capacitance {} pF rising, {} pF falling is not a number", pin.pin, pin.rise_pf, pin.fall_pf);
+            }
+        }
+
+        // leakage states
+        let whens: Vec<String> = cell.states().iter().map(|levels| cell.when(levels)).collect();
+        let found: Vec<&str> = self.leakage.iter().map(|(when, _)| when.as_str()).collect();
+        if found != whens {
+            bail!("{what}: the leakage states {found:?} are not {whens:?}");
+        }
+        if let Some((when, value)) = self.leakage.iter().find(|(_, value)| !(value.is_finite() && *value > 0.0)) {
+            bail!("{what}: the leakage {value} nW at {when} is not a positive number");
+        }
+
+        // arcs and their tables
+        let arcs: Vec<&Arc> = self.arcs.iter().map(|tables| &tables.arc).collect();
+        if arcs != cell.arcs().iter().collect::<Vec<_>>() {
+            bail!("{what}: the arcs {arcs:?} are not the function's {:?}", cell.arcs());
+        }
+        for arc in &self.arcs {
+            let at = format!("{what} arc {}", arc.arc.pin);
+            let tables = [
+                ("cell_rise", Figure::Delay, &arc.cell_rise),
+                ("cell_fall", Figure::Delay, &arc.cell_fall),
+                ("rise_transition", Figure::Transition, &arc.rise_transition),
+                ("fall_transition", Figure::Transition, &arc.fall_transition),
+                ("rise_power", Figure::Energy, &arc.rise_power),
+                ("fall_power", Figure::Energy, &arc.fall_power),
+            ];
+            grid::check_arc(&at, &tables, &arc.start)?;
+            if arc.points == 0 || !(arc.worst_centre_ratio <= 1.0) {
+                bail!("{at}: {} points and a worst centre error of {} times the allowed error", arc.points, arc.worst_centre_ratio);
+            }
+        }
+        Ok(())
+    }
+}
+
+impl Library {
+    /// every cell and table, against the setup that asked for them
+    pub fn check(&self, setup: &Setup) -> Result<()> {
+        let corner = &setup.corner;
+        if self.corner != corner.name || self.operating_conditions != setup.operating_conditions || self.vdd != corner.vdd || self.temp != corner.temp {
+            bail!(
+                "the library is of {} ({}, {} V, {} C), not of corner {} ({}, {} V, {} C)",
+                self.corner,
+                self.operating_conditions,
+                self.vdd,
+                self.temp,
+                corner.name,
+                setup.operating_conditions,
+                corner.vdd,
+                corner.temp
+            );
+        }
+        self.check_conditions()?;
+        let names: Vec<&str> = self.cells.iter().map(|cell| cell.name.as_str()).collect();
+        let asked: Vec<&str> = setup.cells.iter().map(|cell| cell.name.as_str()).collect();
+        if names != asked {
+            bail!("the library holds the cells {names:?}, not {asked:?}");
+        }
+        for ((cell, catalogue), (grid, area)) in self.cells.iter().zip(&setup.cells).zip(setup.grids.iter().zip(&setup.areas)) {
+            if cell.area_um2 != *area {
+                bail!("cell {}: the area {} um2 is not the kit's {area}", cell.name, cell.area_um2);
+            }
+            if let Some(arc) = cell.arcs.iter().find(|arc| &arc.start != grid) {
+                bail!("cell {} arc {}: the grid started from {:?}, not from the kit's index {grid:?}", cell.name, arc.arc.pin, arc.start);
+            }
+            cell.check(catalogue)?;
+        }
+        Ok(())
+    }
+
+    /// supply and temperature
+    pub fn check_conditions(&self) -> Result<()> {
+        if !(self.vdd.is_finite() && self.vdd > 0.0) || !self.temp.is_finite() {
+            bail!("corner {}: the supply {} V or the temperature {} C is not a number", self.corner, self.vdd, self.temp);
+        }
+        Ok(())
+    }
+}
+
 pub struct Outcome {
     pub library: Library,
     pub cache_hit: bool,
     pub ngspice_seconds: f64,
+    pub key: String,
+    /// ngspice's version line
+    pub ngspice: String,
+}
+
+/// what the cache holds under a key
+#[derive(Debug)]
+pub enum Cached {
+    Missing,
+    /// removed, for the reason given
+    Discarded(String),
+    Hit(Library),
+}
+
+/// The corner's library from the cache of a build folder. An entry that cannot be read or fails the
+/// library's check is removed, so that the corner is characterised again.
+pub fn lookup(build: &Path, setup: &Setup, key: &str) -> Result<Cached> {
+    let library = match cache::read_in::<Library>(build, CACHE_KIND, key) {
+        Ok(None) => return Ok(Cached::Missing),
+        Ok(Some(library)) => library,
+        Err(reason) => return Ok(Cached::Discarded(reason)),
+    };
+    match library.check(setup) {
+        Ok(()) => Ok(Cached::Hit(library)),
+        Err(error) => {
+            let path = cache::entry_path_in(build, CACHE_KIND, key);
+            fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+            Ok(Cached::Discarded(format!("{error:#}")))
+        }
+    }
 }
 
 /// one cell's bench deck
@@ -149,10 +279,6 @@ pub fn render(setup: &Setup, cell: &LibertyCell) -> Result<String> {
 }
 
 /// SHA-256 of every deck, the files they read, ngspice's version, its init file, the code that runs them and the starting grids
-pub fn cache_key(setup: &Setup, decks: &[String]) -> Result<String> {
-    cache_key_with(setup, decks, &METHOD, &ngspice_version()?, &user_init()?)
-}
-
 pub fn cache_key_with(setup: &Setup, decks: &[String], method: &[&str], version: &str, init: &[u8]) -> Result<String> {
     let mut parts: Vec<Vec<u8>> = method.iter().map(|source| source.as_bytes().to_vec()).collect();
     parts.push(version.as_bytes().to_vec());
@@ -180,11 +306,14 @@ pub fn cache_key_with(setup: &Setup, decks: &[String], method: &[&str], version:
 
 pub fn characterise(setup: &Setup) -> Result<Outcome> {
     let decks = setup.cells.iter().map(|cell| render(setup, cell)).collect::<Result<Vec<_>>>()?;
-    let key = cache_key(setup, &decks)?;
-    if let Some(library) = cache::load::<Library>(CACHE_KIND, &key) {
-        if library.corner == setup.corner.name && library.cells.len() == setup.cells.len() {
-            return Ok(Outcome { library, cache_hit: true, ngspice_seconds: 0.0 });
+    let ngspice = ngspice_version()?;
+    let key = cache_key_with(setup, &decks, &METHOD, &ngspice, &user_init()?)?;
+    match lookup(&cache::build_dir(), setup, &key)? {
+        Cached::Hit(library) => return Ok(Outcome { library, cache_hit: true, ngspice_seconds: 0.0, key, ngspice }),
+        Cached::Discarded(reason) => {
+            eprintln!("# discarded the cache entry {}: {reason}; characterising corner {} again", cache::entry_path(CACHE_KIND, &key).display(), setup.corner.name)
         }
+        Cached::Missing => {}
     }
 
     let run = cache::run_folder(CACHE_KIND, &format!("{}.{}", setup.corner.name, &key[..16]))?;
@@ -195,7 +324,9 @@ pub fn characterise(setup: &Setup) -> Result<Outcome> {
     let mut cells = Vec::new();
     for ((cell, deck), (grid, area)) in setup.cells.iter().zip(&decks).zip(setup.grids.iter().zip(&setup.areas)) {
         let mut bench = Bench::load(&mut session, &run, cell, deck, setup.corner.vdd)?;
-        cells.push(bench.cell(grid, *area)?);
+        let characterised = bench.cell(grid, *area)?;
+        characterised.check(cell).with_context(|| format!("the run at {} fails the table check, so nothing is written or cached", setup.corner.name))?;
+        cells.push(characterised);
         bench.session.send(&["remcirc".to_string()])?;
         eprintln!("# {} at {}: {} runs so far", cell.name, setup.corner.name, session.runs);
     }
@@ -209,8 +340,9 @@ pub fn characterise(setup: &Setup) -> Result<Outcome> {
         cells,
         runs,
     };
+    library.check(setup)?;
     cache::store(CACHE_KIND, &key, &library)?;
-    Ok(Outcome { library, cache_hit: false, ngspice_seconds: start.elapsed().as_secs_f64() })
+    Ok(Outcome { library, cache_hit: false, ngspice_seconds: start.elapsed().as_secs_f64(), key, ngspice })
 }
 
 /// One point of a cell's first arc and its leakage states, in a session of their own, for a second simulation to check.

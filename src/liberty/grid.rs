@@ -1,3 +1,4 @@
+use super::characterise::SLEW_SPAN;
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
@@ -39,6 +40,67 @@ impl Table {
             + (1.0 - u) * v * value(row, column + 1)
             + u * v * value(row + 1, column + 1))
     }
+}
+
+/// what a table holds, for its check
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Figure {
+    Delay,
+    Transition,
+    Energy,
+}
+
+/// The earliest delay (ns) at an input transition: the output's 50% crossing cannot come before the
+/// input ramp starts, and the full ramp lasts transition/SLEW_SPAN.
+pub fn earliest_delay(transition: f64) -> f64 {
+    -transition / (2.0 * SLEW_SPAN)
+}
+
+/// a table's values held to what its figure allows, each failure named by its point
+pub fn check_figure(table: &Table, figure: Figure, what: &str) -> Result<()> {
+    table.check(what)?;
+    for (row, transition) in table.index_1.iter().enumerate() {
+        for (column, load) in table.index_2.iter().enumerate() {
+            let value = table.values[row][column];
+            let at = || format!("{what} at index_1 {transition} ns and index_2 {load} pF");
+            match figure {
+                Figure::Delay if !(value > earliest_delay(*transition)) => {
+                    bail!("{}: the delay {value} ns puts the output's 50% crossing before the input ramp starts, which is {} ns", at(), earliest_delay(*transition))
+                }
+                Figure::Transition if !(value > 0.0) => bail!("{}: the transition {value} ns is not above zero", at()),
+                _ => {}
+            }
+            if figure != Figure::Energy && column > 0 {
+                let lighter = table.values[row][column - 1];
+                if value < lighter {
+                    bail!("{}: {value} ns falls from {lighter} ns at index_2 {} pF as the load grows", at(), table.index_2[column - 1]);
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// One arc's tables: each to its figure, one index for all, and an index that holds every point of `start`,
+/// the kit's, from its first to its last.
+pub fn check_arc(what: &str, tables: &[(&str, Figure, &Table)], start: &(Vec<f64>, Vec<f64>)) -> Result<()> {
+    let Some((first_name, _, first)) = tables.first() else { bail!("{what}: no table") };
+    for (name, figure, table) in tables {
+        check_figure(table, *figure, &format!("{what} {name}"))?;
+        if table.index_1 != first.index_1 || table.index_2 != first.index_2 {
+            bail!("{what}: {name} has another index than {first_name}");
+        }
+    }
+    for (name, axis, kit) in [("index_1", &first.index_1, &start.0), ("index_2", &first.index_2, &start.1)] {
+        check_axis(&format!("{what}: the kit's start"), name, kit)?;
+        if axis.first() != kit.first() || axis.last() != kit.last() {
+            bail!("{what}: {name} runs from {} to {}, not over the kit's {} to {}", axis[0], axis[axis.len() - 1], kit[0], kit[kit.len() - 1]);
+        }
+        if let Some(missing) = kit.iter().find(|value| !axis.contains(value)) {
+            bail!("{what}: {name} lacks the kit's point {missing}");
+        }
+    }
+    Ok(())
 }
 
 pub fn check_axis(what: &str, name: &str, axis: &[f64]) -> Result<()> {

@@ -22,6 +22,11 @@ pub fn library_path_in(build: &Path, corner: &str) -> PathBuf {
     build.join("lib").join(corner).join(format!("{}.lib", write::library_name(corner)))
 }
 
+/// A run restricted with --cells writes under build/cells, so that no glob of build/lib/*/*.lib finds it.
+pub fn restricted_path_in(build: &Path, corner: &str, cells: &[String]) -> PathBuf {
+    build.join("cells").join(corner).join(format!("{}.lib", write::restricted_name(corner, cells)))
+}
+
 /// what signoff gives a command bench, or a message that says how to run under it
 fn signoff_files(corner: &Corner) -> Result<(PathBuf, PathBuf)> {
     let how = format!("run it as `signoff sim signoff/anrc.toml characterise --corner {}`", corner.name);
@@ -74,16 +79,27 @@ pub fn setup(kit: &Kit, corner: &Corner, names: &[String], header: &Path, netlis
 pub fn command(corner: Option<&str>, names: &[String]) -> Result<()> {
     let corner = match corner {
         Some(name) => Corner::named(name)?,
+        None if std::env::var_os("SIGNOFF_CORNER").is_none() => bail!(
+            "SIGNOFF_CORNER is not set: anrc liberty runs as the command bench characterise under signoff, which supplies the corner, its models and the extracted cells, so run `signoff sim signoff/anrc.toml characterise [--corner C]`"
+        ),
         None => Corner::from_signoff_env()?,
     };
-    let names: Vec<String> = if names.is_empty() { cells::CELLS.iter().map(|short| cells::full_name(short)).collect() } else { names.to_vec() };
+    let restricted = !names.is_empty();
+    let names: Vec<String> = if restricted { names.to_vec() } else { cells::CELLS.iter().map(|short| cells::full_name(short)).collect() };
     let kit = Kit::from_env(DEFAULT_KIT)?;
     let (header, netlist) = signoff_files(&corner)?;
     let setup = setup(&kit, &corner, &names, &header, &netlist)?;
 
     let outcome = characterise::characterise(&setup)?;
-    let text = write::liberty(&outcome.library)?;
-    let path = library_path(corner.name);
+    let build = cache::build_dir();
+    let (path, name) = if restricted {
+        (restricted_path_in(&build, corner.name, &names), write::restricted_name(corner.name, &names))
+    } else {
+        (library_path_in(&build, corner.name), write::library_name(corner.name))
+    };
+    let arguments: Vec<String> = std::env::args().collect();
+    let origin = write::Origin { command: format!("{} at corner {}", arguments.join(" "), corner.name), ngspice: outcome.ngspice.clone(), key: outcome.key.clone() };
+    let text = write::liberty(&outcome.library, &name, &origin)?;
     let folder = path.parent().expect("a library lives in a folder");
     fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     crate::line::write_new(&path, &text)?;

@@ -336,8 +336,13 @@ pub fn corner_medians(report: &Value, declared: &[String], pending: &str) -> Res
 /// `anrc liberty --medians`, after CI's reference run of signoff/anrc_corners.toml
 pub fn medians() -> Result<()> {
     let report_path = Path::new(REPORT).join("report.json");
-    let report: Value = serde_json::from_str(&std::fs::read_to_string(&report_path).with_context(|| format!("cannot read {}", report_path.display()))?)
-        .with_context(|| format!("{} is not JSON", report_path.display()))?;
+    let first = "run `signoff run signoff/anrc_corners.toml --only reference` first";
+    let Ok(text) = std::fs::read_to_string(&report_path) else { bail!("there is no reference run, because {} is missing: {first}", report_path.display()) };
+    let report: Value = serde_json::from_str(&text).with_context(|| format!("{} is not JSON: {first}", report_path.display()))?;
+    let figures = report.get("figures").and_then(Value::as_object);
+    if !figures.is_some_and(|figures| figures.keys().any(|name| name.starts_with("kit_median_error_"))) {
+        bail!("{} holds no kit median, so the last run of signoff/anrc_corners.toml was not the reference run: {first}", report_path.display());
+    }
     let declared = declared_corners(&std::fs::read_to_string("signoff/anrc.toml").context("cannot read signoff/anrc.toml")?);
     let pending = std::fs::read_to_string("signoff/pending").context("cannot read signoff/pending")?;
     for line in corner_medians(&report, &declared, &pending)? {
