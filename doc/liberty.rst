@@ -3,7 +3,11 @@ Liberty
 
 anrc characterises the kit cells of its timed paths and writes them as an NLDM Liberty per corner, so that OpenSTA times a path with tables that come from the transistors that ngspice runs. The cells are taken from the kit's layout, extracted with its capacitors, exactly as signoff simulates them, under the corner's combined models. The library keeps the kit's cell names, so that signoff compares every table with the kit's own.
 
-``anrc liberty`` runs as the command bench ``characterise`` under ``signoff sim signoff/anrc.toml characterise [--corner C]``, which hands it the extracted cells in $SIGNOFF_NETLIST and the corner's models, temperature and supply in $SIGNOFF_HEADER. Without them it refuses to run. It writes build/lib/CORNER/anrc_sky130_fd_sc_hd__CORNER.lib, to a temporary name that is then renamed.
+``anrc liberty`` runs as the command bench ``characterise`` under ``signoff sim signoff/anrc.toml characterise [--corner C]``, which hands it the extracted cells in $SIGNOFF_NETLIST and the corner's models, temperature and supply in $SIGNOFF_HEADER. Without them it refuses to run and names that command. It writes build/lib/CORNER/anrc_sky130_fd_sc_hd__CORNER.lib, to a temporary name that is then renamed.
+
+A run restricted with ``--cells`` writes build/cells/CORNER/anrc_sky130_fd_sc_hd__CORNER__CELLS.lib instead, where CELLS are the short names of the cells joined by two underscores (anrc_sky130_fd_sc_hd__tt__buf_1), and the library inside carries the same name. It never touches the corner's library, which signoff's configurations and ``anrc map`` find as build/lib/\*/\*.lib. Such a run is made under signoff by a configuration of its own, as tests/cases/liberty/cells.toml does for buf_1 at tt.
+
+The file begins with comments that name the command that wrote it, the corner, ngspice's version line and the cache key of the run, so that a file can be traced to its entry in build/cache/liberty. No commit is named, because the committed tt library must equal the one rebuilt at every later commit.
 
 Cells and arcs
 --------------
@@ -62,14 +66,57 @@ Grid
 
 Each arc starts from the kit's index of the cell at that corner: index_1 is the input transition (ns) and index_2 the output load (pF), seven values each. Every grid point is simulated, and then the centre of every grid cell. OpenSTA interpolates bilinearly between points, so the centre is compared with the bilinear value of its four corners on all four timing tables. Where one of them lies more than 5% or 2 ps (whichever is larger) from the simulated centre, the midpoint of the cell's interval joins the index along the axis where that table bends most, judged by second differences over three grid points (linear interpolation misses by h²/8 of the second derivative), or along both axes where they bend within a factor of 2. The new points and centres are then simulated. This is repeated at most four times, and an arc whose centres still miss after the fourth round stops the characterisation.
 
-The output pin's max_capacitance is the last load of its tables and an input's max_transition the last transition, so that a load or a transition past the tables is a limit violation in OpenSTA, which the paths bench turns into an error that names the net, the cell and the load.
+Limits are the last index values, so that a load or a transition past the tables is a limit violation in OpenSTA, which the paths bench turns into an error that names the net, the cell and the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - max_transition of an input pin
+     - the last index_1 of the pin's arc
+   * - max_transition of an output pin
+     - the least last index_1 of the cell's arcs
+   * - max_capacitance of an output pin
+     - the least last index_2 of the cell's arcs
+   * - default_max_transition
+     - the least last index_1 of every arc in the library
+
+Table checks
+------------
+
+Every cell passes one check before the library is written, whether its tables come from a fresh run or from the cache. A fresh cell is checked as soon as its arcs are done, and a failure stops the characterisation with the cell, the arc, the table and the point (index_1 and index_2), so nothing is written or cached. The writer runs the same check again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Must hold
+   * - every table
+     - index_1 and index_2 hold at least two positive, rising values, the values form index_1 by index_2, and every value is finite
+   * - cell_rise, cell_fall
+     - above -index_1/1.2 ns, the delay at which the output's 50% crossing would come before the input ramp starts (the full ramp lasts index_1/0.6)
+   * - rise_transition, fall_transition
+     - above zero
+   * - delays and transitions
+     - no fall from one load to the next larger load on any row
+   * - rise_power, fall_power
+     - finite only, because the energy can be negative (fall_power is negative at most points of inv_1)
+   * - one arc
+     - its six tables share one index, which runs from the first to the last point of the kit's index and holds every point of it
+   * - one cell
+     - the arcs, senses and side inputs of its function, a finite capacitance on each input, a positive leakage for each input state, a positive area, and a worst centre error within the allowed error
+   * - the library
+     - a finite supply and temperature, and for an entry from the cache, the corner, operating conditions, cells, areas and kit index that the run asked for
+
+A delay may be negative, because a slow input can bring the output through half the supply before itself. The bound is therefore the start of the input ramp, not zero. Every table of tt, ss and ff passed these checks when ``signoff sim signoff/anrc.toml characterise`` characterised them afresh at commit c6ddd75.
 
 Session and cache
 -----------------
 
 One ngspice process serves one corner, with one thread, in pipe mode. Every cell's bench (decks/liberty.sp) is sourced into it in turn, and each run changes only the input source and the load with ``alter``, so the models are read once a cell. Each batch of commands ends with an ``echo`` of a marker, up to which anrc reads the answer.
 
-The corner's result is cached as build/cache/liberty/KEY.json, where KEY is the SHA-256 of every rendered bench, every file it includes, ngspice's version line, the .spiceinit that ngspice reads, the source of the code that sets the cells' arcs, runs them and reads them, each cell's arcs and input states, and the kit's starting index. It is written to a temporary name and renamed.
+The corner's result is cached as build/cache/liberty/KEY.json, where KEY is the SHA-256 of every rendered bench, every file it includes, ngspice's version line, the .spiceinit that ngspice reads, the source of the code that sets the cells' arcs, runs them, reads them and checks them, each cell's arcs and input states, and the kit's starting index. It is written to a temporary name and renamed, and only after the library has passed its checks. An entry that does not parse or fails the table checks is removed, a line that begins ``# discarded the cache entry`` names it and the reason, and the corner is characterised again. JSON holds no NaN, so a NaN stored in an entry leaves it unparsed.
 
 With an empty cache, ``signoff sim signoff/anrc.toml characterise`` at commit 696694d ran the three corners side by side on eight cores in 4 min 47 s (8 min 13 s of processor time), simulating 719 points at tt, 1019 at ss and 1436 at ff. ff takes longest, most of it in buf_8's ramps of up to 5 ns, whose fast outputs keep the step short over the whole ramp. This is more than the 2.5 minutes a corner that the budget allows. On two cores, where signoff runs two corners at a time and ff starts when tt ends, a fresh review measured 6.0 minutes for the same step at commit 92f02fd (ngspice 108 s at tt, 113 s at ss and 249 s at ff).
 
@@ -85,7 +132,7 @@ The project's own driver and receiver cells are table models, not Liberty cells,
 Checks of the project's own
 ---------------------------
 
-signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs, and the tables below are made by code tested in tests/liberty_study.rs.
+signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs, and the tables below are made by code tested in tests/liberty_study.rs. tests/liberty_check.rs holds the table checks to each bound from just inside and just past it, discards made-up cache entries under a scratch build folder, and runs buf_1 alone at tt under signoff sim twice, the second time with a delay of -9.99 ns planted in its cache entry, which is discarded and characterised again to the same file while the corner's library stays byte for byte as it was.
 
 Results
 -------
