@@ -56,17 +56,7 @@ pub fn map_design(liberty: &Path, design: &Path, top: &str, run: &Path) -> Resul
     let netlist = fs::read_to_string(&mapped).with_context(|| format!("yosys wrote no netlist {} (see {})", mapped.display(), log.display()))?;
     let cells = cell_counts(&netlist, &library).with_context(|| format!("{} mapped with {}", mapped.display(), liberty.display()))?;
 
-    let mut sta = Command::new("sta");
-    sta.args(["-no_init", "-no_splash", "-threads", "1", "-exit"])
-        .arg(absolute(Path::new(TIME_SCRIPT))?)
-        .env("LIBERTY", &liberty)
-        .env("MAPPED", &mapped)
-        .env("TOP", top)
-        .env("INPUT_SLEW", (INPUT_SLEW_PS / 1e3).to_string())
-        .env("LOAD", (LOAD_FF / 1e3).to_string());
-    let (status, printed, log) = cache::run_logged("sta", &mut sta, &run)?;
-    judge("sta", status.success(), &printed, &log, &liberty, &text)?;
-    let delay_ps = delay_ps(&printed).with_context(|| format!("sta on {} (see {})", mapped.display(), log.display()))?;
+    let delay_ps = time_netlist(&liberty, &mapped, top, &run)?;
 
     Ok(Mapped { cells, delay_ps })
 }
