@@ -1,12 +1,14 @@
 use anrc::corner::Corner;
 use anrc::kit::Kit;
 use anrc::liberty::cells::{self, kit_index, kit_liberty, lef_area, operating_conditions, Sense};
-use anrc::liberty::characterise::{load_energy_pj, leakage_energy_pj, ArcTables, Characterised, Library, PinCapacitance};
-use anrc::liberty::grid::Table;
+use anrc::liberty::characterise::{load_energy_pj, leakage_energy_pj};
 use anrc::liberty::write::{liberty, number, Origin};
 use anrc::liberty::{check_capacitors, library_path};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+
+mod common;
+use common::made_up;
 
 fn kit() -> Kit {
     Kit::from_env("sky130A").unwrap()
@@ -122,41 +124,6 @@ fn numbers_keep_seven_digits_without_exponents() {
     assert_eq!(number(-0.00001234567891), "-0.00001234568");
     assert_eq!(number(-0.0), "0");
     assert_eq!(library_path("ss"), PathBuf::from("build/lib/ss/anrc_sky130_fd_sc_hd__ss.lib"));
-}
-
-fn table(offset: f64) -> Table {
-    Table {
-        index_1: vec![0.01, 0.1, 1.5],
-        index_2: vec![0.0005, 0.01, 0.13],
-        values: vec![vec![0.05 + offset, 0.1 + offset, 1.2 + offset], vec![0.07 + offset, 0.12 + offset, 1.25 + offset], vec![0.3 + offset, 0.4 + offset, 1.5 + offset]],
-    }
-}
-
-/// a library of made-up figures, in the writer's own form
-fn made_up() -> Library {
-    let mut cells = Vec::new();
-    for cell in cells::catalogue() {
-        let arcs = cell
-            .arcs()
-            .into_iter()
-            .map(|arc| ArcTables {
-                arc,
-                cell_rise: table(0.0),
-                cell_fall: table(0.01),
-                rise_transition: table(0.02),
-                fall_transition: table(0.03),
-                rise_power: table(-0.04),
-                fall_power: table(0.005),
-                start: (vec![0.01, 1.5], vec![0.0005, 0.13]),
-                worst_centre_ratio: 0.5,
-                points: 13,
-            })
-            .collect();
-        let pins = cell.inputs.iter().map(|pin| PinCapacitance { pin: pin.clone(), rise_pf: 0.0021, fall_pf: 0.0019 }).collect();
-        let leakage = cell.states().iter().map(|levels| (cell.when(levels), 0.002)).collect();
-        cells.push(Characterised { name: cell.name.clone(), area_um2: 3.7536, pins, leakage, arcs });
-    }
-    Library { corner: "tt".into(), operating_conditions: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0, cells, runs: 0 }
 }
 
 fn origin() -> Origin {
