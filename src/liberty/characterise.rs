@@ -27,6 +27,25 @@ const STEPS_PER_EDGE: f64 = 20.0;
 const MIN_STEP_NS: f64 = 0.25e-3;
 const MAX_STEP_NS: f64 = 10e-3;
 
+/// steps over an input ramp outside the output's spans, at the least
+pub const QUIET_STEPS_PER_RAMP: f64 = 100.0;
+
+/// Breakpoints in a span are this many steps apart. ngspice starts again at a tenth of the interval after
+/// each breakpoint and at most doubles its step, so no step in a span exceeds about half the spacing.
+pub const BREAKPOINT_SPACING: f64 = 1.8;
+
+/// steps that ngspice takes between two breakpoints, for the cost of a span
+pub const STEPS_PER_BREAKPOINT: f64 = 5.0;
+
+/// a span reaches this many slews either side of the output's 50% crossing
+pub const SPAN_SLEWS: f64 = 2.0;
+
+/// the 20% and 80% crossings must lie this many slews inside their span
+pub const SPAN_MARGIN_SLEWS: f64 = 1.0;
+
+/// a span widens by this share of how far its delay and slew were carried from the nearest point
+const SPAN_PAD: f64 = 0.5;
+
 /// an output is settled within this share of the supply from its rail
 const SETTLED: f64 = 0.01;
 
@@ -242,14 +261,37 @@ struct Bench<'a> {
 }
 
 /// how one run is set up (ns)
-#[derive(Clone, Copy, Debug)]
+#[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Plan {
     pub ramp: f64,
     pub width: f64,
+    /// longest step over the output's edges
     pub step: f64,
+    /// longest step elsewhere
+    pub quiet: f64,
+    /// each output edge's span after the start of its input edge; none holds the step over the whole run
+    pub spans: Option<[(f64, f64); 2]>,
 }
 
 impl Plan {
+    /// one step over the whole run
+    pub fn plain(ramp: f64, width: f64, step: f64) -> Plan {
+        Plan { ramp, width, step, quiet: step, spans: None }
+    }
+
+    /// a longer step outside the spans, where that saves half the steps
+    pub fn with_spans(self, spans: [(f64, f64); 2]) -> Plan {
+        let plain = Plan { quiet: self.step, spans: None, ..self };
+        let quiet = (self.ramp / QUIET_STEPS_PER_RAMP).max(self.step);
+        let covered: f64 = spans.iter().map(|(from, to)| (to - from).max(0.0)).sum();
+        let steps = STEPS_PER_BREAKPOINT * covered / self.spacing() + (self.stop() - covered).max(0.0) / quiet;
+        if steps < 0.5 * self.stop() / self.step {
+            Plan { quiet, spans: Some(spans), ..plain }
+        } else {
+            plain
+        }
+    }
+
     pub fn delay(&self) -> f64 {
         self.ramp
     }
@@ -261,6 +303,71 @@ impl Plan {
     pub fn stop(&self) -> f64 {
         self.delay() + 2.0 * (self.ramp + self.width)
     }
+
+    /// start of each input edge
+    pub fn edge_starts(&self) -> [f64; 2] {
+        [self.delay(), self.second_edge()]
+    }
+
+    /// breakpoint spacing in the spans
+    pub fn spacing(&self) -> f64 {
+        BREAKPOINT_SPACING * self.step
+    }
+}
+
+/// each output edge's span around its 50% crossing, by edge in run order (ns)
+pub fn spans(ramp: f64, delays: [f64; 2], slews: [f64; 2], pads: [f64; 2]) -> [(f64, f64); 2] {
+    [0, 1].map(|edge| {
+        let centre = ramp / 2.0 + delays[edge];
+        let reach = SPAN_SLEWS * slews[edge] + pads[edge];
+        (centre - reach, centre + reach)
+    })
+}
+
+/// delays and slews in run order, then each edge's pad
+type Prediction = ([f64; 2], [f64; 2], [f64; 2]);
+
+/// Delays and slews at a point, carried from the nearest point along a line through its neighbour below on
+/// each axis that grows. The pads cover half the distance carried, because a delay bends with the ramp.
+pub fn predict(points: &BTreeMap<(u64, u64), Point>, rising_first: bool, nearest: (f64, f64), transition: f64, load: f64) -> Option<Prediction> {
+    let in_order = |point: &Point| {
+        if rising_first {
+            [point.delay_rise, point.delay_fall, point.slew_rise, point.slew_fall]
+        } else {
+            [point.delay_fall, point.delay_rise, point.slew_fall, point.slew_rise]
+        }
+    };
+    let near = in_order(points.get(&key(nearest.0, nearest.1))?);
+    let mut values = near;
+    let mut carried = [0.0; 4];
+
+    // neighbour below along load, then along transition
+    let below_load = points
+        .iter()
+        .filter(|((t, c), _)| f64::from_bits(*t) == nearest.0 && f64::from_bits(*c) < nearest.1)
+        .max_by(|((_, c1), _), ((_, c2), _)| f64::from_bits(*c1).total_cmp(&f64::from_bits(*c2)))
+        .map(|((_, c), point)| (nearest.1 - f64::from_bits(*c), point));
+    let below_transition = points
+        .iter()
+        .filter(|((t, c), _)| f64::from_bits(*c) == nearest.1 && f64::from_bits(*t) < nearest.0)
+        .max_by(|((t1, _), _), ((t2, _), _)| f64::from_bits(*t1).total_cmp(&f64::from_bits(*t2)))
+        .map(|((t, _), point)| (nearest.0 - f64::from_bits(*t), point));
+    for (along, below) in [(load - nearest.1, below_load), (transition - nearest.0, below_transition)] {
+        let Some((distance, point)) = below else { continue };
+        if along <= 0.0 {
+            continue;
+        }
+        let from = in_order(point);
+        for figure in 0..4 {
+            let step = along * (near[figure] - from[figure]) / distance;
+            values[figure] += step;
+            carried[figure] += step.abs();
+        }
+    }
+
+    let slews = [values[2].max(0.5 * near[2]), values[3].max(0.5 * near[3])];
+    let pads = [SPAN_PAD * (carried[0] + carried[2]), SPAN_PAD * (carried[1] + carried[3])];
+    Some(([values[0], values[1]], slews, pads))
 }
 
 impl<'a> Bench<'a> {
@@ -363,22 +470,25 @@ impl<'a> Bench<'a> {
         if let Some(point) = points.get(&key(transition, load)) {
             return Ok(*point);
         }
-        // the nearest point at no more load and no more transition gives the run its length and step
+        // the nearest point at no more load and no more transition gives the run its length, step and spans
         let nearest = points
             .iter()
             .filter(|((t, c), _)| f64::from_bits(*t) <= transition && f64::from_bits(*c) <= load)
             .max_by(|((t1, c1), _), ((t2, c2), _)| f64::from_bits(*c1).total_cmp(&f64::from_bits(*c2)).then(f64::from_bits(*t1).total_cmp(&f64::from_bits(*t2))))
-            .map(|((_, c), point)| (f64::from_bits(*c), *point));
+            .map(|((t, c), point)| (f64::from_bits(*t), f64::from_bits(*c), *point));
         let ramp = transition / SLEW_SPAN;
         let (settle, slew) = match nearest {
-            Some((near_load, point)) => {
+            Some((_, near_load, point)) => {
                 let scale = load / near_load;
                 let settle = point.delay_rise.max(point.delay_fall) + point.slew_rise.max(point.slew_fall);
                 (settle * scale, point.slew_rise.min(point.slew_fall))
             }
             None => (0.2, MIN_STEP_NS * STEPS_PER_EDGE),
         };
-        let mut plan = Plan { ramp, width: ramp + 3.0 * settle, step: step_for(slew) };
+        let mut plan = Plan::plain(ramp, ramp + 3.0 * settle, step_for(slew));
+        if let Some((delays, slews, pads)) = nearest.and_then(|(near_transition, near_load, _)| predict(points, arc.sense == Sense::PositiveUnate, (near_transition, near_load), transition, load)) {
+            plan = plan.with_spans(spans(ramp, delays, slews, pads));
+        }
         for _ in 0..=MAX_RERUNS {
             let outcome = self.run(arc, transition, load, &plan)?;
             match outcome {
@@ -387,7 +497,7 @@ impl<'a> Bench<'a> {
                     return Ok(point);
                 }
                 Run::Longer => plan.width *= 2.0,
-                Run::Finer(step) => plan.step = step,
+                Run::Finer(finer) => plan = finer,
             }
         }
         bail!("cell {} arc {} at transition {transition} ns and load {load} pF: no run settled with a fine enough step after {MAX_RERUNS} reruns", self.cell.name, arc.pin)
@@ -471,7 +581,8 @@ const SAME_CROSSING: f64 = 1e-15;
 pub enum Run {
     Done(Point),
     Longer,
-    Finer(f64),
+    /// the plan to run again, with a shorter step or spans over the edges as measured
+    Finer(Plan),
 }
 
 /// one run's input and output edges; the input rises first
@@ -492,8 +603,23 @@ impl Edges {
         let mut commands = vec![
             format!("alter @v{input}[pulse] = [ 0 {vdd} {} {} {} {} {} ]", ns(plan.delay()), ns(plan.ramp), ns(plan.ramp), ns(plan.width), ns(4.0 * plan.stop())),
             format!("alter cload = {:e}", load * 1e-12),
-            format!("tran {} {} 0 {}", ns(plan.step), ns(plan.stop() + plan.step), ns(plan.step)),
         ];
+
+        // breakpoints every spacing over each span, from a pulse train on a node of its own
+        for (index, start) in plan.edge_starts().into_iter().enumerate() {
+            let pulses = match plan.spans {
+                Some(spans) => {
+                    let (from, to) = spans[index];
+                    let spacing = plan.spacing();
+                    let count = ((to - from) / (3.0 * spacing)).ceil().max(1.0);
+                    format!("0 0 {} {} {} {} {} {count}", ns((start + from).max(0.0)), ns(spacing), ns(spacing), ns(spacing), ns(3.0 * spacing))
+                }
+                None => "0 0 1 1e-12 1e-12 1e-12 1 1".to_string(),
+            };
+            commands.push(format!("alter @vspan{}[pulse] = [ {pulses} ]", index + 1));
+        }
+        commands.push(format!("tran {} {} 0 {}", ns(plan.step), ns(plan.stop() + plan.step), ns(plan.quiet)));
+
         for (window, start, input_edge, output_rises) in [(1, 0.0, "rise", self.rising_first), (2, second, "fall", !self.rising_first)] {
             let td = ns(start);
             let (from, to) = if output_rises { (low, high) } else { (high, low) };
@@ -513,8 +639,17 @@ impl Edges {
             format!("meas tran supply2 integ i(vsupply) from={} to={}", ns(second), ns(plan.stop())),
             format!("meas tran input1 integ i(v{input}) from={} to={}", ns(plan.delay()), ns(second)),
             format!("meas tran input2 integ i(v{input}) from={} to={}", ns(second), ns(plan.stop())),
-            "destroy all".to_string(),
         ]);
+
+        // longest step between the 20% and 80% crossings of each edge
+        commands.push("let anrc_last = length(time) - 1".to_string());
+        commands.push("let anrc_step = time[1,anrc_last] - time[0,anrc_last - 1]".to_string());
+        for (window, prefix, output_rises) in [(1, "first", self.rising_first), (2, "later", !self.rising_first)] {
+            let (from, to) = if output_rises { ("low", "high") } else { ("high", "low") };
+            commands.push(format!("let edge_step{window} = vecmax(anrc_step * (time[1,anrc_last] gt {prefix}_{from}) * (time[0,anrc_last - 1] lt {prefix}_{to}))"));
+            commands.push(format!("print edge_step{window}"));
+        }
+        commands.push("destroy all".to_string());
         commands
     }
 
@@ -535,6 +670,7 @@ impl Edges {
 
         // each level crossed once an edge
         let second = plan.second_edge() * 1e-9;
+        let mut crossings = BTreeMap::new();
         for level in ["low", "half", "high"] {
             let first = measure(&format!("first_{level}"))?;
             let second_crossing = measure(&format!("second_{level}"))?;
@@ -543,6 +679,7 @@ impl Edges {
             if !(first < second) || (second_crossing - later).abs() > SAME_CROSSING || (last - later).abs() > SAME_CROSSING {
                 bail!("the output edge is not monotonic: it crosses the {level} threshold at {first:e} and {second_crossing:e} s, and last at {last:e} s");
             }
+            crossings.insert(level, [first * 1e9, later * 1e9]);
         }
 
         let (delay1, delay2) = (measure("delay1")? * 1e9, measure("delay2")? * 1e9);
@@ -553,9 +690,32 @@ impl Edges {
                 bail!("the slew {value} ns is not positive");
             }
         }
+
+        // the step over each edge, planned and taken, and each edge inside its span
         let needed = step_for(slew1.min(slew2));
-        if plan.step > needed * (1.0 + 1e-9) {
-            return Ok(Run::Finer(needed));
+        let slews = [slew1, slew2];
+        let mut step = if plan.step > needed * (1.0 + 1e-9) { needed } else { plan.step };
+        let mut outside = false;
+        for edge in 0..2 {
+            let taken = measure(&format!("edge_step{}", edge + 1))? * 1e9;
+            if !(taken > 0.0) {
+                bail!("the longest step over output edge {} is {taken} ns", edge + 1);
+            }
+            if taken > needed * (1.0 + 1e-9) {
+                step = step.min(plan.step * needed / taken);
+            }
+            let (low, high) = (crossings["low"][edge], crossings["high"][edge]);
+            if let Some(spans) = plan.spans {
+                let start = plan.edge_starts()[edge];
+                let (from, to) = spans[edge];
+                let margin = SPAN_MARGIN_SLEWS * slews[edge];
+                outside |= start + from > low.min(high) - margin || start + to < low.max(high) + margin;
+            }
+        }
+        if step < plan.step || outside {
+            let delays = [delay1, delay2];
+            let finer = Plan::plain(plan.ramp, plan.width, step);
+            return Ok(Run::Finer(finer.with_spans(spans(plan.ramp, delays, slews, [0.0; 2]))));
         }
 
         // energy from the supply, less the load's charge where the output rises
