@@ -37,7 +37,11 @@ The buffers are the drivers and receivers of the timed paths. inv_1 and nand2_1 
 Measurement
 -----------
 
-Each point of an arc is one transient run of the cell with its output on a capacitor. The input is a straight ramp whose 20 to 80% time is the index_1 value, so the full ramp lasts index_1/0.6. It rises first and falls after a pulse width that lets the output settle, and each edge has a window that runs from the start of its input ramp to the start of the next one. The output must end each window within 1% of the supply from its rail, or the run is repeated with twice the width. The step is at most one twentieth of the faster output slew, between 0.25 ps and 10 ps. The input ramp needs no step of its own, because its corners are breakpoints. A run whose step turns out too long for the slew it measured is repeated with the shorter step. A point is repeated at most six times.
+Each point of an arc is one transient run of the cell with its output on a capacitor. The input is a straight ramp whose 20 to 80% time is the index_1 value, so the full ramp lasts index_1/0.6. It rises first and falls after a pulse width that lets the output settle, and each edge has a window that runs from the start of its input ramp to the start of the next one. The output must end each window within 1% of the supply from its rail, or the run is repeated with twice the width.
+
+Over each output edge the step is at most one twentieth of the faster output slew, between 0.25 ps and 10 ps. ngspice holds one longest step (tmax) over a whole run, so a slow input would keep that step over ramps of up to 8.3 ns in which the output does not move. A run therefore takes as its tmax a quiet step of a hundredth of the full input ramp, where that is longer, and places a span of breakpoints over each output edge. The breakpoints come from a pulse train on a node of its own (vspan1 and vspan2 in decks/liberty.sp), 1.8 steps apart. After each breakpoint ngspice starts again at a tenth of the interval and at most doubles its step, so no step in a span exceeds about half the spacing, and it takes about five steps between two breakpoints. A span reaches two slews and a pad either side of the output's 50% crossing, as predicted from the nearest simulated point at no more load and no more transition. The delays and slews of that point are carried along a straight line through its neighbour below on each axis that grows, and the pad is half the distance carried. Spans are used only where they are estimated to take fewer than half the steps of a run held at the short step, so the first point of each arc, fast inputs and heavy loads keep the short step over the whole run. The input ramp needs no step of its own, because its corners are breakpoints.
+
+The run reader takes the longest step between the 20% and 80% crossings of each output edge from the time points that ngspice kept. A run is repeated with a shorter step when that step or the planned one is longer than one twentieth of the faster slew it measured, and with spans centred on the edges it measured when a 20% or 80% crossing lies less than one slew inside its span. A point is repeated at most six times.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +75,37 @@ One ngspice process serves one corner, with one thread, in pipe mode. Every cell
 
 The corner's result is cached as build/cache/liberty/KEY.json, where KEY is the SHA-256 of every rendered bench, every file it includes, ngspice's version line, the .spiceinit that ngspice reads, the source of the code that sets the cells' arcs, runs them and reads them, each cell's arcs and input states, and the kit's starting index. It is written to a temporary name and renamed.
 
-With an empty cache, ``signoff sim signoff/anrc.toml characterise`` at commit 696694d ran the three corners side by side on eight cores in 4 min 47 s (8 min 13 s of processor time), simulating 719 points at tt, 1019 at ss and 1436 at ff. ff takes longest, most of it in buf_8's ramps of up to 5 ns, whose fast outputs keep the step short over the whole ramp. This is more than the 2.5 minutes a corner that the budget allows. On two cores, where signoff runs two corners at a time and ff starts when tt ends, a fresh review measured 6.0 minutes for the same step at commit 92f02fd (ngspice 108 s at tt, 113 s at ss and 249 s at ff).
+With an empty cache, ``taskset -c 0,1 signoff sim signoff/anrc.toml characterise`` ran on two cores in the times below. signoff runs two corners at a time, so ff starts when tt ends. The runs at 2431d80 simulated 719 points at tt, 1019 at ss and 1436 at ff, as many as with the short step over every run, and each corner stays within the budget of 2.5 minutes. ff takes longest, most of it in buf_8, whose heavy loads keep the 10 ps step over the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Step
+     - Wall time
+     - ngspice at tt
+     - ngspice at ss
+     - ngspice at ff
+   * - 92f02fd
+     - short over every run
+     - 6.0 min
+     - 108 s
+     - 113 s
+     - 249 s
+   * - 2431d80
+     - spans over the output edges
+     - 3 min 47 s
+     - 80.0 s
+     - 113.7 s
+     - 143.3 s
+   * - 2431d80, run again
+     - spans over the output edges
+     - 3 min 22 s
+     - 72.9 s
+     - 91.2 s
+     - 124.9 s
+
+The libraries made at 2431d80 have the same grids as those that ``signoff sim signoff/anrc.toml characterise`` made at 59c49a7 with the short step over every run. Compared entry by entry, every delay and transition lies within 0.27 ps of theirs, every energy within 0.6% and every leakage within 0.7%, and the pin capacitances are equal.
 
 Corners
 -------
