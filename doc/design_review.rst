@@ -265,7 +265,7 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P25
      - A step of one fortieth of the faster of the input ramp and the output slew gave one buf_1 point 48,221 time points in a first trial run that is not kept, because a fast ramp forced 0.25 ps steps through a window many nanoseconds long.
      - medium
-     - The step is one twentieth of the faster output slew, between 0.25 ps and 10 ps, because the input's corners are breakpoints. In a trial that is not kept, on buf_1 at 16 points from 10 ps to 1.5 ns and 0.5 fF to 130 fF, it stayed within 1.2 ps of a fixed 0.25 ps step.
+     - The step is one twentieth of the faster output slew, between 0.25 ps and 10 ps, because the input's corners are breakpoints. Since V7 this step is held over each output edge only. In a trial that is not kept, on buf_1 at 16 points from 10 ps to 1.5 ns and 0.5 fF to 130 fF, it stayed within 1.2 ps of a fixed 0.25 ps step.
      - The between-points and grid items of signoff's arcs check at every corner (doc/liberty.rst), whose own runs set their own steps.
    * - P26
      - Splitting both axes at every centre that missed grew buf_8's tables at ff to 14 by 20 (``anrc study liberty`` at commit d2ce456), and the characterisation step of .ci/run at commit f3ee648 took 9.1 minutes on two cores, most of it in buf_8's slow ramps at ff.
@@ -500,8 +500,8 @@ A review of the Liberty and the timed paths from a clean clone ran the paths on 
    * - V7
      - On two cores the characterisation took about 6 minutes of CI against 2.5 minutes a corner in the budget, mostly buf_8's ramps of up to 5 ns at ff with a step held short over the whole ramp.
      - medium
-     - STEPFIX
-     - STEPRUN
+     - Over each output edge the step stays at most one twentieth of the faster slew, and elsewhere it may grow to a hundredth of the input ramp. Breakpoints from a pulse source on a node of its own hold the short step over a span predicted for each edge from the nearest simulated point. The run reader measures the longest step that ngspice took between the 20% and 80% crossings of each edge and reruns a point whose step was too long or whose edge lay outside its span.
+     - tests/liberty_step.rs, which runs ngspice on the breakpoint spans. The libraries of 2431d80 have the grids of those of 59c49a7, with every delay and transition within 0.27 ps, every energy within 0.6% and every leakage within 0.7%. ``taskset -c 0,1 signoff sim signoff/anrc.toml characterise`` with an empty cache took 3 min 22 s at commit 85df21e (ngspice 73.0 s at tt, 93.9 s at ss and 125.3 s at ff), against 6.0 minutes at 92f02fd.
 
 Configurations and the next release
 -----------------------------------
@@ -521,7 +521,7 @@ The findings N1 and N4 of the review given in *Design review of the architecture
      - The budget took 3 minutes back from the Liberty characterisation, but signoff runs two corners at a time, so tt then ff at 2.5 minutes each saves 1. rx_hv's curve alone is 210 ngspice runs over 8.85 ns of pulses, about 2 minutes a corner, and the total came to 60 minutes, not 57.
      - high
      - The budget's rows total 60 minutes with no margin, and each issue measures its own steps on two cores. The Magic reference, one process a geometry, is the first place to find time. The grid keeps the kit's index at its own corner, and a net past the kit's own 1.5 ns limit is refused.
-     - BUDGETRUN
+     - The characterisation's minutes on two cores in doc/liberty.rst and row V7 (3 min 22 s at commit 85df21e, each corner within its 2.5 minutes), and the elapsed line of .ci/run. The architecture's budget table lies outside the repository and is not changed here.
    * - N4
      - ss and ff miss the kit median and are left out of signoff/anrc.toml, yet the paths bench gates path_delay at ss and ff on those corners' libraries.
      - medium

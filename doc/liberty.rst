@@ -151,6 +151,12 @@ With an empty cache, ``taskset -c 0,1 signoff sim signoff/anrc.toml characterise
      - 72.9 s
      - 91.2 s
      - 124.9 s
+   * - 85df21e, with the table checks
+     - spans over the output edges
+     - 3 min 22 s
+     - 73.0 s
+     - 93.9 s
+     - 125.3 s
 
 The libraries made at 2431d80 have the same grids as those that ``signoff sim signoff/anrc.toml characterise`` made at 59c49a7 with the short step over every run. Compared entry by entry, every delay and transition lies within 0.27 ps of theirs, every energy within 0.6% and every leakage within 0.7%, and the pin capacitances are equal.
 
