@@ -184,19 +184,8 @@ fn a_library_with_an_empty_cell_or_an_undecided_table_is_not_written() {
 }
 
 mod run {
+    use super::common::{edges, plan, printed};
     use anrc::liberty::characterise::{Edges, Plan, Run};
-
-    fn edges() -> Edges {
-        Edges { input: "a".into(), output: "x".into(), vdd: 1.8, rising_first: true }
-    }
-
-    fn plan() -> Plan {
-        Plan::plain(0.05 / 3.0, 0.8166666666666668, 0.00025)
-    }
-
-    fn printed() -> String {
-        std::fs::read_to_string("tests/cases/liberty/buf_1_run.txt").unwrap()
-    }
 
     #[test]
     fn a_run_of_buf_1_reads_by_hand() {

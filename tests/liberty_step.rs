@@ -1,19 +1,9 @@
-use anrc::liberty::characterise::{predict, spans, step_for, Edges, Plan, Point, Run, BREAKPOINT_SPACING, QUIET_STEPS_PER_RAMP, STEPS_PER_BREAKPOINT};
+use anrc::liberty::characterise::{predict, spans, step_for, Plan, Point, Run, BREAKPOINT_SPACING, QUIET_STEPS_PER_RAMP, STEPS_PER_BREAKPOINT};
 use anrc::liberty::session::Session;
 use std::collections::BTreeMap;
 
-fn edges() -> Edges {
-    Edges { input: "a".into(), output: "x".into(), vdd: 1.8, rising_first: true }
-}
-
-/// the plan of the buf_1 run in tests/cases/liberty
-fn plan() -> Plan {
-    Plan::plain(0.05 / 3.0, 0.8166666666666668, 0.00025)
-}
-
-fn printed() -> String {
-    std::fs::read_to_string("tests/cases/liberty/buf_1_run.txt").unwrap()
-}
+mod common;
+use common::{edges, plan, printed};
 
 fn with_line(name: &str, line: &str) -> String {
     printed().lines().map(|text| if text.starts_with(&format!("{name} =")) { line.to_string() } else { text.to_string() }).map(|text| text + "\n").collect()

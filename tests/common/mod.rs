@@ -1,5 +1,7 @@
+#![allow(dead_code)]
+
 use anrc::liberty::cells;
-use anrc::liberty::characterise::{ArcTables, Characterised, Library, PinCapacitance};
+use anrc::liberty::characterise::{ArcTables, Characterised, Edges, Library, PinCapacitance, Plan};
 use anrc::liberty::grid::Table;
 
 /// 0.012 ns is the first transition, so the earliest delay there is -0.01 ns
@@ -40,4 +42,17 @@ pub fn made_up() -> Library {
         cells.push(Characterised { name: cell.name.clone(), area_um2: 3.7536, pins, leakage, arcs });
     }
     Library { corner: "tt".into(), operating_conditions: "tt_025C_1v80".into(), vdd: 1.8, temp: 25.0, cells, runs: 0 }
+}
+
+pub fn edges() -> Edges {
+    Edges { input: "a".into(), output: "x".into(), vdd: 1.8, rising_first: true }
+}
+
+/// the plan of the buf_1 run in tests/cases/liberty
+pub fn plan() -> Plan {
+    Plan::plain(0.05 / 3.0, 0.8166666666666668, 0.00025)
+}
+
+pub fn printed() -> String {
+    std::fs::read_to_string("tests/cases/liberty/buf_1_run.txt").unwrap()
 }
