@@ -45,7 +45,7 @@ The tests need ngspice, OpenSTA, Yosys, Magic, OpenROAD and signoff on PATH. The
 | `anrc liberty [--corner C] [--cells A,B]` | characterises sky130_fd_sc_hd buf_1, buf_4, buf_8, inv_1 and nand2_1 at one corner from the extracted netlists and the models that signoff supplies, in one ngspice session, checks every table, fresh or cached, and writes build/lib/C/anrc_sky130_fd_sc_hd__C.lib with the command, the ngspice version line and the cache key in its header; a cache entry that fails the checks is discarded with a line that says so and characterised again, and a fresh run that fails stops with the cell, arc and point; with `--cells` it characterises only the cells named and writes build/cells/C/anrc_sky130_fd_sc_hd__C__CELLS.lib, never the corner's library; it refuses to run without $SIGNOFF_NETLIST and $SIGNOFF_HEADER, so it runs as `signoff sim signoff/anrc.toml characterise [--corner C]`; with `--medians` it characterises nothing, prints each corner's kit median from the last `signoff run signoff/anrc_corners.toml --only reference` (which must come first), and fails when a corner left out of signoff/anrc.toml has no `miss:liberty-` row or a median within 10%, or a declared corner has either |
 | `anrc map [LIBERTY ...]` | maps the 4-bit adder tests/cases/yosys/adder4.v in Yosys with each Liberty given, or with every build/lib/\*/\*.lib when none is given, times it in OpenSTA with the same library, and prints a line a library with its cell counts and the longest input-to-output delay (`delay_ps=`); a warning or error from either tool, a cell that ABC skips for want of a function (named in the message), a cell that is not in the library and an empty build/lib fail it at the first library |
 | `anrc study playback` | runs the playback bench at tt, ss and ff through `signoff sim` and writes the generated tables of doc/devices.rst |
-| `anrc study liberty` | characterises any corner whose library build/lib lacks, runs `signoff run signoff/anrc_corners.toml --only liberty,logic,arcs,reference` on the libraries of tt, ss and ff, and writes the generated tables of doc/liberty.rst |
+| `anrc study liberty` | characterises any corner whose library build/lib lacks, runs `signoff run signoff/anrc_corners.toml --only liberty,logic,arcs,reference` on the libraries of tt, ss and ff, maps the adder once with each own library and times it with the own library and the kit's, and writes the generated tables of doc/liberty.rst: signoff's checks, grids, errors against ngspice, the own tables against the kit's by output edge, the adder on both libraries, leakage by state against the kit's and the negative energy entries of both |
 | `anrc bench playback [--corner C]` | the signoff bench that plays every cell's tables back as an XSPICE model against its transistors and prints `worst_delay_ratio` and `worst_slew_ratio`; outside signoff it uses the kit's header and cells/*.sp and says so |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
 
