@@ -1,6 +1,7 @@
 pub mod cells;
 pub mod characterise;
 pub mod grid;
+pub mod read;
 pub mod session;
 pub mod study;
 pub mod write;

@@ -1,5 +1,6 @@
 use crate::cache;
 use crate::corner::Corner;
+use crate::liberty::read::{read_liberty, Group};
 use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
 use std::fs;
@@ -157,11 +158,16 @@ fn violation(log: &str, line: &str) -> Result<Violation> {
 /// each violation with its cell, its limit read against the cell's tables
 pub fn check_limits(violations: &[Violation], verilog: &str, verilog_file: &Path, liberty: &str, liberty_file: &Path) -> Result<Vec<Refusal>> {
     let mut refusals = Vec::new();
+    if violations.is_empty() {
+        return Ok(refusals);
+    }
+    let file = liberty_file.display().to_string();
+    let library = read_liberty(&file, liberty)?;
     for violation in violations {
         let (instance, pin) = violation.pin.split_once('/').context("a violation names no instance")?;
         let cell = crate::paths::verilog::instance_cell(verilog, instance)
             .with_context(|| format!("OpenSTA reports a limit on {}, whose instance {instance} is not in {}", violation.pin, verilog_file.display()))?;
-        let ends = table_ends(liberty, &liberty_file.display().to_string(), &cell)?;
+        let ends = cell_table_ends(&library, &file, &cell)?;
         let last_indices = match violation.check {
             Check::MaxCapacitance => &ends.loads_pf,
             Check::MaxSlew => &ends.transitions_ns,
@@ -252,35 +258,25 @@ const TIMING_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "
 
 /// last index_1 and index_2 of every timing table of the cell
 pub fn table_ends(liberty: &str, file: &str, cell: &str) -> Result<TableEnds> {
-    let library = items(liberty).into_iter().find_map(|item| match item {
-        Item::Group { kind: "library", body, .. } => Some(body),
-        _ => None,
-    });
-    let library = library.with_context(|| format!("{file} holds no library group"))?.with_context(|| format!("{file}: the library group is cut short"))?;
-    let body = items(library).into_iter().find_map(|item| match item {
-        Item::Group { kind: "cell", argument, body } if argument == cell => Some(body),
-        _ => None,
-    });
-    let body = body.with_context(|| format!("{file} has no cell {cell}"))?.with_context(|| format!("{file}: cell {cell} is cut short"))?;
+    cell_table_ends(&read_liberty(file, liberty)?, file, cell)
+}
+
+fn cell_table_ends(library: &Group, file: &str, cell: &str) -> Result<TableEnds> {
+    let group = library.groups_of("cell").find(|group| group.arguments == [cell]).with_context(|| format!("{file} has no cell {cell}"))?;
 
     // tables sit in the cell's pin groups, under timing
     let mut ends = TableEnds { transitions_ns: Vec::new(), loads_pf: Vec::new() };
-    let mut open = vec![body];
-    while let Some(text) = open.pop() {
-        for item in items(text) {
-            let Item::Group { kind, body, .. } = item else { continue };
-            let body = body.with_context(|| format!("{file}: cell {cell}: a {kind} group is cut short"))?;
+    let mut open = vec![group];
+    while let Some(group) = open.pop() {
+        for inner in &group.groups {
+            let kind = inner.kind.as_str();
             if !TIMING_TABLES.contains(&kind) {
-                open.push(body);
+                open.push(inner);
                 continue;
             }
             for (index, list) in [("index_1", &mut ends.transitions_ns), ("index_2", &mut ends.loads_pf)] {
-                let values = items(body).into_iter().find_map(|item| match item {
-                    Item::Attribute(statement) => statement.strip_prefix(index).and_then(|rest| rest.trim_start().strip_prefix('(')).map(|rest| rest.to_string()),
-                    _ => None,
-                });
-                let values = values.with_context(|| format!("{file}: cell {cell}: a {kind} table has no {index}"))?;
-                let last = values.trim_end().trim_end_matches(')').trim().trim_matches('"').rsplit(',').next().unwrap_or("").trim().to_string();
+                let values = inner.attribute(index).with_context(|| format!("{file}: cell {cell}: a {kind} table has no {index}"))?;
+                let last = values.last().and_then(|list| list.rsplit(',').next()).unwrap_or("").trim();
                 match last.parse::<f64>() {
                     Ok(value) if value.is_finite() && value > 0.0 => list.push(value),
                     _ => bail!("{file}: cell {cell}: the {index} of a {kind} table ends in {last:?}, which is no positive number"),
@@ -292,78 +288,6 @@ pub fn table_ends(liberty: &str, file: &str, cell: &str) -> Result<TableEnds> {
         bail!("{file}: cell {cell} has no cell_rise, cell_fall, rise_transition or fall_transition table");
     }
     Ok(ends)
-}
-
-/// one statement of a Liberty group
-enum Item<'a> {
-    /// body is None when the group is never closed
-    Group { kind: &'a str, argument: &'a str, body: Option<&'a str> },
-    Attribute(&'a str),
-}
-
-/// the statements of one level of a Liberty text, groups skipped whole
-fn items(text: &str) -> Vec<Item<'_>> {
-    let marks = structure(text);
-    let mut items = Vec::new();
-    let mut start = 0;
-    let mut depth = 0;
-    let mut opened = 0;
-    for (at, mark) in marks {
-        match (mark, depth) {
-            (b';', 0) => {
-                items.push(Item::Attribute(text[start..at].trim()));
-                start = at + 1;
-            }
-            (b'{', 0) => {
-                opened = at;
-                depth = 1;
-            }
-            (b'{', _) => depth += 1,
-            (b'}', 1) => {
-                items.push(group(&text[start..opened], Some(&text[opened + 1..at])));
-                depth = 0;
-                start = at + 1;
-            }
-            (b'}', 0) => start = at + 1,
-            (b'}', _) => depth -= 1,
-            _ => {}
-        }
-    }
-    if depth > 0 {
-        items.push(group(&text[start..opened], None));
-    }
-    items
-}
-
-fn group<'a>(header: &'a str, body: Option<&'a str>) -> Item<'a> {
-    let header = header.trim();
-    let (kind, argument) = match header.split_once('(') {
-        Some((kind, rest)) => (kind.split_whitespace().last().unwrap_or(""), rest.rsplit_once(')').map_or(rest, |(argument, _)| argument).trim().trim_matches('"')),
-        None => (header, ""),
-    };
-    Item::Group { kind, argument, body }
-}
-
-/// positions of every brace and semicolon outside strings and comments
-fn structure(text: &str) -> Vec<(usize, u8)> {
-    let bytes = text.as_bytes();
-    let mut marks = Vec::new();
-    let mut at = 0;
-    while at < bytes.len() {
-        match bytes[at] {
-            b'"' => {
-                at += 1;
-                while at < bytes.len() && bytes[at] != b'"' {
-                    at += 1;
-                }
-            }
-            b'/' if bytes.get(at + 1) == Some(&b'*') => at = text[at + 2..].find("*/").map_or(bytes.len(), |end| at + 2 + end + 1),
-            mark @ (b'{' | b'}' | b';') => marks.push((at, mark)),
-            _ => {}
-        }
-        at += 1;
-    }
-    marks
 }
 
 fn figure(log: &str, text: &str, edge: &str) -> Result<f64> {
