@@ -470,7 +470,7 @@ A review of the Liberty and the timed paths from a clean clone ran the paths on 
    * - V1
      - At ss, a net whose aggressor buf_4 drives 0.508 pF, past the kit's max_capacitance of 0.3534 pF while its tables reach 1.19 pF, made the paths bench refuse the whole corner, so the gated figure of the project's library was never printed, although that library timed the net within 2.6%. Only the first refused net was named, and every limit was called the last index of the tables.
      - high
-     - The kit's Liberty is reported and never gated. A net that it cannot time is named in the kit's column with pin, value and limit, and ``worst_kit_delay_error_pct`` covers the nets it timed. A net refused by the project's library still fails the bench, after every net has been tried, and one message names them all. A limit is called the last index only where it equals the end of the cell's tables in the Liberty that OpenSTA read, and otherwise ``max_capacitance`` or ``max_transition`` with its value. The net met1_2050_one_wide, whose wide aggressor loads its buf_4 with 0.499 pF at ss, joins the paths sample.
+     - The kit's Liberty is reported and never gated. A net that it cannot time is named in the kit's column with pin, value and limit, and ``worst_kit_delay_error_pct`` covers the nets it timed. A net refused by the project's library still fails the bench, after every net has been tried, and one message names them all. A limit is called the last index only where it equals the end of the cell's tables in the Liberty that OpenSTA read, and otherwise ``max_capacitance`` or ``max_transition`` with its value. The net met1_2050_one_wide, whose wide aggressor loads its buf_4 with 0.499 pF at ss, joins the paths sample. At ss the kit refuses three of its pins and the project's library times it within 3.44% (``anrc study paths`` at 4bf880a).
      - ``a_net_refused_by_the_kit_only_still_gives_the_gated_figure``, ``every_net_refused_by_the_kit_gives_no_kit_figure_and_no_failure`` and ``timed_paths_within_ten_percent_at_ss_where_the_kit_refuses_the_wide_aggressor`` in tests/paths.rs; ``a_limit_at_the_last_index_says_so``, ``a_limit_inside_the_tables_is_named``, ``every_refused_net_is_named`` and ``the_kit_ends_its_buf_4_tables_past_max_capacitance_at_ss`` in tests/sta.rs; ``spec:path_delay`` at tt, ss and ff in CI.
    * - V2
      - A cache entry that still parsed but held a wrong value (nand2_1 ``cell_rise`` set to -9.99) was written into the library, which mapped with exit 0, and an entry with an empty ``index_1`` panicked in the writer, because a table was used before it was checked.
@@ -493,7 +493,7 @@ A review of the Liberty and the timed paths from a clean clone ran the paths on 
      - Each message names what to run or the cell without a function, as ABC's log does.
      - ``bare_liberty_says_it_runs_under_signoff_sim`` and ``medians_without_a_reference_run_name_the_run_that_comes_first`` in tests/liberty_check.rs, ``a_cell_with_no_function_is_named`` in tests/map.rs.
    * - V6
-     - doc/liberty.rst gave one kit median a cell, which hid that the rising outputs of inv_1 and nand2_1 are much slower than the kit's while the falling ones agree, that the adder times 19.7% slower on the project's library than on the kit's with the same netlist, that leakage at tt differs from the kit's by up to 3.65 times (inv_1), and that fall_power is mostly negative on inv_1.
+     - doc/liberty.rst gave one kit median a cell, which hid that the rising outputs of inv_1 and nand2_1 are much slower than the kit's while the falling ones agree, that the adder times 19.7% slower on the project's library than on the kit's with the same netlist at tt (``anrc study liberty`` at 4d51663), that leakage at tt differs from the kit's by up to 3.65 times (inv_1), and that fall_power is mostly negative on inv_1.
      - medium
      - ``anrc study liberty`` also writes the kit comparison by output edge, the adder mapped once and timed on both libraries, leakage by state against the kit's, and the count of negative rise_power and fall_power entries in both libraries.
      - ``the_edge_pickers_take_each_edge_apart_in_either_order_and_a_nan_fails``, ``a_leakage_row_and_the_energy_signs_by_hand``, ``a_garbled_or_missing_leakage_or_power_group_fails_with_the_file_named`` and ``the_kit_times_the_netlist_mapped_with_the_own_library_at_tt`` in tests/liberty_study.rs; the tables of doc/liberty.rst.
