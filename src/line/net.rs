@@ -210,16 +210,23 @@ fn check_width(source: &str, what: &str, width: f64, minimum: f64) -> Result<()>
     Ok(())
 }
 
-/// Both cells must be buffers of the kit's standard cells.
+/// The project's drivers and receiver, for glitch cases
+pub const PROJECT_DRIVERS: [&str; 2] = ["drv_x1", "drv_x4"];
+pub const PROJECT_RECEIVERS: [&str; 1] = ["rx_lvt"];
+
+/// Both cells are buffers of the kit's standard cells, or the project's own driver and receiver.
 fn check_ends(source: &str, what: &str, ends: &Ends, cells: &str) -> Result<()> {
-    for (role, cell) in [("driver", &ends.driver), ("receiver", &ends.receiver)] {
+    for (role, cell, own) in [("driver", &ends.driver, &PROJECT_DRIVERS[..]), ("receiver", &ends.receiver, &PROJECT_RECEIVERS[..])] {
+        if own.contains(&cell.as_str()) {
+            continue;
+        }
         let ports = cells
             .lines()
             .find_map(|line| {
                 let mut words = line.split_whitespace();
                 (words.next()?.eq_ignore_ascii_case(".subckt") && words.next()? == cell.as_str()).then(|| words.map(str::to_string).collect::<Vec<_>>())
             })
-            .with_context(|| format!("{source}: {what}: {role} {cell} is not a cell of the kit's sky130_fd_sc_hd library"))?;
+            .with_context(|| format!("{source}: {what}: {role} {cell} is neither one of {} nor a cell of the kit's sky130_fd_sc_hd library", own.join(", ")))?;
         if !ports.iter().any(|port| port == "A") || !ports.iter().any(|port| port == "X") {
             bail!("{source}: {what}: {role} {cell} is not a buffer with pins A and X");
         }

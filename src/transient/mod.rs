@@ -3,10 +3,14 @@ use std::collections::HashMap;
 use anyhow::{bail, Result};
 
 pub mod band;
+pub mod cells;
 pub mod measure;
 mod network;
 mod order;
 
+use std::sync::Arc;
+
+pub use cells::TableCell;
 pub use network::{Factor, Factors, Network, Sparse};
 pub use order::reverse_cuthill_mckee;
 
@@ -74,6 +78,7 @@ enum Kind {
     Resistor(f64),
     Capacitor(f64),
     Source(Wave),
+    Cell(Arc<TableCell>),
 }
 
 impl Kind {
@@ -82,8 +87,18 @@ impl Kind {
             Kind::Resistor(_) => "resistor",
             Kind::Capacitor(_) => "capacitor",
             Kind::Source(_) => "source",
+            Kind::Cell(_) => "cell",
         }
     }
+}
+
+/// An element as read back; a cell's first node is its input and its second its output
+#[derive(Clone, Copy, Debug)]
+pub enum Part<'a> {
+    Resistor(f64),
+    Capacitor(f64),
+    Source(&'a Wave),
+    Cell(&'a TableCell),
 }
 
 /// Node indices exclude ground, which is `None`
@@ -119,6 +134,24 @@ impl Circuit {
     /// Holds `plus` at `wave` volts above `minus`
     pub fn source(&mut self, name: &str, plus: &str, minus: &str, wave: Wave) {
         self.push(name, Kind::Source(wave), plus, minus);
+    }
+
+    /// Table cell from `input` to `output`, its vss on ground and its vdd at the tables' supply
+    pub fn cell(&mut self, name: &str, model: Arc<TableCell>, input: &str, output: &str) {
+        self.push(name, Kind::Cell(model), input, output);
+    }
+
+    /// Elements in the order given: name, part, first node, second node
+    pub fn parts(&self) -> impl Iterator<Item = (&str, Part<'_>, &str, &str)> + '_ {
+        self.elements.iter().map(move |element| {
+            let part = match &element.kind {
+                Kind::Resistor(ohms) => Part::Resistor(*ohms),
+                Kind::Capacitor(farads) => Part::Capacitor(*farads),
+                Kind::Source(wave) => Part::Source(wave),
+                Kind::Cell(model) => Part::Cell(model),
+            };
+            (element.name.as_str(), part, self.node_name(element.first), self.node_name(element.second))
+        })
     }
 
     /// Nodes other than ground

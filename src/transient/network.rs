@@ -166,6 +166,7 @@ impl Network {
                     sources.push((branch, wave.clone()));
                     unknowns.push(Unknown::Branch(element.name.clone()));
                 }
+                Kind::Cell(_) => bail!("cell {}: the solver does not take cells yet", element.name),
             }
         }
         let size = unknowns.len();
