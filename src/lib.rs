@@ -7,6 +7,7 @@ pub mod corner;
 pub mod deck;
 pub mod devices;
 pub mod field;
+pub mod glitch;
 pub mod kit;
 pub mod liberty;
 pub mod line;
