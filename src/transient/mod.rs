@@ -5,13 +5,15 @@ use anyhow::{bail, Result};
 pub mod band;
 pub mod cells;
 pub mod measure;
+pub mod newton;
 mod network;
 mod order;
 
 use std::sync::Arc;
 
 pub use cells::TableCell;
-pub use network::{Factor, Factors, Network, Sparse};
+pub use network::{Factor, Factors, Instance, Network, Sparse};
+pub use newton::Limits;
 pub use order::reverse_cuthill_mckee;
 
 /// Step ceiling (s)
@@ -344,6 +346,11 @@ impl Waveforms {
 
 /// Transient from the DC operating point
 pub fn run(circuit: &Circuit, options: &Options, probes: &[&str]) -> Result<Waveforms> {
+    run_with(circuit, options, &Limits::default(), probes)
+}
+
+/// Transient with Newton's counts given
+pub fn run_with(circuit: &Circuit, options: &Options, limits: &Limits, probes: &[&str]) -> Result<Waveforms> {
     let network = Network::build(circuit)?;
     let mut slots = Vec::with_capacity(probes.len());
     for &probe in probes {
@@ -358,7 +365,9 @@ pub fn run(circuit: &Circuit, options: &Options, probes: &[&str]) -> Result<Wave
     }
     let steps = schedule(circuit, options)?;
 
-    let mut state = network.operating_point(0.0)?;
+    let mut engine = newton::Engine::new(&network, *limits);
+    let mut state = engine.operating_point()?;
+    let mut point = engine.start(&state)?;
     let mut waveforms = Waveforms {
         time: Vec::with_capacity(steps.len() + 1),
         names: probes.iter().map(|probe| probe.to_string()).collect(),
@@ -372,13 +381,8 @@ pub fn run(circuit: &Circuit, options: &Options, probes: &[&str]) -> Result<Wave
     };
     record(0.0, &state);
 
-    let mut factors = Factors::default();
-    let mut rhs = vec![0.0; network.size()];
     for step in &steps {
-        let factor = factors.get(&network, step.scale())?;
-        network.step_rhs(step, &state, &mut rhs);
-        factor.solve(&mut rhs);
-        std::mem::swap(&mut state, &mut rhs);
+        state = engine.step(step, &state, &mut point)?;
         record(step.end, &state);
     }
     Ok(waveforms)

@@ -6,7 +6,8 @@ use nalgebra::DMatrix;
 
 use super::band::{Band, BandLu};
 use super::order::reverse_cuthill_mckee;
-use super::{Circuit, Kind, Method, Step, Wave};
+use super::{Circuit, Kind, Method, Step, TableCell, Wave};
+use std::sync::Arc;
 
 /// Compressed rows, repeated entries summed
 #[derive(Clone, Debug, Default)]
@@ -55,6 +56,15 @@ impl Sparse {
     }
 }
 
+/// A table cell's terminals as state indices, none on ground
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub name: String,
+    pub model: Arc<TableCell>,
+    pub input: Option<usize>,
+    pub output: Option<usize>,
+}
+
 #[derive(Clone, Debug)]
 enum Unknown {
     Node(String),
@@ -71,6 +81,7 @@ pub struct Network {
     conductance: Sparse,
     capacitance: Sparse,
     sources: Vec<(usize, Wave)>,
+    cells: Vec<Instance>,
     lower: usize,
     upper: usize,
 }
@@ -150,6 +161,7 @@ impl Network {
         let mut conductance = Vec::new();
         let mut capacitance = Vec::new();
         let mut sources = Vec::new();
+        let mut cells = Vec::new();
         for element in &circuit.elements {
             let (first, second) = (element.first, element.second);
             match &element.kind {
@@ -166,7 +178,7 @@ impl Network {
                     sources.push((branch, wave.clone()));
                     unknowns.push(Unknown::Branch(element.name.clone()));
                 }
-                Kind::Cell(_) => bail!("cell {}: the solver does not take cells yet", element.name),
+                Kind::Cell(model) => cells.push((element.name.clone(), model.clone(), first, second)),
             }
         }
         let size = unknowns.len();
@@ -203,7 +215,16 @@ impl Network {
         let nodes = (0..node_count).map(|index| (circuit.nodes[index].clone(), position[index])).collect();
         let sources = sources.into_iter().map(|(branch, wave)| (position[branch], wave)).collect();
         let unknowns = order.iter().map(|&index| unknowns[index].clone()).collect();
-        Ok(Network { unknowns, nodes, conductance, capacitance, sources, lower, upper })
+        let cells = cells
+            .into_iter()
+            .map(|(name, model, input, output): (String, Arc<TableCell>, Option<usize>, Option<usize>)| Instance {
+                name,
+                model,
+                input: input.map(|node| position[node]),
+                output: output.map(|node| position[node]),
+            })
+            .collect();
+        Ok(Network { unknowns, nodes, conductance, capacitance, sources, cells, lower, upper })
     }
 
     /// Node voltages and source currents
@@ -219,6 +240,17 @@ impl Network {
     /// State index of a source current
     pub fn branch(&self, source: &str) -> Option<usize> {
         self.unknowns.iter().position(|unknown| matches!(unknown, Unknown::Branch(name) if name == source))
+    }
+
+    pub fn cells(&self) -> &[Instance] {
+        &self.cells
+    }
+
+    /// Name of the unknown at a state index
+    pub fn unknown_name(&self, index: usize) -> &str {
+        match &self.unknowns[index] {
+            Unknown::Node(name) | Unknown::Branch(name) => name,
+        }
     }
 
     /// Sub- and super-diagonals
