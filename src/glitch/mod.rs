@@ -1,5 +1,8 @@
 use serde::{Deserialize, Serialize};
 
+pub mod compare;
+pub mod measure;
+
 /// Fixed load on the receiver's output (F)
 pub const RECEIVER_LOAD_F: f64 = 7e-15;
 
