@@ -1,3 +1,5 @@
+pub mod case;
+
 use serde::{Deserialize, Serialize};
 
 /// Fixed load on the receiver's output (F)

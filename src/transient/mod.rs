@@ -4,6 +4,7 @@ use anyhow::{bail, Result};
 
 pub mod band;
 pub mod cells;
+pub mod deck;
 pub mod measure;
 mod network;
 mod order;
