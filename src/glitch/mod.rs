@@ -1,3 +1,5 @@
+pub mod case;
+
 use serde::{Deserialize, Serialize};
 
 pub mod compare;
