@@ -61,6 +61,15 @@ enum Command {
         #[arg(long, default_value = "build/line")]
         out: PathBuf,
     },
+    /// Glitch and propagated glitch of a net in anrc at each corner, both victim states, with the charge-sharing estimate
+    Glitch {
+        net: PathBuf,
+        #[arg(long)]
+        corner: Option<String>,
+        /// 20 to 80% aggressor edge; the net's slew_ps when not given
+        #[arg(long)]
+        slew_ps: Option<f64>,
+    },
     /// Characterise the cells' device tables with ngspice, one session per corner (all three when none is given)
     Devices {
         #[arg(long, value_delimiter = ',')]
@@ -239,6 +248,7 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", report::line_table(&net, slew, &corners, &reduced));
             Ok(())
         }
+        Command::Glitch { net, corner, slew_ps } => anrc::glitch::bench::command(&net, corner.as_deref(), slew_ps),
         Command::Devices { corner } => devices(&corner),
         Command::Liberty { medians: true, .. } => anrc::liberty::study::medians(),
         Command::Liberty { corner, cells, .. } => anrc::liberty::command(corner.as_deref(), &cells),
@@ -247,7 +257,8 @@ fn run(cli: Cli) -> Result<()> {
             "capacitance" => bench::capacitance(corner.as_deref()),
             "paths" => anrc::paths::bench(corner.as_deref()),
             "playback" => anrc::devices::playback::bench(corner.as_deref()),
-            _ => bail!("bench {name} is not one of: capacitance, paths, playback"),
+            "glitch" => anrc::glitch::bench::bench(corner.as_deref()),
+            _ => bail!("bench {name} is not one of: capacitance, paths, playback, glitch"),
         },
         Command::Study { name } => match name.as_str() {
             "capacitance" => study::capacitance(),

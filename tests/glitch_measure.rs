@@ -187,8 +187,12 @@ fn width_undefined_on_either_side_is_counted() {
         let good = compare("good", &closed, &closed).unwrap();
         let cases = vec![comparison.clone(), good];
         assert_eq!(undefined_figures(&cases), 1);
-        assert_eq!(worst_width_ratio(&cases).unwrap().0, "good");
-        fails(worst_width_ratio(&[comparison]), "worst_width_ratio");
+        assert_eq!(worst_width_ratio(&cases).unwrap().unwrap().0, "good");
+        if comparison.ngspice.width_s.is_some() {
+            assert_eq!(worst_width_ratio(&[comparison]).unwrap(), None);
+        } else {
+            fails(worst_width_ratio(&[comparison]), "worst_width_ratio");
+        }
     }
 
     let both = compare("both", &open, &open).unwrap();
@@ -203,7 +207,9 @@ fn delay_undefined_on_either_side_is_counted() {
     assert!(matches!(comparison.delay, Delay::Timed { anrc_s: None, ngspice_s: Some(_), .. }));
     assert_eq!(comparison.undefined_figures(), 1);
     assert_eq!(comparison.delay_ratio(), None);
-    fails(worst_propagated_delay_ratio(&[comparison]), "worst_propagated_delay_ratio");
+    assert_eq!(worst_propagated_delay_ratio(&[comparison.clone()]).unwrap(), None);
+    let timed = compare("timed", &triangle(State::Low), &triangle(State::Low)).unwrap();
+    assert_eq!(worst_propagated_delay_ratio(&[comparison, timed]).unwrap().unwrap().0, "timed");
 
     // ngspice's input never moves toward the other rail
     let flat = case(State::High, -0.3, 500.0, 0.0, 0.2);
@@ -268,9 +274,9 @@ fn pickers_in_both_orders() {
     let (first, second) = two_cases();
     for cases in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
         assert_eq!(worst_peak_error_mv(&cases).unwrap(), ("second".to_string(), 4.0));
-        assert_eq!(worst_width_ratio(&cases).unwrap(), ("first".to_string(), 0.6));
+        assert_eq!(worst_width_ratio(&cases).unwrap().unwrap(), ("first".to_string(), 0.6));
         assert_eq!(worst_propagated_peak_error_mv(&cases).unwrap(), ("second".to_string(), 7.0));
-        let (label, ratio) = worst_propagated_delay_ratio(&cases).unwrap();
+        let (label, ratio) = worst_propagated_delay_ratio(&cases).unwrap().unwrap();
         assert_eq!(label, "first");
         close(ratio, 2.5, 1e-9);
     }

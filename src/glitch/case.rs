@@ -43,6 +43,12 @@ pub struct CaseText {
     pub slowest_elmore_s: f64,
 }
 
+impl CaseText {
+    pub fn options(&self) -> crate::transient::Options {
+        crate::transient::Options { stop: self.stop_s, max_step: self.max_step_s }
+    }
+}
+
 pub fn render(case: &Case) -> Result<CaseText> {
     let Case { net, network, state, corner, slew_ps, .. } = *case;
     let context = || format!("glitch case {} held {} at {}", net.name, state.label(), corner.name);

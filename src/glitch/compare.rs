@@ -99,16 +99,33 @@ pub fn worst_peak_error_mv(comparisons: &[Comparison]) -> Result<(String, f64)> 
     worst("worst_peak_error_mv", comparisons.iter().map(|case| (case.label.as_str(), case.peak_error_mv)))
 }
 
-pub fn worst_width_ratio(comparisons: &[Comparison]) -> Result<(String, f64)> {
-    worst("worst_width_ratio", comparisons.iter().filter_map(|case| Some((case.label.as_str(), case.width_ratio?))))
+/// None where ngspice defines widths and anrc none of them; an error where ngspice defines none
+pub fn worst_width_ratio(comparisons: &[Comparison]) -> Result<Option<(String, f64)>> {
+    let compared: Vec<&Comparison> = comparisons.iter().filter(|case| case.ngspice.width_s.is_some()).collect();
+    defined("worst_width_ratio", &compared, |case| case.width_ratio)
 }
 
 pub fn worst_propagated_peak_error_mv(comparisons: &[Comparison]) -> Result<(String, f64)> {
     worst("worst_propagated_peak_error_mv", comparisons.iter().map(|case| (case.label.as_str(), case.propagated_peak_error_mv)))
 }
 
-pub fn worst_propagated_delay_ratio(comparisons: &[Comparison]) -> Result<(String, f64)> {
-    worst("worst_propagated_delay_ratio", comparisons.iter().filter_map(|case| Some((case.label.as_str(), case.delay_ratio()?))))
+/// None where ngspice times delays and anrc none of them; an error where ngspice times none
+pub fn worst_propagated_delay_ratio(comparisons: &[Comparison]) -> Result<Option<(String, f64)>> {
+    let compared: Vec<&Comparison> =
+        comparisons.iter().filter(|case| matches!(case.delay, Delay::Timed { ngspice_s: Some(_), .. })).collect();
+    defined("worst_propagated_delay_ratio", &compared, Comparison::delay_ratio)
+}
+
+/// worst over the cases that both sides define, of a set that ngspice defines
+fn defined(what: &str, compared: &[&Comparison], figure: impl Fn(&Comparison) -> Option<f64>) -> Result<Option<(String, f64)>> {
+    if compared.is_empty() {
+        bail!("{what}: no case where ngspice defines it, so there is no worst");
+    }
+    let values: Vec<(&str, f64)> = compared.iter().filter_map(|case| Some((case.label.as_str(), figure(case)?))).collect();
+    if values.is_empty() {
+        return Ok(None);
+    }
+    worst(what, values).map(Some)
 }
 
 pub fn undefined_figures(comparisons: &[Comparison]) -> usize {

@@ -1,9 +1,10 @@
-pub mod case;
-
 use serde::{Deserialize, Serialize};
 
+pub mod bench;
+pub mod case;
 pub mod compare;
 pub mod measure;
+pub mod spice;
 
 /// Fixed load on the receiver's output (F)
 pub const RECEIVER_LOAD_F: f64 = 7e-15;

@@ -66,11 +66,10 @@ pub struct Engine<'a> {
     prepared: HashMap<u64, Prepared>,
 }
 
-/// Why a Newton solve stopped short
-struct Stalled {
-    node: usize,
-    moved: f64,
-    iterations: usize,
+/// Why a Newton solve stopped short: its count ran out, or an iterate left the tables
+enum Stalled {
+    Count { node: usize, moved: f64, iterations: usize },
+    Outside(anyhow::Error),
 }
 
 impl<'a> Engine<'a> {
@@ -175,14 +174,16 @@ impl<'a> Engine<'a> {
                 let (state, charges) = self.advance(&first, state, charges, depth + 1)?;
                 self.advance(&second, &state, &charges, depth + 1)
             }
-            Err(stalled) => bail!(
-                "Newton did not converge at {:.6e} s (a step of {:.3e} s after {depth} halvings): node {} still moved by {:.3e} V after {} iterations",
+            Err(Stalled::Count { node, moved, iterations }) => bail!(
+                "Newton did not converge at {:.6e} s (a step of {:.3e} s after {depth} halvings): node {} still moved by {:.3e} V after {iterations} iterations",
                 step.end,
                 step.size,
-                self.network.unknown_name(self.coupled[stalled.node]),
-                stalled.moved,
-                stalled.iterations
+                self.network.unknown_name(self.coupled[node]),
+                moved
             ),
+            Err(Stalled::Outside(error)) => {
+                Err(error.context(format!("at {:.6e} s, with a step of {:.3e} s after {depth} halvings", step.end, step.size)))
+            }
         }
     }
 
@@ -206,9 +207,12 @@ impl<'a> Engine<'a> {
 
         let mut voltages = DVector::from_vec(self.voltages(state));
         let mut previous: Option<DVector<f64>> = None;
-        let mut stalled = Stalled { node: 0, moved: f64::INFINITY, iterations: 0 };
+        let mut stalled = Stalled::Count { node: 0, moved: f64::INFINITY, iterations: 0 };
         for iteration in 1..=self.limits.iterations {
-            let present = self.evaluate(voltages.as_slice())?;
+            let present = match self.evaluate(voltages.as_slice()) {
+                Ok(present) => present,
+                Err(error) => return Ok(Err(Stalled::Outside(error))),
+            };
             let (current, jacobian) = self.injection(&present, scale);
             let residual = &voltages - &open + &prepared.block * &current;
             let matrix = DMatrix::identity(self.coupled.len(), self.coupled.len()) + &prepared.block * &jacobian;
@@ -221,9 +225,12 @@ impl<'a> Engine<'a> {
                 bail!("Newton diverged at {:.6e} s at node {}", step.end, self.network.unknown_name(self.coupled[node]));
             }
             voltages -= &update;
-            stalled = Stalled { node, moved, iterations: iteration };
+            stalled = Stalled::Count { node, moved, iterations: iteration };
             if moved <= VOLTAGE_TOLERANCE && current_moved <= CURRENT_TOLERANCE {
-                let settled = self.evaluate(voltages.as_slice())?;
+                let settled = match self.evaluate(voltages.as_slice()) {
+                    Ok(settled) => settled,
+                    Err(error) => return Ok(Err(Stalled::Outside(error))),
+                };
                 let (current, _) = self.injection(&settled, scale);
                 let mut next = rhs.clone();
                 let correction = &prepared.columns * &current;
