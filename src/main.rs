@@ -45,7 +45,7 @@ enum Command {
         #[arg(long, default_value = "cg")]
         solver: String,
     },
-    /// Run a study: capacitance (the sample at every corner and the support tables), convergence, claims, paths, playback or liberty
+    /// Run a study: capacitance (the sample at every corner and the support tables), convergence, claims, paths, playback, liberty or glitch
     Study {
         name: String,
     },
@@ -267,7 +267,8 @@ fn run(cli: Cli) -> Result<()> {
             "paths" => anrc::paths::study::study(),
             "playback" => anrc::devices::study::study(),
             "liberty" => anrc::liberty::study::study(),
-            _ => bail!("study {name} is not one of: capacitance, convergence, claims, paths, playback, liberty"),
+            "glitch" => anrc::glitch::study::study(),
+            _ => bail!("study {name} is not one of: capacitance, convergence, claims, paths, playback, liberty, glitch"),
         },
     }
 }

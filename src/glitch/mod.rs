@@ -5,6 +5,7 @@ pub mod case;
 pub mod compare;
 pub mod measure;
 pub mod spice;
+pub mod study;
 
 /// Fixed load on the receiver's output (F)
 pub const RECEIVER_LOAD_F: f64 = 7e-15;
