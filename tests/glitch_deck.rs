@@ -195,7 +195,7 @@ fn a_rendered_deck_reads_back_as_the_net_and_state_ask() {
 }
 
 #[test]
-fn stop_time_covers_twelve_constants_of_the_slowest_wire() {
+fn stop_time_covers_five_constants_of_the_slowest_wire() {
     let folder = folder("stop");
     let tt = Corner::named("tt").unwrap();
     let line = line(TWO_AGGRESSORS, "tt", 1, &folder);
@@ -211,7 +211,7 @@ fn stop_time_covers_twelve_constants_of_the_slowest_wire() {
     assert!((rendered.slowest_elmore_s / slowest - 1.0).abs() < 1e-9, "{} against {slowest}", rendered.slowest_elmore_s);
     let edge = 100e-12 / 0.6;
     assert!((rendered.edge_s / edge - 1.0).abs() < 1e-12);
-    assert!((rendered.stop_s / (LEAD_S + edge + 12.0 * slowest) - 1.0).abs() < 1e-9);
+    assert!((rendered.stop_s / (LEAD_S + edge + 5.0 * slowest) - 1.0).abs() < 1e-9);
 }
 
 #[test]

@@ -21,7 +21,8 @@ use crate::devices::playback::{self, Sources};
 use crate::devices::table::CellTables;
 use crate::field::fit;
 use crate::kit::{Kit, DEFAULT_KIT};
-use crate::line::net::{Net, PROJECT_DRIVERS, PROJECT_RECEIVERS};
+use crate::line::net::{Net, PerLength, PROJECT_DRIVERS, PROJECT_RECEIVERS};
+use crate::line::reduce::{MAX_SECTIONS, PEAK_TOLERANCE_V, RELATIVE_TOLERANCE};
 use crate::line::network::Network;
 use crate::line::{self, write_new};
 use crate::stack::Stack;
@@ -148,7 +149,15 @@ pub fn receiver_capacitance(receiver: &TableCell, state: State) -> Result<f64> {
 /// A case's lines written at one corner and slew
 pub struct Prepared {
     pub folder: PathBuf,
-    pub reduced: line::Reduced,
+    pub per: PerLength,
+    /// the reduced line, K pi sections
+    pub network: Network,
+    pub line: PathBuf,
+    pub subcircuit: String,
+    /// K of the linear drivers (Line), where the choice with the cells' tables starts
+    pub linear_sections: usize,
+    /// no K up to the cap met the tolerances
+    pub capped: bool,
     /// the 200-segment line, as a subcircuit of the same name
     pub distributed: PathBuf,
 }
@@ -162,6 +171,8 @@ pub struct Solved {
     pub seconds: f64,
 }
 
+/// Lines of a case, with K raised from the linear drivers' choice until anrc's glitch on the reduced line, with the
+/// cells' tables, lies within 2 mV on the peak and 1% on the width of the distributed line's in both states
 pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Result<Prepared> {
     let corner = setting.corner;
     for ends in net.wire_ends() {
@@ -180,14 +191,63 @@ pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Res
     let folder = folder.canonicalize().with_context(|| format!("cannot find {}", folder.display()))?;
     let reduced = line::reduce(setting.kit, setting.stack, net, std::slice::from_ref(corner), slew_ps, &folder)?.remove(0);
     let distributed = folder.join(format!("{}.{}.distributed.sp", net.name, corner.name));
-    write_new(&distributed, &line::write::spice(&Network::ladder(net, &reduced.per, net.segments)?, &reduced.subcircuit))?;
-    Ok(Prepared { folder, reduced, distributed })
+    let whole = Network::ladder(net, &reduced.per, net.segments)?;
+    write_new(&distributed, &line::write::spice(&whole, &reduced.subcircuit))?;
+    let mut prepared = Prepared {
+        folder,
+        per: reduced.per,
+        network: reduced.network,
+        line: reduced.spice,
+        subcircuit: reduced.subcircuit,
+        linear_sections: reduced.choice.sections,
+        capped: false,
+        distributed,
+    };
+
+    let mut references = Vec::new();
+    for state in State::BOTH {
+        let case = Case { network: &whole, line: &prepared.distributed, ..prepared.case(setting, net, state, slew_ps) };
+        references.push(prepared.run(setting, &case, &format!("{}.whole", state.label()))?);
+    }
+    for sections in prepared.linear_sections..=MAX_SECTIONS {
+        if sections != prepared.network.sections {
+            prepared.network = Network::ladder(net, &prepared.per, sections)?;
+            write_new(&prepared.line, &line::write::spice(&prepared.network, &prepared.subcircuit))?;
+        }
+        let mut meets = true;
+        for (state, reference) in State::BOTH.into_iter().zip(&references) {
+            let glitch = prepared.run(setting, &prepared.case(setting, net, state, slew_ps), state.label())?;
+            let (ours, theirs) = (glitch.figures(), reference.figures());
+            let width = match (ours.width_s, theirs.width_s) {
+                (Some(ours), Some(theirs)) => (ours - theirs).abs() <= RELATIVE_TOLERANCE * theirs,
+                _ => false,
+            };
+            meets &= width && (ours.peak_v - theirs.peak_v).abs() <= PEAK_TOLERANCE_V;
+        }
+        if meets {
+            return Ok(prepared);
+        }
+    }
+    prepared.capped = true;
+    Ok(prepared)
 }
 
 impl Prepared {
+    pub fn sections(&self) -> usize {
+        self.network.sections
+    }
+
     pub fn case<'a>(&'a self, setting: &'a Setting, net: &'a Net, state: State, slew_ps: f64) -> Case<'a> {
-        let reduced = &self.reduced;
-        Case { net, network: &reduced.network, line: &reduced.spice, subcircuit: &reduced.subcircuit, state, corner: setting.corner, slew_ps }
+        Case { net, network: &self.network, line: &self.line, subcircuit: &self.subcircuit, state, corner: setting.corner, slew_ps }
+    }
+
+    /// a case deck written as NAME.sp and run in anrc
+    fn run(&self, setting: &Setting, case: &Case, name: &str) -> Result<Glitch> {
+        let rendered = case::render(case)?;
+        let deck = self.folder.join(format!("{name}.sp"));
+        write_new(&deck, &rendered.text)?;
+        let trace = solve(&deck, setting.models, &rendered.options())?;
+        Glitch::new(trace.time, trace.input, trace.output, case.state).with_context(|| format!("anrc's waveform of {}", deck.display()))
     }
 
     /// the case deck rendered, written and run in anrc
@@ -200,7 +260,7 @@ impl Prepared {
         let seconds = start.elapsed().as_secs_f64();
         let glitch = Glitch::new(trace.time, trace.input, trace.output, state).with_context(|| format!("anrc's waveform of {}", deck.display()))?;
         let receiver = setting.models.get(&net.victim.receiver).with_context(|| format!("net {}: no tables for receiver {}", net.name, net.victim.receiver))?;
-        let charge_sharing_v = measure::net_charge_sharing_v(&self.reduced.per, net.length_um, receiver_capacitance(receiver, state)?, setting.corner.vdd)?;
+        let charge_sharing_v = measure::net_charge_sharing_v(&self.per, net.length_um, receiver_capacitance(receiver, state)?, setting.corner.vdd)?;
         Ok(Solved { state, rendered, glitch, charge_sharing_v, seconds })
     }
 }
@@ -221,6 +281,7 @@ pub fn run_case(setting: &Setting, net: &Net, slew_ps: f64, label: &str, folder:
         let ngspice = Glitch::new(theirs.time, theirs.input, theirs.output, state).context("ngspice's waveform")?;
 
         let whole = case::render(&Case { line: &prepared.distributed, ..prepared.case(setting, net, state, slew_ps) })?;
+
         let control = spice::control(options.stop, options.max_step, &format!("{}.distributed.txt", state.label()));
         let text = case::run_deck(&whole.text, &sources.header, &netlists, &control)?;
         let (line_trace, _) = spice::run(&text, &prepared.folder, &format!("{}.distributed", state.label()))?;
@@ -229,7 +290,7 @@ pub fn run_case(setting: &Setting, net: &Net, slew_ps: f64, label: &str, folder:
         let comparison = compare::compare(&format!("{label} held {}", state.label()), &solved.glitch, &ngspice)?;
         outcomes.push(Outcome {
             case: label.to_string(),
-            sections: prepared.reduced.choice.sections,
+            sections: prepared.sections(),
             slew_ps,
             comparison,
             distributed_peak_v: whole.figures().peak_v,
@@ -457,7 +518,7 @@ pub fn command(path: &Path, corner: Option<&str>, slew_ps: Option<f64>) -> Resul
         let setting = Setting { kit: &kit, stack: &stack, corner, models: &models, sources: None };
         let prepared = prepare(&setting, &net, slew_ps, &folder.join(corner.name))?;
 
-        println!("{} at {} ({} V, {temp} C{flag}), {} pi sections, {slew_ps} ps aggressor slew", net.name, corner.name, corner.vdd, prepared.reduced.choice.sections);
+        println!("{} at {} ({} V, {temp} C{flag}), {} pi sections, {slew_ps} ps aggressor slew", net.name, corner.name, corner.vdd, prepared.sections());
         println!(
             "{:>4} {:>9} {:>9} {:>13} {:>10} {:>8} {:>11} {:>8}",
             "held", "peak mV", "width ps", "propagated mV", "against mV", "floor mV", "delay ps", "est. mV"
@@ -484,7 +545,7 @@ pub fn command(path: &Path, corner: Option<&str>, slew_ps: Option<f64>) -> Resul
                 net.name,
                 corner.name,
                 state.label(),
-                prepared.reduced.choice.sections,
+                prepared.sections(),
                 figures.peak_v * 1e3,
                 picoseconds(figures.width_s),
                 figures.propagated_peak_v * 1e3,

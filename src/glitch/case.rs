@@ -19,7 +19,7 @@ pub const LEAD_S: f64 = 100e-12;
 /// slew over full edge, 20 to 80%
 pub const SLEW_SPAN: f64 = 0.6;
 /// slowest Elmore constants after the edge
-pub const SETTLING_CONSTANTS: f64 = 12.0;
+pub const SETTLING_CONSTANTS: f64 = 5.0;
 
 /// a net's line at one corner, a victim state and a slew
 #[derive(Clone, Copy, Debug)]
