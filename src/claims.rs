@@ -1006,11 +1006,12 @@ pub fn study(commit: &str) -> Result<()> {
         ct_text,
         rectangle_verdict(&ct_least, cg_falls && ct_least.iter().any(|least| least.vertex.is_some_and(|angle| angle > 90.0))),
     ]);
+    let sharing = charge_sharing()?;
     claims.push([
         "Capacitance Crosstalk, charge sharing".to_string(),
         "The lecture notes estimate the crosstalk as ΔV = Cxy/(Cx + Cxy) V.".to_string(),
-        "Not measured.".to_string(),
-        "Not built yet.".to_string(),
+        sharing.measured,
+        sharing.verdict,
     ]);
 
     // document
@@ -1026,11 +1027,78 @@ pub fn study(commit: &str) -> Result<()> {
     text.push('\n');
     text.push_str(&body);
     text.push_str(&fastcap_section(&figures, &notes));
-    text.push_str("## Charge sharing\n\nThe lecture notes' charge-sharing estimate of crosstalk (Capacitance Crosstalk) is not yet compared with transient peaks, because that comparison needs the transient part of anrc, which is not built yet.\n");
+    text.push_str(&sharing.section);
 
     let temporary = format!("{DOC_PATH}.partial");
     std::fs::write(&temporary, text).with_context(|| format!("cannot write {temporary}"))?;
     std::fs::rename(&temporary, DOC_PATH).with_context(|| format!("cannot move {temporary} to {DOC_PATH}"))?;
     eprintln!("# wrote {DOC_PATH} and the plots under {PLOT_DIR} for commit {commit}");
     Ok(())
+}
+
+/// The charge-sharing claim against the glitch sample's peaks
+struct Sharing {
+    measured: String,
+    verdict: String,
+    section: String,
+}
+
+/// Runs the glitch bench at every corner through `signoff sim` and sets the estimate beside its peaks
+fn charge_sharing() -> Result<Sharing> {
+    use crate::glitch::study::{parse_table, CONFIG};
+    let mut corners = Vec::new();
+    for (path, text) in crate::study::signoff_tables(CONFIG, "glitch", "glitch", &crate::corner::CORNERS)? {
+        corners.push(parse_table(&path, &text)?.into_iter().filter(|row| !row.refused()).collect::<Vec<_>>());
+    }
+    sharing_text(&corners)
+}
+
+fn sharing_text(corners: &[Vec<crate::glitch::study::Row>]) -> Result<Sharing> {
+    let first = corners.first().filter(|rows| !rows.is_empty()).context("the glitch bench gave no case")?;
+    let mut section = String::from("## Charge sharing\n\n");
+    let _ = writeln!(
+        section,
+        "The lecture notes (Capacitance Crosstalk) estimate the glitch on a victim whose aggressors switch as ΔV = Cxy/(Cx + Cxy) V, with Cxy the coupling to the switching aggressors, Cx the victim's ground capacitance with the receiver's input capacitance at its quiet point, and V the aggressor swing, the corner's supply. The estimate has no term for the driver that holds the victim, so it can only bound the peak from above. The table sets it beside the glitch peak at the receiver's input, from ngspice and from anrc on the same reduced deck, for every case of the glitch bench's sample and both victim states, as `signoff sim {} glitch --corner C` printed them when this file was made. Peaks and estimates are in mV, and the ratio is ngspice's peak over the estimate.\n",
+        crate::glitch::study::CONFIG
+    );
+    let mut header = String::from("| Case | Held |");
+    let mut rule = String::from("|---|---|");
+    for rows in corners {
+        let corner = rows.first().map_or("-", |row| row.corner.as_str());
+        let _ = write!(header, " estimate {corner} | ngspice {corner} | anrc {corner} | ratio {corner} |");
+        rule.push_str("---|---|---|---|");
+    }
+    let _ = writeln!(section, "{header}\n{rule}");
+    let mut ratios: Vec<(f64, String)> = Vec::new();
+    for (index, row) in first.iter().enumerate() {
+        let _ = write!(section, "| {} | {} |", row.case, row.state);
+        for rows in corners {
+            let other = rows.get(index).filter(|other| other.case == row.case && other.state == row.state).with_context(|| format!("case {} held {} is missing at a corner", row.case, row.state))?;
+            let (Some(estimate), Some(ngspice), Some(anrc)) = (other.charge_sharing_mv, other.peak_ngspice_mv, other.peak_anrc_mv) else {
+                bail!("case {} held {} at {} lacks a peak or its estimate", row.case, row.state, other.corner);
+            };
+            let ratio = ngspice / estimate;
+            ratios.push((ratio, format!("{} held {} at {}", row.case, row.state, other.corner)));
+            let _ = write!(section, " {estimate:.1} | {ngspice:.1} | {anrc:.1} | {ratio:.3} |");
+        }
+        section.push('\n');
+    }
+    section.push('\n');
+
+    let least = ratios.iter().min_by(|a, b| a.0.total_cmp(&b.0)).context("no ratio")?;
+    let most = ratios.iter().max_by(|a, b| a.0.total_cmp(&b.0)).context("no ratio")?;
+    let measured = format!(
+        "Over {} runs of the glitch sample (both victim states at tt, ss and ff), ngspice's peak lies between {:.1}% ({}) and {:.1}% ({}) of the estimate.",
+        ratios.len(),
+        least.0 * 1e2,
+        least.1,
+        most.0 * 1e2,
+        most.1
+    );
+    let verdict = if most.0 <= 1.0 {
+        "Holds as an upper bound only. No peak exceeds the estimate, but a victim held by its driver stays well below it, so the estimate is close only for a weakly held victim under fast aggressors.".to_string()
+    } else {
+        format!("Does not hold as a bound: the peak of {} exceeds the estimate by {:.1}%.", most.1, (most.0 - 1.0) * 1e2)
+    };
+    Ok(Sharing { measured, verdict, section })
 }

@@ -98,18 +98,21 @@ fn halving_the_step_moves_every_figure_by_a_tenth_of_its_bound() {
     assert!(checked >= 20, "{checked} runs");
 }
 
-/// aggressor ramps mirrored between their first and last values, as the aggressor_edge_swapped fault does
+/// aggressor ramps mirrored between their first and last levels, as the aggressor_edge_swapped fault does
 fn swapped(deck: &str) -> String {
     deck.lines()
         .map(|line| {
-            let Some((head, points)) = line.split_once("pwl(") else { return line.to_string() };
-            let values: Vec<&str> = points.trim_end_matches(')').split_whitespace().collect();
-            let levels: Vec<f64> = values.iter().skip(1).step_by(2).map(|value| value.parse().unwrap()).collect();
-            let (first, last) = (levels[0], levels[levels.len() - 1]);
-            let pairs: Vec<String> = values.chunks(2).zip(&levels).map(|(pair, level)| format!("{} {}", pair[0], first + last - level)).collect();
-            format!("{head}pwl({})", pairs.join(" "))
+            let Some((head, points)) = line.split_once("pwl(") else { return line.to_string() + "\n" };
+            let words: Vec<&str> = points.trim_end_matches(')').split_whitespace().collect();
+            let (first, last) = (words[1], words[words.len() - 1]);
+            assert_ne!(first, last, "{line}");
+            let mirrored: Vec<&str> = words
+                .iter()
+                .enumerate()
+                .map(|(index, word)| if index % 2 == 0 { word } else if *word == first { last } else if *word == last { first } else { panic!("{line}: level {word}") })
+                .collect();
+            format!("{head}pwl({})\n", mirrored.join(" "))
         })
-        .map(|line| line + "\n")
         .collect()
 }
 
@@ -146,7 +149,7 @@ fn charge_sharing_against_a_hand_calculation() {
     let setting = Setting { kit: &kit, stack: stack(), corner: &corner, models: corner_models(&corner), sources: None };
     let (entry, net) = supported(&sample()).into_iter().find(|(_, net)| net.aggressors.len() == 2).expect("a case with two aggressors");
     let prepared = bench::prepare(&setting, &net, entry.slew_ps, &folder("sharing", &corner, &entry.label())).unwrap();
-    let per = &prepared.reduced.per;
+    let per = &prepared.per;
     let length = net.length_um;
 
     // Cc L to both aggressors and Cg L, from aF/um; the receiver's input capacitance from its q_in table
