@@ -20,7 +20,19 @@ pub struct Interpolant {
     slope_cross: Vec<f64>,
 }
 
+/// A query located on the grid, with its Hermite weights, for every table of that grid
+#[derive(Clone, Debug)]
+pub struct Point {
+    row: usize,
+    column: usize,
+    along_in: Weights,
+    along_out: Weights,
+    across_in: Weights,
+    across_out: Weights,
+}
+
 /// hermite weights on one axis
+#[derive(Clone, Debug)]
 struct Weights {
     value: [f64; 2],
     slope: [f64; 2],
@@ -91,6 +103,35 @@ impl Interpolant {
             self.sum(row, column, &across_in, &along_out),
             self.sum(row, column, &along_in, &across_out),
         ))
+    }
+
+    /// The query's place on this table's grid
+    pub fn point(&self, vin: f64, vout: f64) -> Result<Point> {
+        let (row, u) = self.locate("V_in", &self.vin, vin)?;
+        let (column, w) = self.locate("V_out", &self.vout, vout)?;
+        Ok(Point {
+            row,
+            column,
+            along_in: weights(u, self.vin.step),
+            along_out: weights(w, self.vout.step),
+            across_in: derivative_weights(u, self.vin.step),
+            across_out: derivative_weights(w, self.vout.step),
+        })
+    }
+
+    /// Both tables have the same axes, so a point of one serves the other
+    pub fn same_grid(&self, other: &Interpolant) -> bool {
+        self.vin == other.vin && self.vout == other.vout
+    }
+
+    /// value and partial derivatives at a point of this grid
+    pub fn gradient_at(&self, point: &Point) -> (f64, f64, f64) {
+        let (row, column) = (point.row, point.column);
+        (
+            self.sum(row, column, &point.along_in, &point.along_out),
+            self.sum(row, column, &point.across_in, &point.along_out),
+            self.sum(row, column, &point.along_in, &point.across_out),
+        )
     }
 
     /// Interval index and local coordinate in 0..=1. The ends are widened by a few ulps

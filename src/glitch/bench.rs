@@ -396,7 +396,8 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
     for entry in &sample.case {
         let label = entry.label();
         if let Some(reason) = crate::paths::refusal(&entry.net, &support)? {
-            eprintln!("# {label}: refused, {reason}");
+            let stem = entry.net.file_stem().and_then(|stem| stem.to_str()).unwrap_or("net");
+            eprintln!("anrc: refused case {label}: {reason} (miss:glitch-{stem} in signoff/pending)");
             refused.push((label, reason));
             continue;
         }

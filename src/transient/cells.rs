@@ -37,7 +37,7 @@ pub struct Evaluation {
 impl TableCell {
     pub fn new(tables: &CellTables) -> Result<TableCell> {
         let context = || format!("cell {} at {}", tables.cell, tables.corner);
-        Ok(TableCell {
+        let cell = TableCell {
             name: tables.cell.clone(),
             corner: tables.corner.clone(),
             vdd: tables.vdd,
@@ -46,7 +46,11 @@ impl TableCell {
             current: Interpolant::new(&tables.current).with_context(context)?,
             q_in: Interpolant::new(&tables.q_in).with_context(context)?,
             q_out: Interpolant::new(&tables.q_out).with_context(context)?,
-        })
+        };
+        if !cell.current.same_grid(&cell.q_in) || !cell.current.same_grid(&cell.q_out) {
+            bail!("cell {} at {}: the current and charge tables are on different grids", tables.cell, tables.corner);
+        }
+        Ok(cell)
     }
 
     pub fn shared(tables: &CellTables) -> Result<Arc<TableCell>> {
@@ -58,10 +62,11 @@ impl TableCell {
         if !vin.is_finite() || !vout.is_finite() {
             bail!("cell {}: in = {vin} V, out = {vout} V is not a finite point", self.name);
         }
-        let terminal = |table: &Interpolant| -> Result<Terminal> {
-            let (value, by_in, by_out) = table.gradient(vin, vout)?;
-            Ok(Terminal { value, by_in, by_out })
+        let point = self.current.point(vin, vout)?;
+        let terminal = |table: &Interpolant| {
+            let (value, by_in, by_out) = table.gradient_at(&point);
+            Terminal { value, by_in, by_out }
         };
-        Ok(Evaluation { current: terminal(&self.current)?, q_in: terminal(&self.q_in)?, q_out: terminal(&self.q_out)? })
+        Ok(Evaluation { current: terminal(&self.current), q_in: terminal(&self.q_in), q_out: terminal(&self.q_out) })
     }
 }
