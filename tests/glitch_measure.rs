@@ -378,3 +378,85 @@ fn temperature_label_at_the_edges() {
     assert_eq!(temperature_label(-40.1).unwrap(), Some("extrapolated"));
     fails(temperature_label(f64::NAN), "not a number");
 }
+
+#[test]
+fn every_row_of_an_extrapolated_corner_says_so() {
+    use anrc::glitch::bench::{report, table, Outcome};
+    let corner = anrc::corner::Corner::named("tt").unwrap();
+    let outcomes: Vec<Outcome> = State::BOTH
+        .into_iter()
+        .map(|state| Outcome {
+            case: "made_up_50ps".into(),
+            sections: 3,
+            slew_ps: 50.0,
+            comparison: compare("made_up_50ps", &triangle(state), &triangle(state)).unwrap(),
+            distributed_peak_v: 0.3,
+            charge_sharing_v: 0.9,
+            anrc_seconds: 0.01,
+            ngspice_seconds: 0.5,
+        })
+        .collect();
+    let refused = vec![("nokit_case_50ps".to_string(), "not supported".to_string())];
+    for (temp, extrapolated) in [(125.0, false), (125.1, true), (-40.0, false), (-40.1, true)] {
+        let csv = table(&corner, temp, &outcomes, &refused).unwrap();
+        let lines: Vec<&str> = csv.lines().skip(1).collect();
+        assert_eq!(lines.len(), 3);
+        for line in &lines {
+            assert_eq!(line.contains(",extrapolated,") || line.ends_with(",extrapolated"), extrapolated, "{temp} C: {line}");
+        }
+        let text = report(&corner, temp, &outcomes).unwrap();
+        for line in text.lines().filter(|line| !line.starts_with("case")) {
+            assert_eq!(line.contains("extrapolated"), extrapolated, "{temp} C: {line}");
+        }
+    }
+}
+
+#[test]
+fn the_study_reads_back_what_the_bench_writes() {
+    use anrc::glitch::bench::{table, Outcome};
+    use anrc::glitch::study::parse_table;
+    let corner = anrc::corner::Corner::named("ss").unwrap();
+    let low = case(State::Low, 0.3, 500.0, 0.0, 0.01);
+    let outcomes = vec![
+        Outcome {
+            case: "timed_50ps".into(),
+            sections: 3,
+            slew_ps: 50.0,
+            comparison: compare("timed_50ps held high", &triangle(State::High), &triangle(State::High)).unwrap(),
+            distributed_peak_v: 0.301,
+            charge_sharing_v: 0.9,
+            anrc_seconds: 0.01,
+            ngspice_seconds: 0.5,
+        },
+        Outcome {
+            case: "below_50ps".into(),
+            sections: 2,
+            slew_ps: 50.0,
+            comparison: compare("below_50ps held low", &low, &low).unwrap(),
+            distributed_peak_v: 0.302,
+            charge_sharing_v: 0.8,
+            anrc_seconds: 0.02,
+            ngspice_seconds: 0.4,
+        },
+    ];
+    let text = table(&corner, 100.0, &outcomes, &[("refused_120ps".into(), "met2".into())]).unwrap();
+    let rows = parse_table("ss.csv", &text).unwrap();
+    assert_eq!(rows.len(), 3);
+    assert_eq!((rows[0].state.as_str(), rows[0].sections, rows[0].below_floor), ("high", Some(3), false));
+    assert_eq!(rows[0].delay_ratio, Some(0.0));
+    close(rows[0].reduction_error_mv.unwrap(), 1.0, 1e-3);
+    assert!(rows[1].below_floor && rows[1].delay_ratio.is_none());
+    assert!(rows[2].refused() && rows[2].peak_ngspice_mv.is_none());
+
+    fails(parse_table("ss.csv", ""), "empty");
+    fails(parse_table("ss.csv", &text.replacen("case,", "net,", 1)), "header");
+    fails(parse_table("ss.csv", &text.replacen(",high,", ",sideways,", 1)), "state");
+    let garbled = text.replacen(&format!(",{:.3},", triangle(State::High).figures().peak_v * 1e3), ",nan,", 1);
+    fails(parse_table("ss.csv", &garbled), "not a number");
+    let short: String = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| if index == 0 { format!("{line}\n") } else { format!("{}\n", line.rsplit_once(',').map_or(line, |(head, _)| head)) })
+        .collect();
+    fails(parse_table("ss.csv", &short), "fields");
+}

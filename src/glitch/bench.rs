@@ -356,7 +356,7 @@ pub fn table(corner: &Corner, temp: f64, outcomes: &[Outcome], refused: &[(Strin
             outcome.ngspice_seconds / outcome.anrc_seconds,
         );
     }
-    let empty = ",".repeat(TABLE_HEADER.split(',').count() - 4);
+    let empty = ",".repeat(TABLE_HEADER.split(',').count() - 5);
     for (case, _) in refused {
         let _ = writeln!(text, "{case},refused,{},{temp},{label}{empty}", corner.name);
     }
