@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, V1 to V7 of the review of the Liberty and the timed paths from a clean clone, N1 and N4 of the review of the configurations, and the findings P1 to P28 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, V1 to V7 of the review of the Liberty and the timed paths from a clean clone, N1 and N4 of the review of the configurations, G1 to G3 of the review of the glitch definitions, and the findings P1 to P32 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench, and the Liberty of the timed paths' kit cells with the Yosys mapping. A part that is not built yet is named by its row in signoff/pending.
 
@@ -46,12 +46,12 @@ Findings of the design review
      - Under coupling_x1000 and gauss_missing_sidewall the matrix broke its balance and symmetry checks, so the bench would have stopped before printing a figure. signoff counts such a crash as no catch.
      - high
      - The bench prints the worst balance and asymmetry as figures instead of refusing the matrix. gauss_missing_sidewall fails ``spec:cap_balance`` and coupling_x1000 fails ``spec:cap_coupling_met1``, each by value.
-     - The two ``[[fault]]`` entries in signoff/anrc.toml, caught by value in ``signoff run``: gauss_missing_sidewall by ``spec:cap_balance`` and coupling_x1000 by ``spec:cap_coupling_met1``. The bench prints ``worst_balance_ppm`` and ``worst_asymmetry_ppm`` instead of refusing.
+     - The two ``[[fault]]`` entries in signoff/anrc.toml, caught by value in ``signoff run``: gauss_missing_sidewall by ``spec:cap_balance`` and coupling_x1000 by ``spec:cap_coupling_met1``. The bench prints ``worst_balance_ppm`` and ``worst_asymmetry_ppm`` instead of refusing. The glitch bench likewise prints every figure before it ends (G3, P32), and the ``[[fault]]`` aggressor_edge_swapped in signoff/anrc_devices.toml is caught by ``spec:glitch_peak`` by value.
    * - R7
      - The swapped-edge run drove the receiver input to -0.77 V at tt (-0.82 V at ff) and a victim held high to 2.55 V. Both lie outside tables spanning -0.3 to 1.3 VDD, so the fault would have ended in an error.
      - high
      - The tables span -VDD to 2 VDD, which no coupled node can leave. The peak is read upward for a victim held low and downward for a victim held high.
-     - The device tables span -VDD to 2·VDD in 109 points (doc/devices.rst), which ``deck_has_a_title_one_thread_and_the_grid`` in tests/devices.rs checks, and a query outside the span is an error (``queries_past_the_span_fail`` in tests/interp.rs). The fault and the test of the swapped case wait for the glitch bench (``brief:fault-aggressor_edge_swapped``).
+     - The device tables span -VDD to 2·VDD in 109 points (doc/devices.rst), which ``deck_has_a_title_one_thread_and_the_grid`` in tests/devices.rs checks, and a query outside the span is an error (``queries_past_the_span_fail`` in tests/interp.rs). The test ``swapped_edges_stay_inside_the_tables`` in tests/glitch.rs runs the sample's swap victim, glitch_met1_1200_two_2x at 350 ps, with its aggressor edges mirrored at tt, ss and ff in both states: every node stays inside the span, and the signed peak falls to 1.9 to 3.4 mV against 271 to 1361 mV unswapped. The ``[[fault]]`` aggressor_edge_swapped in signoff/anrc_devices.toml is caught by ``spec:glitch_peak``.
    * - R8
      - A bench found as ``anrc`` on PATH ran the unpatched program in a fault's copy, so three of the faults could not fail.
      - high
@@ -66,12 +66,12 @@ Findings of the design review
      - A time step of one twentieth of the PWL edge put a propagated peak 18.6 mV off, and 9 mV off in other cases.
      - high
      - The step is at most the smallest of the case maximum, one hundredth of the edge and 2 ps. A test halves it and requires every figure to move by less than a tenth of its bound.
-     - Not built yet (``brief:transient``).
+     - The test ``halving_the_step_moves_every_figure_by_a_tenth_of_its_bound`` in tests/glitch.rs halves the step on every supported case of the glitch sample at tt in both states and holds peak and propagated peak to 1.5 mV and width and propagated delay to a tenth of their ratio bound. The step rule is ``largest_step`` in src/transient/mod.rs.
    * - R11
      - Choosing K on the 200-segment line with a dense LU took 8 to 29 s a run (6.7 ms per LU at 400 nodes, 23.9 ms at 610).
      - medium
      - The linear network is factorised with a banded or sparse LU, Newton works on the cell nodes through the Schur complement, and K is cached by net and corner. The CI budget gives every step its own line and a total.
-     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in 53.9 ms at commit 398ea16) and checks the band. K is cached by net, corner, supply and slew. Newton on the Schur complement waits for the cells (``brief:transient``), and the glitch bench that is to print the timing figure is not built yet (``brief:glitch``).
+     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in 53.9 ms at commit 398ea16) and checks the band. K is cached by net, corner, supply and slew. Newton works on the cells' nodes through the Schur complement (src/transient/newton.rs). The glitch bench prints each case's anrc and ngspice run times and their ratio, and doc/transient.rst gives them per corner: 64 to 72 ms a case deck in anrc against 720 to 812 ms for ngspice's whole process, a ratio of 11 (``anrc study glitch`` at commit 2e67ae5). The aim of 1000 times is not reached. Half of anrc's time goes into the bicubic sums of the tables and the dense Newton system.
    * - R12
      - At w = 20 ps the receiver's output does not flip even at h = VDD (output minimum 1.15 V at tt, 1.27 V at ss). The bisection then returns VDD(1 - 2^-14), and both solvers agree on a value that is not a threshold.
      - medium
@@ -106,7 +106,7 @@ The five cases of issue 8 are listed as S1 to S5. These cases came from a readin
      - K is cached by net and corner, but the slew belongs to the case. A met1 victim with a strong driver, a wire RC of 180 ps, Cc = Cg and a low-resistance aggressor at 1.8 V gets K = 1 from a 1.8 ns aggressor edge. A later case on the same net with a 90 ps edge reuses K = 1 and gives a far-end peak of 0.57 V, while the distributed line gives 0.63 V, so the noise is 60 mV low against a 15 mV bound. ngspice runs the same reduced subcircuit, so ``worst_peak_error_mv`` stays near zero and the row passes.
      - high
      - K is chosen at the case's own slew, and the slew is part of the cache key. The ngspice side of the glitch bench runs on the 200-segment line.
-     - The tests ``k_grows_when_the_slew_falls`` (a 1.8 ns and a 90 ps edge on one net) and ``two_slews_of_one_net_never_share_a_cache_entry`` in tests/line.rs. The glitch bench's run of the 200-segment line is not built yet (``brief:glitch``).
+     - The tests ``k_grows_when_the_slew_falls`` (a 1.8 ns and a 90 ps edge on one net) and ``two_slews_of_one_net_never_share_a_cache_entry`` in tests/line.rs. The glitch bench runs every case on the 200-segment line in ngspice, and ``spec:glitch_reduction`` holds the reduced deck's peak to it within 5 mV at every corner: 1.97, 1.81 and 1.97 mV at tt, ss and ff (``anrc study glitch`` at commit 2e67ae5, P29).
    * - S2
      - The reject bench prints only ``worst_threshold_error_mv``. If ngspice flips at h\* = 1.5 V at 50 ps while anrc finds no flip up to 1.8 V, that point has no threshold error, the worst value comes from the other widths (8 mV, for example) and the row passes. An error in propagated peak at points where neither side flips is held to no row either.
      - high
@@ -126,7 +126,7 @@ The five cases of issue 8 are listed as S1 to S5. These cases came from a readin
      - The receiver inverts, but the propagated delay runs from the input's rising half-peak crossing to the output's crossing in the same sense. With the victim held low, the input rises through half peak at 100 ps and the output dips at 120 ps and recovers at 200 ps, so the delay reads 100 ps instead of 20 ps. With the victim held high it reads -60 ps.
      - medium
      - The propagated delay runs from the input's first half-peak crossing away from its quiet level to the output's first half-peak crossing away from its own quiet level, for both victim states.
-     - Not built yet. The rule is carried by ``brief:propagated-delay-edges``.
+     - The figures of src/glitch/measure.rs, with delays worked by hand in both states in ``triangles_in_both_states`` (tests/glitch_measure.rs), judged by ``spec:glitch_propagated_delay`` at every corner.
 
 Findings of the work
 --------------------
@@ -282,6 +282,26 @@ These were found while the field part was built and measured, or by a fresh revi
      - high
      - ``anrc map`` sets TERM for Yosys.
      - ``the_adder_maps_with_no_terminal_type_in_the_environment`` in tests/map.rs, which removes TERM.
+   * - P29
+     - K chosen with the drivers as Thevenin resistances left glitch_li1_100_one at 500 ps with one pi section at tt, and ngspice's peak on that deck lay 9.45 mV below its peak on the 200-segment line (victim held high), past the 5 mV of ``spec:glitch_reduction``. The li1 line's 7.5 kohm is comparable with its driver, and the linear model misses the cells' own drive.
+     - high
+     - For a glitch case K starts from the linear choice and grows until anrc's glitch on the reduced deck, with the cells' tables, lies within 2 mV on the peak and 1% on the width of anrc's glitch on the distributed line, in both victim states. anrc's distributed run agreed with ngspice's within 0.05 mV on that case.
+     - The glitch bench's ``worst_reduction_peak_error_mv``: 1.97, 1.81 and 1.97 mV at tt, ss and ff (``anrc study glitch`` at commit 2e67ae5), with K of 2 on that case.
+   * - P30
+     - A case deck ran to twelve Elmore constants of its slowest wire, so glitch_met1_2000_two at 500 ps ran to 60 ns in 30,000 steps, and the glitch bench took 2 min 36 s at tt on one core.
+     - medium
+     - The deck runs to five Elmore constants, and the ngspice test of the rendered deck holds the victim within 2% of its glitch at the stop time.
+     - The bench at tt in 83 s by hand at commit 84b1923, ``undefined_figures`` 0 at every corner, and ``ngspice_runs_the_rendered_deck_in_both_states`` in tests/glitch_deck.rs.
+   * - P31
+     - The operating point's backward-Euler walk stopped the run when one Newton iterate left the tables: with the aggressor edges swapped, rx_lvt's output reached -2.68 V in an iterate at tt, while the settled state lies inside the span.
+     - high
+     - An iterate outside a table counts as a step that did not converge, so the step is halved. Only a step that leaves the span after every halving fails, with the cell, the terminal and the voltage.
+     - ``query_outside_the_tables_names_cell_terminal_and_voltage`` in tests/transient_cells.rs and ``swapped_edges_stay_inside_the_tables`` in tests/glitch.rs.
+   * - P32
+     - With the aggressor edges swapped, anrc defines no propagated delay of any case that ngspice times, so the worst delay ratio was a worst over nothing, the bench exited non-zero after printing, and signoff would have counted the planted fault as a crash.
+     - high
+     - Where ngspice defines a width or a delay and anrc defines none of them, that worst is not printed and ``undefined_figures`` counts every one, so both rows fail and the bench exits 0. A worst over a set that ngspice itself leaves empty still stops the bench, after every other figure is printed.
+     - ``width_undefined_on_either_side_is_counted``, ``delay_undefined_on_either_side_is_counted`` and ``pickers_refuse_nan_and_empty`` in tests/glitch_measure.rs, and the aggressor_edge_swapped ``[[fault]]`` in ``signoff run signoff/anrc_devices.toml``.
 
 Wire corners
 ------------
@@ -361,7 +381,7 @@ The findings of the review given in *Design review of the architecture*, section
      - Running ngspice on the 200-segment line and anrc on the reduced one broke "same decks", and K's 1% tolerance is 18 mV on a 1.8 V glitch.
      - high
      - Both sides run the same reduced deck for the gated figures. K keeps the far-end peak within 2 mV and width and delay within 1%, and the glitch bench holds the reduction's worst peak difference in ngspice to 5 mV.
-     - K's rule is built, with the tests ``a_peak_just_past_two_millivolts_takes_the_next_count``, ``width_and_delay_just_past_one_percent_take_the_next_count`` and ``the_cap_is_reported_when_no_count_meets_the_bounds`` in tests/line.rs. The glitch bench and its 5 mV row are not built yet (``brief:glitch``).
+     - K's rule is built, with the tests ``a_peak_just_past_two_millivolts_takes_the_next_count``, ``width_and_delay_just_past_one_percent_take_the_next_count`` and ``the_cap_is_reported_when_no_count_meets_the_bounds`` in tests/line.rs. anrc and ngspice read the same case deck (decks/glitch.sp, doc/transient.rst), and ``spec:glitch_reduction`` holds ngspice on the reduced deck to ngspice on the 200-segment line within 5 mV (S1).
    * - X5
      - The reject bench listed only the threshold error, so a point that only ngspice flips passed, and the glitch verdicts of anrc and ngspice could differ by construction.
      - medium
@@ -527,3 +547,33 @@ The findings N1 and N4 of the review given in *Design review of the architecture
      - medium
      - None. The libraries of undeclared corners stay under build/, are never committed, declared or counted as corners covered, and serve the paths only as tables that signoff's arcs check holds to ngspice. The path gate judges the wire and OpenSTA's use of it, and at those corners it is the kit's tables that disagree with the transistors.
      - ``signoff run signoff/anrc_corners.toml --only liberty,logic,arcs`` in every CI run, which must end in SIGNOFF PARTIAL, and the kit medians that CI prints under the pending list.
+
+Glitch definitions
+------------------
+
+The findings G1 to G3 of the review given in *Design review of the architecture*, section Glitch definitions. G4 and G5 belong to the verdict and the rejection curve, which are not built yet, and join this table with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - With a delay gated at VDD/10, ngspice at -186 mV and anrc at -174 mV left one side with a delay and the other without, each side was timed at its own half peak, and a worst over no comparisons could print 0.
+     - high
+     - ngspice's propagated peak decides whether a delay is compared, both sides are timed at half of it, a figure defined on one side only is counted in ``undefined_figures`` (``spec:glitch_undefined``, max 0), and a worst over a set that ngspice leaves empty is an error.
+     - ``compare`` in src/glitch/compare.rs, with ``ngspice_decides_the_floor``, ``delay_undefined_on_either_side_is_counted`` and ``pickers_refuse_nan_and_empty`` in tests/glitch_measure.rs, and the glitch bench at every corner (``undefined_figures`` 0 at tt, ss and ff, ``anrc study glitch`` at commit 2e67ae5).
+   * - G2
+     - A VDD/10 gate dropped the delay of every li1 case, including one whose output moved 98 mV with delays of 83.0 and 82.2 ps.
+     - medium
+     - The floor is the larger of 20 mV and three times the output's excursion against the glitch. A case below it is named in the bench's output and the report, and its propagated peak is still judged.
+     - ``ngspice_decides_the_floor`` in tests/glitch_measure.rs tests both parts of the floor just above and below. The bench names the cases below the floor on its error stream, and doc/transient.rst marks each one with its floor (eleven of 24 runs at tt).
+   * - G3
+     - With the aggressor edge swapped, the signed peak of a victim held low is about 0 V and its width has no crossings, so a bench that stopped there would count as a crash.
+     - high
+     - The bench prints every figure before it ends, an undefined figure is counted in ``undefined_figures``, and ``spec:glitch_peak`` fails by the value of the near-zero peak against ngspice's.
+     - The ``[[fault]]`` aggressor_edge_swapped in signoff/anrc_devices.toml, caught by ``spec:glitch_peak`` in ``signoff run``, and P32.
