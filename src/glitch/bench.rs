@@ -153,6 +153,8 @@ pub struct Prepared {
     /// the reduced line, K pi sections
     pub network: Network,
     pub line: PathBuf,
+    /// the same network as SPEF, rewritten with the line
+    pub spef: PathBuf,
     pub subcircuit: String,
     /// K of the linear drivers (Line), where the choice with the cells' tables starts
     pub linear_sections: usize,
@@ -198,6 +200,7 @@ pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Res
         per: reduced.per,
         network: reduced.network,
         line: reduced.spice,
+        spef: reduced.spef,
         subcircuit: reduced.subcircuit,
         linear_sections: reduced.choice.sections,
         capped: false,
@@ -213,6 +216,7 @@ pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Res
         if sections != prepared.network.sections {
             prepared.network = Network::ladder(net, &prepared.per, sections)?;
             write_new(&prepared.line, &line::write::spice(&prepared.network, &prepared.subcircuit))?;
+            write_new(&prepared.spef, &line::write::spef(&prepared.network, &format!("path_{}", net.name)))?;
         }
         let mut meets = true;
         for (state, reference) in State::BOTH.into_iter().zip(&references) {
