@@ -233,3 +233,15 @@ fn the_lumped_wire_keeps_every_capacitor_to_ground() {
     assert!(relative(lumped.ground_total(0), expected) < 1e-12);
     assert!(relative(expected * 1e18, (20.0 + 45.0) * 500.0) < 1e-12);
 }
+
+#[test]
+fn project_cells_serve_only_in_their_own_roles() {
+    let own = BUFFERS.replace("driver = \"sky130_fd_sc_hd__buf_1\"", "driver = \"drv_x1\"").replace("receiver = \"sky130_fd_sc_hd__buf_1\"", "receiver = \"rx_lvt\"");
+    let net = parse(&format!("layer = \"met1\"\nlength_um = 100\n{own}")).unwrap();
+    assert_eq!((net.victim.driver.as_str(), net.aggressors[0].ends.receiver.as_str()), ("drv_x1", "rx_lvt"));
+
+    let backwards = refused(&format!("layer = \"met1\"\nlength_um = 100\n{}", own.replacen("driver = \"drv_x1\"", "driver = \"rx_lvt\"", 1)));
+    assert!(backwards.contains("driver rx_lvt") && backwards.contains("not a cell"), "{backwards}");
+    let receiver = refused(&format!("layer = \"met1\"\nlength_um = 100\n{}", own.replacen("receiver = \"rx_lvt\"", "receiver = \"drv_x4\"", 1)));
+    assert!(receiver.contains("receiver drv_x4") && receiver.contains("rx_lvt"), "{receiver}");
+}

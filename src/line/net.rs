@@ -226,7 +226,7 @@ fn check_ends(source: &str, what: &str, ends: &Ends, cells: &str) -> Result<()> 
                 let mut words = line.split_whitespace();
                 (words.next()?.eq_ignore_ascii_case(".subckt") && words.next()? == cell.as_str()).then(|| words.map(str::to_string).collect::<Vec<_>>())
             })
-            .with_context(|| format!("{source}: {what}: {role} {cell} is neither one of {} nor a cell of the kit's sky130_fd_sc_hd library", own.join(", ")))?;
+            .with_context(|| format!("{source}: {what}: {role} {cell} is not a cell of the kit's sky130_fd_sc_hd library, nor the project's {}", own.join(" or ")))?;
         if !ports.iter().any(|port| port == "A") || !ports.iter().any(|port| port == "X") {
             bail!("{source}: {what}: {role} {cell} is not a buffer with pins A and X");
         }
