@@ -54,3 +54,26 @@ fn garbled_waveform_files_fail() {
     fails(parse_data("time v(vfar) v(rxout)\n0 0 1.8\n0 0.4 1.75\n"), "does not follow");
     fails(parse_data("time v(vfar) v(rxout)\n0 0 1.8\n"), "1 rows");
 }
+
+#[test]
+fn the_sample_file_is_checked() {
+    use anrc::glitch::bench::Sample;
+    let folder = anrc::cache::build_dir().join("test").join("glitch_sample");
+    std::fs::create_dir_all(&folder).unwrap();
+    let load = |name: &str, text: &str| {
+        let path = folder.join(name);
+        std::fs::write(&path, text).unwrap();
+        Sample::load(&path)
+    };
+    let case = "[[case]]\nnet = \"tests/cases/nets/glitch_li1_100_one.toml\"\nslew_ps = 500\n";
+    let good = load("good.toml", &format!("swap_victim = \"glitch_li1_100_one_500ps\"\n{case}")).unwrap();
+    assert_eq!(good.case[0].label(), "glitch_li1_100_one_500ps");
+
+    fails(load("victim.toml", &format!("swap_victim = \"glitch_li1_100_one_50ps\"\n{case}")), "none of the cases");
+    fails(load("missing.toml", case), "not a glitch sample");
+    fails(load("twice.toml", &format!("swap_victim = \"glitch_li1_100_one_500ps\"\n{case}{case}")), "listed twice");
+    fails(load("slew.toml", &format!("swap_victim = \"glitch_li1_100_one_0ps\"\n{}", case.replace("500", "0"))), "not a positive time");
+    fails(load("empty.toml", "swap_victim = \"x\"\ncase = []\n"), "no case");
+    fails(load("unknown.toml", &format!("swap_victim = \"glitch_li1_100_one_500ps\"\n{case}load_ff = 7\n")), "not a glitch sample");
+    fails(Sample::load(&folder.join("absent.toml")), "cannot read");
+}

@@ -21,7 +21,7 @@ use crate::devices::playback::{self, Sources};
 use crate::devices::table::CellTables;
 use crate::field::fit;
 use crate::kit::{Kit, DEFAULT_KIT};
-use crate::line::net::{Net, PerLength, PROJECT_DRIVERS, PROJECT_RECEIVERS};
+use crate::line::net::{Net, PerLength};
 use crate::line::reduce::{MAX_SECTIONS, PEAK_TOLERANCE_V, RELATIVE_TOLERANCE};
 use crate::line::network::Network;
 use crate::line::{self, write_new};
@@ -177,18 +177,6 @@ pub struct Solved {
 /// cells' tables, lies within 2 mV on the peak and 1% on the width of the distributed line's in both states
 pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Result<Prepared> {
     let corner = setting.corner;
-    for ends in net.wire_ends() {
-        if !PROJECT_DRIVERS.contains(&ends.driver.as_str()) || !PROJECT_RECEIVERS.contains(&ends.receiver.as_str()) {
-            bail!(
-                "net {}: a glitch case needs the project's drivers ({}) and receiver ({}), not {} and {}",
-                net.name,
-                PROJECT_DRIVERS.join(", "),
-                PROJECT_RECEIVERS.join(", "),
-                ends.driver,
-                ends.receiver
-            );
-        }
-    }
     fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let folder = folder.canonicalize().with_context(|| format!("cannot find {}", folder.display()))?;
     let reduced = line::reduce(setting.kit, setting.stack, net, std::slice::from_ref(corner), slew_ps, &folder)?.remove(0);
