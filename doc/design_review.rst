@@ -71,7 +71,7 @@ Findings of the design review
      - Choosing K on the 200-segment line with a dense LU took 8 to 29 s a run (6.7 ms per LU at 400 nodes, 23.9 ms at 610).
      - medium
      - The linear network is factorised with a banded or sparse LU, Newton works on the cell nodes through the Schur complement, and K is cached by net and corner. The CI budget gives every step its own line and a total.
-     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in 53.9 ms at commit 398ea16) and checks the band. K is cached by net, corner, supply and slew. Newton works on the cells' nodes through the Schur complement (src/transient/newton.rs). The glitch bench prints each case's anrc and ngspice run times and their ratio, and doc/transient.rst gives them per corner: 64 to 72 ms a case deck in anrc against 720 to 812 ms for ngspice's whole process, a ratio of 11 (``anrc study glitch`` at commit 2e67ae5). The aim of 1000 times is not reached. Half of anrc's time goes into the bicubic sums of the tables and the dense Newton system.
+     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in 53.9 ms at commit 398ea16) and checks the band. K is cached by net, corner, supply and slew. Newton works on the cells' nodes through the Schur complement (src/transient/newton.rs). The glitch bench prints each case's anrc and ngspice run times and their ratio, and doc/transient.rst gives them per corner: 64 to 72 ms a case deck in anrc against 720 to 812 ms for ngspice's whole process, a ratio of 11 (``anrc study glitch`` at commit 2e67ae5). The aim of 1000 times is not reached. ngspice is held to the same largest step, so both take about as many steps (12,836 and 12,823 on glitch_met1_2000_two held high at tt), and the ratio is that of the cost of a step. Half of anrc's time goes into the bicubic sums of the tables and the dense Newton system.
    * - R12
      - At w = 20 ps the receiver's output does not flip even at h = VDD (output minimum 1.15 V at tt, 1.27 V at ss). The bisection then returns VDD(1 - 2^-14), and both solvers agree on a value that is not a threshold.
      - medium

@@ -100,6 +100,8 @@ Glitch bench
      - glitch_reduction
      - 5
 
+The bench reports each run's time, anrc's read and transient against ngspice's whole process, and never gates it. ngspice is held to the same largest step as anrc, so the two take about as many steps (12,836 and 12,823 on glitch_met1_2000_two held high at tt), and the ratio is that of the cost of a step, with ngspice's start-up on top. It comes to about 11 (Results), far from the aim of 1000, which no per-step saving alone can reach.
+
 The bench prints every figure before it ends. A worst over a set that ngspice leaves empty stops the bench with an error after the other figures are printed. Where ngspice defines a width or a delay and anrc defines none of them, the figure is not printed, and ``undefined_figures`` counts each one, so both rows fail. The bench also prints ``swap_victim_state_difference_mv``, the held-low peak less the held-high peak of the sample's swap victim, and on its error stream the cases below the floor and the run times.
 
 The sample holds twelve cases on li1, met1 and met4, from 100 um to 2 mm, with one and two aggressors at minimum and twice minimum spacing, aggressor slews from 50 to 500 ps and drv_x1 and drv_x4 drivers, chosen by ngspice runs on the transistor cells. Four cases swing the receiver's output only partly at every corner when held high, three stay below the floor in both states at every corner, and three flip it in both states. A thirteenth case on met2 stays in the sample and is refused, because met2 is not supported, and stands in signoff/pending as ``miss:glitch-glitch_met2_800_one_2x``. Three nets share a cross-section with nets used elsewhere (glitch_met1_1000_two and glitch_met1_2000_two with met1_500_two, glitch_met4_1800_two_2x with met4_2000_two_2x, glitch_li1_500_two_2x with li1_200_two) at other lengths, drivers and slews.
