@@ -1036,14 +1036,14 @@ pub fn study(commit: &str) -> Result<()> {
     Ok(())
 }
 
-/// The charge-sharing claim against the glitch sample's peaks
+/// the charge-sharing claim against the glitch sample's peaks
 struct Sharing {
     measured: String,
     verdict: String,
     section: String,
 }
 
-/// Runs the glitch bench at every corner through `signoff sim` and sets the estimate beside its peaks
+/// estimate beside the glitch bench's peaks
 fn charge_sharing() -> Result<Sharing> {
     use crate::glitch::study::{parse_table, CONFIG};
     let mut corners = Vec::new();

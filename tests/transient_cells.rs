@@ -26,7 +26,7 @@ fn cell(name: &str, current: impl Fn(f64, f64) -> f64, charge: impl Fn(f64, f64)
     TableCell::shared(&tables).unwrap()
 }
 
-/// Victim held at ground through `hold`, an aggressor ramped rail to rail through a coupling capacitor
+/// victim held at ground through `hold`, an aggressor ramped rail to rail through a coupling capacitor
 fn coupled(hold: impl FnOnce(&mut Circuit), ground: f64, coupling: f64, edge: f64) -> Circuit {
     let mut circuit = Circuit::new();
     circuit.source("vaggressor", "aggressor", "0", Wave::Pwl(vec![(0.0, 0.0), (100e-12, 0.0), (100e-12 + edge, VDD)]));
@@ -36,7 +36,7 @@ fn coupled(hold: impl FnOnce(&mut Circuit), ground: f64, coupling: f64, edge: f6
     circuit
 }
 
-/// Peak and width at half of v' = (Cc s - v/R)/(Cc + Cg) under a ramp of slope s and length T
+/// peak and width at half of v' = (Cc s - v/R)/(Cc + Cg) under a ramp of slope s and length T
 fn closed_form(resistance: f64, ground: f64, coupling: f64, edge: f64) -> (f64, f64) {
     let tau = resistance * (ground + coupling);
     let settled = resistance * coupling * VDD / edge;
@@ -100,7 +100,7 @@ fn output_charge_of_a_table_acts_as_a_capacitor() {
     assert!((width / exact_width - 1.0).abs() < 0.005, "width {width} against {exact_width}");
 }
 
-/// A held inverter-like cell whose current is steep in its output
+/// a held inverter-like cell whose current is steep in its output
 fn nonlinear() -> Circuit {
     let model = cell("steep", |vin, vout| 1e-4 * (vout - (VDD - vin)).tanh() * (1.0 + vout * vout), |_, vout| 2e-15 * vout);
     let mut circuit = Circuit::new();

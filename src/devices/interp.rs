@@ -20,7 +20,7 @@ pub struct Interpolant {
     slope_cross: Vec<f64>,
 }
 
-/// A query located on the grid, with its Hermite weights, for every table of that grid
+/// a query located on the grid, with its Hermite weights, for every table of that grid
 #[derive(Clone, Debug)]
 pub struct Point {
     row: usize,
@@ -105,7 +105,7 @@ impl Interpolant {
         ))
     }
 
-    /// The query's place on this table's grid
+    /// the query's place on this table's grid
     pub fn point(&self, vin: f64, vout: f64) -> Result<Point> {
         let (row, u) = self.locate("V_in", &self.vin, vin)?;
         let (column, w) = self.locate("V_out", &self.vout, vout)?;
@@ -119,7 +119,7 @@ impl Interpolant {
         })
     }
 
-    /// Both tables have the same axes, so a point of one serves the other
+    /// same axes, so one point serves both
     pub fn same_grid(&self, other: &Interpolant) -> bool {
         self.vin == other.vin && self.vout == other.vout
     }

@@ -31,10 +31,10 @@ use crate::transient::{self, Options, TableCell};
 
 pub const SAMPLE_PATH: &str = "tests/cases/glitch_sample.toml";
 
-/// The cells a case deck instantiates
+/// the cells a case deck instantiates
 pub const CELLS: [&str; 3] = ["drv_x1", "drv_x4", "rx_lvt"];
 
-/// The glitch bench's fixed sample
+/// the glitch bench's fixed sample
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Sample {
@@ -84,7 +84,7 @@ impl Sample {
     }
 }
 
-/// One case and state, both solvers and the distributed line
+/// one case and state, both solvers and the distributed line
 #[derive(Clone, Debug)]
 pub struct Outcome {
     pub case: String,
@@ -109,12 +109,12 @@ impl Outcome {
     }
 }
 
-/// Tables of one corner as the solver reads them
+/// tables of one corner as the solver reads them
 pub fn models(tables: &[CellTables]) -> Result<HashMap<String, Arc<TableCell>>> {
     tables.iter().map(|tables| Ok((tables.cell.clone(), TableCell::shared(tables)?))).collect()
 }
 
-/// What one corner's runs share
+/// what one corner's runs share
 pub struct Setting<'a> {
     pub kit: &'a Kit,
     pub stack: &'a Stack,
@@ -133,7 +133,7 @@ pub fn solve(deck: &Path, models: &HashMap<String, Arc<TableCell>>, options: &Op
     Ok(Trace { time: waves.time, input, output })
 }
 
-/// The receiver's input capacitance at its quiet point (F)
+/// the receiver's input capacitance at its quiet point (F)
 pub fn receiver_capacitance(receiver: &TableCell, state: State) -> Result<f64> {
     let (vin, vout) = match state {
         State::Low => (0.0, receiver.vdd),
@@ -146,7 +146,7 @@ pub fn receiver_capacitance(receiver: &TableCell, state: State) -> Result<f64> {
     Ok(capacitance)
 }
 
-/// A case's lines written at one corner and slew
+/// a case's lines written at one corner and slew
 pub struct Prepared {
     pub folder: PathBuf,
     pub per: PerLength,
@@ -164,7 +164,7 @@ pub struct Prepared {
     pub distributed: PathBuf,
 }
 
-/// One state in anrc
+/// one state in anrc
 pub struct Solved {
     pub state: State,
     pub rendered: case::CaseText,
@@ -173,7 +173,7 @@ pub struct Solved {
     pub seconds: f64,
 }
 
-/// Lines of a case, with K raised from the linear drivers' choice until anrc's glitch on the reduced line, with the
+/// lines of a case, K raised from the linear drivers' choice until anrc's glitch on the reduced line, with the
 /// cells' tables, lies within 2 mV on the peak and 1% on the width of the distributed line's in both states
 pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Result<Prepared> {
     let corner = setting.corner;
@@ -257,7 +257,7 @@ impl Prepared {
     }
 }
 
-/// Both states of one case in `folder`, in anrc and in ngspice
+/// both states of one case in `folder`, in anrc and in ngspice
 pub fn run_case(setting: &Setting, net: &Net, slew_ps: f64, label: &str, folder: &Path) -> Result<Vec<Outcome>> {
     let sources = setting.sources.context("the glitch bench needs ngspice's models and cells")?;
     let netlists: Vec<&Path> = sources.netlists.iter().map(PathBuf::as_path).collect();
@@ -308,7 +308,7 @@ propagated_anrc_mv,propagated_ngspice_mv,propagated_error_mv,against_ngspice_mv,
 delay_level_mv,delay_anrc_ps,delay_ngspice_ps,delay_ratio,undefined,\
 peak_distributed_mv,reduction_error_mv,charge_sharing_mv,anrc_s,ngspice_s,speed_ratio";
 
-/// One corner's table, every figure of every case
+/// one corner's table, every figure of every case
 pub fn table(corner: &Corner, temp: f64, outcomes: &[Outcome], refused: &[(String, String)]) -> Result<String> {
     let label = measure::temperature_label(temp)?.unwrap_or("");
     let mut text = format!("{TABLE_HEADER}\n");
@@ -355,7 +355,7 @@ pub fn table(corner: &Corner, temp: f64, outcomes: &[Outcome], refused: &[(Strin
     Ok(text)
 }
 
-/// Hold-low peak less hold-high peak of one case, by ngspice (mV)
+/// hold-low peak less hold-high peak of one case, by ngspice (mV)
 pub fn state_difference_mv(outcomes: &[Outcome], case: &str) -> Result<f64> {
     let peak = |state: State| -> Result<f64> {
         outcomes
@@ -367,7 +367,7 @@ pub fn state_difference_mv(outcomes: &[Outcome], case: &str) -> Result<f64> {
     Ok(peak(State::Low)? - peak(State::High)?)
 }
 
-/// The glitch bench at signoff's corner, or at a named corner by hand
+/// the glitch bench at signoff's corner, or at a named corner by hand
 pub fn bench(corner: Option<&str>) -> Result<()> {
     let corner = Corner::for_bench(corner)?;
     let kit = Kit::from_env(DEFAULT_KIT)?;
@@ -405,7 +405,7 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
     print_figures(&outcomes, &sample.swap_victim)
 }
 
-/// Every figure is printed before a worst that cannot be formed stops the bench
+/// every figure printed before a missing worst stops the bench
 pub fn print_figures(outcomes: &[Outcome], swap_victim: &str) -> Result<()> {
     let comparisons: Vec<Comparison> = outcomes.iter().map(|outcome| outcome.comparison.clone()).collect();
     let reductions: Vec<(String, f64)> = outcomes.iter().map(|outcome| (outcome.comparison.label.clone(), outcome.reduction_error_mv())).collect();
@@ -449,7 +449,7 @@ pub fn print_figures(outcomes: &[Outcome], swap_victim: &str) -> Result<()> {
     }
 }
 
-/// Per-case text table
+/// per-case text table
 pub fn report(corner: &Corner, temp: f64, outcomes: &[Outcome]) -> Result<String> {
     let flag = measure::temperature_label(temp)?.map_or(String::new(), |label| format!(", {label}"));
     let mut text = format!("glitch at {} ({} V, {temp} C{flag}), anrc / ngspice\n", corner.name, corner.vdd);
@@ -483,7 +483,7 @@ pub fn report(corner: &Corner, temp: f64, outcomes: &[Outcome]) -> Result<String
     Ok(text)
 }
 
-/// The glitch of a net at each corner in anrc, both states, printed and written as CSV
+/// a net's glitch in anrc at each corner
 pub fn command(path: &Path, corner: Option<&str>, slew_ps: Option<f64>) -> Result<()> {
     let kit = Kit::from_env(DEFAULT_KIT)?;
     let support = Support::committed()?;

@@ -7,10 +7,10 @@ pub mod measure;
 pub mod spice;
 pub mod study;
 
-/// Fixed load on the receiver's output (F)
+/// fixed load on the receiver's output (F)
 pub const RECEIVER_LOAD_F: f64 = 7e-15;
 
-/// Victim held low (its driver's input high, aggressors rising) or held high
+/// victim held low (its driver's input high, aggressors rising) or held high
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum State {

@@ -8,14 +8,14 @@ use anyhow::{bail, Context, Result};
 use crate::cache;
 use crate::devices::characterise;
 
-/// Probed nodes of a case deck: the victim receiver's input and output
+/// probed nodes of a case deck: the victim receiver's input and output
 pub const PROBES: [&str; 2] = ["vfar", "rxout"];
 
-/// Extremes that ngspice measures beside the written waveform, as a check on the reading
+/// extremes that ngspice measures beside the written waveform, as a check on the reading
 const EXTREMES: [(&str, &str, &str); 4] =
     [("in_max", "max", "vfar"), ("in_min", "min", "vfar"), ("out_max", "max", "rxout"), ("out_min", "min", "rxout")];
 
-/// Waveform at the receiver (s, V)
+/// waveform at the receiver (s, V)
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Trace {
     pub time: Vec<f64>,
@@ -23,7 +23,7 @@ pub struct Trace {
     pub output: Vec<f64>,
 }
 
-/// The analysis and control lines appended to a case deck, before its .end
+/// the analysis and control lines appended to a case deck, before its .end
 pub fn control(stop: f64, max_step: f64, data: &str) -> String {
     let mut lines = vec![
         ".options method=gear".to_string(),
@@ -93,7 +93,7 @@ pub fn parse_data(text: &str) -> Result<Trace> {
     Ok(trace)
 }
 
-/// The waveform read must hold the extremes that ngspice measured
+/// the waveform read must hold the extremes that ngspice measured
 pub fn check_extremes(trace: &Trace, printed: &str) -> Result<()> {
     for (name, kind, node) in EXTREMES {
         let measured = crate::ngspice::measure(printed, name)?;

@@ -210,11 +210,11 @@ fn check_width(source: &str, what: &str, width: f64, minimum: f64) -> Result<()>
     Ok(())
 }
 
-/// The project's drivers and receiver, for glitch cases
+/// the project's drivers and receiver, for glitch cases
 pub const PROJECT_DRIVERS: [&str; 2] = ["drv_x1", "drv_x4"];
 pub const PROJECT_RECEIVERS: [&str; 1] = ["rx_lvt"];
 
-/// Both cells are buffers of the kit's standard cells, or the project's own driver and receiver.
+/// kit buffers, or the project's own driver and receiver
 fn check_ends(source: &str, what: &str, ends: &Ends, cells: &str) -> Result<()> {
     for (role, cell, own) in [("driver", &ends.driver, &PROJECT_DRIVERS[..]), ("receiver", &ends.receiver, &PROJECT_RECEIVERS[..])] {
         if own.contains(&cell.as_str()) {

@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use crate::devices::interp::Interpolant;
 use crate::devices::table::CellTables;
 
-/// A cell's tables at one corner, read with the C1 interpolant
+/// a cell's tables at one corner, read with the C1 interpolant
 #[derive(Clone, Debug)]
 pub struct TableCell {
     pub name: String,
@@ -18,7 +18,7 @@ pub struct TableCell {
     q_out: Interpolant,
 }
 
-/// Values and partial derivatives (d/dvin, d/dvout) at one point
+/// values and partial derivatives (d/dvin, d/dvout) at one point
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Terminal {
     pub value: f64,
@@ -26,7 +26,7 @@ pub struct Terminal {
     pub by_out: f64,
 }
 
-/// Output current (A, into the out port) and the charges on both ports (C)
+/// output current (A, into the out port) and the charges on both ports (C)
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Evaluation {
     pub current: Terminal,
@@ -57,7 +57,7 @@ impl TableCell {
         Ok(Arc::new(TableCell::new(tables)?))
     }
 
-    /// Voltages from the cell's vss; a query outside the tables names the cell, the terminal and the voltage
+    /// voltages from the cell's vss; a query outside the tables names the cell, the terminal and the voltage
     pub fn evaluate(&self, vin: f64, vout: f64) -> Result<Evaluation> {
         if !vin.is_finite() || !vout.is_finite() {
             bail!("cell {}: in = {vin} V, out = {vout} V is not a finite point", self.name);

@@ -95,7 +95,7 @@ impl Kind {
     }
 }
 
-/// An element as read back; a cell's first node is its input and its second its output
+/// an element as read back; a cell's first node is its input and its second its output
 #[derive(Clone, Copy, Debug)]
 pub enum Part<'a> {
     Resistor(f64),
@@ -139,12 +139,12 @@ impl Circuit {
         self.push(name, Kind::Source(wave), plus, minus);
     }
 
-    /// Table cell from `input` to `output`, its vss on ground and its vdd at the tables' supply
+    /// table cell from `input` to `output`, its vss on ground and its vdd at the tables' supply
     pub fn cell(&mut self, name: &str, model: Arc<TableCell>, input: &str, output: &str) {
         self.push(name, Kind::Cell(model), input, output);
     }
 
-    /// Elements in the order given: name, part, first node, second node
+    /// elements in the order given: name, part, first node, second node
     pub fn parts(&self) -> impl Iterator<Item = (&str, Part<'_>, &str, &str)> + '_ {
         self.elements.iter().map(move |element| {
             let part = match &element.kind {
@@ -350,7 +350,7 @@ pub fn run(circuit: &Circuit, options: &Options, probes: &[&str]) -> Result<Wave
     run_with(circuit, options, &Limits::default(), probes)
 }
 
-/// Transient with Newton's counts given
+/// transient with Newton's counts given
 pub fn run_with(circuit: &Circuit, options: &Options, limits: &Limits, probes: &[&str]) -> Result<Waveforms> {
     let network = Network::build(circuit)?;
     let mut slots = Vec::with_capacity(probes.len());

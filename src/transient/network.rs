@@ -56,7 +56,7 @@ impl Sparse {
     }
 }
 
-/// A table cell's terminals as state indices, none on ground
+/// a table cell's terminals as state indices, none on ground
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub name: String,
@@ -246,7 +246,7 @@ impl Network {
         &self.cells
     }
 
-    /// Name of the unknown at a state index
+    /// name of the unknown at a state index
     pub fn unknown_name(&self, index: usize) -> &str {
         match &self.unknowns[index] {
             Unknown::Node(name) | Unknown::Branch(name) => name,

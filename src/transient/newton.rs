@@ -26,23 +26,23 @@ impl Default for Limits {
     }
 }
 
-/// First pseudo-transient step of the operating point (s)
+/// first pseudo-transient step of the operating point (s)
 const SETTLE_FIRST: f64 = 1e-12;
 
-/// Largest pseudo-transient step (s)
+/// largest pseudo-transient step (s)
 const SETTLE_LONGEST: f64 = 1e-6;
 
-/// Pseudo-transient steps before the operating point fails
+/// pseudo-transient steps before the operating point fails
 const SETTLE_STEPS: usize = 200;
 
-/// One cell's terminals among the coupled nodes
+/// one cell's terminals among the coupled nodes
 #[derive(Clone, Debug)]
 struct Terminals {
     input: Option<usize>,
     output: Option<usize>,
 }
 
-/// Factor of G + aC with its columns for the coupled nodes
+/// factor of G + aC with its columns for the coupled nodes
 struct Prepared {
     factor: Factor,
     /// (G + aC)^-1 on a unit current at each coupled node
@@ -51,13 +51,13 @@ struct Prepared {
     block: DMatrix<f64>,
 }
 
-/// Cell currents and charges at one state
+/// cell currents and charges at one state
 #[derive(Clone, Debug)]
 struct Charges {
     evaluations: Vec<Evaluation>,
 }
 
-/// Transient engine: the linear network in band LU, Newton on the cells' nodes through the Schur complement
+/// band LU of the network, Newton on the cells' nodes
 pub struct Engine<'a> {
     network: &'a Network,
     limits: Limits,
@@ -66,7 +66,7 @@ pub struct Engine<'a> {
     prepared: HashMap<u64, Prepared>,
 }
 
-/// Why a Newton solve stopped short: its count ran out, or an iterate left the tables
+/// why a Newton solve stopped short: its count ran out, or an iterate left the tables
 enum Stalled {
     Count { node: usize, moved: f64, iterations: usize },
     Outside(anyhow::Error),
@@ -116,7 +116,7 @@ impl<'a> Engine<'a> {
         Ok(Charges { evaluations })
     }
 
-    /// Current leaving each coupled node into the cells, a·Q + I, and its Jacobian
+    /// current leaving each coupled node into the cells, a·Q + I, and its Jacobian
     fn injection(&self, charges: &Charges, scale: f64) -> (DVector<f64>, DMatrix<f64>) {
         let count = self.coupled.len();
         let mut current = DVector::zeros(count);
@@ -145,7 +145,7 @@ impl<'a> Engine<'a> {
         (current, jacobian)
     }
 
-    /// What the previous point leaves on the right-hand side: a·Q, less I under the trapezoidal rule
+    /// what the previous point leaves on the right-hand side: a·Q, less I under the trapezoidal rule
     fn history(&self, charges: &Charges, step: &Step) -> DVector<f64> {
         let scale = step.scale();
         let mut history = DVector::zeros(self.coupled.len());
@@ -163,7 +163,7 @@ impl<'a> Engine<'a> {
         history
     }
 
-    /// One step from `state`, halved where Newton does not converge
+    /// one step from `state`, halved where Newton does not converge
     fn advance(&mut self, step: &Step, state: &[f64], charges: &Charges, depth: usize) -> Result<(Vec<f64>, Charges)> {
         match self.solve(step, state, charges)? {
             Ok(result) => Ok(result),
@@ -274,7 +274,7 @@ impl<'a> Engine<'a> {
         Ok(Point { charges: self.evaluate(&self.voltages(state))? })
     }
 
-    /// The state at the step's end
+    /// the state at the step's end
     pub fn step(&mut self, step: &Step, state: &[f64], point: &mut Point) -> Result<Vec<f64>> {
         let (next, charges) = self.advance(step, state, &point.charges, 0).with_context(|| format!("the step to {:.6e} s", step.end))?;
         point.charges = charges;
@@ -282,7 +282,7 @@ impl<'a> Engine<'a> {
     }
 }
 
-/// Cell charges and currents at the last accepted state
+/// cell charges and currents at the last accepted state
 pub struct Point {
     charges: Charges,
 }
