@@ -43,7 +43,7 @@ The step is at most the smallest of the case's maximum step, one hundredth of th
 Reduction
 ---------
 
-A glitch case runs on the line reduced to K pi sections (Line). K starts from the count chosen with the drivers as Thevenin resistances and grows until anrc's glitch on the reduced line, with the cells' tables, lies within 2 mV on the peak and 1% on the width of anrc's glitch on the distributed line of 200 segments, in both victim states, up to the cap of 32. The glitch bench also runs the distributed line in ngspice and reports the worst peak difference against ngspice on the reduced deck.
+A glitch case runs on the line reduced to K pi sections (Line). K starts from the count chosen with the drivers as Thevenin resistances and grows until anrc's glitch on the reduced line, with the cells' tables, meets anrc's glitch on the distributed line of 200 segments in both victim states, up to the cap of 32: within 2 mV on the peak and on the propagated peak, and within 1% on the width and, where the distributed line's propagated peak reaches its floor, on the propagated delay at half of it. The propagated peak is part of the rule because the receiver's gain near its threshold multiplies a shortfall at its input: with the input alone in the rule, ngspice's propagated peak on the reduced deck of glitch_li1_300_two at 100 ps lay 12.9 mV off the distributed line's. The choice is cached under build/cache/glitch by the net, its per-length figures, the corner, the slew, the device tables' cache key and the deck template. A case that takes the cap is marked in the bench's table. The glitch bench also runs the distributed line in ngspice and reports the worst differences of the peak and of the propagated peak against ngspice on the reduced deck.
 
 Figures
 -------
@@ -99,10 +99,15 @@ Glitch bench
    * - ``worst_reduction_peak_error_mv``
      - glitch_reduction
      - 5
+   * - ``worst_reduction_propagated_peak_error_mv``
+     - glitch_reduction_propagated (the project's own row)
+     - 5
 
-The bench reports each run's time, anrc's read and transient against ngspice's whole process, and never gates it. ngspice is held to the same largest step as anrc, so the two take about as many steps (12,836 and 12,823 on glitch_met1_2000_two held high at tt), and the ratio is that of the cost of a step, with ngspice's start-up on top. It comes to about 11 (Results), far from the aim of 1000, which no per-step saving alone can reach.
+The bench reports each run's time, anrc's read and transient against ngspice's whole process, and never gates it. ngspice is held to the same largest step as anrc, so the two take about as many steps (12,836 and 12,823 on glitch_met1_2000_two held high at tt), and the ratio is that of the cost of a step, with ngspice's start-up on top. It comes to about 11 (Results), far from the aim of 1000, which no per-step saving alone can reach. anrc's K search with the cells' tables runs both states on the distributed line and on each K it tries, so on a first run it costs more than the case's own runs, and with it the ratio falls to about 1. The Results give both.
 
-The bench prints every figure before it ends. A worst over a set that ngspice leaves empty stops the bench with an error after the other figures are printed. Where ngspice defines a width or a delay and anrc defines none of them, the figure is not printed, and ``undefined_figures`` counts each one, so both rows fail. The bench also prints ``swap_victim_state_difference_mv``, the held-low peak less the held-high peak of the sample's swap victim, and on its error stream the cases below the floor and the run times.
+A case that anrc cannot solve (a Newton failure, a query outside the tables) is named on the error stream, its eight figures are counted in ``undefined_figures``, and the bench goes on with the other cases, so that every figure is still printed. A failed ngspice run stops the bench.
+
+The bench prints every figure before it ends. A worst over a set that ngspice leaves empty stops the bench with an error after the other figures are printed. Where ngspice defines a width or a delay and anrc defines none of them, the figure is not printed, and ``undefined_figures`` counts each one, so both rows fail. A width or delay that neither side defines is counted too, because it is never compared and dropping it would skip it silently. The bench also prints ``swap_victim_state_difference_mv``, the held-low peak less the held-high peak of the sample's swap victim, and on its error stream the cases below the floor and the run times.
 
 The sample holds twelve cases on li1, met1 and met4, from 100 um to 2 mm, with one and two aggressors at minimum and twice minimum spacing, aggressor slews from 50 to 500 ps and drv_x1 and drv_x4 drivers, chosen by ngspice runs on the transistor cells. Four cases swing the receiver's output only partly at every corner when held high, three stay below the floor in both states at every corner, and three flip it in both states. A thirteenth case on met2 stays in the sample and is refused, because met2 is not supported, and stands in signoff/pending as ``miss:glitch-glitch_met2_800_one_2x``. Three nets share a cross-section with nets used elsewhere (glitch_met1_1000_two and glitch_met1_2000_two with met1_500_two, glitch_met4_1800_two_2x with met4_2000_two_2x, glitch_li1_500_two_2x with li1_200_two) at other lengths, drivers and slews.
 

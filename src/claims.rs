@@ -1048,7 +1048,7 @@ fn charge_sharing() -> Result<Sharing> {
     use crate::glitch::study::{parse_table, CONFIG};
     let mut corners = Vec::new();
     for (path, text) in crate::study::signoff_tables(CONFIG, "glitch", "glitch", &crate::corner::CORNERS)? {
-        corners.push(parse_table(&path, &text)?.into_iter().filter(|row| !row.refused()).collect::<Vec<_>>());
+        corners.push(parse_table(&path, &text)?.into_iter().filter(|row| row.ran()).collect::<Vec<_>>());
     }
     sharing_text(&corners)
 }

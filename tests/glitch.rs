@@ -24,20 +24,25 @@ fn stack() -> &'static Stack {
     STACK.get_or_init(|| fit::fitted(&kit()).unwrap())
 }
 
-/// every cell's tables at each corner, from the kit's own header, characterised once
-fn corner_models(corner: &Corner) -> &'static HashMap<String, Arc<TableCell>> {
-    static MODELS: OnceLock<Vec<HashMap<String, Arc<TableCell>>>> = OnceLock::new();
+/// every cell's tables at each corner, from the kit's own header, characterised once, with their cache key
+fn corner_models(corner: &Corner) -> &'static (String, HashMap<String, Arc<TableCell>>) {
+    static MODELS: OnceLock<Vec<(String, HashMap<String, Arc<TableCell>>)>> = OnceLock::new();
     let all = MODELS.get_or_init(|| {
         CORNERS
             .iter()
             .map(|corner| {
                 let header = characterise::kit_header(&kit(), corner);
                 let tables = characterise::characterise(&cell::catalogue(), corner, &header).unwrap_or_else(|error| panic!("{}: {error:#}", corner.name));
-                models(&tables.tables).unwrap()
+                (tables.key.clone(), models(&tables.tables).unwrap())
             })
             .collect()
     });
     &all[CORNERS.iter().position(|known| known.name == corner.name).unwrap()]
+}
+
+fn setting<'a>(kit: &'a Kit, corner: &'a Corner) -> Setting<'a> {
+    let (key, models) = corner_models(corner);
+    Setting { kit, stack: stack(), corner, models, tables_key: key, sources: None }
 }
 
 fn sample() -> Sample {
@@ -62,7 +67,7 @@ fn folder(test: &str, corner: &Corner, label: &str) -> std::path::PathBuf {
 fn halving_the_step_moves_every_figure_by_a_tenth_of_its_bound() {
     let corner = Corner::named("tt").unwrap();
     let kit = kit();
-    let setting = Setting { kit: &kit, stack: stack(), corner: &corner, models: corner_models(&corner), sources: None };
+    let setting = setting(&kit, &corner);
     let mut checked = 0;
     for (entry, net) in supported(&sample()) {
         let label = entry.label();
@@ -122,7 +127,7 @@ fn swapped_edges_stay_inside_the_tables() {
     let (entry, net) = supported(&sample).into_iter().find(|(entry, _)| entry.label() == sample.swap_victim).expect("the swap victim is supported");
     let kit = kit();
     for corner in CORNERS {
-        let setting = Setting { kit: &kit, stack: stack(), corner: &corner, models: corner_models(&corner), sources: None };
+        let setting = setting(&kit, &corner);
         let prepared = bench::prepare(&setting, &net, entry.slew_ps, &folder("swapped", &corner, &entry.label())).unwrap();
         for state in State::BOTH {
             let solved = prepared.solve(&setting, &net, state, entry.slew_ps).unwrap();
@@ -146,7 +151,7 @@ fn swapped_edges_stay_inside_the_tables() {
 fn charge_sharing_against_a_hand_calculation() {
     let corner = Corner::named("tt").unwrap();
     let kit = kit();
-    let setting = Setting { kit: &kit, stack: stack(), corner: &corner, models: corner_models(&corner), sources: None };
+    let setting = setting(&kit, &corner);
     let (entry, net) = supported(&sample()).into_iter().find(|(_, net)| net.aggressors.len() == 2).expect("a case with two aggressors");
     let prepared = bench::prepare(&setting, &net, entry.slew_ps, &folder("sharing", &corner, &entry.label())).unwrap();
     let per = &prepared.per;

@@ -390,17 +390,20 @@ fn every_row_of_an_extrapolated_corner_says_so() {
             sections: 3,
             slew_ps: 50.0,
             comparison: compare("made_up_50ps", &triangle(state), &triangle(state)).unwrap(),
+            capped: false,
             distributed_peak_v: 0.3,
+            distributed_propagated_v: 0.2,
             charge_sharing_v: 0.9,
             anrc_seconds: 0.01,
+            search_seconds: 0.2,
             ngspice_seconds: 0.5,
         })
         .collect();
     let refused = vec![("nokit_case_50ps".to_string(), "not supported".to_string())];
     for (temp, extrapolated) in [(125.0, false), (125.1, true), (-40.0, false), (-40.1, true)] {
-        let csv = table(&corner, temp, &outcomes, &refused).unwrap();
+        let csv = table(&corner, temp, &outcomes, &refused, &["unsolved_50ps".to_string()]).unwrap();
         let lines: Vec<&str> = csv.lines().skip(1).collect();
-        assert_eq!(lines.len(), 3);
+        assert_eq!(lines.len(), 4);
         for line in &lines {
             assert_eq!(line.contains(",extrapolated,") || line.ends_with(",extrapolated"), extrapolated, "{temp} C: {line}");
         }
@@ -423,9 +426,12 @@ fn the_study_reads_back_what_the_bench_writes() {
             sections: 3,
             slew_ps: 50.0,
             comparison: compare("timed_50ps held high", &triangle(State::High), &triangle(State::High)).unwrap(),
+            capped: true,
             distributed_peak_v: 0.301,
+            distributed_propagated_v: 0.203,
             charge_sharing_v: 0.9,
             anrc_seconds: 0.01,
+            search_seconds: 0.2,
             ngspice_seconds: 0.5,
         },
         Outcome {
@@ -433,20 +439,26 @@ fn the_study_reads_back_what_the_bench_writes() {
             sections: 2,
             slew_ps: 50.0,
             comparison: compare("below_50ps held low", &low, &low).unwrap(),
+            capped: false,
             distributed_peak_v: 0.302,
+            distributed_propagated_v: 0.01,
             charge_sharing_v: 0.8,
             anrc_seconds: 0.02,
+            search_seconds: 0.3,
             ngspice_seconds: 0.4,
         },
     ];
-    let text = table(&corner, 100.0, &outcomes, &[("refused_120ps".into(), "met2".into())]).unwrap();
+    let text = table(&corner, 100.0, &outcomes, &[("refused_120ps".into(), "met2".into())], &["unsolved_70ps".into()]).unwrap();
     let rows = parse_table("ss.csv", &text).unwrap();
-    assert_eq!(rows.len(), 3);
-    assert_eq!((rows[0].state.as_str(), rows[0].sections, rows[0].below_floor), ("high", Some(3), false));
+    assert_eq!(rows.len(), 4);
+    assert_eq!((rows[0].state.as_str(), rows[0].sections, rows[0].capped, rows[0].below_floor), ("high", Some(3), true, false));
     assert_eq!(rows[0].delay_ratio, Some(0.0));
     close(rows[0].reduction_error_mv.unwrap(), 1.0, 1e-3);
-    assert!(rows[1].below_floor && rows[1].delay_ratio.is_none());
-    assert!(rows[2].refused() && rows[2].peak_ngspice_mv.is_none());
+    close(rows[0].reduction_propagated_error_mv.unwrap(), 3.0, 1e-3);
+    close(rows[0].search_s.unwrap(), 0.2, 1e-9);
+    assert!(rows[1].below_floor && rows[1].delay_ratio.is_none() && !rows[1].capped);
+    assert!(rows[2].refused() && rows[2].peak_ngspice_mv.is_none() && rows[2].undefined == Some(0));
+    assert!(rows[3].unsolved() && !rows[3].ran() && rows[3].undefined == Some(8));
 
     fails(parse_table("ss.csv", ""), "empty");
     fails(parse_table("ss.csv", &text.replacen("case,", "net,", 1)), "header");
@@ -459,4 +471,73 @@ fn the_study_reads_back_what_the_bench_writes() {
         .map(|(index, line)| if index == 0 { format!("{line}\n") } else { format!("{}\n", line.rsplit_once(',').map_or(line, |(head, _)| head)) })
         .collect();
     fails(parse_table("ss.csv", &short), "fields");
+}
+
+#[test]
+fn reduction_tolerances_at_their_limits() {
+    use anrc::glitch::bench::reduction_meets;
+    for state in State::BOTH {
+        let reference = case(state, 0.3, 500.0, 0.0, 0.2);
+        assert!(reduction_meets(&reference, &reference).unwrap());
+
+        // 2 mV on the peak and on the propagated peak, in both orders
+        for (inside, past) in [(0.30199, 0.30201), (0.29801, 0.29799)] {
+            assert!(reduction_meets(&case(state, inside, 500.0, 0.0, 0.2), &reference).unwrap(), "{state:?} peak {inside}");
+            assert!(!reduction_meets(&case(state, past, 500.0, 0.0, 0.2), &reference).unwrap(), "{state:?} peak {past}");
+            assert!(reduction_meets(&case(state, 0.3, 500.0, 0.0, inside - 0.1), &reference).unwrap(), "{state:?} propagated {inside}");
+            assert!(!reduction_meets(&case(state, 0.3, 500.0, 0.0, past - 0.1), &reference).unwrap(), "{state:?} propagated {past}");
+        }
+
+        // the width of 200 ps within 1%: the fall at 503.96 ps widens it by 0.99%, at 504.04 ps by 1.01%
+        assert!(reduction_meets(&case(state, 0.3, 503.96, 0.0, 0.2), &reference).unwrap());
+        assert!(!reduction_meets(&case(state, 0.3, 504.04, 0.0, 0.2), &reference).unwrap());
+        assert!(reduction_meets(&case(state, 0.3, 496.04, 0.0, 0.2), &reference).unwrap());
+        assert!(!reduction_meets(&case(state, 0.3, 495.96, 0.0, 0.2), &reference).unwrap());
+
+        // a delay 10% late, with both peaks and the width equal
+        let (quiet_in, quiet_out) = quiet_levels(state);
+        let input = shape(state, quiet_in, &[(0.0, 0.0), (100.0, 0.0), (200.0, 0.3), (500.0, 0.0)]);
+        let late = glitch(state, &input, &shape(state, quiet_out, &[(0.0, 0.0), (220.0, 0.0), (320.0, -0.2), (620.0, 0.0)]));
+        assert!(!reduction_meets(&late, &reference).unwrap());
+        assert!(!reduction_meets(&reference, &late).unwrap());
+
+        // no width on the reduced side
+        let open = glitch(state, &shape(state, quiet_in, &[(0.0, 0.0), (100.0, 0.0), (200.0, 0.3), (1000.0, 0.2)]), &shape(state, quiet_out, &[(0.0, 0.0), (200.0, 0.0), (300.0, -0.2), (600.0, 0.0)]));
+        assert!(!reduction_meets(&open, &reference).unwrap());
+    }
+}
+
+#[test]
+fn the_larger_of_two_bumps_sets_the_peak() {
+    for state in State::BOTH {
+        let (quiet_in, quiet_out) = quiet_levels(state);
+        let output = shape(state, quiet_out, &[(0.0, 0.0), (600.0, 0.0)]);
+        for (first, second) in [(0.2, 0.3), (0.3, 0.2)] {
+            let input = shape(state, quiet_in, &[(0.0, 0.0), (100.0, 0.0), (200.0, first), (300.0, 0.0), (500.0, 0.0), (600.0, second), (700.0, 0.0)]);
+            close(glitch(state, &input, &output).figures().peak_v, 0.3, 1e-12);
+        }
+    }
+}
+
+#[test]
+fn state_difference_needs_both_states() {
+    use anrc::glitch::bench::{state_difference_mv, Outcome};
+    let outcome = |state: State, peak: f64| Outcome {
+        case: "swap_50ps".into(),
+        sections: 2,
+        capped: false,
+        slew_ps: 50.0,
+        comparison: compare("swap_50ps", &case(state, peak, 500.0, 0.0, 0.2), &case(state, peak, 500.0, 0.0, 0.2)).unwrap(),
+        distributed_peak_v: peak,
+        distributed_propagated_v: 0.2,
+        charge_sharing_v: 0.9,
+        anrc_seconds: 0.01,
+        search_seconds: 0.2,
+        ngspice_seconds: 0.5,
+    };
+    let both = [outcome(State::Low, 0.3), outcome(State::High, 0.5)];
+    close(state_difference_mv(&both, "swap_50ps").unwrap(), -200.0, 1e-9);
+    close(state_difference_mv(&[both[1].clone(), both[0].clone()], "swap_50ps").unwrap(), -200.0, 1e-9);
+    fails(state_difference_mv(&both[..1], "swap_50ps"), "held high was not run");
+    fails(state_difference_mv(&both, "other_50ps"), "was not run");
 }

@@ -142,3 +142,12 @@ fn query_outside_the_tables_names_cell_terminal_and_voltage() {
     assert!(message.contains("cell linear") && message.contains("V_in = ") && message.contains("outside the table's -1.8 to 3.6 V"), "{message}");
     assert!(message.contains("xlinear"), "{message}");
 }
+
+#[test]
+fn receiver_capacitance_must_be_positive() {
+    use anrc::glitch::bench::receiver_capacitance;
+    use anrc::glitch::State;
+    let flat = cell("flat", |_, vout| vout / 1000.0, |_, _| 0.0);
+    let message = format!("{:#}", receiver_capacitance(&flat, State::Low).unwrap_err());
+    assert!(message.contains("cell flat") && message.contains("input capacitance"), "{message}");
+}

@@ -6,7 +6,7 @@ use std::sync::Arc;
 use std::time::Instant;
 
 use anyhow::{bail, Context, Result};
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 
 use super::case::{self, Case};
 use super::compare::{self, Comparison, Delay};
@@ -89,13 +89,19 @@ impl Sample {
 pub struct Outcome {
     pub case: String,
     pub sections: usize,
+    /// no K up to the cap met the reduction's tolerances
+    pub capped: bool,
     pub slew_ps: f64,
     pub comparison: Comparison,
     /// ngspice's peak on the 200-segment line (V)
     pub distributed_peak_v: f64,
+    /// ngspice's propagated peak on the 200-segment line (V)
+    pub distributed_propagated_v: f64,
     /// the lecture notes' estimate (V)
     pub charge_sharing_v: f64,
     pub anrc_seconds: f64,
+    /// the case's K search, shared by its two states
+    pub search_seconds: f64,
     pub ngspice_seconds: f64,
 }
 
@@ -106,6 +112,10 @@ impl Outcome {
 
     pub fn reduction_error_mv(&self) -> f64 {
         (self.comparison.ngspice.peak_v - self.distributed_peak_v).abs() * 1e3
+    }
+
+    pub fn reduction_propagated_error_mv(&self) -> f64 {
+        (self.comparison.ngspice.propagated_peak_v - self.distributed_propagated_v).abs() * 1e3
     }
 }
 
@@ -120,6 +130,8 @@ pub struct Setting<'a> {
     pub stack: &'a Stack,
     pub corner: &'a Corner,
     pub models: &'a HashMap<String, Arc<TableCell>>,
+    /// the device tables' cache key, which the K of a case is cached by
+    pub tables_key: &'a str,
     /// ngspice's side; None runs anrc alone
     pub sources: Option<&'a Sources>,
 }
@@ -173,8 +185,50 @@ pub struct Solved {
     pub seconds: f64,
 }
 
+/// reduced glitch within the distributed line's: 2 mV on the peak and the propagated peak, 1% on the width and, where
+/// the distributed line's propagated peak reaches its floor, on the propagated delay at half of it
+pub fn reduction_meets(reduced: &Glitch, distributed: &Glitch) -> Result<bool> {
+    let (ours, theirs) = (reduced.figures(), distributed.figures());
+    let within = |ours: Option<f64>, theirs: Option<f64>| match (ours, theirs) {
+        (Some(ours), Some(theirs)) => (ours - theirs).abs() <= RELATIVE_TOLERANCE * theirs.abs(),
+        _ => false,
+    };
+    let mut meets = (ours.peak_v - theirs.peak_v).abs() <= PEAK_TOLERANCE_V
+        && (ours.propagated_peak_v - theirs.propagated_peak_v).abs() <= PEAK_TOLERANCE_V
+        && within(ours.width_s, theirs.width_s);
+    if theirs.reaches_floor() {
+        let level = theirs.propagated_peak_v / 2.0;
+        meets &= within(reduced.delay_s(level)?, distributed.delay_s(level)?);
+    }
+    Ok(meets)
+}
+
+/// K of a case with the cells' tables, and whether the cap was taken
+#[derive(Clone, Copy, Debug, Serialize, Deserialize, PartialEq)]
+struct Sections {
+    sections: usize,
+    capped: bool,
+}
+
+const CACHE_KIND: &str = "glitch";
+
+fn cache_key(setting: &Setting, net: &Net, per: &PerLength, slew_ps: f64) -> Result<String> {
+    let net_text = serde_json::to_string(net)?;
+    let per_text = serde_json::to_string(per)?;
+    Ok(cache::sha256_hex(&[
+        b"glitch sections 2",
+        net_text.as_bytes(),
+        per_text.as_bytes(),
+        setting.corner.name.as_bytes(),
+        &setting.corner.vdd.to_le_bytes(),
+        &slew_ps.to_le_bytes(),
+        setting.tables_key.as_bytes(),
+        case::TEMPLATE.as_bytes(),
+    ]))
+}
+
 /// lines of a case, K raised from the linear drivers' choice until anrc's glitch on the reduced line, with the
-/// cells' tables, lies within 2 mV on the peak and 1% on the width of the distributed line's in both states
+/// cells' tables, meets the distributed line's in both states (`reduction_meets`); cached by net, corner, slew and tables
 pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Result<Prepared> {
     let corner = setting.corner;
     fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
@@ -195,38 +249,50 @@ pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Res
         distributed,
     };
 
+    let key = cache_key(setting, net, &prepared.per, slew_ps)?;
+    if let Some(cached) = cache::load::<Sections>(CACHE_KIND, &key).filter(|cached| (1..=MAX_SECTIONS).contains(&cached.sections)) {
+        prepared.resize(net, cached.sections)?;
+        prepared.capped = cached.capped;
+        return Ok(prepared);
+    }
+
     let mut references = Vec::new();
     for state in State::BOTH {
         let case = Case { network: &whole, line: &prepared.distributed, ..prepared.case(setting, net, state, slew_ps) };
         references.push(prepared.run(setting, &case, &format!("{}.whole", state.label()))?);
     }
+    let mut chosen = Sections { sections: MAX_SECTIONS, capped: true };
     for sections in prepared.linear_sections..=MAX_SECTIONS {
-        if sections != prepared.network.sections {
-            prepared.network = Network::ladder(net, &prepared.per, sections)?;
-            write_new(&prepared.line, &line::write::spice(&prepared.network, &prepared.subcircuit))?;
-            write_new(&prepared.spef, &line::write::spef(&prepared.network, &format!("path_{}", net.name)))?;
-        }
+        prepared.resize(net, sections)?;
         let mut meets = true;
         for (state, reference) in State::BOTH.into_iter().zip(&references) {
             let glitch = prepared.run(setting, &prepared.case(setting, net, state, slew_ps), state.label())?;
-            let (ours, theirs) = (glitch.figures(), reference.figures());
-            let width = match (ours.width_s, theirs.width_s) {
-                (Some(ours), Some(theirs)) => (ours - theirs).abs() <= RELATIVE_TOLERANCE * theirs,
-                _ => false,
-            };
-            meets &= width && (ours.peak_v - theirs.peak_v).abs() <= PEAK_TOLERANCE_V;
+            meets &= reduction_meets(&glitch, reference)?;
         }
         if meets {
-            return Ok(prepared);
+            chosen = Sections { sections, capped: false };
+            break;
         }
     }
-    prepared.capped = true;
+    prepared.resize(net, chosen.sections)?;
+    prepared.capped = chosen.capped;
+    cache::store(CACHE_KIND, &key, &chosen)?;
     Ok(prepared)
 }
 
 impl Prepared {
     pub fn sections(&self) -> usize {
         self.network.sections
+    }
+
+    /// the reduced line at K sections, its subcircuit and SPEF rewritten
+    fn resize(&mut self, net: &Net, sections: usize) -> Result<()> {
+        if sections != self.network.sections {
+            self.network = Network::ladder(net, &self.per, sections)?;
+            write_new(&self.line, &line::write::spice(&self.network, &self.subcircuit))?;
+            write_new(&self.spef, &line::write::spef(&self.network, &format!("path_{}", net.name)))?;
+        }
+        Ok(())
     }
 
     pub fn case<'a>(&'a self, setting: &'a Setting, net: &'a Net, state: State, slew_ps: f64) -> Case<'a> {
@@ -257,23 +323,36 @@ impl Prepared {
     }
 }
 
-/// both states of one case in `folder`, in anrc and in ngspice
-pub fn run_case(setting: &Setting, net: &Net, slew_ps: f64, label: &str, folder: &Path) -> Result<Vec<Outcome>> {
+/// anrc's side of a case: its lines, K and both states
+pub struct Ours {
+    pub prepared: Prepared,
+    pub solved: Vec<Solved>,
+    pub search_seconds: f64,
+}
+
+pub fn anrc_case(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Result<Ours> {
+    let start = Instant::now();
+    let prepared = prepare(setting, net, slew_ps, folder)?;
+    let search_seconds = start.elapsed().as_secs_f64();
+    let solved = State::BOTH.into_iter().map(|state| prepared.solve(setting, net, state, slew_ps)).collect::<Result<Vec<_>>>()?;
+    Ok(Ours { prepared, solved, search_seconds })
+}
+
+/// ngspice on the reduced deck and on the 200-segment line, compared with anrc's runs
+pub fn ngspice_case(setting: &Setting, net: &Net, slew_ps: f64, label: &str, ours: Ours) -> Result<Vec<Outcome>> {
     let sources = setting.sources.context("the glitch bench needs ngspice's models and cells")?;
     let netlists: Vec<&Path> = sources.netlists.iter().map(PathBuf::as_path).collect();
-    let prepared = prepare(setting, net, slew_ps, folder)?;
+    let Ours { prepared, solved, search_seconds } = ours;
     let mut outcomes = Vec::new();
-    for state in State::BOTH {
-        let solved = prepared.solve(setting, net, state, slew_ps)?;
+    for solved in solved {
+        let state = solved.state;
         let options = solved.rendered.options();
-
         let control = spice::control(options.stop, options.max_step, &format!("{}.ngspice.txt", state.label()));
         let text = case::run_deck(&solved.rendered.text, &sources.header, &netlists, &control)?;
         let (theirs, ngspice_seconds) = spice::run(&text, &prepared.folder, &format!("{}.ngspice", state.label()))?;
         let ngspice = Glitch::new(theirs.time, theirs.input, theirs.output, state).context("ngspice's waveform")?;
 
         let whole = case::render(&Case { line: &prepared.distributed, ..prepared.case(setting, net, state, slew_ps) })?;
-
         let control = spice::control(options.stop, options.max_step, &format!("{}.distributed.txt", state.label()));
         let text = case::run_deck(&whole.text, &sources.header, &netlists, &control)?;
         let (line_trace, _) = spice::run(&text, &prepared.folder, &format!("{}.distributed", state.label()))?;
@@ -283,16 +362,22 @@ pub fn run_case(setting: &Setting, net: &Net, slew_ps: f64, label: &str, folder:
         outcomes.push(Outcome {
             case: label.to_string(),
             sections: prepared.sections(),
+            capped: prepared.capped,
             slew_ps,
             comparison,
             distributed_peak_v: whole.figures().peak_v,
+            distributed_propagated_v: whole.figures().propagated_peak_v,
             charge_sharing_v: solved.charge_sharing_v,
             anrc_seconds: solved.seconds,
+            search_seconds,
             ngspice_seconds,
         });
     }
     Ok(outcomes)
 }
+
+/// the four figures of each state that a case anrc cannot solve leaves undefined
+pub const UNSOLVED_FIGURES: usize = 8;
 
 fn picoseconds(seconds: Option<f64>) -> String {
     seconds.map_or("-".to_string(), |seconds| format!("{:.2}", seconds * 1e12))
@@ -302,14 +387,15 @@ fn ratio(value: Option<f64>) -> String {
     value.map_or("-".to_string(), |value| format!("{value:.3}"))
 }
 
-pub const TABLE_HEADER: &str = "case,state,corner,temp_c,extrapolated,sections,slew_ps,\
+pub const TABLE_HEADER: &str = "case,state,corner,temp_c,extrapolated,sections,capped,slew_ps,\
 peak_anrc_mv,peak_ngspice_mv,peak_error_mv,width_anrc_ps,width_ngspice_ps,width_ratio,\
 propagated_anrc_mv,propagated_ngspice_mv,propagated_error_mv,against_ngspice_mv,floor_mv,\
 delay_level_mv,delay_anrc_ps,delay_ngspice_ps,delay_ratio,undefined,\
-peak_distributed_mv,reduction_error_mv,charge_sharing_mv,anrc_s,ngspice_s,speed_ratio";
+peak_distributed_mv,reduction_error_mv,propagated_distributed_mv,reduction_propagated_error_mv,\
+charge_sharing_mv,anrc_s,search_s,ngspice_s,speed_ratio";
 
-/// one corner's table, every figure of every case
-pub fn table(corner: &Corner, temp: f64, outcomes: &[Outcome], refused: &[(String, String)]) -> Result<String> {
+/// one corner's table, every figure of every case; a refused or unsolved case has a row with its state so named
+pub fn table(corner: &Corner, temp: f64, outcomes: &[Outcome], refused: &[(String, String)], unsolved: &[String]) -> Result<String> {
     let label = measure::temperature_label(temp)?.unwrap_or("");
     let mut text = format!("{TABLE_HEADER}\n");
     for outcome in outcomes {
@@ -319,38 +405,59 @@ pub fn table(corner: &Corner, temp: f64, outcomes: &[Outcome], refused: &[(Strin
             Delay::Timed { level_v, anrc_s, ngspice_s } => (format!("{:.2}", level_v * 1e3), picoseconds(*anrc_s), picoseconds(*ngspice_s)),
             Delay::BelowFloor => ("below floor".to_string(), "-".to_string(), "-".to_string()),
         };
-        let _ = writeln!(
-            text,
-            "{},{},{},{temp},{label},{},{},{:.3},{:.3},{:.3},{},{},{},{:.3},{:.3},{:.3},{:.3},{:.3},{level},{anrc_delay},{ngspice_delay},{},{},{:.3},{:.3},{:.3},{:.4},{:.4},{:.1}",
-            outcome.case,
-            outcome.state().label(),
-            corner.name,
-            outcome.sections,
-            outcome.slew_ps,
-            ours.peak_v * 1e3,
-            theirs.peak_v * 1e3,
-            comparison.peak_error_mv,
+        let fields = [
+            outcome.case.clone(),
+            outcome.state().label().to_string(),
+            corner.name.to_string(),
+            format!("{temp}"),
+            label.to_string(),
+            outcome.sections.to_string(),
+            if outcome.capped { "capped" } else { "no" }.to_string(),
+            format!("{}", outcome.slew_ps),
+            format!("{:.3}", ours.peak_v * 1e3),
+            format!("{:.3}", theirs.peak_v * 1e3),
+            format!("{:.3}", comparison.peak_error_mv),
             picoseconds(ours.width_s),
             picoseconds(theirs.width_s),
             ratio(comparison.width_ratio),
-            ours.propagated_peak_v * 1e3,
-            theirs.propagated_peak_v * 1e3,
-            comparison.propagated_peak_error_mv,
-            theirs.against_v * 1e3,
-            theirs.floor_v() * 1e3,
+            format!("{:.3}", ours.propagated_peak_v * 1e3),
+            format!("{:.3}", theirs.propagated_peak_v * 1e3),
+            format!("{:.3}", comparison.propagated_peak_error_mv),
+            format!("{:.3}", theirs.against_v * 1e3),
+            format!("{:.3}", theirs.floor_v() * 1e3),
+            level,
+            anrc_delay,
+            ngspice_delay,
             ratio(comparison.delay_ratio()),
-            comparison.undefined_figures(),
-            outcome.distributed_peak_v * 1e3,
-            outcome.reduction_error_mv(),
-            outcome.charge_sharing_v * 1e3,
-            outcome.anrc_seconds,
-            outcome.ngspice_seconds,
-            outcome.ngspice_seconds / outcome.anrc_seconds,
-        );
+            comparison.undefined_figures().to_string(),
+            format!("{:.3}", outcome.distributed_peak_v * 1e3),
+            format!("{:.3}", outcome.reduction_error_mv()),
+            format!("{:.3}", outcome.distributed_propagated_v * 1e3),
+            format!("{:.3}", outcome.reduction_propagated_error_mv()),
+            format!("{:.3}", outcome.charge_sharing_v * 1e3),
+            format!("{:.4}", outcome.anrc_seconds),
+            format!("{:.4}", outcome.search_seconds),
+            format!("{:.4}", outcome.ngspice_seconds),
+            format!("{:.1}", outcome.ngspice_seconds / outcome.anrc_seconds),
+        ];
+        let _ = writeln!(text, "{}", fields.join(","));
     }
-    let empty = ",".repeat(TABLE_HEADER.split(',').count() - 5);
+    let columns = TABLE_HEADER.split(',').count();
+    let blank = |case: &str, state: &str, undefined: usize| {
+        let mut fields = vec![String::new(); columns];
+        fields[0] = case.to_string();
+        fields[1] = state.to_string();
+        fields[2] = corner.name.to_string();
+        fields[3] = format!("{temp}");
+        fields[4] = label.to_string();
+        fields[23] = undefined.to_string();
+        fields.join(",")
+    };
     for (case, _) in refused {
-        let _ = writeln!(text, "{case},refused,{},{temp},{label}{empty}", corner.name);
+        let _ = writeln!(text, "{}", blank(case, "refused", 0));
+    }
+    for case in unsolved {
+        let _ = writeln!(text, "{}", blank(case, "unsolved", UNSOLVED_FIGURES));
     }
     Ok(text)
 }
@@ -380,11 +487,12 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
     let sample = Sample::load(Path::new(SAMPLE_PATH))?;
     let support = Support::committed()?;
     let stack = fit::fitted(&kit)?;
-    let setting = Setting { kit: &kit, stack: &stack, corner: &corner, models: &models, sources: Some(&sources) };
+    let setting = Setting { kit: &kit, stack: &stack, corner: &corner, models: &models, tables_key: &characterised.key, sources: Some(&sources) };
 
     let folder = cache::build_dir().join("glitch").join(corner.name);
     let mut outcomes = Vec::new();
     let mut refused = Vec::new();
+    let mut unsolved = Vec::new();
     for entry in &sample.case {
         let label = entry.label();
         if let Some(reason) = crate::paths::refusal(&entry.net, &support)? {
@@ -394,27 +502,40 @@ pub fn bench(corner: Option<&str>) -> Result<()> {
             continue;
         }
         let net = Net::load(&entry.net, &kit, &support)?;
-        outcomes.extend(run_case(&setting, &net, entry.slew_ps, &label, &folder.join(&label)).with_context(|| format!("case {label} at {}", corner.name))?);
+        // a case that anrc cannot solve leaves its figures undefined, and every other case is still compared
+        match anrc_case(&setting, &net, entry.slew_ps, &folder.join(&label)) {
+            Ok(ours) => outcomes.extend(ngspice_case(&setting, &net, entry.slew_ps, &label, ours).with_context(|| format!("case {label} at {}", corner.name))?),
+            Err(error) => {
+                eprintln!("anrc: case {label} at {}: anrc did not solve it, so its {UNSOLVED_FIGURES} figures count as undefined: {error:#}", corner.name);
+                unsolved.push(label);
+            }
+        }
     }
 
     eprint!("{}", report(&corner, temp, &outcomes)?);
-    let text = table(&corner, temp, &outcomes, &refused)?;
+    let text = table(&corner, temp, &outcomes, &refused, &unsolved)?;
     let file = cache::build_dir().join("glitch").join(format!("glitch_{}.csv", corner.name));
     fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
     eprintln!("# table in {}", file.display());
-    print_figures(&outcomes, &sample.swap_victim)
+    print_figures(&outcomes, unsolved.len(), &sample.swap_victim)
 }
 
 /// every figure printed before a missing worst stops the bench
-pub fn print_figures(outcomes: &[Outcome], swap_victim: &str) -> Result<()> {
+pub fn print_figures(outcomes: &[Outcome], unsolved: usize, swap_victim: &str) -> Result<()> {
     let comparisons: Vec<Comparison> = outcomes.iter().map(|outcome| outcome.comparison.clone()).collect();
     let reductions: Vec<(String, f64)> = outcomes.iter().map(|outcome| (outcome.comparison.label.clone(), outcome.reduction_error_mv())).collect();
+    let propagated: Vec<(String, f64)> =
+        outcomes.iter().map(|outcome| (outcome.comparison.label.clone(), outcome.reduction_propagated_error_mv())).collect();
     let figures = [
         ("worst_peak_error_mv", compare::worst_peak_error_mv(&comparisons).map(Some)),
         ("worst_width_ratio", compare::worst_width_ratio(&comparisons)),
         ("worst_propagated_peak_error_mv", compare::worst_propagated_peak_error_mv(&comparisons).map(Some)),
         ("worst_propagated_delay_ratio", compare::worst_propagated_delay_ratio(&comparisons)),
         ("worst_reduction_peak_error_mv", compare::worst("reduction peak error", reductions.iter().map(|(label, value)| (label.as_str(), *value))).map(Some)),
+        (
+            "worst_reduction_propagated_peak_error_mv",
+            compare::worst("reduction propagated peak error", propagated.iter().map(|(label, value)| (label.as_str(), *value))).map(Some),
+        ),
     ];
     let mut failure = None;
     for (name, figure) in figures {
@@ -431,7 +552,7 @@ pub fn print_figures(outcomes: &[Outcome], swap_victim: &str) -> Result<()> {
             }
         }
     }
-    println!("undefined_figures = {}", compare::undefined_figures(&comparisons));
+    println!("undefined_figures = {}", compare::undefined_figures(&comparisons) + unsolved * UNSOLVED_FIGURES);
     match state_difference_mv(outcomes, swap_victim) {
         Ok(difference) => println!("swap_victim_state_difference_mv = {difference:.4}"),
         Err(error) => {
@@ -442,7 +563,13 @@ pub fn print_figures(outcomes: &[Outcome], swap_victim: &str) -> Result<()> {
     eprintln!("# below the floor, no delay compared: {}", if below.is_empty() { "none".to_string() } else { below.join(", ") });
     let anrc: f64 = outcomes.iter().map(|outcome| outcome.anrc_seconds).sum();
     let ngspice: f64 = outcomes.iter().map(|outcome| outcome.ngspice_seconds).sum();
-    eprintln!("# run time over {} runs: anrc {anrc:.3} s, ngspice {ngspice:.3} s on the reduced decks, ngspice/anrc {:.1}", outcomes.len(), ngspice / anrc);
+    let search: f64 = outcomes.iter().map(|outcome| outcome.search_seconds / 2.0).sum();
+    eprintln!(
+        "# run time over {} runs: anrc {anrc:.3} s, ngspice {ngspice:.3} s on the reduced decks, ngspice/anrc {:.1}; anrc's K search {search:.3} s, ngspice/(anrc with its search) {:.1}",
+        outcomes.len(),
+        ngspice / anrc,
+        ngspice / (anrc + search)
+    );
     match failure {
         Some(error) => Err(error),
         None => Ok(()),
@@ -452,10 +579,13 @@ pub fn print_figures(outcomes: &[Outcome], swap_victim: &str) -> Result<()> {
 /// per-case text table
 pub fn report(corner: &Corner, temp: f64, outcomes: &[Outcome]) -> Result<String> {
     let flag = measure::temperature_label(temp)?.map_or(String::new(), |label| format!(", {label}"));
-    let mut text = format!("glitch at {} ({} V, {temp} C{flag}), anrc / ngspice\n", corner.name, corner.vdd);
+    let mut text = format!(
+        "glitch at {} ({} V, {temp} C{flag}), anrc / ngspice, the 200-segment line's peak / propagated peak in ngspice, K marked c where capped\n",
+        corner.name, corner.vdd
+    );
     let _ = writeln!(
         text,
-        "{:<32} {:>4} {:>2} {:>17} {:>19} {:>17} {:>21} {:>8} {:>8} {:>9}",
+        "{:<32} {:>4} {:>3} {:>17} {:>19} {:>17} {:>21} {:>17} {:>8} {:>9}",
         "case", "held", "K", "peak mV", "width ps", "propagated mV", "delay ps", "line mV", "est. mV", "speed"
     );
     for outcome in outcomes {
@@ -467,15 +597,15 @@ pub fn report(corner: &Corner, temp: f64, outcomes: &[Outcome]) -> Result<String
         };
         let _ = writeln!(
             text,
-            "{:<32} {:>4} {:>2} {:>17} {:>19} {:>17} {:>21} {:>8.2} {:>8.1} {:>9.0}{flag}",
+            "{:<32} {:>4} {:>3} {:>17} {:>19} {:>17} {:>21} {:>17} {:>8.1} {:>9.0}{flag}",
             outcome.case,
             outcome.state().label(),
-            outcome.sections,
+            format!("{}{}", outcome.sections, if outcome.capped { "c" } else { "" }),
             format!("{:.2} / {:.2}", ours.peak_v * 1e3, theirs.peak_v * 1e3),
             format!("{} / {}", picoseconds(ours.width_s), picoseconds(theirs.width_s)),
             format!("{:.2} / {:.2}", ours.propagated_peak_v * 1e3, theirs.propagated_peak_v * 1e3),
             delay,
-            outcome.distributed_peak_v * 1e3,
+            format!("{:.2} / {:.2}", outcome.distributed_peak_v * 1e3, outcome.distributed_propagated_v * 1e3),
             outcome.charge_sharing_v * 1e3,
             outcome.ngspice_seconds / outcome.anrc_seconds,
         );
@@ -503,15 +633,17 @@ pub fn command(path: &Path, corner: Option<&str>, slew_ps: Option<f64>) -> Resul
     for corner in &corners {
         characterise::check_corner(&kit, corner)?;
         let sources = playback::sources(&kit, corner, &cells)?;
-        let tables = characterise::characterise(&cell::catalogue(), corner, &sources.header)?.tables;
+        let characterised = characterise::characterise(&cell::catalogue(), corner, &sources.header)?;
+        let tables = characterised.tables;
         let temp = tables.first().context("no cell was characterised")?.temp;
         let label = measure::temperature_label(temp)?.unwrap_or("");
         let flag = if label.is_empty() { String::new() } else { format!(", {label}") };
         let models = models(&tables)?;
-        let setting = Setting { kit: &kit, stack: &stack, corner, models: &models, sources: None };
+        let setting = Setting { kit: &kit, stack: &stack, corner, models: &models, tables_key: &characterised.key, sources: None };
         let prepared = prepare(&setting, &net, slew_ps, &folder.join(corner.name))?;
 
-        println!("{} at {} ({} V, {temp} C{flag}), {} pi sections, {slew_ps} ps aggressor slew", net.name, corner.name, corner.vdd, prepared.sections());
+        let capped = if prepared.capped { " (the cap, as no count met the distributed line)" } else { "" };
+        println!("{} at {} ({} V, {temp} C{flag}), {} pi sections{capped}, {slew_ps} ps aggressor slew", net.name, corner.name, corner.vdd, prepared.sections());
         println!(
             "{:>4} {:>9} {:>9} {:>13} {:>10} {:>8} {:>11} {:>8}",
             "held", "peak mV", "width ps", "propagated mV", "against mV", "floor mV", "delay ps", "est. mV"

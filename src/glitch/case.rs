@@ -8,7 +8,7 @@ use crate::line::net::{Net, PROJECT_DRIVERS, PROJECT_RECEIVERS};
 use crate::line::network::{Network, Node};
 use crate::transient::{STEPS_PER_EDGE, STEP_CEILING};
 
-const TEMPLATE: &str = include_str!("../../decks/glitch.sp");
+pub const TEMPLATE: &str = include_str!("../../decks/glitch.sp");
 
 /// victim receiver input
 pub const FAR_NODE: &str = "vfar";

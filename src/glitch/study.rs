@@ -21,29 +21,46 @@ pub struct Row {
     pub corner: String,
     pub extrapolated: bool,
     pub sections: Option<usize>,
+    pub capped: bool,
     pub slew_ps: Option<f64>,
     pub peak_anrc_mv: Option<f64>,
     pub peak_ngspice_mv: Option<f64>,
     pub peak_error_mv: Option<f64>,
+    pub width_anrc_ps: Option<f64>,
     pub width_ngspice_ps: Option<f64>,
     pub width_ratio: Option<f64>,
     pub propagated_anrc_mv: Option<f64>,
     pub propagated_ngspice_mv: Option<f64>,
     pub propagated_error_mv: Option<f64>,
+    pub against_ngspice_mv: Option<f64>,
     pub floor_mv: Option<f64>,
     pub below_floor: bool,
+    pub delay_anrc_ps: Option<f64>,
     pub delay_ngspice_ps: Option<f64>,
     pub delay_ratio: Option<f64>,
     pub undefined: Option<usize>,
+    pub peak_distributed_mv: Option<f64>,
     pub reduction_error_mv: Option<f64>,
+    pub propagated_distributed_mv: Option<f64>,
+    pub reduction_propagated_error_mv: Option<f64>,
     pub charge_sharing_mv: Option<f64>,
     pub anrc_s: Option<f64>,
+    pub search_s: Option<f64>,
     pub ngspice_s: Option<f64>,
+    pub speed_ratio: Option<f64>,
 }
 
 impl Row {
     pub fn refused(&self) -> bool {
         self.state == "refused"
+    }
+
+    pub fn unsolved(&self) -> bool {
+        self.state == "unsolved"
+    }
+
+    pub fn ran(&self) -> bool {
+        !self.refused() && !self.unsolved()
     }
 }
 
@@ -53,65 +70,83 @@ pub fn parse_table(file: &str, text: &str) -> Result<Vec<Row>> {
     if header != TABLE_HEADER {
         bail!("{file}: the first line is not the glitch table's header");
     }
-    let columns = TABLE_HEADER.split(',').count();
+    let names: Vec<&str> = TABLE_HEADER.split(',').collect();
     let mut rows = Vec::new();
     for (index, line) in lines.enumerate() {
         let number = index + 2;
         let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != columns {
-            bail!("{file}: line {number} has {} fields, not {columns}", fields.len());
+        if fields.len() != names.len() {
+            bail!("{file}: line {number} has {} fields, not {}", fields.len(), names.len());
         }
-        let refused = fields[1] == "refused";
-        let optional = |column: usize| -> Result<Option<f64>> {
+        if !matches!(fields[1], "low" | "high" | "refused" | "unsolved") {
+            bail!("{file}: line {number}: state {:?} is not low, high, refused or unsolved", fields[1]);
+        }
+        let blank = matches!(fields[1], "refused" | "unsolved");
+        let below_floor = fields[19] == "below floor";
+        let number_at = |column: usize, dash: bool| -> Result<Option<f64>> {
             match fields[column] {
-                "-" => Ok(None),
-                "" if refused => Ok(None),
+                "" if blank => Ok(None),
+                "-" if dash && !blank => Ok(None),
                 text => match text.parse::<f64>() {
                     Ok(value) if value.is_finite() => Ok(Some(value)),
-                    _ => bail!("{file}: line {number}: {:?} in column {} is not a number", text, TABLE_HEADER.split(',').nth(column).unwrap_or("")),
+                    _ => bail!("{file}: line {number}: {text:?} in column {} is not a number", names[column]),
                 },
             }
         };
-        let required = |column: usize| -> Result<Option<f64>> {
-            match optional(column)? {
-                None if !refused => bail!("{file}: line {number}: column {} is empty", TABLE_HEADER.split(',').nth(column).unwrap_or("")),
-                value => Ok(value),
-            }
-        };
-        if !matches!(fields[1], "low" | "high" | "refused") {
-            bail!("{file}: line {number}: state {:?} is not low, high or refused", fields[1]);
-        }
+        let required = |column: usize| number_at(column, false);
+        let optional = |column: usize| number_at(column, true);
+        let delay = |column: usize| if below_floor { if fields[column] == "-" { Ok(None) } else { bail!("{file}: line {number}: {} below the floor", names[column]) } } else { optional(column) };
         let extrapolated = match fields[4] {
             "extrapolated" => true,
             "" => false,
             other => bail!("{file}: line {number}: {other:?} where extrapolated or nothing belongs"),
         };
-        let below_floor = fields[18] == "below floor";
-        let delay = |column: usize| if below_floor { Ok(None) } else { optional(column) };
+        let capped = match fields[6] {
+            "capped" => true,
+            "no" => false,
+            "" if blank => false,
+            other => bail!("{file}: line {number}: {other:?} where capped or no belongs"),
+        };
+        if !blank && !below_floor {
+            required(19)?;
+        }
+        let undefined = match fields[23].parse::<usize>() {
+            Ok(count) => Some(count),
+            Err(_) => bail!("{file}: line {number}: {:?} in column undefined is not a count", fields[23]),
+        };
         rows.push(Row {
             case: fields[0].into(),
             state: fields[1].into(),
             corner: fields[2].into(),
             extrapolated,
             sections: required(5)?.map(|value| value as usize),
-            slew_ps: required(6)?,
-            peak_anrc_mv: required(7)?,
-            peak_ngspice_mv: required(8)?,
-            peak_error_mv: required(9)?,
-            width_ngspice_ps: optional(11)?,
-            width_ratio: optional(12)?,
-            propagated_anrc_mv: required(13)?,
-            propagated_ngspice_mv: required(14)?,
-            propagated_error_mv: required(15)?,
-            floor_mv: required(17)?,
+            capped,
+            slew_ps: required(7)?,
+            peak_anrc_mv: required(8)?,
+            peak_ngspice_mv: required(9)?,
+            peak_error_mv: required(10)?,
+            width_anrc_ps: optional(11)?,
+            width_ngspice_ps: optional(12)?,
+            width_ratio: optional(13)?,
+            propagated_anrc_mv: required(14)?,
+            propagated_ngspice_mv: required(15)?,
+            propagated_error_mv: required(16)?,
+            against_ngspice_mv: required(17)?,
+            floor_mv: required(18)?,
             below_floor,
-            delay_ngspice_ps: delay(20)?,
-            delay_ratio: delay(21)?,
-            undefined: required(22)?.map(|value| value as usize),
-            reduction_error_mv: required(24)?,
-            charge_sharing_mv: required(25)?,
-            anrc_s: required(26)?,
-            ngspice_s: required(27)?,
+            delay_anrc_ps: delay(20)?,
+            delay_ngspice_ps: delay(21)?,
+            delay_ratio: delay(22)?,
+            undefined,
+            peak_distributed_mv: required(24)?,
+            reduction_error_mv: required(25)?,
+            propagated_distributed_mv: required(26)?,
+            reduction_propagated_error_mv: required(27)?,
+            charge_sharing_mv: required(28)?,
+            anrc_s: required(29)?,
+            search_s: required(30)?,
+            ngspice_s: required(31)?,
+            speed_ratio: required(32)?,
         });
     }
     if rows.is_empty() {
@@ -148,10 +183,11 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
         ("propagated peak error (mV)", "15", |row: &Row| row.propagated_error_mv),
         ("propagated delay ratio", "1", |row: &Row| row.delay_ratio),
         ("reduction peak error (mV)", "5", |row: &Row| row.reduction_error_mv),
+        ("reduction propagated peak error (mV)", "5", |row: &Row| row.reduction_propagated_error_mv),
     ] {
         let mut row = vec![name.to_string()];
         for corner in corners {
-            let ran: Vec<&Row> = corner.iter().filter(|row| !row.refused()).collect();
+            let ran: Vec<&Row> = corner.iter().filter(|row| row.ran()).collect();
             row.push(number(largest(&ran, figure), 3));
         }
         row.push(bound.to_string());
@@ -174,7 +210,7 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
         let Some(first) = corner.first() else { continue };
         let flag = if first.extrapolated { ", extrapolated" } else { "" };
         let mut rows = Vec::new();
-        for row in corner.iter().filter(|row| !row.refused()) {
+        for row in corner.iter().filter(|row| row.ran()) {
             let delay = if row.below_floor {
                 format!("below the {} mV floor", number(row.floor_mv, 1))
             } else {
@@ -183,12 +219,12 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
             rows.push(vec![
                 row.case.clone(),
                 row.state.clone(),
-                number(row.sections.map(|sections| sections as f64), 0),
+                format!("{}{}", number(row.sections.map(|sections| sections as f64), 0), if row.capped { " (cap)" } else { "" }),
                 format!("{} / {}", number(row.peak_anrc_mv, 2), number(row.peak_ngspice_mv, 2)),
                 format!("{} ({})", number(row.width_ngspice_ps, 1), number(row.width_ratio, 3)),
                 format!("{} / {}", number(row.propagated_anrc_mv, 2), number(row.propagated_ngspice_mv, 2)),
                 delay,
-                number(row.reduction_error_mv, 2),
+                format!("{} / {}", number(row.reduction_error_mv, 2), number(row.reduction_propagated_error_mv, 2)),
                 number(row.charge_sharing_mv, 1),
             ]);
         }
@@ -196,25 +232,44 @@ pub fn doc_table(corners: &[Vec<Row>], commit: &str) -> Result<String> {
         list_table(
             &mut text,
             &title,
-            &["Case", "Held", "K", "Peak (mV)", "Width (ps)", "Propagated peak (mV)", "Propagated delay (ps)", "Reduction error (mV)", "Charge sharing (mV)"],
+            &["Case", "Held", "K", "Peak (mV)", "Width (ps)", "Propagated peak (mV)", "Propagated delay (ps)", "Reduction error, peak / propagated (mV)", "Charge sharing (mV)"],
             &rows,
         );
         let refused: Vec<&str> = corner.iter().filter(|row| row.refused()).map(|row| row.case.as_str()).collect();
         if !refused.is_empty() {
             let _ = writeln!(text, "Refused at {}, because the layer is not supported: {}.\n", first.corner, refused.join(", "));
         }
+        let unsolved: Vec<&str> = corner.iter().filter(|row| row.unsolved()).map(|row| row.case.as_str()).collect();
+        if !unsolved.is_empty() {
+            let _ = writeln!(text, "Not solved by anrc at {}, each with its figures counted as undefined: {}.\n", first.corner, unsolved.join(", "));
+        }
     }
 
     // speed
     let mut rows = Vec::new();
     for corner in corners {
-        let ran: Vec<&Row> = corner.iter().filter(|row| !row.refused()).collect();
+        let ran: Vec<&Row> = corner.iter().filter(|row| row.ran()).collect();
+        let runs = ran.len().max(1) as f64;
         let anrc: f64 = ran.iter().filter_map(|row| row.anrc_s).sum();
+        let search: f64 = ran.iter().filter_map(|row| row.search_s).sum::<f64>() / 2.0;
         let ngspice: f64 = ran.iter().filter_map(|row| row.ngspice_s).sum();
         let corner_name = ran.first().map_or("-".to_string(), |row| row.corner.clone());
-        rows.push(vec![corner_name, ran.len().to_string(), format!("{:.1}", anrc * 1e3 / ran.len().max(1) as f64), format!("{:.0}", ngspice * 1e3 / ran.len().max(1) as f64), format!("{:.0}", ngspice / anrc)]);
+        rows.push(vec![
+            corner_name,
+            ran.len().to_string(),
+            format!("{:.1}", anrc * 1e3 / runs),
+            format!("{:.1}", search * 1e3 / runs),
+            format!("{:.0}", ngspice * 1e3 / runs),
+            format!("{:.0}", ngspice / anrc),
+            format!("{:.1}", ngspice / (anrc + search)),
+        ]);
     }
-    list_table(&mut text, "Run time a case deck: anrc's read and transient against ngspice's whole process", &["Corner", "Runs", "anrc (ms)", "ngspice (ms)", "Ratio"], &rows);
+    list_table(
+        &mut text,
+        "Run time a case deck: anrc's read and transient, its share of the case's K search, and ngspice's whole process",
+        &["Corner", "Runs", "anrc (ms)", "K search (ms)", "ngspice (ms)", "Ratio", "Ratio with the search"],
+        &rows,
+    );
     Ok(text)
 }
 

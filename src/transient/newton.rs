@@ -66,10 +66,10 @@ pub struct Engine<'a> {
     prepared: HashMap<u64, Prepared>,
 }
 
-/// why a Newton solve stopped short: its count ran out, or an iterate left the tables
+/// why a Newton solve stopped short: its count ran out, or an iterate left the tables or gave no solution
 enum Stalled {
     Count { node: usize, moved: f64, iterations: usize },
-    Outside(anyhow::Error),
+    Failed(anyhow::Error),
 }
 
 impl<'a> Engine<'a> {
@@ -181,7 +181,7 @@ impl<'a> Engine<'a> {
                 self.network.unknown_name(self.coupled[node]),
                 moved
             ),
-            Err(Stalled::Outside(error)) => {
+            Err(Stalled::Failed(error)) => {
                 Err(error.context(format!("at {:.6e} s, with a step of {:.3e} s after {depth} halvings", step.end, step.size)))
             }
         }
@@ -211,25 +211,25 @@ impl<'a> Engine<'a> {
         for iteration in 1..=self.limits.iterations {
             let present = match self.evaluate(voltages.as_slice()) {
                 Ok(present) => present,
-                Err(error) => return Ok(Err(Stalled::Outside(error))),
+                Err(error) => return Ok(Err(Stalled::Failed(error))),
             };
             let (current, jacobian) = self.injection(&present, scale);
             let residual = &voltages - &open + &prepared.block * &current;
             let matrix = DMatrix::identity(self.coupled.len(), self.coupled.len()) + &prepared.block * &jacobian;
             let Some(update) = matrix.lu().solve(&residual) else {
-                bail!("the Newton matrix is singular at {:.6e} s", step.end);
+                return Ok(Err(Stalled::Failed(anyhow::anyhow!("the Newton matrix is singular"))));
             };
             let current_moved = previous.as_ref().map_or(f64::INFINITY, |previous| (&current - previous).amax());
             let (node, moved) = update.iter().enumerate().fold((0, 0.0), |worst, (node, value)| if value.abs() > worst.1 { (node, value.abs()) } else { worst });
             if !moved.is_finite() {
-                bail!("Newton diverged at {:.6e} s at node {}", step.end, self.network.unknown_name(self.coupled[node]));
+                return Ok(Err(Stalled::Failed(anyhow::anyhow!("Newton diverged at node {}", self.network.unknown_name(self.coupled[node])))));
             }
             voltages -= &update;
             stalled = Stalled::Count { node, moved, iterations: iteration };
             if moved <= VOLTAGE_TOLERANCE && current_moved <= CURRENT_TOLERANCE {
                 let settled = match self.evaluate(voltages.as_slice()) {
                     Ok(settled) => settled,
-                    Err(error) => return Ok(Err(Stalled::Outside(error))),
+                    Err(error) => return Ok(Err(Stalled::Failed(error))),
                 };
                 let (current, _) = self.injection(&settled, scale);
                 let mut next = rhs.clone();

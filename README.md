@@ -47,7 +47,7 @@ The tests need ngspice, OpenSTA, Yosys, Magic, OpenROAD and signoff on PATH. The
 | `anrc study playback` | runs the playback bench at tt, ss and ff through `signoff sim` and writes the generated tables of doc/devices.rst |
 | `anrc glitch NET [--corner C] [--slew-ps S]` | runs the net in the TOML file NET, whose drivers must be drv_x1 or drv_x4 and whose receivers rx_lvt, as a glitch case in anrc in both victim states at each corner of the net, and prints a table a corner: peak, width, propagated peak, the output's excursion against the glitch, the floor, the propagated delay at half of its own propagated peak (or below floor) and the charge-sharing estimate, with the word extrapolated on every row at a temperature outside -40 to 125 C; it writes build/glitch/NET/glitch_NET.csv and reads the device tables from build/cache, characterising a corner that has none |
 | `anrc study glitch` | runs the glitch bench at tt, ss and ff through `signoff sim` and writes the generated tables of doc/transient.rst |
-| `anrc bench glitch [--corner C]` | the signoff bench that runs every case of tests/cases/glitch_sample.toml in both victim states in anrc and in ngspice on the same reduced deck, and in ngspice on the 200-segment line, and prints `worst_peak_error_mv`, `worst_width_ratio`, `worst_propagated_peak_error_mv`, `worst_propagated_delay_ratio`, `undefined_figures`, `worst_reduction_peak_error_mv` and `swap_victim_state_difference_mv`; it names the cases below the floor and each case's run times on its error stream and writes build/glitch/glitch_C.csv; a case on a layer that is not supported is refused and named; outside signoff it uses the kit's header and cells/*.sp and says so |
+| `anrc bench glitch [--corner C]` | the signoff bench that runs every case of tests/cases/glitch_sample.toml in both victim states in anrc and in ngspice on the same reduced deck, and in ngspice on the 200-segment line, and prints `worst_peak_error_mv`, `worst_width_ratio`, `worst_propagated_peak_error_mv`, `worst_propagated_delay_ratio`, `undefined_figures`, `worst_reduction_peak_error_mv`, `worst_reduction_propagated_peak_error_mv` and `swap_victim_state_difference_mv`; it names the cases below the floor and each case's run times on its error stream and writes build/glitch/glitch_C.csv; a case on a layer that is not supported is refused and named, and one that anrc cannot solve is named and its figures counted as undefined; outside signoff it uses the kit's header and cells/*.sp and says so |
 | `anrc study liberty` | characterises any corner whose library build/lib lacks, runs `signoff run signoff/anrc_corners.toml --only liberty,logic,arcs,reference` on the libraries of tt, ss and ff, maps the adder once with each own library and times it with the own library and the kit's, and writes the generated tables of doc/liberty.rst: signoff's checks, grids, errors against ngspice, the own tables against the kit's by output edge, the adder on both libraries, leakage by state against the kit's and the negative energy entries of both |
 | `anrc bench playback [--corner C]` | the signoff bench that plays every cell's tables back as an XSPICE model against its transistors and prints `worst_delay_ratio` and `worst_slew_ratio`; outside signoff it uses the kit's header and cells/*.sp and says so |
 | `anrc bench capacitance [--corner C]` | the signoff bench that compares the sample's lines with Magic, writes its corner's support table under build/support and prints its figures as `name = number`; signoff gives the corner through its environment, and `--corner` runs it by hand |
@@ -69,7 +69,7 @@ CI runs .ci/run, which builds with `cargo build --release`, characterises the Li
 | Configuration | Run | Judges |
 |---|---|---|
 | signoff/anrc.toml | whole | the Liberty at its declared corner (tt) by signoff's liberty, logic, arcs and reference checks, the committed lib/ and support tables, the capacitance and timed-path rows at every corner, and the planted faults |
-| signoff/anrc_devices.toml | whole | the project's driver and receiver cells by the playback rows, the glitch bench by its six rows at every corner, and the planted fault aggressor_edge_swapped; the cells are table models, not Liberty cells, so they have a configuration of their own |
+| signoff/anrc_devices.toml | whole | the project's driver and receiver cells by the playback rows, the glitch bench by its seven rows at every corner, and the planted fault aggressor_edge_swapped; the cells are table models, not Liberty cells, so they have a configuration of their own |
 | signoff/anrc_corners.toml | `--only liberty,logic,arcs`, which must end in SIGNOFF PARTIAL, then `--only reference` as a measurement | every corner's Liberty, declared or not; the kit medians are printed under the pending list |
 
 Every configuration includes signoff/anrc.limits.toml, which is locked and must be kept equal to the specification's copy. signoff's lock check holds only the configuration named anrc to it, so a test (tests/configuration.rs) holds every configuration under signoff/ to include it and to add no more than a library to a corner. Only a run whose last line is SIGNOFF PASS is signed off, and CI passes only when both end so.
