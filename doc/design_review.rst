@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, V1 to V7 of the review of the Liberty and the timed paths from a clean clone, N1 and N4 of the review of the configurations, G1 to G3 of the review of the glitch definitions, and the findings P1 to P32 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, V1 to V7 of the review of the Liberty and the timed paths from a clean clone, N1 and N4 of the review of the configurations, G1 to G3 of the review of the glitch definitions, F1 to F8 of the review of the transient and the glitch bench, and the findings P1 to P32 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench, and the Liberty of the timed paths' kit cells with the Yosys mapping. A part that is not built yet is named by its row in signoff/pending.
 
@@ -71,7 +71,7 @@ Findings of the design review
      - Choosing K on the 200-segment line with a dense LU took 8 to 29 s a run (6.7 ms per LU at 400 nodes, 23.9 ms at 610).
      - medium
      - The linear network is factorised with a banded or sparse LU, Newton works on the cell nodes through the Schur complement, and K is cached by net and corner. The CI budget gives every step its own line and a total.
-     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in 53.9 ms at commit 398ea16) and checks the band. K is cached by net, corner, supply and slew. Newton works on the cells' nodes through the Schur complement (src/transient/newton.rs). The glitch bench prints each case's anrc and ngspice run times and their ratio, and doc/transient.rst gives them per corner: 64 to 72 ms a case deck in anrc against 720 to 812 ms for ngspice's whole process, a ratio of 11 (``anrc study glitch`` at commit 2e67ae5). The aim of 1000 times is not reached. ngspice is held to the same largest step, so both take about as many steps (12,836 and 12,823 on glitch_met1_2000_two held high at tt), and the ratio is that of the cost of a step. Half of anrc's time goes into the bicubic sums of the tables and the dense Newton system.
+     - The linear core orders the network by reverse Cuthill-McKee and factorises it with a banded LU, once a step size. The test ``two_aggressor_line_of_200_segments`` in tests/transient.rs prints its run time (606 unknowns, a band of 6, 2500 steps in 53.9 ms at commit 398ea16) and checks the band. K is cached by net, corner, supply and slew. Newton works on the cells' nodes through the Schur complement (src/transient/newton.rs). The glitch bench prints each case's anrc and ngspice run times and their ratio, and doc/transient.rst gives them per corner: 55 to 75 ms a case deck in anrc against 701 to 796 ms for ngspice's whole process, a ratio of 11 to 13, which falls to about 1 with anrc's K search on a first run, 657 to 709 ms a run (``anrc study glitch`` at commit 15e709f, F2). The K of a glitch case is cached with the device tables' key, so a later run skips the search. The aim of 1000 times is not reached. ngspice is held to the same largest step, so both take about as many steps (12,836 and 12,823 on glitch_met1_2000_two held high at tt), and the ratio is that of the cost of a step. Half of anrc's time goes into the bicubic sums of the tables and the dense Newton system.
    * - R12
      - At w = 20 ps the receiver's output does not flip even at h = VDD (output minimum 1.15 V at tt, 1.27 V at ss). The bisection then returns VDD(1 - 2^-14), and both solvers agree on a value that is not a threshold.
      - medium
@@ -106,7 +106,7 @@ The five cases of issue 8 are listed as S1 to S5. These cases came from a readin
      - K is cached by net and corner, but the slew belongs to the case. A met1 victim with a strong driver, a wire RC of 180 ps, Cc = Cg and a low-resistance aggressor at 1.8 V gets K = 1 from a 1.8 ns aggressor edge. A later case on the same net with a 90 ps edge reuses K = 1 and gives a far-end peak of 0.57 V, while the distributed line gives 0.63 V, so the noise is 60 mV low against a 15 mV bound. ngspice runs the same reduced subcircuit, so ``worst_peak_error_mv`` stays near zero and the row passes.
      - high
      - K is chosen at the case's own slew, and the slew is part of the cache key. The ngspice side of the glitch bench runs on the 200-segment line.
-     - The tests ``k_grows_when_the_slew_falls`` (a 1.8 ns and a 90 ps edge on one net) and ``two_slews_of_one_net_never_share_a_cache_entry`` in tests/line.rs. The glitch bench runs every case on the 200-segment line in ngspice, and ``spec:glitch_reduction`` holds the reduced deck's peak to it within 5 mV at every corner: 1.97, 1.81 and 1.97 mV at tt, ss and ff (``anrc study glitch`` at commit 2e67ae5, P29).
+     - The tests ``k_grows_when_the_slew_falls`` (a 1.8 ns and a 90 ps edge on one net) and ``two_slews_of_one_net_never_share_a_cache_entry`` in tests/line.rs. The glitch bench runs every case on the 200-segment line in ngspice, and ``spec:glitch_reduction`` holds the reduced deck's peak to it within 5 mV at every corner: 1.97, 1.81 and 1.55 mV at tt, ss and ff, and the project's ``spec:glitch_reduction_propagated`` holds the propagated peak to 1.88, 1.96 and 1.98 mV (``anrc study glitch`` at commit 15e709f, P29, F1).
    * - S2
      - The reject bench prints only ``worst_threshold_error_mv``. If ngspice flips at h\* = 1.5 V at 50 ps while anrc finds no flip up to 1.8 V, that point has no threshold error, the worst value comes from the other widths (8 mV, for example) and the row passes. An error in propagated peak at points where neither side flips is held to no row either.
      - high
@@ -286,11 +286,11 @@ These were found while the field part was built and measured, or by a fresh revi
      - K chosen with the drivers as Thevenin resistances left glitch_li1_100_one at 500 ps with one pi section at tt, and ngspice's peak on that deck lay 9.45 mV below its peak on the 200-segment line (victim held high), past the 5 mV of ``spec:glitch_reduction``. The li1 line's 7.5 kohm is comparable with its driver, and the linear model misses the cells' own drive.
      - high
      - For a glitch case K starts from the linear choice and grows until anrc's glitch on the reduced deck, with the cells' tables, lies within 2 mV on the peak and 1% on the width of anrc's glitch on the distributed line, in both victim states. anrc's distributed run agreed with ngspice's within 0.05 mV on that case.
-     - The glitch bench's ``worst_reduction_peak_error_mv``: 1.97, 1.81 and 1.97 mV at tt, ss and ff (``anrc study glitch`` at commit 2e67ae5), with K of 2 on that case.
+     - The glitch bench's ``worst_reduction_peak_error_mv``: 1.97, 1.81 and 1.55 mV at tt, ss and ff (``anrc study glitch`` at commit 15e709f), with K of 2 on that case. F1 added the propagated peak and delay to the rule.
    * - P30
      - A case deck ran to twelve Elmore constants of its slowest wire, so glitch_met1_2000_two at 500 ps ran to 60 ns in 30,000 steps, and the glitch bench took 2 min 36 s at tt on one core.
      - medium
-     - The deck runs to five Elmore constants, and the ngspice test of the rendered deck holds the victim within 2% of its glitch at the stop time.
+     - The deck runs to five Elmore constants, and the ngspice test of the rendered deck holds its victim within 2% of its glitch at the stop time. That does not hold for every net (F7), and the widths stay defined.
      - The bench at tt in 83 s by hand at commit 84b1923, ``undefined_figures`` 0 at every corner, and ``ngspice_runs_the_rendered_deck_in_both_states`` in tests/glitch_deck.rs.
    * - P31
      - The operating point's backward-Euler walk stopped the run when one Newton iterate left the tables: with the aggressor edges swapped, rx_lvt's output reached -2.68 V in an iterate at tt, while the settled state lies inside the span.
@@ -577,3 +577,58 @@ The findings G1 to G3 of the review given in *Design review of the architecture*
      - high
      - The bench prints every figure before it ends, an undefined figure is counted in ``undefined_figures``, and ``spec:glitch_peak`` fails by the value of the near-zero peak against ngspice's.
      - The ``[[fault]]`` aggressor_edge_swapped in signoff/anrc_devices.toml, caught by ``spec:glitch_peak`` in ``signoff run``, and P32.
+
+Review of the transient and the glitch bench
+--------------------------------------------
+
+A fresh review of the transient solver and the glitch bench read the change and ran 25 nets that the project had never seen at tt, ss and ff, besides the sample, the planted fault and the tests, on commit d6da976. anrc and ngspice agreed within 3 mV on every waveform, and the fault was caught by value with the bench exiting 0. The findings below were repaired or answered in commit 15e709f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 29 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - K's rule and ``spec:glitch_reduction`` looked only at the receiver's input, and near the receiver's threshold its gain turned an input shortfall of 1.3 to 2.0 mV into 10 to 13 mV on the propagated peak: glitch_li1_300_two at 100 ps held low at tt, ngspice on the reduced deck (K = 10) against the 200-segment line, 1386.0 against 1398.9 mV; a held-out li1 net of 260 um, 13.2 mV off while the bench reported 1.97 mV.
+     - medium
+     - K with the cells' tables also holds the propagated peak within 2 mV and, above the floor, the propagated delay within 1% of the distributed line, and the bench prints ``worst_reduction_propagated_peak_error_mv``, held by the project's row ``glitch_reduction_propagated`` to 5 mV. K of that case rose to 26.
+     - ``reduction_tolerances_at_their_limits`` in tests/glitch_measure.rs, and the new row at every corner: 1.88, 1.96 and 1.98 mV at tt, ss and ff (``anrc study glitch`` at commit 15e709f).
+   * - F2
+     - The speed ratio left out anrc's K search with the cells' tables, which was not cached and took 1.1 to 1.4 s a case against 0.1 to 0.25 s for the case's two runs.
+     - medium
+     - The choice is cached by the net, its per-length figures, the corner, the slew, the device tables' key and the deck template. The bench prints the search time, and doc/transient.rst gives the ratio with and without it.
+     - doc/transient.rst's run-time table (``anrc study glitch`` at commit 15e709f) and row R11.
+   * - F3
+     - The glitch K loop's tolerances had no test at their limits, and a case that took the cap was never shown.
+     - low
+     - The rule is one function, ``reduction_meets``. A capped K is marked in the bench's report, its CSV and doc/transient.rst.
+     - ``reduction_tolerances_at_their_limits`` (1.99 and 2.01 mV on both peaks, 0.99 and 1.01% on the width, a late delay) in tests/glitch_measure.rs.
+   * - F4
+     - A case that anrc could not solve stopped the bench before any figure was printed.
+     - low
+     - Such a case is named, its eight figures count in ``undefined_figures``, and the bench goes on. A failed ngspice run still stops it.
+     - ``the_study_reads_back_what_the_bench_writes`` in tests/glitch_measure.rs reads an unsolved row with its eight figures.
+   * - F5
+     - ``undefined_figures`` also counts a width or delay that neither side defines, which the specification does not ask.
+     - low
+     - Kept: such a figure is never compared, and dropping it would skip it silently. It can fail CI only where a figure is missing on both sides.
+     - ``width_undefined_on_either_side_is_counted`` in tests/glitch_measure.rs.
+   * - F6
+     - The study read five columns of the glitch table without checking them, so a garbled value there passed.
+     - low
+     - Every column is read and checked. ``signoff_tables`` still takes the table that a run wrote whatever signoff's exit status, as the other studies do, because signoff sim also exits non-zero on a missed row.
+     - ``the_study_reads_back_what_the_bench_writes`` in tests/glitch_measure.rs.
+   * - F7
+     - A held-out li1 net of 10 um at a 50 ps slew held low at ss ended its run 0.97 mV from its quiet level after a 19.5 mV peak, 5.0% of it, while P30 claimed 2%. The Elmore constant leaves out the driver's own output capacitance and delay.
+     - low
+     - None. The width of that case is still defined, and a case whose glitch does not come back through half its peak counts in ``undefined_figures``. P30 now claims 2% only for the net of its test.
+     - ``undefined_figures`` 0 at every corner on the sample.
+   * - F8
+     - Tests were missing for the input peak taken between two bumps, a state missing from the state difference and a receiver input capacitance of zero, and a singular Newton matrix or a non-finite update failed at once without halving. Newton's 1 uV and 1 nA tolerances have no test just inside and just past.
+     - low
+     - The singular matrix and the non-finite update now halve the step like any other failure. The tolerances are left without a limit test, because no made-up cell lands a Newton update just at them.
+     - ``the_larger_of_two_bumps_sets_the_peak`` and ``state_difference_needs_both_states`` in tests/glitch_measure.rs, ``receiver_capacitance_must_be_positive`` in tests/transient_cells.rs.
