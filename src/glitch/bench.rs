@@ -259,14 +259,14 @@ pub fn prepare(setting: &Setting, net: &Net, slew_ps: f64, folder: &Path) -> Res
     let mut references = Vec::new();
     for state in State::BOTH {
         let case = Case { network: &whole, line: &prepared.distributed, ..prepared.case(setting, net, state, slew_ps) };
-        references.push(prepared.run(setting, &case, &format!("{}.whole", state.label()))?);
+        references.push(prepared.run(setting, &case, &format!("{}.whole", state.label()))?.1);
     }
     let mut chosen = Sections { sections: MAX_SECTIONS, capped: true };
     for sections in prepared.linear_sections..=MAX_SECTIONS {
         prepared.resize(net, sections)?;
         let mut meets = true;
         for (state, reference) in State::BOTH.into_iter().zip(&references) {
-            let glitch = prepared.run(setting, &prepared.case(setting, net, state, slew_ps), state.label())?;
+            let (_, glitch, _) = prepared.run(setting, &prepared.case(setting, net, state, slew_ps), state.label())?;
             meets &= reduction_meets(&glitch, reference)?;
         }
         if meets {
@@ -299,24 +299,21 @@ impl Prepared {
         Case { net, network: &self.network, line: &self.line, subcircuit: &self.subcircuit, state, corner: setting.corner, slew_ps }
     }
 
-    /// a case deck written as NAME.sp and run in anrc
-    fn run(&self, setting: &Setting, case: &Case, name: &str) -> Result<Glitch> {
+    /// a case deck written as NAME.sp and run in anrc, with its run time (s)
+    fn run(&self, setting: &Setting, case: &Case, name: &str) -> Result<(case::CaseText, Glitch, f64)> {
         let rendered = case::render(case)?;
         let deck = self.folder.join(format!("{name}.sp"));
-        write_new(&deck, &rendered.text)?;
-        let trace = solve(&deck, setting.models, &rendered.options())?;
-        Glitch::new(trace.time, trace.input, trace.output, case.state).with_context(|| format!("anrc's waveform of {}", deck.display()))
-    }
-
-    /// the case deck rendered, written and run in anrc
-    pub fn solve(&self, setting: &Setting, net: &Net, state: State, slew_ps: f64) -> Result<Solved> {
-        let rendered = case::render(&self.case(setting, net, state, slew_ps))?;
-        let deck = self.folder.join(format!("{}.sp", state.label()));
         write_new(&deck, &rendered.text)?;
         let start = Instant::now();
         let trace = solve(&deck, setting.models, &rendered.options())?;
         let seconds = start.elapsed().as_secs_f64();
-        let glitch = Glitch::new(trace.time, trace.input, trace.output, state).with_context(|| format!("anrc's waveform of {}", deck.display()))?;
+        let glitch = Glitch::new(trace.time, trace.input, trace.output, case.state).with_context(|| format!("anrc's waveform of {}", deck.display()))?;
+        Ok((rendered, glitch, seconds))
+    }
+
+    /// the case deck rendered, written and run in anrc
+    pub fn solve(&self, setting: &Setting, net: &Net, state: State, slew_ps: f64) -> Result<Solved> {
+        let (rendered, glitch, seconds) = self.run(setting, &self.case(setting, net, state, slew_ps), state.label())?;
         let receiver = setting.models.get(&net.victim.receiver).with_context(|| format!("net {}: no tables for receiver {}", net.name, net.victim.receiver))?;
         let charge_sharing_v = measure::net_charge_sharing_v(&self.per, net.length_um, receiver_capacitance(receiver, state)?, setting.corner.vdd)?;
         Ok(Solved { state, rendered, glitch, charge_sharing_v, seconds })

@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use super::{State, RECEIVER_LOAD_F};
 use crate::corner::Corner;
 use crate::line::net::{Net, PROJECT_DRIVERS, PROJECT_RECEIVERS};
-use crate::line::network::{Network, Node};
+use crate::line::network::Network;
 use crate::transient::{STEPS_PER_EDGE, STEP_CEILING};
 
 pub const TEMPLATE: &str = include_str!("../../decks/glitch.sp");
@@ -82,7 +82,7 @@ pub fn render(case: &Case) -> Result<CaseText> {
     }
 
     let edge_s = slew_ps * 1e-12 / SLEW_SPAN;
-    let slowest_elmore_s = slowest_elmore(net, network).with_context(context)?;
+    let slowest_elmore_s = network.slowest_elmore(net).with_context(context)?;
     let stop_s = LEAD_S + edge_s + SETTLING_CONSTANTS * slowest_elmore_s;
     let max_step_s = (edge_s / STEPS_PER_EDGE).min(STEP_CEILING);
 
@@ -124,26 +124,6 @@ pub fn render(case: &Case) -> Result<CaseText> {
     ];
     let text = crate::deck::fill("decks/glitch.sp", TEMPLATE, &fields)?;
     Ok(CaseText { text, edge_s, stop_s, max_step_s, slowest_elmore_s })
-}
-
-/// slowest wire's Elmore constant (s)
-pub fn slowest_elmore(net: &Net, network: &Network) -> Result<f64> {
-    let mut slowest: f64 = 0.0;
-    for (index, end) in net.wire_ends().iter().enumerate() {
-        let touches = |node: &Node| node.wire == index;
-        let capacitance: f64 = network
-            .capacitors
-            .iter()
-            .filter(|capacitor| touches(&capacitor.node) || capacitor.other.as_ref().is_some_and(touches))
-            .map(|capacitor| capacitor.farads)
-            .sum::<f64>()
-            + end.receiver_ff * 1e-15;
-        slowest = slowest.max((end.driver_ohm + network.resistance_total(index)) * capacitance);
-    }
-    if !(slowest > 0.0 && slowest.is_finite()) {
-        bail!("net {}: the line has no time constant ({slowest:e} s)", net.name);
-    }
-    Ok(slowest)
 }
 
 /// case lines between the header and cells and the control block

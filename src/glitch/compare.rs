@@ -2,16 +2,8 @@ use super::measure::{Figures, Glitch};
 use anyhow::{bail, Result};
 use serde::Serialize;
 
-/// share of ngspice's time allowed as error
-pub const RELATIVE_BOUND: f64 = 0.05;
-
-/// least allowed time error (s)
-pub const ABSOLUTE_BOUND_S: f64 = 2e-12;
-
-/// |anrc - ngspice| over the larger of 5% of ngspice and 2 ps
-pub fn time_ratio(anrc_s: f64, ngspice_s: f64) -> f64 {
-    (anrc_s - ngspice_s).abs() / (RELATIVE_BOUND * ngspice_s.abs()).max(ABSOLUTE_BOUND_S)
-}
+/// |anrc - ngspice| over the larger of 5% of ngspice and 2 ps, the playback's rule
+pub use crate::devices::playback::ratio as time_ratio;
 
 #[derive(Clone, Debug, PartialEq, Serialize)]
 pub enum Delay {

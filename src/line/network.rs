@@ -113,6 +113,26 @@ impl Network {
             .sum()
     }
 
+    /// slowest wire's Elmore constant, its driver and line resistance over all its capacitance and its receiver's (s)
+    pub fn slowest_elmore(&self, net: &Net) -> Result<f64> {
+        let mut slowest: f64 = 0.0;
+        for (index, end) in net.wire_ends().iter().enumerate() {
+            let touches = |node: &Node| node.wire == index;
+            let capacitance: f64 = self
+                .capacitors
+                .iter()
+                .filter(|capacitor| touches(&capacitor.node) || capacitor.other.as_ref().is_some_and(touches))
+                .map(|capacitor| capacitor.farads)
+                .sum::<f64>()
+                + end.receiver_ff * 1e-15;
+            slowest = slowest.max((end.driver_ohm + self.resistance_total(index)) * capacitance);
+        }
+        if !(slowest > 0.0 && slowest.is_finite()) {
+            bail!("net {}: the line has no time constant ({slowest:e} s)", net.name);
+        }
+        Ok(slowest)
+    }
+
     pub fn resistance_total(&self, wire: usize) -> f64 {
         self.resistors.iter().filter(|resistor| resistor.from.wire == wire).map(|resistor| resistor.ohms).sum()
     }

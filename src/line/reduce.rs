@@ -2,7 +2,7 @@ use super::net::{Net, PerLength};
 use super::network::{Network, Node};
 use crate::cache;
 use crate::transient::{self, measure, Circuit, Options, Wave};
-use anyhow::{bail, Context, Result};
+use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
 /// far-end glitch peak, absolute, because 1% of a 1.8 V glitch is more than the whole peak bound
@@ -80,7 +80,6 @@ fn run(net: &Net, network: &Network, drive: &Drive, victim_switches: bool) -> Re
     let ends = net.wire_ends();
     let mut circuit = Circuit::new();
     network.add_to(&mut circuit);
-    let mut slowest: f64 = 0.0;
     for (index, wire) in network.wires.iter().enumerate() {
         let first = network.spice_node(Node { wire: index, node: 0 });
         let last = network.spice_node(Node { wire: index, node: network.sections });
@@ -90,19 +89,8 @@ fn run(net: &Net, network: &Network, drive: &Drive, victim_switches: bool) -> Re
         circuit.source(&format!("v{}", wire.name), &source, "0", wave);
         circuit.resistor(&format!("rdrive{}", wire.name), &source, &first, ends[index].driver_ohm);
         circuit.capacitor(&format!("cload{}", wire.name), &last, "0", ends[index].receiver_ff * 1e-15);
-        let capacitance: f64 = network
-            .capacitors
-            .iter()
-            .filter(|capacitor| capacitor.node.wire == index || capacitor.other.map(|other| other.wire) == Some(index))
-            .map(|capacitor| capacitor.farads)
-            .sum::<f64>()
-            + ends[index].receiver_ff * 1e-15;
-        let elmore = ends[index].driver_ohm * capacitance + network.resistance_total(index) * capacitance;
-        slowest = slowest.max(elmore);
     }
-    if !(slowest > 0.0) || !slowest.is_finite() {
-        bail!("net {}: the line has no time constant ({slowest:e} s)", net.name);
-    }
+    let slowest = network.slowest_elmore(net)?;
     let stop = START_S + edge + 12.0 * slowest;
     let probe = network.spice_node(Node { wire: 0, node: network.sections });
     let waveforms = transient::run(&circuit, &Options { stop, max_step: stop / 2000.0 }, &[&probe])
