@@ -43,7 +43,7 @@ The step is at most the smallest of the case's maximum step, one hundredth of th
 Reduction
 ---------
 
-A glitch case runs on the line reduced to K pi sections (Line). K starts from the count chosen with the drivers as Thevenin resistances and grows until anrc's glitch on the reduced line, with the cells' tables, meets anrc's glitch on the distributed line of 200 segments in both victim states, up to the cap of 32: within 2 mV on the peak and on the propagated peak, and within 1% on the width and, where the distributed line's propagated peak reaches its floor, on the propagated delay at half of it. The propagated peak is part of the rule because the receiver's gain near its threshold multiplies a shortfall at its input: with the input alone in the rule, ngspice's propagated peak on the reduced deck of glitch_li1_300_two at 100 ps lay 12.9 mV off the distributed line's. The choice is cached under build/cache/glitch by the net, its per-length figures, the corner, the slew, the device tables' cache key and the deck template. A case that takes the cap is marked in the bench's table. The glitch bench also runs the distributed line in ngspice and reports the worst differences of the peak and of the propagated peak against ngspice on the reduced deck.
+A glitch case runs on the line reduced to K pi sections (Line). K starts from the count chosen with the drivers as Thevenin resistances and grows until anrc's glitch on the reduced line, with the cells' tables, meets anrc's glitch on the distributed line of 200 segments in both victim states, up to the cap of 32: within 2 mV on the peak and on the propagated peak, and within 1% on the width and, where the distributed line's propagated peak reaches its floor, on the propagated delay at half of it. The propagated peak is part of the rule because the receiver's gain near its threshold multiplies a shortfall at its input: with the input alone in the rule, ngspice's propagated peak on the reduced deck of glitch_li1_300_two at 100 ps lay 12.9 mV off the distributed line's (the review's recomputation from ngspice's waveform files of ``anrc bench glitch --corner tt`` at commit d6da976). The choice is cached under build/cache/glitch by the net, its per-length figures, the corner, the slew, the device tables' cache key and the deck template. A case that takes the cap is marked in the bench's table. The glitch bench also runs the distributed line in ngspice and reports the worst differences of the peak and of the propagated peak against ngspice on the reduced deck.
 
 Figures
 -------
@@ -103,7 +103,7 @@ Glitch bench
      - glitch_reduction_propagated (the project's own row)
      - 5
 
-The bench reports each run's time, anrc's read and transient against ngspice's whole process, and never gates it. ngspice is held to the same largest step as anrc, so the two take about as many steps (12,836 and 12,823 on glitch_met1_2000_two held high at tt), and the ratio is that of the cost of a step, with ngspice's start-up on top. It comes to about 11 (Results), far from the aim of 1000, which no per-step saving alone can reach. anrc's K search with the cells' tables runs both states on the distributed line and on each K it tries, so on a first run it costs more than the case's own runs, and with it the ratio falls to about 1. The Results give both.
+The bench reports each run's time, anrc's read and transient against ngspice's whole process, and never gates it. ngspice is held to the same largest step as anrc, so the two take about as many steps (12,836 rows in ngspice's waveform file and 12,823 points in anrc's run of glitch_met1_2000_two held high at tt, ``anrc bench glitch --corner tt`` at commit 2e67ae5), and the ratio is that of the cost of a step, with ngspice's start-up on top. It comes to about 11 (Results), far from the aim of 1000, which no per-step saving alone can reach. anrc's K search with the cells' tables runs both states on the distributed line and on each K it tries, so on a first run it costs more than the case's own runs, and with it the ratio falls to about 1. The Results give both.
 
 A case that anrc cannot solve (a Newton failure, a query outside the tables) is named on the error stream, its eight figures are counted in ``undefined_figures``, and the bench goes on with the other cases, so that every figure is still printed. A failed ngspice run stops the bench.
 
