@@ -283,17 +283,17 @@ These were found while the field part was built and measured, or by a fresh revi
      - ``anrc map`` sets TERM for Yosys.
      - ``the_adder_maps_with_no_terminal_type_in_the_environment`` in tests/map.rs, which removes TERM.
    * - P29
-     - K chosen with the drivers as Thevenin resistances left glitch_li1_100_one at 500 ps with one pi section at tt, and ngspice's peak on that deck lay 9.45 mV below its peak on the 200-segment line (victim held high, ``anrc bench glitch --corner tt`` by hand at commit 3e9ebf0), past the 5 mV of ``spec:glitch_reduction``. The li1 line's 7.5 kohm is comparable with its driver, and the linear model misses the cells' own drive.
+     - K chosen with the drivers as Thevenin resistances left glitch_li1_100_one at 500 ps with one pi section at tt, and ngspice's peak on that deck lay 9.45 mV below its peak on the 200-segment line (victim held high, ``anrc bench glitch --corner tt`` by hand at commit 417dfc2), past the 5 mV of ``spec:glitch_reduction``. The li1 line's 7.5 kohm is comparable with its driver, and the linear model misses the cells' own drive.
      - high
      - For a glitch case K starts from the linear choice and grows until anrc's glitch on the reduced deck, with the cells' tables, lies within 2 mV on the peak and 1% on the width of anrc's glitch on the distributed line, in both victim states. anrc's distributed run agreed with ngspice's within 0.05 mV on that case.
      - The glitch bench's ``worst_reduction_peak_error_mv``: 1.97, 1.81 and 1.55 mV at tt, ss and ff (``anrc study glitch`` at commit 15e709f), with K of 2 on that case. F1 added the propagated peak and delay to the rule.
    * - P30
-     - A case deck ran to twelve Elmore constants of its slowest wire, so glitch_met1_2000_two at 500 ps ran to 60 ns in 30,000 steps, and the glitch bench took 2 min 36 s at tt on one core (``anrc bench glitch --corner tt`` by hand at commit 3e9ebf0).
+     - A case deck ran to twelve Elmore constants of its slowest wire, so glitch_met1_2000_two at 500 ps ran to 60 ns in 30,000 steps, and the glitch bench took 2 min 36 s at tt on one core (``anrc bench glitch --corner tt`` by hand at commit 417dfc2).
      - medium
      - The deck runs to five Elmore constants, and the ngspice test of the rendered deck holds its victim within 2% of its glitch at the stop time. That does not hold for every net (F7), and the widths stay defined.
      - The bench at tt in 83 s by hand at commit 84b1923, ``undefined_figures`` 0 at every corner, and ``ngspice_runs_the_rendered_deck_in_both_states`` in tests/glitch_deck.rs.
    * - P31
-     - The operating point's backward-Euler walk stopped the run when one Newton iterate left the tables: with the aggressor edges swapped, rx_lvt's output reached -2.68 V in an iterate at tt (the patch applied by hand at commit 3e9ebf0, ``anrc bench glitch --corner tt``), while the settled state lies inside the span.
+     - The operating point's backward-Euler walk stopped the run when one Newton iterate left the tables: with the aggressor edges swapped, rx_lvt's output reached -2.68 V in an iterate at tt (the patch applied by hand to the tree just before commit 3e9ebf0, which holds the fix, on a trial net, ``anrc bench glitch --corner tt``), while the settled state lies inside the span.
      - high
      - An iterate outside a table counts as a step that did not converge, so the step is halved. Only a step that leaves the span after every halving fails, with the cell, the terminal and the voltage.
      - ``query_outside_the_tables_names_cell_terminal_and_voltage`` in tests/transient_cells.rs and ``swapped_edges_stay_inside_the_tables`` in tests/glitch.rs.
