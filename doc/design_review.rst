@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, V1 to V7 of the review of the Liberty and the timed paths from a clean clone, N1 and N4 of the review of the configurations, G1 to G3 of the review of the glitch definitions, F1 to F8 of the review of the transient and the glitch bench, and the findings P1 to P32 of the work itself, which depart from the architecture where their rows say so.
+This table holds the findings of the architecture's design review, R1 to R14, each with its failing case, severity, fix and the test or run that covers it. The failing cases and severities are those given in *Design review of the architecture*, and the fixes are now part of the architecture. The table also holds the cases S1 to S5 of a second reading of the plan, the findings W1 to W6 of the review of the wire corners, X1 to X5 of the review of shielded lines and the glitch deck, L1 to L5 of the review of the Liberty and timed paths, V1 to V7 of the review of the Liberty and the timed paths from a clean clone, N1 and N4 of the review of the configurations, G1 to G3 of the review of the glitch definitions, F1 to F8 of the review of the transient and the glitch bench, and the findings P1 to P33 of the work itself, which depart from the architecture where their rows say so.
 
 The last column states what is built now: the crate, the field solver on the nominal stack of li1 and met1 to met5, the wire corners by the tech file's ratios, the Magic reference for singles, pairs and three-line sections, the generated support tables, the capacitance bench under signoff and two planted faults, the coupled line with its reduction, SPEF and SPICE writers, the linear transient core, the paths bench, the device tables of five cells and the playback bench, and the Liberty of the timed paths' kit cells with the Yosys mapping. A part that is not built yet is named by its row in signoff/pending.
 
@@ -270,8 +270,8 @@ These were found while the field part was built and measured, or by a fresh revi
    * - P26
      - Splitting both axes at every centre that missed grew buf_8's tables at ff to 14 by 20 (``anrc study liberty`` at commit d2ce456), and the characterisation step of .ci/run at commit f3ee648 took 9.1 minutes on two cores, most of it in buf_8's slow ramps at ff.
      - medium
-     - A missing centre splits the axis along which the table bends most, judged by second differences over three grid points, and both where they bend within a factor of 2 or an axis is too short to tell. Up to four rounds are allowed.
-     - The tests ``a_table_that_bends_along_one_axis_splits_only_that_axis`` and ``a_centre_just_past_five_percent_gains_a_point_and_one_just_short_does_not`` in tests/liberty_grid.rs, and the grid table of doc/liberty.rst.
+     - A cell that misses splits the axis along which the table bends most, judged by second differences over three grid points, and both where they bend within a factor of 2 or an axis is too short to tell. Up to four rounds are allowed.
+     - The tests ``a_table_that_bends_along_one_axis_splits_only_that_axis`` and ``a_centre_just_past_seven_eighths_of_five_percent_splits_its_cell_and_one_just_short_does_not`` in tests/liberty_grid.rs, and the grid table of doc/liberty.rst.
    * - P27
      - OpenSTA's violation counts and its ``-violators`` report both leave out a load less than 1 fF past ``max_capacitance``, so such a load passed the paths bench.
      - medium
@@ -302,6 +302,11 @@ These were found while the field part was built and measured, or by a fresh revi
      - high
      - Where ngspice defines a width or a delay and anrc defines none of them, that worst is not printed and ``undefined_figures`` counts every one, so both rows fail and the bench exits 0. A worst over a set that ngspice itself leaves empty still stops the bench, after every other figure is printed.
      - ``width_undefined_on_either_side_is_counted``, ``delay_undefined_on_either_side_is_counted`` and ``pickers_refuse_nan_and_empty`` in tests/glitch_measure.rs, and the aggressor_edge_swapped ``[[fault]]`` in ``signoff run signoff/anrc_devices.toml``.
+   * - P33
+     - At tt, buf_8 A->X cell_rise and nand2_1 A->Y cell_fall missed 5% between grid points, by 1.07 and 1.02 of the bound, where cell centres passed.
+     - medium
+     - Nine points a cell; a cell splits past seven eighths of the bound.
+     - tests/liberty_between.rs.
 
 Wire corners
 ------------

@@ -45,7 +45,7 @@ Each point of an arc is one transient run of the cell with its output on a capac
 
 Over each output edge the step is at most one twentieth of the faster output slew, between 0.25 ps and 10 ps. ngspice holds one longest step (tmax) over a whole run, so a slow input would keep that step over ramps of up to 8.3 ns in which the output does not move. A run therefore takes as its tmax a quiet step of a hundredth of the full input ramp, where that is longer, and places a span of breakpoints over each output edge. The breakpoints come from a pulse train on a node of its own (vspan1 and vspan2 in decks/liberty.sp), 1.8 steps apart. After each breakpoint ngspice starts again at a tenth of the interval and at most doubles its step, so no step in a span exceeds about half the spacing, and it takes about five steps between two breakpoints. A span reaches two slews and a pad either side of the output's 50% crossing, as predicted from the nearest simulated point at no more load and no more transition. The delays and slews of that point are carried along a straight line through its neighbour below on each axis that grows, and the pad is half the distance carried. Spans are used only where they are estimated to take fewer than half the steps of a run held at the short step, so the first point of each arc, fast inputs and heavy loads keep the short step over the whole run. The input ramp needs no step of its own, because its corners are breakpoints.
 
-The run reader takes the longest step between the 20% and 80% crossings of each output edge from the time points that ngspice kept. A run is repeated with a shorter step when that step or the planned one is longer than one twentieth of the faster slew it measured, and with spans centred on the edges it measured when a 20% or 80% crossing lies less than one slew inside its span. A point is repeated at most six times.
+The run reader takes the longest step between the 20% and 80% crossings of each output edge from the time points that ngspice kept. A run is repeated with a shorter step when that step or the planned one is longer than one twentieth of the faster slew it measured, and with spans centred on the edges it measured when a 20% or 80% crossing lies less than one slew inside its span. A shorter step is nine tenths of the one that would just meet the twentieth, so that a slew that shortens a little with the step does not ask for yet another repeat. A point is repeated at most six times.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ Every level of the output (20%, 50% and 80%) must be crossed exactly once an edg
 Grid
 ----
 
-Each arc starts from the kit's index of the cell at that corner: index_1 is the input transition (ns) and index_2 the output load (pF), seven values each. Every grid point is simulated, and then the centre of every grid cell. OpenSTA interpolates bilinearly between points, so the centre is compared with the bilinear value of its four corners on all four timing tables. Where one of them lies more than 5% or 2 ps (whichever is larger) from the simulated centre, the midpoint of the cell's interval joins the index along the axis where that table bends most, judged by second differences over three grid points (linear interpolation misses by h²/8 of the second derivative), or along both axes where they bend within a factor of 2. The new points and centres are then simulated. This is repeated at most four times, and an arc whose centres still miss after the fourth round stops the characterisation.
+Each arc starts from the kit's index of the cell at that corner: index_1 is the input transition (ns) and index_2 the output load (pF), seven values each. Every grid point is simulated, and then nine points inside every grid cell, at each pair of a quarter, a half and three quarters of the way along index_1 and along index_2, because a table that bends unevenly across a cell can miss off its centre while the centre passes. OpenSTA interpolates bilinearly between points, so each of them is compared with the bilinear value of the cell's four corners on all four timing tables. Where one of them lies further from the simulated point than seven eighths of the allowed error, 5% or 2 ps (whichever is larger), the midpoint of the cell's interval joins the index along the axis where that table bends most, judged by second differences over three grid points (linear interpolation misses by h²/8 of the second derivative), or along both axes where they bend within a factor of 2. The share of seven eighths allows for the points that are not simulated: a peak of the error lies at most an eighth of the cell from the nearest point along each axis, and an error that falls off from its peak as a bump as wide as the cell, as the h²/8 of a bend does, keeps 1 - 4/64 - 4/64 = 7/8 of the peak there. The new grid points and the points inside the new cells are then simulated. A split keeps the quarter lines of a cell, which become the centre lines of its halves, so those points are not simulated again. This is repeated at most four times, and an arc with a point inside a cell that still lies past seven eighths of the allowed error after the fourth round stops the characterisation.
 
 Limits are the last index values, so that a load or a transition past the tables is a limit violation in OpenSTA, which the paths bench turns into an error that names the net, the cell and the load.
 
@@ -109,7 +109,7 @@ Every cell passes one check before the library is written, whether its tables co
    * - one arc
      - its six tables share one index, which runs from the first to the last point of the kit's index and holds every point of it
    * - one cell
-     - the arcs, senses and side inputs of its function, a finite capacitance on each input, a positive leakage for each input state, a positive area, and a worst centre error within the allowed error
+     - the arcs, senses and side inputs of its function, a finite capacitance on each input, a positive leakage for each input state, a positive area, and a worst error at the points inside the grid cells within the allowed error
    * - the library
      - a finite supply and temperature, and for an entry from the cache, the corner, operating conditions, cells, areas and kit index that the run asked for
 
@@ -118,7 +118,7 @@ A delay may be negative, because a slow input can bring the output through half 
 Session and cache
 -----------------
 
-One ngspice process serves one corner, with one thread, in pipe mode. Every cell's bench (decks/liberty.sp) is sourced into it in turn, and each run changes only the input source and the load with ``alter``, so the models are read once a cell. Each batch of commands ends with an ``echo`` of a marker, up to which anrc reads the answer.
+Each cell of a corner has an ngspice process of its own, with one thread, in pipe mode, and a run folder of its own under build/runs/liberty. The cells of a corner run at once on rayon's pool, which has a thread for each core that the process may use, so that the cells of the last corner share the cores that the other corners leave. The cell's bench (decks/liberty.sp) is sourced once, and each run changes only the input source and the load with ``alter``, so the models are read once a cell. Each batch of commands ends with an ``echo`` of a marker, up to which anrc reads the answer.
 
 The corner's result is cached as build/cache/liberty/KEY.json, where KEY is the SHA-256 of every rendered bench, every file it includes, ngspice's version line, the .spiceinit that ngspice reads, the source of the code that sets the cells' arcs, runs them, reads them and checks them, each cell's arcs and input states, and the kit's starting index. It is written to a temporary name and renamed, and only after the library has passed its checks. An entry that does not parse or fails the table checks is removed, a line that begins ``# discarded the cache entry`` names it and the reason, and the corner is characterised again. JSON holds no NaN, so a NaN stored in an entry leaves it unparsed.
 
@@ -172,7 +172,7 @@ The project's own driver and receiver cells are table models, not Liberty cells,
 Checks of the project's own
 ---------------------------
 
-signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs, and the tables below are made by code tested in tests/liberty_study.rs. tests/liberty_check.rs holds the table checks to each bound from just inside and just past it, discards made-up cache entries under a scratch build folder, and runs buf_1 alone at tt under signoff sim twice, the second time with a delay of -9.99 ns planted in its cache entry, which is discarded and characterised again to the same file while the corner's library stays byte for byte as it was.
+signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs. The test ``the_tt_tables_hold_off_the_centres_of_their_grid_cells`` in tests/liberty_between.rs runs three points between grid points through the characterisation's deck, on the extracted cells of tests/fixtures/liberty/cells_tt.spice and signoff's tt header, and holds the committed tt library's bilinear value to 5% or 2 ps of each: buf_8 A->X cell_rise at 4.84 ns and 26.5 fF and at 4.80 ns and 95.5 fF, and nand2_1 A->Y cell_fall at 0.430 ns and 5.73 fF. None of them is a grid point. The second lies within 0.03% of a point inside a grid cell that the refiner simulated (4.798 ns and 95.52 fF), so it is no point that the fit never saw; the other two lie 0.9 to 3.8% from the nearest such point on each axis. and the tables below are made by code tested in tests/liberty_study.rs. tests/liberty_check.rs holds the table checks to each bound from just inside and just past it, discards made-up cache entries under a scratch build folder, and runs buf_1 alone at tt under signoff sim twice, the second time with a delay of -9.99 ns planted in its cache entry, which is discarded and characterised again to the same file while the corner's library stays byte for byte as it was.
 
 Results
 -------

@@ -233,7 +233,7 @@ mod run {
     fn a_step_too_long_for_the_slew_asks_for_a_finer_one() {
         // the faster slew is 16.4 ps, so the step may be 0.82 ps
         let coarse = Plan { step: 0.00083, quiet: 0.00083, ..plan() };
-        assert!(matches!(edges().read(&printed(), &coarse, 0.0005).unwrap(), Run::Finer(finer) if (finer.step - 0.01643351 / 20.0).abs() < 1e-12));
+        assert!(matches!(edges().read(&printed(), &coarse, 0.0005).unwrap(), Run::Finer(finer) if (finer.step - anrc::liberty::characterise::RERUN_STEP_SHARE * 0.01643351 / 20.0).abs() < 1e-12));
         let fine = Plan { step: 0.00082, quiet: 0.00082, ..plan() };
         assert!(matches!(edges().read(&printed(), &fine, 0.0005).unwrap(), Run::Done(_)));
     }

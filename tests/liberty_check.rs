@@ -139,9 +139,9 @@ fn a_fresh_cell_that_fails_names_its_cell_arc_and_point() {
     swapped.arcs.reverse();
     assert!(swapped.check(&nand).unwrap_err().to_string().contains("are not the function's"));
     let mut refined = library.cells[4].clone();
-    refined.arcs[0].worst_centre_ratio = 1.01;
+    refined.arcs[0].worst_between_ratio = 1.01;
     assert!(refined.check(&nand).is_err());
-    refined.arcs[0].worst_centre_ratio = 1.0;
+    refined.arcs[0].worst_between_ratio = 1.0;
     refined.check(&nand).unwrap();
 }
 

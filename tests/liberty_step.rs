@@ -1,4 +1,4 @@
-use anrc::liberty::characterise::{predict, spans, step_for, Plan, Point, Run, BREAKPOINT_SPACING, QUIET_STEPS_PER_RAMP, STEPS_PER_BREAKPOINT};
+use anrc::liberty::characterise::{predict, spans, step_for, Plan, Point, Run, BREAKPOINT_SPACING, QUIET_STEPS_PER_RAMP, RERUN_STEP_SHARE, STEPS_PER_BREAKPOINT};
 use anrc::liberty::session::Session;
 use std::collections::BTreeMap;
 
@@ -123,7 +123,7 @@ fn a_step_too_long_within_the_edge_asks_for_a_finer_one() {
         let reading = edges().read(&text, &plan(), 0.0005).unwrap();
         assert_eq!(matches!(reading, Run::Done(_)), done, "{taken}");
         if let Run::Finer(finer) = reading {
-            assert!((finer.step - 0.00025 * needed / taken).abs() < 1e-15, "{}", finer.step);
+            assert!((finer.step - RERUN_STEP_SHARE * 0.00025 * needed / taken).abs() < 1e-15, "{}", finer.step);
         }
     }
 
@@ -131,8 +131,25 @@ fn a_step_too_long_within_the_edge_asks_for_a_finer_one() {
     for (first, second) in [(0.002, 0.001), (0.001, 0.002)] {
         let text = with_line("edge_step1", &format!("edge_step1 = {:e}", first * 1e-9)).replace("edge_step2 = 2.5000000000e-13", &format!("edge_step2 = {:e}", second * 1e-9));
         let Run::Finer(finer) = edges().read(&text, &plan(), 0.0005).unwrap() else { panic!("{first} {second}: no finer step") };
-        assert!((finer.step - 0.00025 * needed / 0.002).abs() < 1e-15, "{}", finer.step);
+        assert!((finer.step - RERUN_STEP_SHARE * 0.00025 * needed / 0.002).abs() < 1e-15, "{}", finer.step);
     }
+}
+
+#[test]
+fn a_repeat_settles_when_its_slew_shortens_a_little_with_the_step() {
+    // a buf_4 point at ff repeated six times when each repeat took a twentieth of the slew it had just measured,
+    // because the slew shortened by a few millionths each time; the repeat now plans nine tenths of it
+    let slew = 0.01643351;
+    let coarse = Plan { step: 0.001, quiet: 0.001, ..plan() };
+    let Run::Finer(repeat) = edges().read(&printed(), &coarse, 0.0005).unwrap() else { panic!("no finer step") };
+    assert!((repeat.step - 0.9 * slew / 20.0).abs() < 1e-15, "{}", repeat.step);
+    assert_eq!(RERUN_STEP_SHARE, 0.9);
+
+    let shorter = slew * (1.0 - 5e-6);
+    let text = with_line("slew2", &format!("slew2               =  {:.6e} targ=  9.346572e-10 trig=  9.182237e-10", shorter * 1e-9))
+        .replace("edge_step1 = 2.5000000000e-13", &format!("edge_step1 = {:e}", repeat.step * 1e-9))
+        .replace("edge_step2 = 2.5000000000e-13", &format!("edge_step2 = {:e}", repeat.step * 1e-9));
+    assert!(matches!(edges().read(&text, &repeat, 0.0005).unwrap(), Run::Done(_)));
 }
 
 #[test]
@@ -191,8 +208,8 @@ fn in_ngspice_a_span_keeps_every_step_over_the_edge_within_the_step() {
     let (Run::Finer(again), _) = run(&late) else { panic!("a late span is not caught") };
     assert!(matches!(run(&again).0, Run::Done(_)), "{again:?}");
 
-    // a step too long for the edge
+    // a step too long for the edge, repeated at nine tenths of the step that the slew allows
     let (Run::Finer(finer), _) = run(&Plan { step: 2.0 * step, ..placed }) else { panic!("a long step is not caught") };
-    assert!((finer.step - step).abs() < 0.01 * step, "{} {step}", finer.step);
+    assert!((finer.step - RERUN_STEP_SHARE * step).abs() < 0.01 * step, "{} {step}", finer.step);
     session.finish().unwrap();
 }

@@ -6,6 +6,7 @@ use crate::corner::Corner;
 use crate::devices::characterise::{included_files, ngspice_version, user_init};
 use crate::paths::spice::cell_ports;
 use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fs;
@@ -26,6 +27,9 @@ const STEPS_PER_EDGE: f64 = 20.0;
 
 const MIN_STEP_NS: f64 = 0.25e-3;
 const MAX_STEP_NS: f64 = 10e-3;
+
+/// a repeat's step as a share of the longest that the slew allows, so that a slew that shortens a little with the step still settles
+pub const RERUN_STEP_SHARE: f64 = 0.9;
 
 /// steps over an input ramp outside the output's spans, at the least
 pub const QUIET_STEPS_PER_RAMP: f64 = 100.0;
@@ -83,8 +87,8 @@ pub struct ArcTables {
     pub fall_power: Table,
     /// the kit's index, where the grid started
     pub start: (Vec<f64>, Vec<f64>),
-    /// worst centre error over the allowed error, after refinement
-    pub worst_centre_ratio: f64,
+    /// worst error between grid points over the allowed error, after refinement
+    pub worst_between_ratio: f64,
     pub points: usize,
 }
 
@@ -176,8 +180,8 @@ impl Characterised {
                 ("fall_power", Figure::Energy, &arc.fall_power),
             ];
             grid::check_arc(&at, &tables, &arc.start)?;
-            if arc.points == 0 || !(arc.worst_centre_ratio <= 1.0) {
-                bail!("{at}: {} points and a worst centre error of {} times the allowed error", arc.points, arc.worst_centre_ratio);
+            if arc.points == 0 || !(arc.worst_between_ratio <= 1.0) {
+                bail!("{at}: {} points and a worst error between grid points of {} times the allowed error", arc.points, arc.worst_between_ratio);
             }
         }
         Ok(())
@@ -335,22 +339,17 @@ pub fn characterise(setup: &Setup) -> Result<Outcome> {
         Cached::Missing => {}
     }
 
-    let run = cache::run_folder(CACHE_KIND, &format!("{}.{}", setup.corner.name, &key[..16]))?;
-    let run = run.canonicalize().with_context(|| format!("cannot find {}", run.display()))?;
     let start = std::time::Instant::now();
-    let mut session = Session::start(&run)?;
-    session.send(&["set num_threads=1".to_string()])?;
-    let mut cells = Vec::new();
-    for ((cell, deck), (grid, area)) in setup.cells.iter().zip(&decks).zip(setup.grids.iter().zip(&setup.areas)) {
-        let mut bench = Bench::load(&mut session, &run, cell, deck, setup.corner.vdd)?;
-        let characterised = bench.cell(grid, *area)?;
-        characterised.check(cell).with_context(|| format!("the run at {} fails the table check, so nothing is written or cached", setup.corner.name))?;
-        cells.push(characterised);
-        bench.session.send(&["remcirc".to_string()])?;
-        eprintln!("# {} at {}: {} runs so far", cell.name, setup.corner.name, session.runs);
-    }
-    let runs = session.runs;
-    session.finish()?;
+    // a session a cell, so that the cells share the cores that the corner is given
+    let done = setup
+        .cells
+        .par_iter()
+        .zip(decks.par_iter())
+        .zip(setup.grids.par_iter().zip(setup.areas.par_iter()))
+        .map(|((cell, deck), (grid, area))| characterise_cell(setup, &key, cell, deck, grid, *area))
+        .collect::<Result<Vec<_>>>()?;
+    let runs = done.iter().map(|(_, runs)| runs).sum();
+    let cells = done.into_iter().map(|(cell, _)| cell).collect();
     let library = Library {
         corner: setup.corner.name.to_string(),
         operating_conditions: setup.operating_conditions.clone(),
@@ -362,6 +361,20 @@ pub fn characterise(setup: &Setup) -> Result<Outcome> {
     library.check(setup)?;
     cache::store(CACHE_KIND, &key, &library)?;
     Ok(Outcome { library, cache_hit: false, ngspice_seconds: start.elapsed().as_secs_f64(), key, ngspice })
+}
+
+/// one cell in an ngspice session and run folder of its own, checked, with its count of runs
+fn characterise_cell(setup: &Setup, key: &str, cell: &LibertyCell, deck: &str, grid: &(Vec<f64>, Vec<f64>), area: f64) -> Result<(Characterised, usize)> {
+    let run = cache::run_folder(CACHE_KIND, &format!("{}.{}.{}", setup.corner.name, &key[..16], cell.name))?;
+    let run = run.canonicalize().with_context(|| format!("cannot find {}", run.display()))?;
+    let mut session = Session::start(&run)?;
+    session.send(&["set num_threads=1".to_string()])?;
+    let characterised = Bench::load(&mut session, &run, cell, deck, setup.corner.vdd)?.cell(grid, area)?;
+    characterised.check(cell).with_context(|| format!("the run at {} fails the table check, so nothing is written or cached", setup.corner.name))?;
+    let runs = session.runs;
+    session.finish()?;
+    eprintln!("# {} at {}: {runs} runs", cell.name, setup.corner.name);
+    Ok((characterised, runs))
 }
 
 /// One point of a cell's first arc and its leakage states, in a session of their own, for a second simulation to check.
@@ -555,25 +568,28 @@ impl<'a> Bench<'a> {
                 }
             }
             let tables = tables_of(&index_1, &index_2, &points)?;
-            let mut centres = Vec::new();
+            let mut between = Vec::new();
             for row in 0..index_1.len() - 1 {
                 for column in 0..index_2.len() - 1 {
-                    let (transition, load) = (grid::midpoint(&index_1, row), grid::midpoint(&index_2, column));
-                    let point = self.ensure(arc, &mut points, transition, load)?;
-                    centres.push(((row, column), vec![point.delay_rise, point.delay_fall, point.slew_rise, point.slew_fall]));
+                    for share in grid::BETWEEN_SHARES {
+                        let (transition, load) = (grid::along(&index_1, row, share.0), grid::along(&index_2, column, share.1));
+                        let point = self.ensure(arc, &mut points, transition, load)?;
+                        between.push(grid::Between { cell: (row, column), share, simulated: vec![point.delay_rise, point.delay_fall, point.slew_rise, point.slew_fall] });
+                    }
                 }
             }
             let timing = [&tables.0, &tables.1, &tables.2, &tables.3];
-            worst = worst_centre(&timing, &centres)?;
-            let (rows, columns) = grid::intervals_to_split(&timing, &centres)?;
+            worst = grid::worst_between(&timing, &between)?;
+            let (rows, columns) = grid::intervals_to_split(&timing, &between)?;
             if rows.is_empty() && columns.is_empty() {
                 break;
             }
             if round == MAX_ROUNDS {
                 bail!(
-                    "cell {} arc {}: after {MAX_ROUNDS} rounds of refinement a centre still misses by {worst:.2} times the allowed error, in index_1 intervals {rows:?} and index_2 intervals {columns:?}",
+                    "cell {} arc {}: after {MAX_ROUNDS} rounds of refinement a point between grid points still lies past {} of the allowed error, the worst at {worst:.2} times it, in index_1 intervals {rows:?} and index_2 intervals {columns:?}",
                     self.cell.name,
-                    arc.pin
+                    arc.pin,
+                    grid::SPLIT_SHARE
                 );
             }
             index_1 = grid::refined(&index_1, &rows);
@@ -591,7 +607,7 @@ impl<'a> Bench<'a> {
             rise_power,
             fall_power,
             start: grid.clone(),
-            worst_centre_ratio: worst,
+            worst_between_ratio: worst,
             points: points.len(),
         };
         Ok((tables, (first.capacitance_rise, first.capacitance_fall)))
@@ -599,8 +615,9 @@ impl<'a> Bench<'a> {
 
     /// the point, simulated unless it was already
     fn ensure(&mut self, arc: &Arc, points: &mut BTreeMap<(u64, u64), Point>, transition: f64, load: f64) -> Result<Point> {
-        if let Some(point) = points.get(&key(transition, load)) {
-            return Ok(*point);
+        if let Some(point) = known(points, transition, load) {
+            points.insert(key(transition, load), point);
+            return Ok(point);
         }
         // the nearest point at no more load and no more transition gives the run its length, step and spans
         let nearest = points
@@ -844,6 +861,9 @@ impl Edges {
                 outside |= start + from > low.min(high) - margin || start + to < low.max(high) + margin;
             }
         }
+        if step < plan.step {
+            step *= RERUN_STEP_SHARE;
+        }
         if step < plan.step || outside {
             let delays = [delay1, delay2];
             let finer = Plan::plain(plan.ramp, plan.width, step);
@@ -884,6 +904,18 @@ fn key(transition: f64, load: f64) -> (u64, u64) {
     (transition.to_bits(), load.to_bits())
 }
 
+/// two positions this close are one point, because a quarter of an interval and half of its half differ in the last bits
+const SAME_POINT: f64 = 1e-9;
+
+/// a point already simulated at the position, to within rounding
+pub fn known(points: &BTreeMap<(u64, u64), Point>, transition: f64, load: f64) -> Option<Point> {
+    let near = |a: f64, b: f64| (a - b).abs() <= SAME_POINT * a.abs().max(b.abs());
+    if let Some(point) = points.get(&key(transition, load)) {
+        return Some(*point);
+    }
+    points.iter().find(|((t, c), _)| near(f64::from_bits(*t), transition) && near(f64::from_bits(*c), load)).map(|(_, point)| *point)
+}
+
 /// the step for the faster output edge (ns)
 pub fn step_for(slew: f64) -> f64 {
     (slew / STEPS_PER_EDGE).clamp(MIN_STEP_NS, MAX_STEP_NS)
@@ -912,21 +944,4 @@ fn tables_of(index_1: &[f64], index_2: &[f64], points: &BTreeMap<(u64, u64), Poi
         pick(|point| point.energy_rise)?,
         pick(|point| point.energy_fall)?,
     ))
-}
-
-/// largest centre error over the allowed error; a NaN fails
-pub fn worst_centre(tables: &[&Table], centres: &[((usize, usize), Vec<f64>)]) -> Result<f64> {
-    let mut worst: Option<f64> = None;
-    for ((row, column), simulated) in centres {
-        for (table, value) in tables.iter().zip(simulated) {
-            let ratio = grid::error_ratio(table.at(grid::midpoint(&table.index_1, *row), grid::midpoint(&table.index_2, *column))?, *value);
-            if ratio.is_nan() {
-                bail!("the centre of cell ({row}, {column}) gives no error");
-            }
-            if worst.map_or(true, |largest| ratio > largest) {
-                worst = Some(ratio);
-            }
-        }
-    }
-    worst.context("the grid has no cell to check between points")
 }

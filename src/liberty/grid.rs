@@ -1,5 +1,5 @@
 use super::characterise::SLEW_SPAN;
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 /// relative part of the between-points bound
@@ -7,6 +7,11 @@ pub const ERROR_FRACTION: f64 = 0.05;
 
 /// absolute part of the between-points bound (ns)
 pub const ERROR_NS: f64 = 0.002;
+
+/// Share of the allowed error past which a point between grid points splits its cell. An error that peaks between
+/// the points lies at most an eighth of the cell from the nearest along each axis, and if it falls off as a bump as wide
+/// as the cell, as the h²/8 of a bend does, that point keeps 1 - 4/64 - 4/64 = 7/8 of the peak.
+pub const SPLIT_SHARE: f64 = 0.875;
 
 /// a table over input transition (index_1, ns) by output load (index_2, pF)
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -140,29 +145,89 @@ pub fn midpoint(axis: &[f64], interval: usize) -> f64 {
     0.5 * (axis[interval] + axis[interval + 1])
 }
 
-/// Intervals of each axis that gain their midpoint, for every grid cell whose centre, simulated, lies past
-/// the allowed error from any table. `centres` holds, per cell (i, j), the simulated figures in the order of
-/// `tables`. A failing cell splits the axis along which the table bends most, judged by second differences
-/// on the grid, and both axes where they bend within a factor of 2 or an axis has too few points to tell.
-pub fn intervals_to_split(tables: &[&Table], centres: &[((usize, usize), Vec<f64>)]) -> Result<(Vec<usize>, Vec<usize>)> {
-    let mut rows = Vec::new();
-    let mut columns = Vec::new();
-    for ((row, column), simulated) in centres {
-        if simulated.len() != tables.len() {
-            bail!("cell ({row}, {column}) has {} figures for {} tables", simulated.len(), tables.len());
+/// Shares of the way across a grid cell, along index_1 and along index_2, at which it is judged: every pair of a
+/// quarter, a half and three quarters, because a table that bends unevenly across a cell misses off its centre.
+/// A midpoint split keeps the quarter lines, which become the centre lines of the halves.
+pub const BETWEEN_SHARES: [(f64, f64); 9] = [
+    (0.25, 0.25),
+    (0.25, 0.5),
+    (0.25, 0.75),
+    (0.5, 0.25),
+    (0.5, 0.5),
+    (0.5, 0.75),
+    (0.75, 0.25),
+    (0.75, 0.5),
+    (0.75, 0.75),
+];
+
+/// one simulated point between grid points, its figures in the order of the tables
+#[derive(Clone, Debug, PartialEq)]
+pub struct Between {
+    /// grid cell (index_1 interval, index_2 interval)
+    pub cell: (usize, usize),
+    /// share of the way across it along each axis
+    pub share: (f64, f64),
+    pub simulated: Vec<f64>,
+}
+
+impl Between {
+    /// input transition and load of the point on a table's axes
+    pub fn at(&self, table: &Table) -> (f64, f64) {
+        (along(&table.index_1, self.cell.0, self.share.0), along(&table.index_2, self.cell.1, self.share.1))
+    }
+
+    /// interpolated against simulated over the allowed error, per table
+    pub fn ratios(&self, tables: &[&Table]) -> Result<Vec<f64>> {
+        let (row, column) = self.cell;
+        if self.simulated.len() != tables.len() {
+            bail!("cell ({row}, {column}) has {} figures for {} tables", self.simulated.len(), tables.len());
         }
-        let (mut split_rows, mut split_columns) = (false, false);
-        for (table, value) in tables.iter().zip(simulated) {
-            let transition = midpoint(&table.index_1, *row);
-            let load = midpoint(&table.index_2, *column);
+        let mut ratios = Vec::new();
+        for (table, value) in tables.iter().zip(&self.simulated) {
+            let (transition, load) = self.at(table);
             let ratio = error_ratio(table.at(transition, load)?, *value);
             if ratio.is_nan() {
-                bail!("cell ({row}, {column}): the error at the centre is not a number");
+                bail!("cell ({row}, {column}) at shares {:.3} and {:.3}: the error is not a number", self.share.0, self.share.1);
             }
-            if ratio <= 1.0 {
+            ratios.push(ratio);
+        }
+        Ok(ratios)
+    }
+}
+
+/// the value a share of the way across an interval
+pub fn along(axis: &[f64], interval: usize, share: f64) -> f64 {
+    axis[interval] + share * (axis[interval + 1] - axis[interval])
+}
+
+/// largest error between grid points over the allowed error; a NaN or no point fails
+pub fn worst_between(tables: &[&Table], points: &[Between]) -> Result<f64> {
+    let mut worst: Option<f64> = None;
+    for point in points {
+        for ratio in point.ratios(tables)? {
+            if worst.map_or(true, |largest| ratio > largest) {
+                worst = Some(ratio);
+            }
+        }
+    }
+    worst.context("the grid has no cell to check between points")
+}
+
+/// Intervals of each axis that gain their midpoint, for every grid cell where a point between grid points, simulated,
+/// lies past SPLIT_SHARE of the allowed error from any table. A failing cell splits the axis along which the table bends most,
+/// judged by second differences on the grid, and both axes where they bend within a factor of 2 or an axis has
+/// too few points to tell.
+pub fn intervals_to_split(tables: &[&Table], points: &[Between]) -> Result<(Vec<usize>, Vec<usize>)> {
+    let mut rows = Vec::new();
+    let mut columns = Vec::new();
+    for point in points {
+        let (row, column) = point.cell;
+        let (mut split_rows, mut split_columns) = (false, false);
+        for (table, ratio) in tables.iter().zip(point.ratios(tables)?) {
+            if ratio <= SPLIT_SHARE {
                 continue;
             }
-            match (bend_along_index_1(table, *row, *column), bend_along_index_2(table, *row, *column)) {
+            match (bend_along_index_1(table, row, column), bend_along_index_2(table, row, column)) {
                 (Some(first), Some(second)) if first > 2.0 * second => split_rows = true,
                 (Some(first), Some(second)) if second > 2.0 * first => split_columns = true,
                 _ => {
@@ -172,10 +237,10 @@ pub fn intervals_to_split(tables: &[&Table], centres: &[((usize, usize), Vec<f64
             }
         }
         if split_rows {
-            rows.push(*row);
+            rows.push(row);
         }
         if split_columns {
-            columns.push(*column);
+            columns.push(column);
         }
     }
     rows.sort_unstable();

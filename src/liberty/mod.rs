@@ -108,12 +108,12 @@ pub fn command(corner: Option<&str>, names: &[String]) -> Result<()> {
     let library = &outcome.library;
     let arcs: usize = library.cells.iter().map(|cell| cell.arcs.len()).sum();
     let points: usize = library.cells.iter().flat_map(|cell| &cell.arcs).map(|arc| arc.points).sum();
-    let ratios: Vec<f64> = library.cells.iter().flat_map(|cell| &cell.arcs).map(|arc| arc.worst_centre_ratio).collect();
-    let worst = crate::bench::worst("centre error ratio", &ratios)?;
+    let ratios: Vec<f64> = library.cells.iter().flat_map(|cell| &cell.arcs).map(|arc| arc.worst_between_ratio).collect();
+    let worst = crate::bench::worst("error ratio between grid points", &ratios)?;
     eprintln!("# wrote {}; ngspice {:.1} s, cache hit {}", path.display(), outcome.ngspice_seconds, outcome.cache_hit);
     println!("cells = {}", library.cells.len());
     println!("arcs = {arcs}");
     println!("simulated_points = {points}");
-    println!("worst_centre_error_ratio = {worst:.4}");
+    println!("worst_between_error_ratio = {worst:.4}");
     Ok(())
 }

@@ -27,7 +27,7 @@ pub fn arc_tables(arc: cells::Arc) -> ArcTables {
         rise_power: table(-0.04),
         fall_power: table(-0.5),
         start: start(),
-        worst_centre_ratio: 0.5,
+        worst_between_ratio: 0.5,
         points: 13,
     }
 }

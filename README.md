@@ -42,7 +42,7 @@ The tests need ngspice, OpenSTA, Yosys, Magic, OpenROAD and signoff on PATH. The
 | `anrc study paths` | runs the paths bench at tt, ss and ff through `signoff sim`, which supplies the extracted buffers, and writes the generated table of doc/line.rst |
 | `anrc bench paths [--corner C]` | the signoff bench that times each net of tests/cases/paths_sample.toml in ngspice and in OpenSTA with the project's Liberty (build/lib/C/anrc_sky130_fd_sc_hd__C.lib) and prints the gated `worst_delay_error_pct`, then times the same path with the kit's Liberty and prints `worst_kit_delay_error_pct` over the nets that it timed, reported and never gated. A net that the kit's Liberty refuses is named in the kit's column of build/paths/paths_C.csv with each pin, value and limit (`past max_capacitance 0.3534 pF`, or `past the last index` where the limit ends the tables). A pin past a limit of the project's Liberty fails the bench once every net was tried, in one message that names every such pin. The bench also refuses a buffer netlist without capacitors, and outside signoff it refuses to run and asks for `signoff sim signoff/anrc.toml paths --corner C` |
 | `anrc devices [--corner tt,ss,ff]` | characterises the five cells of cells/ at each corner asked, one ngspice session a corner, caches the tables under build/cache/devices and prints each corner's ngspice time, the cache's hit count and a short table a cell |
-| `anrc liberty [--corner C] [--cells A,B]` | characterises sky130_fd_sc_hd buf_1, buf_4, buf_8, inv_1 and nand2_1 at one corner from the extracted netlists and the models that signoff supplies, in one ngspice session, checks every table, fresh or cached, and writes build/lib/C/anrc_sky130_fd_sc_hd__C.lib with the command, the ngspice version line and the cache key in its header; a cache entry that fails the checks is discarded with a line that says so and characterised again, and a fresh run that fails stops with the cell, arc and point; with `--cells` it characterises only the cells named and writes build/cells/C/anrc_sky130_fd_sc_hd__C__CELLS.lib, never the corner's library; it refuses to run without $SIGNOFF_NETLIST and $SIGNOFF_HEADER, so it runs as `signoff sim signoff/anrc.toml characterise [--corner C]`; with `--medians` it characterises nothing, prints each corner's kit median from the last `signoff run signoff/anrc_corners.toml --only reference` (which must come first), and fails when a corner left out of signoff/anrc.toml has no `miss:liberty-` row or a median within 10%, or a declared corner has either |
+| `anrc liberty [--corner C] [--cells A,B]` | characterises sky130_fd_sc_hd buf_1, buf_4, buf_8, inv_1 and nand2_1 at one corner from the extracted netlists and the models that signoff supplies, in one ngspice session a cell with the cells at once on the cores it may use, checks every table, fresh or cached, and writes build/lib/C/anrc_sky130_fd_sc_hd__C.lib with the command, the ngspice version line and the cache key in its header; a cache entry that fails the checks is discarded with a line that says so and characterised again, and a fresh run that fails stops with the cell, arc and point; with `--cells` it characterises only the cells named and writes build/cells/C/anrc_sky130_fd_sc_hd__C__CELLS.lib, never the corner's library; it refuses to run without $SIGNOFF_NETLIST and $SIGNOFF_HEADER, so it runs as `signoff sim signoff/anrc.toml characterise [--corner C]`; with `--medians` it characterises nothing, prints each corner's kit median from the last `signoff run signoff/anrc_corners.toml --only reference` (which must come first), and fails when a corner left out of signoff/anrc.toml has no `miss:liberty-` row or a median within 10%, or a declared corner has either |
 | `anrc map [LIBERTY ...]` | maps the 4-bit adder tests/cases/yosys/adder4.v in Yosys with each Liberty given, or with every build/lib/\*/\*.lib when none is given, times it in OpenSTA with the same library, and prints a line a library with its cell counts and the longest input-to-output delay (`delay_ps=`); a warning or error from either tool, a cell that ABC skips for want of a function (named in the message), a cell that is not in the library and an empty build/lib fail it at the first library |
 | `anrc study playback` | runs the playback bench at tt, ss and ff through `signoff sim` and writes the generated tables of doc/devices.rst |
 | `anrc glitch NET [--corner C] [--slew-ps S]` | runs the net in the TOML file NET, whose drivers must be drv_x1 or drv_x4 and whose receivers rx_lvt, as a glitch case in anrc in both victim states at each corner of the net, and prints a table a corner: peak, width, propagated peak, the output's excursion against the glitch, the floor, the propagated delay at half of its own propagated peak (or below floor) and the charge-sharing estimate, with the word extrapolated on every row at a temperature outside -40 to 125 C; it writes build/glitch/NET/glitch_NET.csv and reads the device tables from build/cache, characterising a corner that has none |
