@@ -455,7 +455,7 @@ The findings L1 to L5 of the review given in *Design review of the architecture*
    * - L10
      - The budget's 3 minutes for the Liberty of three corners on two cores was 6.0 minutes at 92f02fd (ff alone 249 s of ngspice, signoff runs two corners at a time), and .ci/run took 31.6 minutes in all.
      - low
-     - The measured figures stand in doc/liberty.rst, and the characterisation was brought back within its budget (V7). The architecture's budget table lies outside the repository and is not changed here.
+     - The measured figures stand in doc/liberty.rst. The characterisation was brought back within its budget (V7), and nine points a cell took it past that budget again (P33, minutes in doc/liberty.rst). The architecture's budget table lies outside the repository and is not changed here.
      - .ci/run's elapsed line, and the run time in doc/liberty.rst.
    * - L11
      - The ``miss:liberty-ss`` and ``-ff`` rows gave the wrong reason for signoff's refusal: a configuration with no spec row fails ``liberty:ss/present`` and takes the row, and only with spec rows that judge ss is the missing library a note.
@@ -465,7 +465,7 @@ The findings L1 to L5 of the review given in *Design review of the architecture*
    * - L12
      - The refiner tests grid-cell centres only, while signoff's between-points item need not be a centre. On the libraries of f3ee648 an edge midpoint of ss inv_1 A cell_fall missed by 1.005 times the allowed error. At 92f02fd none of 16316 centres and edge midpoints misses, the worst being 0.998 at a centre of tt nand2_1 A cell_fall.
      - low
-     - Open. The split stays at the bound itself, as the specification's rule on points between gives it, and signoff's arcs check, whose worst between-points item stood at 0.906 of the allowed error in CI at 5cf9aa0, judges the rest.
+     - Open on the grid lines. The refiner judges nine points inside each cell and splits past seven eighths of the bound (P33), but simulates no point on a grid line between grid points, a quarter of a cell from the nearest; there signoff's arcs check alone judges.
      - The arcs check of both signoff runs of .ci/run at every corner.
    * - L13
      - Row R9 still said that no spec row judged the paths, and the rows of the two planted faults to come did not say that their entries need the project's cells and so belong in signoff/anrc_devices.toml.

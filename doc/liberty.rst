@@ -45,7 +45,7 @@ Each point of an arc is one transient run of the cell with its output on a capac
 
 Over each output edge the step is at most one twentieth of the faster output slew, between 0.25 ps and 10 ps. ngspice holds one longest step (tmax) over a whole run, so a slow input would keep that step over ramps of up to 8.3 ns in which the output does not move. A run therefore takes as its tmax a quiet step of a hundredth of the full input ramp, where that is longer, and places a span of breakpoints over each output edge. The breakpoints come from a pulse train on a node of its own (vspan1 and vspan2 in decks/liberty.sp), 1.8 steps apart. After each breakpoint ngspice starts again at a tenth of the interval and at most doubles its step, so no step in a span exceeds about half the spacing, and it takes about five steps between two breakpoints. A span reaches two slews and a pad either side of the output's 50% crossing, as predicted from the nearest simulated point at no more load and no more transition. The delays and slews of that point are carried along a straight line through its neighbour below on each axis that grows, and the pad is half the distance carried. Spans are used only where they are estimated to take fewer than half the steps of a run held at the short step, so the first point of each arc, fast inputs and heavy loads keep the short step over the whole run. The input ramp needs no step of its own, because its corners are breakpoints.
 
-The run reader takes the longest step between the 20% and 80% crossings of each output edge from the time points that ngspice kept. A run is repeated with a shorter step when that step or the planned one is longer than one twentieth of the faster slew it measured, and with spans centred on the edges it measured when a 20% or 80% crossing lies less than one slew inside its span. A shorter step is nine tenths of the one that would just meet the twentieth, so that a slew that shortens a little with the step does not ask for yet another repeat. A point is repeated at most six times.
+The run reader takes the longest step between the 20% and 80% crossings of each output edge from the time points that ngspice kept. A run is repeated with a shorter step when that step or the planned one is longer than one twentieth of the faster slew it measured, and with spans centred on the edges it measured when a 20% or 80% crossing lies less than one slew inside its span. A shorter step is nine tenths of the one that would just meet the twentieth, and so may fall under 0.25 ps, so that a slew that shortens a little with the step does not ask for yet another repeat. A point is repeated at most six times.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ Every level of the output (20%, 50% and 80%) must be crossed exactly once an edg
 Grid
 ----
 
-Each arc starts from the kit's index of the cell at that corner: index_1 is the input transition (ns) and index_2 the output load (pF), seven values each. Every grid point is simulated, and then nine points inside every grid cell, at each pair of a quarter, a half and three quarters of the way along index_1 and along index_2, because a table that bends unevenly across a cell can miss off its centre while the centre passes. OpenSTA interpolates bilinearly between points, so each of them is compared with the bilinear value of the cell's four corners on all four timing tables. Where one of them lies further from the simulated point than seven eighths of the allowed error, 5% or 2 ps (whichever is larger), the midpoint of the cell's interval joins the index along the axis where that table bends most, judged by second differences over three grid points (linear interpolation misses by h²/8 of the second derivative), or along both axes where they bend within a factor of 2. The share of seven eighths allows for the points that are not simulated: a peak of the error lies at most an eighth of the cell from the nearest point along each axis, and an error that falls off from its peak as a bump as wide as the cell, as the h²/8 of a bend does, keeps 1 - 4/64 - 4/64 = 7/8 of the peak there. The new grid points and the points inside the new cells are then simulated. A split keeps the quarter lines of a cell, which become the centre lines of its halves, so those points are not simulated again. This is repeated at most four times, and an arc with a point inside a cell that still lies past seven eighths of the allowed error after the fourth round stops the characterisation.
+Each arc starts from the kit's index of the cell at that corner: index_1 is the input transition (ns) and index_2 the output load (pF), seven values each. Every grid point is simulated, and then nine points inside every grid cell, at each pair of a quarter, a half and three quarters of the way along index_1 and along index_2, because a table that bends unevenly across a cell can miss off its centre while the centre passes. OpenSTA interpolates bilinearly between points, so each of them is compared with the bilinear value of the cell's four corners on all four timing tables. Where one of them lies further from the simulated point than seven eighths of the allowed error, 5% or 2 ps (whichever is larger), the midpoint of the cell's interval joins the index along the axis where that table bends most, judged by second differences over three grid points (linear interpolation misses by h²/8 of the second derivative), or along both axes where they bend within a factor of 2. The share of seven eighths allows for the points that are not simulated: a peak of the error between the quarter lines lies at most an eighth of the cell from the nearest point along each axis, and an error that falls off from its peak as a bump as wide as the cell, as the h²/8 of a bend does, keeps 1 - 4/64 - 4/64 = 7/8 of the peak there. A grid line between two grid points lies a quarter of the cell from the nearest point, where such a bump keeps only three quarters of its peak, and no point on it is simulated, so there signoff's arcs check alone judges the tables. The new grid points and the points inside the new cells are then simulated. A split keeps the quarter lines of a cell, which become the centre lines of its halves, so those points are not simulated again. This is repeated at most four times, and an arc with a point inside a cell that still lies past seven eighths of the allowed error after the fourth round stops the characterisation.
 
 Limits are the last index values, so that a load or a transition past the tables is a limit violation in OpenSTA, which the paths bench turns into an error that names the net, the cell and the load.
 
@@ -118,7 +118,7 @@ A delay may be negative, because a slow input can bring the output through half 
 Session and cache
 -----------------
 
-Each cell of a corner has an ngspice process of its own, with one thread, in pipe mode, and a run folder of its own under build/runs/liberty. The cells of a corner run at once on rayon's pool, which has a thread for each core that the process may use, so that the cells of the last corner share the cores that the other corners leave. The cell's bench (decks/liberty.sp) is sourced once, and each run changes only the input source and the load with ``alter``, so the models are read once a cell. Each batch of commands ends with an ``echo`` of a marker, up to which anrc reads the answer.
+Each cell of a corner has an ngspice process of its own, with one thread, in pipe mode, and a run folder of its own under build/runs/liberty. The cells of a corner run at once on rayon's pool, which has a thread for each core that the process may use, so that the cells of the last corner share the cores that the other corners leave. A cell that fails stops the corner once the cells already running have ended, and where two fail, either may be the one reported. The cell's bench (decks/liberty.sp) is sourced once, and each run changes only the input source and the load with ``alter``, so the models are read once a cell. Each batch of commands ends with an ``echo`` of a marker, up to which anrc reads the answer.
 
 The corner's result is cached as build/cache/liberty/KEY.json, where KEY is the SHA-256 of every rendered bench, every file it includes, ngspice's version line, the .spiceinit that ngspice reads, the source of the code that sets the cells' arcs, runs them, reads them and checks them, each cell's arcs and input states, and the kit's starting index. It is written to a temporary name and renamed, and only after the library has passed its checks. An entry that does not parse or fails the table checks is removed, a line that begins ``# discarded the cache entry`` names it and the reason, and the corner is characterised again. JSON holds no NaN, so a NaN stored in an entry leaves it unparsed.
 
@@ -172,7 +172,7 @@ The project's own driver and receiver cells are table models, not Liberty cells,
 Checks of the project's own
 ---------------------------
 
-signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs. The test ``the_tt_tables_hold_off_the_centres_of_their_grid_cells`` in tests/liberty_between.rs runs three points between grid points through the characterisation's deck, on the extracted cells of tests/fixtures/liberty/cells_tt.spice and signoff's tt header, and holds the committed tt library's bilinear value to 5% or 2 ps of each: buf_8 A->X cell_rise at 4.84 ns and 26.5 fF and at 4.80 ns and 95.5 fF, and nand2_1 A->Y cell_fall at 0.430 ns and 5.73 fF. None of them is a grid point. The second lies within 0.03% of a point inside a grid cell that the refiner simulated (4.798 ns and 95.52 fF), so it is no point that the fit never saw; the other two lie 0.9 to 3.8% from the nearest such point on each axis. and the tables below are made by code tested in tests/liberty_study.rs. tests/liberty_check.rs holds the table checks to each bound from just inside and just past it, discards made-up cache entries under a scratch build folder, and runs buf_1 alone at tt under signoff sim twice, the second time with a delay of -9.99 ns planted in its cache entry, which is discarded and characterised again to the same file while the corner's library stays byte for byte as it was.
+signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs. The test ``the_tt_tables_hold_off_the_centres_of_their_grid_cells`` in tests/liberty_between.rs runs three points between grid points through the characterisation's deck, on the extracted cells of tests/fixtures/liberty/cells_tt.spice and signoff's tt header, and holds the committed tt library's bilinear value to 5% or 2 ps of each: buf_8 A->X cell_rise at 4.84 ns and 26.5 fF and at 4.80 ns and 95.5 fF, and nand2_1 A->Y cell_fall at 0.430 ns and 5.73 fF. None of them is a grid point. The second lies within 0.03% of a point inside a grid cell that the refiner simulated (4.798 ns and 95.52 fF), so it is no point that the fit never saw; the other two lie 0.9 to 3.8% from the nearest such point on each axis. The tables below are made by code tested in tests/liberty_study.rs. tests/liberty_check.rs holds the table checks to each bound from just inside and just past it, discards made-up cache entries under a scratch build folder, and runs buf_1 alone at tt under signoff sim twice, the second time with a delay of -9.99 ns planted in its cache entry, which is discarded and characterised again to the same file while the corner's library stays byte for byte as it was.
 
 Results
 -------
@@ -185,7 +185,7 @@ rise_power is never negative in the output pins' tables of either library. fall_
 
 .. begin generated by target/release/anrc study liberty
 
-The tables below are generated by ``target/release/anrc study liberty`` at commit 4d51663, which runs ``signoff run signoff/anrc_corners.toml --only liberty,logic,arcs,reference`` on the libraries of every corner and reads its report.json and models/reference.CORNER.csv. Edit the generator, not the tables.
+The tables below are generated by ``target/release/anrc study liberty`` at commit 4b92fc9, which runs ``signoff run signoff/anrc_corners.toml --only liberty,logic,arcs,reference`` on the libraries of every corner and reads its report.json and models/reference.CORNER.csv. Edit the generator, not the tables.
 
 .. list-table:: Signoff's checks of each corner's library: liberty, logic and arcs, and the kit median (%, at most 10)
    :header-rows: 1
@@ -196,15 +196,15 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - signoff/anrc.toml
    * - tt
      - pass, pass, pass
-     - 7.55
+     - 7.74
      - declared
    * - ss
      - pass, pass, pass
-     - 15.68
+     - 15.96
      - not declared
    * - ff
      - pass, pass, pass
-     - 16.41
+     - 17.24
      - not declared
 
 .. list-table:: Table size of each arc, input transitions by output loads, from the kit's 7 by 7
@@ -227,24 +227,24 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - 8 by 7
    * - sky130_fd_sc_hd__buf_8
      - A
-     - 11 by 7
-     - 8 by 7
-     - 15 by 12
+     - 11 by 10
+     - 8 by 8
+     - 14 by 13
    * - sky130_fd_sc_hd__inv_1
      - A
-     - 9 by 10
-     - 13 by 12
+     - 10 by 11
+     - 13 by 13
      - 13 by 13
    * - sky130_fd_sc_hd__nand2_1
      - A
-     - 8 by 7
-     - 11 by 10
+     - 9 by 9
+     - 11 by 12
      - 11 by 12
    * - sky130_fd_sc_hd__nand2_1
      - B
-     - 8 by 7
      - 9 by 8
-     - 9 by 10
+     - 10 by 11
+     - 11 by 11
 
 .. list-table:: Error of the kit's tables and of the own tables against ngspice on the extracted cells (%): the kit's over every entry of the own grid, the own at signoff's arcs points. A worst percentage far past 100 belongs to a delay near zero, where a slow input brings the output through half the supply at about the time it crosses itself.
    :header-rows: 1
@@ -263,88 +263,88 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - -0.74 or -2.3 ps (delay/A-X/fall/between)
    * - tt
      - sky130_fd_sc_hd__buf_4
-     - 2.30
+     - 2.31
      - -13.33 or -3.1 ps (A-X fall_transition 1 0)
      - 1.14
-     - -3.29 or -8.0 ps (delay/A-X/rise/between)
+     - -3.30 or -8.0 ps (delay/A-X/rise/between)
    * - tt
      - sky130_fd_sc_hd__buf_8
-     - 8.77
-     - -65.43 or -30.6 ps (A-X cell_rise 10 0)
-     - 0.25
-     - -1.55 or -0.9 ps (slew/A-X/rise/between)
+     - 9.33
+     - -65.42 or -30.6 ps (A-X cell_rise 10 0)
+     - 0.41
+     - -1.49 or -3.3 ps (delay/A-X/rise/between)
    * - tt
      - sky130_fd_sc_hd__inv_1
-     - 8.76
-     - +640.00 or +33.9 ps (A-Y cell_fall 7 0)
-     - 0.39
-     - -3.37 or -1.7 ps (delay/A-Y/fall/between)
+     - 8.60
+     - +640.00 or +33.9 ps (A-Y cell_fall 8 0)
+     - 0.40
+     - -1.54 or -0.7 ps (delay/A-Y/fall/between)
    * - tt
      - sky130_fd_sc_hd__nand2_1
-     - 8.06
-     - +76.92 or +14.4 ps (A-Y cell_fall 7 0)
-     - 0.35
-     - -4.53 or -4.3 ps (delay/A-Y/fall/between)
+     - 7.76
+     - +76.92 or +14.4 ps (A-Y cell_fall 8 0)
+     - 0.20
+     - -1.52 or -2.1 ps (slew/A-Y/rise/between)
    * - ss
      - sky130_fd_sc_hd__buf_1
-     - 7.41
-     - +80.55 or +329.8 ps (A-X cell_rise 7 0)
+     - 7.35
+     - +80.61 or +329.9 ps (A-X cell_rise 7 0)
      - 0.60
-     - -1.30 or -12.3 ps (delay/A-X/fall/between)
+     - -1.31 or -12.4 ps (delay/A-X/fall/between)
    * - ss
      - sky130_fd_sc_hd__buf_4
-     - 16.76
-     - +69.98 or +450.0 ps (A-X cell_rise 8 0)
-     - 0.36
-     - -0.67 or -0.3 ps (slew/A-X/rise)
+     - 17.14
+     - +70.08 or +450.4 ps (A-X cell_rise 8 0)
+     - 0.50
+     - -0.80 or -22.0 ps (slew/A-X/rise/between)
    * - ss
      - sky130_fd_sc_hd__buf_8
-     - 29.26
-     - +73.65 or +360.5 ps (A-X cell_rise 7 0)
-     - 0.37
-     - -1.41 or -1.7 ps (slew/A-X/fall/between)
+     - 29.64
+     - +73.72 or +360.6 ps (A-X cell_rise 7 0)
+     - 0.52
+     - -1.55 or -1.8 ps (slew/A-X/fall/between)
    * - ss
      - sky130_fd_sc_hd__inv_1
-     - 16.12
-     - -6753.79 or +534.3 ps (A-Y cell_fall 12 0)
-     - 0.47
-     - -1.16 or -0.6 ps (slew/A-Y/fall/between)
+     - 15.99
+     - -7621.03 or +533.4 ps (A-Y cell_fall 12 0)
+     - 0.57
+     - -1.13 or -0.6 ps (slew/A-Y/fall/between)
    * - ss
      - sky130_fd_sc_hd__nand2_1
-     - 9.58
-     - +449.48 or +401.3 ps (A-Y cell_fall 10 0)
-     - 0.32
-     - -2.70 or -8.5 ps (delay/B-Y/rise/between)
+     - 9.46
+     - +443.79 or +400.4 ps (A-Y cell_fall 10 0)
+     - 0.40
+     - -0.94 or -11.6 ps (delay/B-Y/fall/between)
    * - ff
      - sky130_fd_sc_hd__buf_1
-     - 16.35
-     - -1322.30 or -65.3 ps (A-X cell_rise 7 0)
+     - 16.34
+     - -1316.38 or -65.3 ps (A-X cell_rise 7 0)
      - 0.38
-     - -3.61 or -1.0 ps (delay/A-X/rise/between)
+     - -3.57 or -0.9 ps (delay/A-X/rise/between)
    * - ff
      - sky130_fd_sc_hd__buf_4
-     - 13.02
-     - -77.94 or -66.9 ps (A-X cell_rise 7 0)
-     - 0.17
-     - -2.12 or -0.7 ps (slew/A-X/fall/between)
+     - 14.19
+     - -77.87 or -66.6 ps (A-X cell_rise 7 0)
+     - 1.98
+     - +2.64 or +30.2 ps (slew/A-X/rise/between)
    * - ff
      - sky130_fd_sc_hd__buf_8
-     - 8.04
-     - -8609.53 or -181.0 ps (A-X cell_rise 12 6)
-     - 0.16
-     - +0.71 or -0.6 ps (delay/A-X/rise/between)
+     - 8.76
+     - +8678.43 or -137.4 ps (A-X cell_rise 9 3)
+     - 0.98
+     - +1.31 or +1.0 ps (slew/A-X/rise/between)
    * - ff
      - sky130_fd_sc_hd__inv_1
-     - 19.50
-     - -701.58 or -26.2 ps (A-Y cell_fall 11 4)
-     - 0.21
-     - +3.61 or -0.6 ps (delay/A-Y/fall/between)
+     - 20.15
+     - -730.72 or -26.0 ps (A-Y cell_fall 11 4)
+     - 2.22
+     - +4.65 or -0.8 ps (delay/A-Y/fall/between)
    * - ff
      - sky130_fd_sc_hd__nand2_1
-     - 16.84
-     - +6905.43 or -58.2 ps (A-Y cell_fall 10 3)
-     - 0.08
-     - -0.44 or -0.4 ps (slew/A-Y/rise)
+     - 17.61
+     - +5251.87 or -57.9 ps (A-Y cell_fall 10 3)
+     - 0.38
+     - +2.88 or +7.3 ps (slew/B-Y/rise/between)
 
 .. list-table:: Histogram of the signed error of the kit's delay and slew tables against ngspice, per corner
    :header-rows: 1
@@ -356,45 +356,45 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
    * - below -30
      - 14
      - 41
-     - 380
+     - 461
    * - -30 to -20
-     - 111
-     - 37
-     - 441
+     - 132
+     - 36
+     - 456
    * - -20 to -10
-     - 318
-     - 213
-     - 802
+     - 393
+     - 236
+     - 823
    * - -10 to -5
-     - 299
-     - 76
-     - 291
+     - 384
+     - 84
+     - 317
    * - -5 to 0
-     - 259
-     - 292
-     - 366
+     - 319
+     - 386
+     - 388
    * - 0 to 5
-     - 290
-     - 266
-     - 212
+     - 335
+     - 280
+     - 156
    * - 5 to 10
-     - 63
-     - 146
-     - 82
+     - 88
+     - 160
+     - 83
    * - 10 to 20
-     - 122
-     - 242
-     - 63
+     - 176
+     - 257
+     - 72
    * - 20 to 30
-     - 20
-     - 475
-     - 35
+     - 31
+     - 595
+     - 45
    * - above 30
      - 12
-     - 264
-     - 60
+     - 301
+     - 63
 
-.. list-table:: Own tables against the kit's by output edge (%), from models/reference.CORNER.csv of ``anrc study liberty`` at commit 4d51663: the signed median and the worst entry of the rising output's cell_rise and rise_transition and of the falling output's cell_fall and fall_transition, each as (own - kit) / kit over every entry of the own grid. A positive figure is an own table slower than the kit's.
+.. list-table:: Own tables against the kit's by output edge (%), from models/reference.CORNER.csv of ``anrc study liberty`` at commit 4b92fc9: the signed median and the worst entry of the rising output's cell_rise and rise_transition and of the falling output's cell_fall and fall_transition, each as (own - kit) / kit over every entry of the own grid. A positive figure is an own table slower than the kit's.
    :header-rows: 1
 
    * - Corner
@@ -408,7 +408,7 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - +15.47
      - +19.44 or +3.9 ps (A-X rise_transition 0 0)
      - +4.65
-     - +17.80 or +63.3 ps (A-X cell_fall 6 0)
+     - +17.79 or +63.3 ps (A-X cell_fall 6 0)
    * - tt
      - sky130_fd_sc_hd__buf_4
      - -1.14
@@ -417,84 +417,84 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - +15.38 or +3.1 ps (A-X fall_transition 1 0)
    * - tt
      - sky130_fd_sc_hd__buf_8
-     - -9.74
-     - +189.23 or +30.6 ps (A-X cell_rise 10 0)
-     - -4.15
-     - -17.19 or -550.5 ps (A-X fall_transition 10 6)
+     - -9.99
+     - +189.19 or +30.6 ps (A-X cell_rise 10 0)
+     - -4.33
+     - -17.88 or -80.2 ps (A-X fall_transition 7 7)
    * - tt
      - sky130_fd_sc_hd__inv_1
-     - +25.28
-     - +60.14 or +110.3 ps (A-Y cell_rise 8 0)
-     - -3.34
-     - -170.53 or -54.1 ps (A-Y cell_fall 8 0)
+     - +24.92
+     - +60.13 or +110.2 ps (A-Y cell_rise 9 0)
+     - -3.27
+     - -170.53 or -54.1 ps (A-Y cell_fall 9 0)
    * - tt
      - sky130_fd_sc_hd__nand2_1
-     - +18.44
+     - +17.87
      - +34.68 or +6.2 ps (A-Y rise_transition 1 0)
-     - +5.54
-     - -43.48 or -14.4 ps (A-Y cell_fall 7 0)
+     - +5.66
+     - -43.48 or -14.4 ps (A-Y cell_fall 8 0)
    * - ss
      - sky130_fd_sc_hd__buf_1
      - -1.60
-     - -44.61 or -329.8 ps (A-X cell_rise 7 0)
+     - -44.63 or -329.9 ps (A-X cell_rise 7 0)
      - -10.62
      - -21.43 or -228.7 ps (A-X fall_transition 3 5)
    * - ss
      - sky130_fd_sc_hd__buf_4
-     - -15.16
-     - -41.17 or -450.0 ps (A-X cell_rise 8 0)
-     - -11.21
-     - -20.28 or -139.3 ps (A-X fall_transition 1 5)
+     - -15.38
+     - -41.20 or -450.4 ps (A-X cell_rise 8 0)
+     - -11.36
+     - -20.29 or -139.4 ps (A-X fall_transition 1 5)
    * - ss
      - sky130_fd_sc_hd__buf_8
-     - -24.06
-     - -42.41 or -360.5 ps (A-X cell_rise 7 0)
-     - -18.95
-     - -26.53 or -321.4 ps (A-X fall_transition 2 5)
+     - -24.41
+     - -42.43 or -360.6 ps (A-X cell_rise 7 0)
+     - -19.10
+     - -26.53 or -321.5 ps (A-X fall_transition 2 6)
    * - ss
      - sky130_fd_sc_hd__inv_1
-     - +17.91
-     - +179.93 or +488.7 ps (A-Y cell_rise 12 0)
-     - -20.16
-     - -101.50 or -534.3 ps (A-Y cell_fall 12 0)
+     - +17.59
+     - +178.66 or +485.3 ps (A-Y cell_rise 12 0)
+     - -20.39
+     - -101.33 or -533.4 ps (A-Y cell_fall 12 0)
    * - ss
      - sky130_fd_sc_hd__nand2_1
-     - +3.80
-     - +76.42 or +345.3 ps (A-Y cell_rise 10 0)
-     - -20.95
-     - -81.80 or -401.3 ps (A-Y cell_fall 10 0)
+     - +3.42
+     - +75.62 or +341.6 ps (A-Y cell_rise 10 0)
+     - -21.44
+     - -81.61 or -400.4 ps (A-Y cell_fall 10 0)
    * - ff
      - sky130_fd_sc_hd__buf_1
      - +29.66
-     - +802.79 or +81.3 ps (A-X cell_rise 7 3)
+     - +802.40 or +81.2 ps (A-X cell_rise 7 3)
      - +10.00
      - +30.22 or +11.8 ps (A-X cell_fall 0 0)
    * - ff
      - sky130_fd_sc_hd__buf_4
-     - +16.34
-     - +353.27 or +66.9 ps (A-X cell_rise 7 0)
-     - +12.33
-     - +36.74 or +24.7 ps (A-X cell_fall 0 0)
+     - +19.42
+     - +351.82 or +66.6 ps (A-X cell_rise 7 0)
+     - +12.97
+     - +39.72 or +26.7 ps (A-X cell_fall 0 0)
    * - ff
      - sky130_fd_sc_hd__buf_8
-     - +0.58
-     - -74363.70 or +91.8 ps (A-X cell_rise 8 5)
-     - -2.14
-     - -20.28 or -476.3 ps (A-X fall_transition 2 11)
+     - +3.24
+     - -75025.53 or +92.6 ps (A-X cell_rise 7 5)
+     - -4.44
+     - -20.28 or -476.3 ps (A-X fall_transition 2 12)
    * - ff
      - sky130_fd_sc_hd__inv_1
-     - +29.83
-     - +64.45 or +6.7 ps (A-Y rise_transition 0 0)
-     - +1.44
-     - +1394.87 or +6.5 ps (A-Y cell_fall 6 0)
+     - +30.66
+     - +68.75 or +7.2 ps (A-Y rise_transition 0 0)
+     - +1.63
+     - +1382.28 or +6.5 ps (A-Y cell_fall 6 0)
    * - ff
      - sky130_fd_sc_hd__nand2_1
-     - +23.51
-     - +61.47 or +7.8 ps (A-Y rise_transition 0 0)
-     - +14.43
-     - +45902.30 or +25.9 ps (A-Y cell_fall 6 1)
+     - +25.21
+     - +65.71 or +8.3 ps (A-Y rise_transition 0 0)
+     - +13.68
+     - +45710.63 or +25.8 ps (A-Y cell_fall 6 1)
 
-.. list-table:: The adder of tests/cases/yosys/adder4.v mapped once in Yosys with the own library, and that netlist timed in OpenSTA (sta/mapped.tcl) with the own library and with the kit's Liberty of the corner, at 50 ps input transition and 5 fF on every output (``anrc study liberty`` at commit 4d51663). OpenSTA read both libraries with no warning, and any warning or error stops the study.
+.. list-table:: The adder of tests/cases/yosys/adder4.v mapped once in Yosys with the own library, and that netlist timed in OpenSTA (sta/mapped.tcl) with the own library and with the kit's Liberty of the corner, at 50 ps input transition and 5 fF on every output (``anrc study liberty`` at commit 4b92fc9). OpenSTA read both libraries with no warning, and any warning or error stops the study.
    :header-rows: 1
 
    * - Corner
@@ -505,24 +505,24 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - Kit's Liberty
    * - tt
      - inv_1 20, nand2_1 28
-     - 894.9
+     - 895.5
      - 747.7
-     - +19.7
+     - +19.8
      - sky130_fd_sc_hd__tt_025C_1v80.lib
    * - ss
      - inv_1 20, nand2_1 28
-     - 1357.4
+     - 1354.4
      - 1447.8
-     - -6.2
+     - -6.5
      - sky130_fd_sc_hd__ss_100C_1v60.lib
    * - ff
      - inv_1 20, nand2_1 28
-     - 692.5
+     - 703.0
      - 496.2
-     - +39.6
+     - +41.7
      - sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-.. list-table:: Leakage of the own library against the kit's Liberty (nW, each file read in its own leakage_power_unit): cell_leakage_power and each when-state of leakage_power (``anrc study liberty`` at commit 4d51663)
+.. list-table:: Leakage of the own library against the kit's Liberty (nW, each file read in its own leakage_power_unit): cell_leakage_power and each when-state of leakage_power (``anrc study liberty`` at commit 4b92fc9)
    :header-rows: 1
 
    * - Corner
@@ -612,7 +612,7 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
    * - tt
      - sky130_fd_sc_hd__nand2_1
      - !A&!B
-     - 0.0000212
+     - 0.0000211
      - 0.0000301
      - 1.42
    * - tt
@@ -656,13 +656,13 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - cell_leakage_power
      - 0.0188
      - 6.94
-     - 370
+     - 369
    * - ss
      - sky130_fd_sc_hd__buf_4
      - !A
-     - 0.0129
+     - 0.0130
      - 7.80
-     - 606
+     - 601
    * - ss
      - sky130_fd_sc_hd__buf_4
      - A
@@ -672,27 +672,27 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
    * - ss
      - sky130_fd_sc_hd__buf_8
      - cell_leakage_power
-     - 0.0391
+     - 0.0393
      - 12.2
-     - 312
+     - 311
    * - ss
      - sky130_fd_sc_hd__buf_8
      - !A
-     - 0.0296
+     - 0.0298
      - 11.9
-     - 403
+     - 400
    * - ss
      - sky130_fd_sc_hd__buf_8
      - A
-     - 0.0487
+     - 0.0488
      - 12.5
      - 257
    * - ss
      - sky130_fd_sc_hd__inv_1
      - cell_leakage_power
-     - 0.00517
+     - 0.00519
      - 4.03
-     - 778
+     - 776
    * - ss
      - sky130_fd_sc_hd__inv_1
      - !A
@@ -702,15 +702,15 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
    * - ss
      - sky130_fd_sc_hd__inv_1
      - A
-     - 0.00379
+     - 0.00382
      - 7.64
-     - 2017
+     - 2002
    * - ss
      - sky130_fd_sc_hd__nand2_1
      - cell_leakage_power
-     - 0.00499
+     - 0.00501
      - 2.27
-     - 454
+     - 453
    * - ss
      - sky130_fd_sc_hd__nand2_1
      - !A&!B
@@ -732,9 +732,9 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
    * - ss
      - sky130_fd_sc_hd__nand2_1
      - A&B
-     - 0.00315
+     - 0.00321
      - 8.05
-     - 2554
+     - 2510
    * - ff
      - sky130_fd_sc_hd__buf_1
      - cell_leakage_power
@@ -756,75 +756,75 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
    * - ff
      - sky130_fd_sc_hd__buf_4
      - cell_leakage_power
-     - 0.0236
+     - 0.0247
      - 0.0156
-     - 0.659
+     - 0.630
    * - ff
      - sky130_fd_sc_hd__buf_4
      - !A
-     - 0.0378
+     - 0.0395
      - 0.0248
-     - 0.657
+     - 0.628
    * - ff
      - sky130_fd_sc_hd__buf_4
      - A
-     - 0.00949
+     - 0.00992
      - 0.00633
-     - 0.667
+     - 0.638
    * - ff
      - sky130_fd_sc_hd__buf_8
      - cell_leakage_power
-     - 0.0520
+     - 0.0544
      - 0.0343
-     - 0.659
+     - 0.630
    * - ff
      - sky130_fd_sc_hd__buf_8
      - !A
-     - 0.0756
+     - 0.0791
      - 0.0497
-     - 0.657
+     - 0.628
    * - ff
      - sky130_fd_sc_hd__buf_8
      - A
-     - 0.0284
+     - 0.0297
      - 0.0189
-     - 0.665
+     - 0.636
    * - ff
      - sky130_fd_sc_hd__inv_1
      - cell_leakage_power
-     - 0.00473
+     - 0.00495
      - 0.00315
-     - 0.665
+     - 0.636
    * - ff
      - sky130_fd_sc_hd__inv_1
      - !A
      - 0.0000100
      - 0.0000173
-     - 1.73
+     - 1.72
    * - ff
      - sky130_fd_sc_hd__inv_1
      - A
-     - 0.00945
+     - 0.00988
      - 0.00627
-     - 0.664
+     - 0.635
    * - ff
      - sky130_fd_sc_hd__nand2_1
      - cell_leakage_power
-     - 0.00473
+     - 0.00495
      - 0.00312
-     - 0.660
+     - 0.631
    * - ff
      - sky130_fd_sc_hd__nand2_1
      - !A&!B
-     - 0.00000438
+     - 0.00000437
      - 0.00000812
-     - 1.85
+     - 1.86
    * - ff
      - sky130_fd_sc_hd__nand2_1
      - !A&B
-     - 0.0000100
+     - 0.0000101
      - 0.0000228
-     - 2.27
+     - 2.26
    * - ff
      - sky130_fd_sc_hd__nand2_1
      - A&!B
@@ -834,11 +834,11 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
    * - ff
      - sky130_fd_sc_hd__nand2_1
      - A&B
-     - 0.0189
+     - 0.0198
      - 0.0124
-     - 0.658
+     - 0.629
 
-.. list-table:: Negative entries of the output pins' rise_power and fall_power tables, own library and kit's Liberty, summed over each cell's arcs (``anrc study liberty`` at commit 4d51663). The kit's input-pin energy tables are left out, because the own library has none.
+.. list-table:: Negative entries of the output pins' rise_power and fall_power tables, own library and kit's Liberty, summed over each cell's arcs (``anrc study liberty`` at commit 4b92fc9). The kit's input-pin energy tables are left out, because the own library has none.
    :header-rows: 1
 
    * - Corner
@@ -861,21 +861,21 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - 21 of 49
    * - tt
      - sky130_fd_sc_hd__buf_8
-     - 0 of 77
+     - 0 of 110
      - 0 of 49
-     - 0 of 77
+     - 0 of 110
      - 27 of 49
    * - tt
      - sky130_fd_sc_hd__inv_1
-     - 0 of 90
+     - 0 of 110
      - 0 of 49
-     - 83 of 90
+     - 103 of 110
      - 47 of 49
    * - tt
      - sky130_fd_sc_hd__nand2_1
-     - 0 of 112
+     - 0 of 153
      - 0 of 98
-     - 49 of 112
+     - 72 of 153
      - 70 of 98
    * - ss
      - sky130_fd_sc_hd__buf_1
@@ -891,21 +891,21 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - 28 of 49
    * - ss
      - sky130_fd_sc_hd__buf_8
-     - 0 of 56
+     - 0 of 64
      - 0 of 49
-     - 0 of 56
+     - 0 of 64
      - 28 of 49
    * - ss
      - sky130_fd_sc_hd__inv_1
-     - 0 of 156
+     - 0 of 169
      - 0 of 49
-     - 123 of 156
+     - 135 of 169
      - 48 of 49
    * - ss
      - sky130_fd_sc_hd__nand2_1
-     - 0 of 182
+     - 0 of 242
      - 0 of 98
-     - 49 of 182
+     - 53 of 242
      - 70 of 98
    * - ff
      - sky130_fd_sc_hd__buf_1
@@ -921,9 +921,9 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - 26 of 49
    * - ff
      - sky130_fd_sc_hd__buf_8
-     - 0 of 180
+     - 0 of 182
      - 0 of 49
-     - 0 of 180
+     - 0 of 182
      - 26 of 49
    * - ff
      - sky130_fd_sc_hd__inv_1
@@ -933,9 +933,9 @@ The tables below are generated by ``target/release/anrc study liberty`` at commi
      - 44 of 49
    * - ff
      - sky130_fd_sc_hd__nand2_1
-     - 0 of 222
+     - 0 of 253
      - 0 of 98
-     - 112 of 222
+     - 127 of 253
      - 68 of 98
 
 

@@ -214,9 +214,22 @@ fn a_midpoint_split_keeps_the_quarter_lines_as_the_centre_lines_of_the_halves() 
     let mut points = BTreeMap::new();
     let (transition, load): (f64, f64) = (along(&axis, 1, 0.75), 0.0107722);
     points.insert((transition.to_bits(), load.to_bits()), point);
-    assert_eq!(known(&points, along(&halves, 2, 0.5), load), Some(point));
-    assert_eq!(known(&points, transition * (1.0 + 1e-6), load), None);
-    assert_eq!(known(&points, transition, load * (1.0 - 1e-6)), None);
+    let place = (transition.to_bits(), load.to_bits());
+    assert_eq!(known(&points, along(&halves, 2, 0.5), load), Some((place, point)));
+
+    // one part in 1e9 is the same point, on either axis and either side, and two parts are not
+    for (scale_transition, scale_load, found) in [
+        (1.0 + 0.9e-9, 1.0, true),
+        (1.0 - 0.9e-9, 1.0, true),
+        (1.0, 1.0 + 0.9e-9, true),
+        (1.0, 1.0 - 0.9e-9, true),
+        (1.0 + 2e-9, 1.0, false),
+        (1.0 - 2e-9, 1.0, false),
+        (1.0, 1.0 + 2e-9, false),
+        (1.0, 1.0 - 2e-9, false),
+    ] {
+        assert_eq!(known(&points, transition * scale_transition, load * scale_load).is_some(), found, "{scale_transition} {scale_load}");
+    }
 }
 
 #[test]

@@ -615,7 +615,9 @@ impl<'a> Bench<'a> {
 
     /// the point, simulated unless it was already
     fn ensure(&mut self, arc: &Arc, points: &mut BTreeMap<(u64, u64), Point>, transition: f64, load: f64) -> Result<Point> {
-        if let Some(point) = known(points, transition, load) {
+        if let Some((place, point)) = known(points, transition, load) {
+            // moved, not copied, so that no point has a twin a few rounding steps away to predict from
+            points.remove(&place);
             points.insert(key(transition, load), point);
             return Ok(point);
         }
@@ -907,13 +909,14 @@ fn key(transition: f64, load: f64) -> (u64, u64) {
 /// two positions this close are one point, because a quarter of an interval and half of its half differ in the last bits
 const SAME_POINT: f64 = 1e-9;
 
-/// a point already simulated at the position, to within rounding
-pub fn known(points: &BTreeMap<(u64, u64), Point>, transition: f64, load: f64) -> Option<Point> {
+/// a point already simulated at the position, to within rounding, and the key it is held under
+pub fn known(points: &BTreeMap<(u64, u64), Point>, transition: f64, load: f64) -> Option<((u64, u64), Point)> {
     let near = |a: f64, b: f64| (a - b).abs() <= SAME_POINT * a.abs().max(b.abs());
-    if let Some(point) = points.get(&key(transition, load)) {
-        return Some(*point);
+    let exact = key(transition, load);
+    if let Some(point) = points.get(&exact) {
+        return Some((exact, *point));
     }
-    points.iter().find(|((t, c), _)| near(f64::from_bits(*t), transition) && near(f64::from_bits(*c), load)).map(|(_, point)| *point)
+    points.iter().find(|((t, c), _)| near(f64::from_bits(*t), transition) && near(f64::from_bits(*c), load)).map(|(place, point)| (*place, *point))
 }
 
 /// the step for the faster output edge (ns)

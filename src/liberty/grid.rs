@@ -9,8 +9,9 @@ pub const ERROR_FRACTION: f64 = 0.05;
 pub const ERROR_NS: f64 = 0.002;
 
 /// Share of the allowed error past which a point between grid points splits its cell. An error that peaks between
-/// the points lies at most an eighth of the cell from the nearest along each axis, and if it falls off as a bump as wide
-/// as the cell, as the h²/8 of a bend does, that point keeps 1 - 4/64 - 4/64 = 7/8 of the peak.
+/// the quarter lines lies at most an eighth of the cell from the nearest point along each axis, and if it falls off as
+/// a bump as wide as the cell, as the h²/8 of a bend does, that point keeps 1 - 4/64 - 4/64 = 7/8 of the peak. A grid
+/// line lies a quarter of the cell from the nearest point and is not covered.
 pub const SPLIT_SHARE: f64 = 0.875;
 
 /// a table over input transition (index_1, ns) by output load (index_2, pF)
