@@ -325,7 +325,7 @@ Worst |error| at ff: 4.67% with the project's Liberty, 21.67% with the kit's.
 
 .. end generated
 
-With the project's Liberty every path lies within 10% of ngspice at every corner, and the spec row ``path_delay`` judges the bench at tt, ss and ff. The kit's Liberty misses at every corner, by up to 10.40% at tt, 31.76% at ss and 21.67% at ff, and nearly all of that error is the buffers' own: met1_2_one, a 2 um wire whose own delay is under a picosecond, is off by -6% to -9% at tt, +10% to +13% at ss and -17% to -21% at ff with the kit's tables and within 2.6% with the project's. At ss the kit's Liberty refuses met1_2050_one_wide, whose aggressor's buf_4 drives 0.4993 pF past its ``max_capacitance`` of 0.3534 pF (second table), while the project's times that net within 3.44%. The models are those that signoff supplies (libs.tech/combined). A fresh review found that the kit's Liberty follows the older models of libs.tech/ngspice more closely for buf_1 and buf_4, while buf_8's tables miss its netlist by 8% to 32% under both model sets. Those figures came from decks outside the repository and are recorded in the design review (P13).
+With the project's Liberty every path lies within 10% of ngspice at every corner, and the spec row ``path_delay`` judges the bench at tt, ss and ff. That reference holds every aggressor on an ideal rail. A quiet aggressor held by its own driver follows the victim's edge, so OpenSTA's delay lies above that of the same path with the aggressors' drivers in ngspice. With the aggressors held high by their buf_4 drivers at tt, met1_1000_one, met1_2050_one_wide and met4_2000_two_2x fail 10% that way, and so does a net whose aggressors are driven by buf_1. The kit's Liberty misses at every corner, by up to 10.40% at tt, 31.76% at ss and 21.67% at ff, and nearly all of that error is the buffers' own: met1_2_one, a 2 um wire whose own delay is under a picosecond, is off by -6% to -9% at tt, +10% to +13% at ss and -17% to -21% at ff with the kit's tables and within 2.6% with the project's. At ss the kit's Liberty refuses met1_2050_one_wide, whose aggressor's buf_4 drives 0.4993 pF past its ``max_capacitance`` of 0.3534 pF (second table), while the project's times that net within 3.44%. The models are those that signoff supplies (libs.tech/combined). A fresh review found that the kit's Liberty follows the older models of libs.tech/ngspice more closely for buf_1 and buf_4, while buf_8's tables miss its netlist by 8% to 32% under both model sets. Those figures came from decks outside the repository and are recorded in the design review (P13).
 
 The wire's own share, in the third table, is what the SPEF decides. OpenSTA's share lies within 21.2 ps of ngspice's at tt, 33.3 ps at ss and 22.5 ps at ff, the largest on met1_2050_one_wide rising at tt and ff and on li1_200_two rising at ss. These figures come from the bench tables of the study at commit 4bf880a.
 

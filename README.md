@@ -25,7 +25,7 @@ On a fresh machine, these two commands run the main job on its built-in example 
 
 The first is a stand-in for the main job, `anrc noise`, which is not built yet. It solves the built-in met1 minimum pair (minimum width at minimum spacing) and prints its capacitance matrix at tt, ss and ff. It refuses the pair with the reason whenever met1 is not a supported layer. Both run from the repository's root, where the support tables, the sample and the Magic script are read.
 
-Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst. The Liberty is declared to signoff at tt. At ss and ff its tables pass signoff's liberty, logic and arcs checks but lie 15.91% and 16.65% from the kit's own tables, past the 10% kit median, so those corners stand as `miss:liberty-ss` and `miss:liberty-ff` (doc/liberty.rst, `anrc study liberty` at commit 80b927b). The timed paths, on the project's Liberty, lie within 3.88%, 5.08% and 4.67% of ngspice at tt, ss and ff (doc/line.rst, `anrc study paths` at commit 80b927b).
+Supported layers are li1, met1 and met4. met2, met3 and met5 missed a median gate against Magic and stand as `miss:` rows in signoff/pending, with their figures in doc/capacitance.rst. The Liberty is declared to signoff at tt. At ss and ff its tables pass signoff's liberty, logic and arcs checks but lie 15.91% and 16.65% from the kit's own tables, past the 10% kit median, so those corners stand as `miss:liberty-ss` and `miss:liberty-ff` (doc/liberty.rst, `anrc study liberty` at commit 80b927b). The timed paths, on the project's Liberty, lie within 3.88%, 5.08% and 4.67% of ngspice at tt, ss and ff, with every aggressor node of the ngspice deck on an ideal rail, as OpenSTA grounds the coupling capacitors (doc/line.rst, `anrc study paths` at commit 80b927b).
 
 The tests need ngspice, OpenSTA, Yosys, Magic, OpenROAD and signoff on PATH. The timed-path tests characterise a corner's Liberty under `signoff sim` when build/lib has none.
 
