@@ -303,9 +303,9 @@ These were found while the field part was built and measured, or by a fresh revi
      - Where ngspice defines a width or a delay and anrc defines none of them, that worst is not printed and ``undefined_figures`` counts every one, so both rows fail and the bench exits 0. A worst over a set that ngspice itself leaves empty still stops the bench, after every other figure is printed.
      - ``width_undefined_on_either_side_is_counted``, ``delay_undefined_on_either_side_is_counted`` and ``pickers_refuse_nan_and_empty`` in tests/glitch_measure.rs, and the aggressor_edge_swapped ``[[fault]]`` in ``signoff run signoff/anrc_devices.toml``.
    * - P33
-     - At tt, buf_8 A->X cell_rise and nand2_1 A->Y cell_fall missed 5% between grid points, by 1.07 and 1.02 of the bound, where cell centres passed.
+     - At tt, buf_8 cell_rise and nand2_1 cell_fall missed 5% between grid points by 1.07 and 1.02 of the bound (tests/liberty_between.rs at a0b4eed) where cell centres passed.
      - medium
-     - Nine points a cell; a cell splits past seven eighths of the bound.
+     - Nine points a cell, split past seven eighths of the bound.
      - tests/liberty_between.rs.
 
 Wire corners

@@ -178,7 +178,7 @@ The project's own driver and receiver cells are table models, not Liberty cells,
 Checks of the project's own
 ---------------------------
 
-signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs. The test ``the_tt_tables_hold_off_the_centres_of_their_grid_cells`` in tests/liberty_between.rs runs three points between grid points through the characterisation's deck, on the extracted cells of tests/fixtures/liberty/cells_tt.spice and signoff's tt header, and holds the committed tt library's bilinear value to 5% or 2 ps of each: buf_8 A->X cell_rise at 4.84 ns and 26.5 fF and at 4.80 ns and 95.5 fF, and nand2_1 A->Y cell_fall at 0.430 ns and 5.73 fF. None of them is a grid point. The second lies within 0.03% of a point inside a grid cell that the refiner simulated (4.798 ns and 95.52 fF), so it is no point that the fit never saw; the other two lie 0.9 to 3.8% from the nearest such point on each axis. The tables below are made by code tested in tests/liberty_study.rs. tests/liberty_check.rs holds the table checks to each bound from just inside and just past it, discards made-up cache entries under a scratch build folder, and runs buf_1 alone at tt under signoff sim twice, the second time with a delay of -9.99 ns planted in its cache entry, which is discarded and characterised again to the same file while the corner's library stays byte for byte as it was.
+signoff compares pin capacitance, leakage and energy only within a factor of 1.35. The test ``energy_capacitance_and_leakage_agree_with_a_second_simulation_at_one_point_per_cell`` in tests/liberty_spice.rs runs each cell at 0.1 ns and 0.01 pF through the characterisation and through a deck written in the test, with 10 ns windows, and holds energy and capacitance to 5% and every leakage state to 10%. Run with ``--nocapture`` at commit 8e817eb, it printed every comparison within 0.03% except nand2_1's fall energy (-0.0545 fJ), 0.89% from the second simulation's. The test ``load_and_leakage_energy_by_hand`` in tests/liberty.rs works C_load·V² and the leakage energy by hand. The grid refiner and its bilinear interpolation are tested in tests/liberty_grid.rs. The test ``the_tt_tables_hold_off_the_centres_of_their_grid_cells`` in tests/liberty_between.rs runs three points between grid points through the characterisation's deck, on the extracted cells of tests/fixtures/liberty/cells_tt.spice and signoff's tt header, and holds the committed tt library's bilinear value to 5% or 2 ps of each: buf_8 A->X cell_rise at 4.84 ns and 26.5 fF and at 4.80 ns and 95.5 fF, and nand2_1 A->Y cell_fall at 0.430 ns and 5.73 fF. None of them is a grid point. By the index of the committed library, the second lies within 0.03% of a point inside a grid cell that the refiner simulated (4.798 ns and 95.52 fF), so it is no point that the fit never saw; the other two lie 0.9 to 3.8% from the nearest such point on each axis. The tables below are made by code tested in tests/liberty_study.rs. tests/liberty_check.rs holds the table checks to each bound from just inside and just past it, discards made-up cache entries under a scratch build folder, and runs buf_1 alone at tt under signoff sim twice, the second time with a delay of -9.99 ns planted in its cache entry, which is discarded and characterised again to the same file while the corner's library stays byte for byte as it was.
 
 Results
 -------

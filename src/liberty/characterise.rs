@@ -363,12 +363,18 @@ pub fn characterise(setup: &Setup) -> Result<Outcome> {
     Ok(Outcome { library, cache_hit: false, ngspice_seconds: start.elapsed().as_secs_f64(), key, ngspice })
 }
 
-/// one cell in an ngspice session and run folder of its own, checked, with its count of runs
-fn characterise_cell(setup: &Setup, key: &str, cell: &LibertyCell, deck: &str, grid: &(Vec<f64>, Vec<f64>), area: f64) -> Result<(Characterised, usize)> {
-    let run = cache::run_folder(CACHE_KIND, &format!("{}.{}.{}", setup.corner.name, &key[..16], cell.name))?;
+/// a one-thread ngspice session in a run folder of its own
+fn session_in(name: &str) -> Result<(Session, PathBuf)> {
+    let run = cache::run_folder(CACHE_KIND, name)?;
     let run = run.canonicalize().with_context(|| format!("cannot find {}", run.display()))?;
     let mut session = Session::start(&run)?;
     session.send(&["set num_threads=1".to_string()])?;
+    Ok((session, run))
+}
+
+/// one cell in an ngspice session and run folder of its own, checked, with its count of runs
+fn characterise_cell(setup: &Setup, key: &str, cell: &LibertyCell, deck: &str, grid: &(Vec<f64>, Vec<f64>), area: f64) -> Result<(Characterised, usize)> {
+    let (mut session, run) = session_in(&format!("{}.{}.{}", setup.corner.name, &key[..16], cell.name))?;
     let characterised = Bench::load(&mut session, &run, cell, deck, setup.corner.vdd)?.cell(grid, area)?;
     characterised.check(cell).with_context(|| format!("the run at {} fails the table check, so nothing is written or cached", setup.corner.name))?;
     let runs = session.runs;
@@ -380,10 +386,7 @@ fn characterise_cell(setup: &Setup, key: &str, cell: &LibertyCell, deck: &str, g
 /// One point of a cell's first arc and its leakage states, in a session of their own, for a second simulation to check.
 pub fn probe(setup: &Setup, cell: &LibertyCell, transition: f64, load: f64) -> Result<(Point, Vec<(String, f64)>)> {
     let deck = render(setup, cell)?;
-    let run = cache::run_folder(CACHE_KIND, &format!("{}.probe", setup.corner.name))?;
-    let run = run.canonicalize().with_context(|| format!("cannot find {}", run.display()))?;
-    let mut session = Session::start(&run)?;
-    session.send(&["set num_threads=1".to_string()])?;
+    let (mut session, run) = session_in(&format!("{}.probe", setup.corner.name))?;
     let mut bench = Bench::load(&mut session, &run, cell, &deck, setup.corner.vdd)?;
     let arc = cell.arcs().into_iter().next().context("the cell has no arc")?;
     bench.hold_side(&arc)?;

@@ -1,5 +1,5 @@
 use super::characterise::SLEW_SPAN;
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
 /// relative part of the between-points bound
@@ -203,15 +203,11 @@ pub fn along(axis: &[f64], interval: usize, share: f64) -> f64 {
 
 /// largest error between grid points over the allowed error; a NaN or no point fails
 pub fn worst_between(tables: &[&Table], points: &[Between]) -> Result<f64> {
-    let mut worst: Option<f64> = None;
+    let mut ratios = Vec::new();
     for point in points {
-        for ratio in point.ratios(tables)? {
-            if worst.map_or(true, |largest| ratio > largest) {
-                worst = Some(ratio);
-            }
-        }
+        ratios.extend(point.ratios(tables)?);
     }
-    worst.context("the grid has no cell to check between points")
+    crate::bench::worst("the error between grid points", &ratios)
 }
 
 /// Intervals of each axis that gain their midpoint, for every grid cell where a point between grid points, simulated,
